@@ -215,7 +215,7 @@ def test_timing_both_corners(S):
     for m in S["untimed"]:
         assert f"`{m}`" in text, m
     if S["untimed"]:
-        assert "Not timed: our Liberty covers only the static cells now" in text
+        assert "Not timed: these masters of ours have no Liberty cell yet" in text
     if {"typ", "slow"} <= set(S["our_libs"]):
         # with our Liberty the worst register path runs down the whole carry chain
         for corner in ("typ", "slow"):

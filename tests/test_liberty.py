@@ -23,6 +23,13 @@ def lib_cells():
     return [c.name for c in liberty.cell_list()]
 
 
+def static_cells():
+    """Static cells: their Liberty is rebuilt in full here. The dynamic cells' tables
+    (bisected setup constraints, ~15 CPU-min) are re-simulated at sample points in
+    tests/test_dynamic.py instead."""
+    return [c.name for c in liberty.cell_list() if c.style == "static"]
+
+
 REBUILT = ROOT / "build" / "views_check"
 
 
@@ -35,7 +42,7 @@ def rebuilt():
         fcntl.flock(fh, fcntl.LOCK_EX)        # one xdist worker builds, the others wait
         done = REBUILT / f".done.{os.getppid()}"
         if not done.exists():
-            liberty.main(out_dir=REBUILT)
+            liberty.main(names=static_cells(), out_dir=REBUILT)
             done.write_text("")
     return {c: REBUILT / f"{liberty.LIB_NAME}_{c}.lib" for c in CORNERS}
 
@@ -50,8 +57,11 @@ def views():
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_committed_liberty_is_current(views, rebuilt, corner):
-    assert views[corner].read_text() == rebuilt[corner].read_text(), \
-        f"{views[corner].name} differs from a fresh characterisation: run make views"
+    _, ours = liberty.split_cells(views[corner].read_text())
+    _, fresh = liberty.split_cells(rebuilt[corner].read_text())
+    for n in static_cells():
+        assert n in ours, f"{n} missing from {views[corner].name}: run make views"
+        assert ours[n] == fresh[n], f"{n} in {views[corner].name} differs from a fresh characterisation: run make views"
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -74,7 +84,7 @@ def test_opensta_reads(views, corner, tmp_path):
 def test_parses_back(views, corner):
     lib = liberty.parse(views[corner].read_text())
     assert lib.name == f"{liberty.LIB_NAME}_{corner}"
-    for n in lib_cells():
+    for n in static_cells():
         cell = lib.group("cell", n)
         assert cell is not None, n
         assert float(cell.attrs["area"]) > 0
@@ -130,14 +140,14 @@ def sim_for(name, corner):
     return _SIM[(name, corner)]
 
 
-@pytest.mark.parametrize("name", lib_cells())
+@pytest.mark.parametrize("name", static_cells())
 def test_table_matches_simulation(views, name):
     corner = "typ"
     pin, sim = sim_for(name, corner)
     assert not mismatches(views[corner].read_text(), name, pin, sim)
 
 
-@pytest.mark.parametrize("name", lib_cells())
+@pytest.mark.parametrize("name", static_cells())
 def test_halved_delay_is_caught(views, name):
     corner = "typ"
     pin, sim = sim_for(name, corner)

@@ -671,12 +671,12 @@ def cdl(out=OUT):
 
 # ---------------------------------------------------------------- timing
 
-def timing(out=OUT, group=None):
+def timing(out=OUT, group=None, tag=""):
     """{corner: {'slack', 'group', 'start', 'end', 'path'}} of the worst path per corner
-    (of one path group if `group`)."""
+    (of one path group if `group`; from timing_<tag>_<corner>.txt if `tag`)."""
     res = {}
     for corner in ("typ", "slow"):
-        text = (out / f"timing_{corner}.txt").read_text()
+        text = (out / f"timing_{tag + '_' if tag else ''}{corner}.txt").read_text()
         best = None
         for blk in re.split(r"\n(?=Startpoint:)", text):
             m = re.search(r"(-?[\d.]+)\s+slack \((MET|VIOLATED)\)", blk)
@@ -690,6 +690,7 @@ def timing(out=OUT, group=None):
                 best = dict(slack=s, status=m.group(2), group=re.search(r"Path Group: (\S+)", blk).group(1),
                             arrival=float(arr.group(1)) if arr else None,
                             our_stages=len(re.findall(r"/Y \(ubm_\w+\)", blk)),
+                            dyn_arcs=len(re.findall(r"/(?:CLK|CLKB) \(ubm_d[np]_\w+\)", blk)),
                             start=re.search(r"Startpoint: ([^\n]*)", blk).group(1).strip(),
                             end=re.search(r"Endpoint: ([^\n]*)", blk).group(1).strip(), path=blk.strip())
         res[corner] = best
@@ -725,7 +726,11 @@ def _pin_access_md(agg, summary):
     return "\n".join(L)
 
 
-def _timing_md(tim, clk, summary):
+DYN_PATHS = {"dyn": "NORA chain, worst path through u_dy7/Y (bit 8 of the discrete N/P stages)",
+             "wide": "wide gate, worst path through u_wp8/Y (dp_nor8 group propagate)"}
+
+
+def _timing_md(tim, clk, summary, dyn=None):
     ours = summary["our_libs"]
     L = ["# Block carry16: worst paths (OpenSTA in OpenROAD)", "",
          f"Clock `clk` {summary['period_ns']} ns, ideal (no clock tree), input/output delay 0, "
@@ -742,14 +747,11 @@ def _timing_md(tim, clk, summary):
               "flop to output). The chain delay is not in these numbers."]
     untimed = summary.get("untimed", [])
     if untimed:
-        L += ["", "**Not timed: our Liberty covers only the static cells now.** These masters of ours in the "
-              "block have no cell in views/ubmanch_typ.lib / views/ubmanch_slow.lib, so OpenSTA sees them as "
+        L += ["", "**Not timed: these masters of ours have no Liberty cell yet.** They are in the "
+              "block but not in views/ubmanch_typ.lib / views/ubmanch_slow.lib, so OpenSTA sees them as "
               "black boxes (LEF only, no arcs): " + ", ".join(f"`{m}`" for m in untimed) + ". "
-              "So the static slice chain (u_ss*), the NORA chain (u_dy*, u_ds*), the wide gates (u_wn*, u_wp*) "
-              "and the precharge clock (u_ckinv -> u_pck*) are in no path below: arcs from the input flops "
-              "stop at the black boxes, so the output flops behind them get no timed path. Their Liberty "
-              "(dynamic-cell and slice characterisation) lands with issue #4. "
-              "The dynamic parts are checked functionally only: precharge while clk is high, evaluate while "
+              "Arcs from the input flops stop at them, so the output flops behind them get no timed path. "
+              "Those parts are checked functionally only: precharge while clk is high, evaluate while "
               "clk is low, capture by the output flops on the rising edge (ubmanch/block.py testbench)."]
     L.append("")
     L += ["| corner | worst slack (ns) | path group | from | to | worst clk-group slack (ns) | its arrival (ns) | ubm stages on it |",
@@ -767,6 +769,11 @@ def _timing_md(tim, clk, summary):
         L += ["Worst path:", "", "```", w["path"], "```", ""]
         if clk.get(corner) and clk[corner]["path"] != w["path"]:
             L += ["Worst register/port path (group clk):", "", "```", clk[corner]["path"], "```", ""]
+        for tag, what in (dyn or {}).items():
+            d = dyn[tag].get(corner)
+            L += [f"Dynamic cells, {what}: the precharge clock (clk -> u_ckinv -> pckbuf -> CLK/CLKB "
+                  "pins) reaches Y through the clock arcs, the data through the evaluate-only data arcs.", ""]
+            L += ["```", d["path"], "```", ""] if d else ["no path reported", ""]
     return "\n".join(L)
 
 
@@ -819,6 +826,9 @@ def run(out=OUT, reports=REPORTS, checks=True, lock=True):
     S["timing"] = {c: (dict((k, v) for k, v in w.items() if k != "path") if w else None) for c, w in timing(out).items()}
     S["timing_clk"] = {c: (dict((k, v) for k, v in w.items() if k != "path") if w else None)
                        for c, w in timing(out, "clk").items()}
+    for tag in DYN_PATHS:
+        S[f"timing_{tag}"] = {c: (dict((k, v) for k, v in w.items() if k != "path") if w else None)
+                              for c, w in timing(out, tag=tag).items()}
     g = step("gds", gds, out)
     c = step("cdl", cdl, out)
     if checks:
@@ -834,7 +844,8 @@ def run(out=OUT, reports=REPORTS, checks=True, lock=True):
     if reports:
         reports.mkdir(parents=True, exist_ok=True)
         (reports / "pin_access.md").write_text(_pin_access_md(agg, S))
-        (reports / "block_timing.md").write_text(_timing_md(timing(out), timing(out, "clk"), S))
+        (reports / "block_timing.md").write_text(_timing_md(timing(out), timing(out, "clk"), S,
+                                                             {t: timing(out, tag=t) for t in DYN_PATHS}))
     (out / "summary.json").write_text(json.dumps(S, indent=1))
     return S
 

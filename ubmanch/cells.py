@@ -165,8 +165,7 @@ def validate(cell: Cell, grid_um: float = 0.005):
 
 # Views that cannot yet serve every built style, and why (printed, never silent).
 VIEW_PENDING = {
-    "liberty": ({"dyn_n", "dyn_p", "clock", "bi_n", "bi_p", "slice"},
-                "dynamic-cell and slice characterisation land with issue #4"),
+    "liberty": ({"bi_n", "bi_p", "slice"}, "slice (issue #4) and BiCMOS (issue #7) characterisation not yet"),
 }
 
 

@@ -54,16 +54,83 @@ def _load(cell, corner):
     return json.loads(p.read_text())
 
 
+# Dynamic cells against the nearest kit cell or composition of kit cells with the same
+# function (a path of kit stages: delays add, areas and energies add).
+DYN_PEERS = {
+    "ubm_dn_nand4_x1": ("sg13g2_nand4_1", ("sg13g2_nand4_1",)),
+    "ubm_dp_nor4_x1": ("sg13g2_nor4_1", ("sg13g2_nor4_1",)),
+    "ubm_dn_nand6_x1": ("nand4 + nand2 -> or2", ("sg13g2_nand4_1", "sg13g2_nand2_1", "sg13g2_or2_1")),
+    "ubm_dp_nor6_x1": ("nor4 + nor2 -> and2", ("sg13g2_nor4_1", "sg13g2_nor2_1", "sg13g2_and2_1")),
+    "ubm_dn_nand8_x1": ("2 x nand4 -> or2", ("sg13g2_nand4_1", "sg13g2_nand4_1", "sg13g2_or2_1")),
+    "ubm_dp_nor8_x1": ("2 x nor4 -> and2", ("sg13g2_nor4_1", "sg13g2_nor4_1", "sg13g2_and2_1")),
+}
+DYN_POINT = (3, 3)
+DYN_DIR = ROOT / "build" / "dyn"
+
+
+def _worst(arcs, key, i, j):
+    return max(a[key][i][j] for a in arcs if a.get(key) and a[key][i][j] is not None)
+
+
+def dynamic_section(corner, kdata, kinfo):
+    """Area, delay, energy per evaluation (clock included) and leakage of the wide
+    dynamic cells beside the kit path of the same function, on the same bench."""
+    i, j = DYN_POINT
+    L = ["## Wide dynamic cells vs kit cells", "",
+         f"Same bench for both (Magic C+R extraction, ngspice, {corner}); point ({i}, {j}) of the kit index. "
+         "**ours**: evaluate delay = worst data -> Y arc (the legal evaluate edge, clock already in "
+         "evaluate) and the clock -> Y evaluate arc; energy per evaluation = internal energy of the "
+         "clock's evaluate and precharge edges with Y switching (clock-pin energy included), the output "
+         "load's own CV^2 excluded as in every column. **kit**: a path of kit cells with the same "
+         "function; delay = sum of each stage's worst arc (rise or fall) at the same point, energy = sum "
+         "of each stage's rise + fall internal energy of its worst arc, area and leakage summed.", "",
+         "| cell | kit path | area ours / kit (um^2) | data->Y ours / kit (ns) | clock->Y ours (ns) | "
+         "precharge ours (ns) | energy/eval ours / kit (pJ) | leakage mean ours / kit (pW) |",
+         "|---|---|---|---|---|---|---|---|"]
+    from .build import gds_path
+    for name, (label, parts) in DYN_PEERS.items():
+        f = DYN_DIR / f"{name}_{corner}.json"
+        if not f.exists():
+            raise FileNotFoundError(f"{f} missing: run python -m ubmanch.liberty first")
+        d = json.loads(f.read_text())
+        ck = next(a for a in d["arcs"] if a["pin"] == d["clock"])
+        data = [a for a in d["arcs"] if a["pin"] != d["clock"]]
+        ev = "fall" if d["kind"] == "dyn_n" else "rise"
+        re_ = "rise" if ev == "fall" else "fall"
+        e_ours = (ck[f"{ev}_power"][i][j] + ck[f"{re_}_power"][i][j]
+                  + d["clock_power"]["rise"][i] + d["clock_power"]["fall"][i])
+        k_delay = sum(max(_worst(kdata[(p, corner)]["arcs"], f"cell_{e}", i, j) for e in ("rise", "fall"))
+                      for p in parts)
+        k_energy = 0.0
+        for p in parts:
+            arcs = kdata[(p, corner)]["arcs"]
+            k_energy += max(a["rise_power"][i][j] + a["fall_power"][i][j] for a in arcs)
+        k_area = sum(kinfo[p]["area"] for p in parts)
+        k_leak = sum(sum(x["value"] for x in kdata[(p, corner)]["leakage"]) / len(kdata[(p, corner)]["leakage"])
+                     for p in parts)
+        o_leak = sum(x["value"] for x in d["leakage"]) / len(d["leakage"])
+        L.append(f"| {name} | {label} | {num(area(gds_path(name), name))} / {num(k_area)} | "
+                 f"{num(_worst(data, f'cell_{ev}', i, j))} / {num(k_delay)} | {num(ck[f'cell_{ev}'][i][j])} | "
+                 f"{num(ck[f'cell_{re_}'][i][j])} | {num(e_ours)} / {num(k_energy)} | {num(o_leak)} / {num(k_leak)} |")
+    L += ["", "A dynamic cell also needs its clock phase each cycle and gives its result only in "
+          "evaluate: the precharge time above is spent every cycle, and an N cell feeds only P cells.", ""]
+    return L
+
+
 def run(step_check=False, corner="typ"):
     t0 = time.time()
     klib = parse(kit.kit_file(ch.KIT_LIB).read_text())
-    ours = [c for c in cell_list() if c.kit_peer]
+    ours = [c for c in cell_list() if c.kit_peer and c.style == "static"]
     peers = sorted({c.kit_peer for c in ours})
     kinfo = {p: kit_lib_cell(klib, p) for p in peers}
     targets = []
     for p in peers:
         net = extract.extract_kit(p)
         targets.append(ch.kit_target(p, kinfo[p]["function"], net))
+    dyn_kit = sorted({k for _, parts in DYN_PEERS.values() for k in parts} - set(peers))
+    for p in dyn_kit:
+        kinfo[p] = kit_lib_cell(klib, p)
+        targets.append(ch.kit_target(p, kinfo[p]["function"], extract.extract_kit(p)))
     kdata, kstats = ch.characterize(targets, (corner,), out_dir=ch.OUT / "kit")
     from .build import gds_path
     L = ["# ubmanch cells vs their kit peers", "",
@@ -118,6 +185,7 @@ def run(step_check=False, corner="typ"):
                          f"{num(ak['rise_power'][i][j] + ak['fall_power'][i][j])} | "
                          f"{num(kl) if kl is not None else '-'} |")
         L.append("")
+    L += dynamic_section(corner, kdata, kinfo)
     L += ["## Notes", "",
           "- Internal energy convention (ours, both ubmanch columns): energy from VDD over the output "
           "edge's half period, less DC current x time, less VDD x C_load x output swing for a rising "

@@ -213,8 +213,55 @@ def area_section(c, src):
     return L
 
 
+def dyn_timing_section(c, src):
+    """Dynamic cells and the clock buffer: every arc of our Liberty at the two points, the
+    setup constraint, the clock-pin energy, the noise margin and leakage."""
+    L = ["## Delay and energy", ""]
+    idx = src.conv
+    pts = [(idx["index_1"][i], idx["index_2"][j]) for i, j in POINTS]
+    cells = {k: _our_cell(src, k, c.name)[0] for k in CORNERS}
+    L += ["Points (input transition ns, load pF): " + ", ".join(f"({a:g}, {b:g})" for a, b in pts)
+          + ". Delay 50 % to 50 %, ns, from our Liberty (ngspice on the extracted layout). A data arc "
+          "times only the legal evaluate edge; the clock arc has the evaluate edge and the "
+          "precharge edge (see the cell's Liberty comments for the worst side state used).", "",
+          "| arc | edge | point | typ | slow |", "|---|---|---|---|---|"]
+    for out in c.outputs:
+        for t in cells["typ"].group("pin", out).groups_of("timing"):
+            pin = t.attrs["related_pin"].strip('"')
+            for edge in ("rise", "fall"):
+                if t.table(f"cell_{edge}") is None:
+                    continue
+                for (i, j), (a, b) in zip(POINTS, pts):
+                    v = {k: next(x for x in cells[k].group("pin", out).groups_of("timing")
+                                 if x.attrs["related_pin"].strip('"') == pin).table(f"cell_{edge}")[i][j]
+                         for k in CORNERS}
+                    L.append(f"| {pin}->{out} | {out} {edge} | ({a:g}, {b:g}) | {_g(v['typ'])} | {_g(v['slow'])} |")
+    L.append("")
+    if c.clock:
+        L += ["| setup: least time from a data edge that is illegal in evaluate to the evaluate clock "
+              "edge, ns, at the first point of the kit constraint index (fastest slews); negative: "
+              "the data may move that long after the clock edge | typ | slow |", "|---|---|---|"]
+        for pin in c.inputs:
+            v = {}
+            for k in CORNERS:
+                g = next(x for x in cells[k].group("pin", pin).groups_of("timing")
+                         if x.attrs["related_pin"].strip('"') == c.clock)
+                tab = g.table("fall_constraint") or g.table("rise_constraint")
+                v[k] = tab[0][0]
+            L.append(f"| {pin} to {c.clock} | {_g(v['typ'])} | {_g(v['slow'])} |")
+        L.append("")
+    L += ["| leakage, mean of states (pW) | typ | slow |", "|---|---|---|",
+          "| | " + " | ".join(_g(float(cells[k].attrs["cell_leakage_power"])) for k in CORNERS) + " |", ""]
+    if c.kit_peer:
+        L += [f"Kit peer `{c.kit_peer}` (kit Liberty, static) for reference:", ""] + _kit_only(c, src)
+    L += ["Noise margins, droop and the minimum clock frequency: reports/dynamic.md.", ""]
+    return L
+
+
 def timing_section(c, src):
     why = _pending(c)
+    if not why and c.style in ("dyn_n", "dyn_p", "clock"):
+        return dyn_timing_section(c, src)
     L = ["## Delay and energy", ""]
     if why:
         L += [f"Not characterised yet ({why}).", ""]

@@ -81,9 +81,9 @@ SETUP_MARGIN_PART = 0.5        # setup: Y may droop by this part of the noise ma
 SETUP_LO, SETUP_HI, SETUP_ITER = -3e-9, 5e-9, 11     # bisection bracket (s) and steps (~4 ps)
 DATA_CLK_SLEW = 0.0966         # ns, 20-80 clock edge in the data-arc bench (kit index_1[1])
 HOLD_OHM_ON, HOLD_OHM_OFF = 1e-3, 1e15
-SETTLE_EXTRA = 1.0e-9          # s added to characterize.py's half period: the series PMOS
+SETTLE_EXTRA = 3.0e-9          # s added to characterize.py's half period: the series PMOS
                                # paths of the P cells approach VDD slowly at the slow corner
-SETTLE_NS_PER_PF = 120.0       # half-period allowance per load: deep stacks (nand8 + foot) at
+SETTLE_NS_PER_PF = 150.0       # half-period allowance per load: deep stacks (nand8 + foot) at
                                # the slow corner need ~3x characterize.py's 40 ns/pF to settle
 
 

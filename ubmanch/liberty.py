@@ -157,7 +157,7 @@ def _table(ind, kind, tmpl, d, mat):
     return out
 
 
-def header(corner, conv, d):
+def header(corner, conv, d, extra=None):
     name = f"{LIB_NAME}_{corner}"
     pct = lambda x: num(x * 100)  # noqa: E731
     L = [f"/* {name}: ubmanch double-height cells for IHP SG13G2, characterised on ngspice from",
@@ -210,6 +210,17 @@ def header(corner, conv, d):
          f'    index_1 ("{_row(conv["index_1"])}");',
          f'    index_2 ("{_row(conv["index_2"])}");',
          "  }"]
+    if extra:       # dynamic cells: the kit's constraint and passive-power indexes
+        L += ["  lu_table_template (constraint_template) {",
+              "    variable_1 : constrained_pin_transition;",
+              "    variable_2 : related_pin_transition;",
+              f'    index_1 ("{_row(extra["cindex"])}");',
+              f'    index_2 ("{_row(extra["cindex"])}");',
+              "  }",
+              "  power_lut_template (passive_template) {",
+              "    variable_1 : input_transition_time;",
+              f'    index_1 ("{_row(extra["pindex"])}");',
+              "  }"]
     return L
 
 
@@ -251,12 +262,94 @@ def cell_text(d, area, step_note=""):
     return L
 
 
-def write(corner, datas, areas, conv, path=None):
+def split_cells(text):
+    """(header text, {cell name: its text}) of a Liberty file written by write()."""
+    body = text.rstrip()
+    body = body[:-1] if body.endswith("}") else body      # the library group's own close
+    parts = re.split(r"(?m)^(?=  cell \()", body)
+    cells = {}
+    for part in parts[1:]:
+        m = re.match(r"  cell \((\w+)\)", part)
+        cells[m.group(1)] = part
+    return parts[0], cells
+
+
+def _leak_pg(d):
+    leak = d["leakage"]
+    L = [f"    cell_leakage_power : {num(sum(x['value'] for x in leak) / len(leak))};"]
+    for x in leak:
+        L += ["    leakage_power () {", f"      value : {num(x['value'])};", f'      when : "{x["when"]}";', "    }"]
+    L += ['    pg_pin (VDD) {', '      pg_type : primary_power;', '      voltage_name : "VDD";', '    }',
+          '    pg_pin (VSS) {', '      pg_type : primary_ground;', '      voltage_name : "VSS";', '    }']
+    return L
+
+
+def dyn_cell_text(d, area):
+    """A NORA dynamic cell or the precharge clock buffer (data from ubmanch.dynchar; the
+    modelling is stated in that module's docstring and in comments written here)."""
+    c = d["cell"]
+    L = [f"  cell ({c}) {{", f"    area : {num(area)};"] + _leak_pg(d)
+    if d["kind"] != "clock":
+        L.append(f"    /* NORA {'N: precharge while CLK=0, evaluate while CLK=1, inputs may only rise in evaluate'
+                 if d['kind'] == 'dyn_n' else 'P: predischarge while CLKB=1, evaluate while CLKB=0, inputs may only fall in evaluate'};"
+                 f" noise margin of this output {num(d['noise_margin'])} V (ubmanch/dynchar.py) */")
+    cons = {}
+    for k in d["constraints"]:
+        cons.setdefault(k["pin"], []).append(k)
+    ind2 = dict(index_1=d["cindex"], index_2=d["cindex"])
+    for pin, caps in d["pins"].items():
+        cr, cf = caps["cap_rise"], caps["cap_fall"]
+        L += [f"    pin ({pin}) {{"]
+        if caps.get("clock"):
+            L.append("      clock : true;")
+        L += ['      direction : "input";', '      related_power_pin : "VDD";', '      related_ground_pin : "VSS";',
+              f"      capacitance : {num((cr + cf) / 2)};",
+              f"      rise_capacitance : {num(cr)};", f"      fall_capacitance : {num(cf)};"]
+        for k in cons.get(pin, []):
+            L += ["      timing () {", f"        /* {k['note']} */", f'        related_pin : "{k["related"]}";',
+                  f"        timing_type : {k['type']};"]
+            L += _table("        ", k["table"], "constraint_template", ind2, k["values"])
+            L.append("      }")
+        if caps.get("clock"):
+            L += ["      internal_power () {", "        /* a clock edge with the network off (no output edge) */"]
+            for e in ("rise", "fall"):
+                L += [f"        {e}_power (passive_template) {{",
+                      f'          index_1 ("{_row(d["pindex"])}");',
+                      f'          values ("{_row(d["clock_power"][e])}");', "        }"]
+            L.append("      }")
+        L.append("    }")
+    for out, func in d["outputs"].items():
+        L += [f"    pin ({out}) {{", '      direction : "output";', '      related_power_pin : "VDD";',
+              '      related_ground_pin : "VSS";', f'      function : "{func}";',
+              f"      max_capacitance : {num(d['index_2'][-1])};"]
+        arcs = [a for a in d["arcs"] if a["out"] == out]
+        for a in arcs:
+            L += ["      timing () {"]
+            if a["note"]:
+                L.append(f"        /* {a['note']} */")
+            L += [f'        related_pin : "{a["pin"]}";', f"        timing_sense : {a['sense']};",
+                  "        timing_type : combinational;"]
+            for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                if kind in a:
+                    L += _table("        ", kind, "delay_template", d, a[kind])
+            L.append("      }")
+        for a in arcs:
+            L += ["      internal_power () {", f'        related_pin : "{a["pin"]}";']
+            for kind in ("rise_power", "fall_power"):
+                if kind in a:
+                    L += _table("        ", kind, "power_template", d, a[kind])
+            L.append("      }")
+        L.append("    }")
+    L.append("  }")
+    return L
+
+
+def write(corner, datas, areas, conv, path=None, extra=None):
     path = Path(path or VIEWS / f"{LIB_NAME}_{corner}.lib")
     path.parent.mkdir(parents=True, exist_ok=True)
-    L = header(corner, conv, datas[0])
+    L = header(corner, conv, datas[0], extra)
     for d in datas:
-        L += cell_text(d, areas[d["cell"]])
+        L += dyn_cell_text(d, areas[d["cell"]]) if "kind" in d else cell_text(d, areas[d["cell"]])
     L.append("}")
     path.write_text("\n".join(L) + "\n")
     return path
@@ -302,11 +395,20 @@ def main(names=(), corners=None, out_dir=None):
     t1 = time.time()
     print(f"[liberty] extracted {len(todo)} cells in {t1-t0:.1f} s", flush=True)
     conv = ch.kit_conventions()
-    data, stats = ch.characterize([ch.ours(c, nets[c.name]) for c in todo], corners, conv)
+    static = [c for c in todo if c.style == "static"]
+    dyn = [c for c in todo if c.style != "static"]
+    data, stats = ch.characterize([ch.ours(c, nets[c.name]) for c in static], corners, conv) if static else ({}, {})
+    extra = None
+    if dyn:                 # NORA cells and the clock buffer (ubmanch/dynchar.py)
+        from . import dynchar
+        ddata, dstats = dynchar.characterize([c.name for c in dyn], corners, conv)
+        data.update(ddata)
+        stats = dict(stats, dynamic=dstats)
+        extra = dynchar.kit_extra()
     areas = {c.name: area(build.gds_path(c.name), c.name) for c in todo}
     for corner in corners:
         path = Path(out_dir) / f"{LIB_NAME}_{corner}.lib" if out_dir else None
-        p = write(corner, [data[(c.name, corner)] for c in todo], areas, conv, path)
+        p = write(corner, [data[(c.name, corner)] for c in todo], areas, conv, path, extra)
         print(f"[liberty] wrote {p}")
     total = time.time() - t0
     print(f"[liberty] total {total:.1f} s")

@@ -54,6 +54,12 @@ module ubm_dn_aoi21_x1 (A1, A2, B1, CLK, Y);
   always @*
     if (!CLK) Y_r = 1'b1;
     else if ((!((A1&A2)|B1)) === 1'b0) Y_r = 1'b0;
+  specify
+    (A1 *> Y) = (0.0347, 0.0347);
+    (A2 *> Y) = (0.0520, 0.0520);
+    (B1 *> Y) = (0.0290, 0.0290);
+    (CLK *> Y) = (0.0517, 0.0671);
+  endspecify
 endmodule
 
 module ubm_dn_nand4_x1 (A, B, C, D, CLK, Y);
@@ -65,6 +71,13 @@ module ubm_dn_nand4_x1 (A, B, C, D, CLK, Y);
   always @*
     if (!CLK) Y_r = 1'b1;
     else if ((!(A&B&C&D)) === 1'b0) Y_r = 1'b0;
+  specify
+    (A *> Y) = (0.0364, 0.0364);
+    (B *> Y) = (0.0686, 0.0686);
+    (C *> Y) = (0.0949, 0.0949);
+    (D *> Y) = (0.1108, 0.1108);
+    (CLK *> Y) = (0.0333, 0.1190);
+  endspecify
 endmodule
 
 module ubm_dn_nand6_x1 (A, B, C, D, E, F, CLK, Y);
@@ -76,6 +89,15 @@ module ubm_dn_nand6_x1 (A, B, C, D, E, F, CLK, Y);
   always @*
     if (!CLK) Y_r = 1'b1;
     else if ((!(A&B&C&D&E&F)) === 1'b0) Y_r = 1'b0;
+  specify
+    (A *> Y) = (0.0371, 0.0371);
+    (B *> Y) = (0.0778, 0.0778);
+    (C *> Y) = (0.1282, 0.1282);
+    (D *> Y) = (0.1757, 0.1757);
+    (E *> Y) = (0.2111, 0.2111);
+    (F *> Y) = (0.2293, 0.2293);
+    (CLK *> Y) = (0.0328, 0.2405);
+  endspecify
 endmodule
 
 module ubm_dn_nand8_x1 (A, B, C, D, E, F, G, H, CLK, Y);
@@ -87,6 +109,17 @@ module ubm_dn_nand8_x1 (A, B, C, D, E, F, G, H, CLK, Y);
   always @*
     if (!CLK) Y_r = 1'b1;
     else if ((!(A&B&C&D&E&F&G&H)) === 1'b0) Y_r = 1'b0;
+  specify
+    (A *> Y) = (0.0735, 0.0735);
+    (B *> Y) = (0.1148, 0.1148);
+    (C *> Y) = (0.1774, 0.1774);
+    (D *> Y) = (0.2353, 0.2353);
+    (E *> Y) = (0.2876, 0.2876);
+    (F *> Y) = (0.3351, 0.3351);
+    (G *> Y) = (0.3705, 0.3705);
+    (H *> Y) = (0.3887, 0.3887);
+    (CLK *> Y) = (0.0349, 0.4036);
+  endspecify
 endmodule
 
 module ubm_dp_oai21_x1 (A1, A2, B1, CLKB, Y);
@@ -98,6 +131,12 @@ module ubm_dp_oai21_x1 (A1, A2, B1, CLKB, Y);
   always @*
     if (CLKB) Y_r = 1'b0;
     else if ((!((A1|A2)&B1)) === 1'b1) Y_r = 1'b1;
+  specify
+    (A1 *> Y) = (0.0959, 0.0959);
+    (A2 *> Y) = (0.0720, 0.0720);
+    (B1 *> Y) = (0.0527, 0.0527);
+    (CLKB *> Y) = (0.1100, 0.0572);
+  endspecify
 endmodule
 
 module ubm_dp_nor4_x1 (A, B, C, D, CLKB, Y);
@@ -109,6 +148,13 @@ module ubm_dp_nor4_x1 (A, B, C, D, CLKB, Y);
   always @*
     if (CLKB) Y_r = 1'b0;
     else if ((!(A|B|C|D)) === 1'b1) Y_r = 1'b1;
+  specify
+    (A *> Y) = (0.1769, 0.1769);
+    (B *> Y) = (0.1497, 0.1497);
+    (C *> Y) = (0.1055, 0.1055);
+    (D *> Y) = (0.0499, 0.0499);
+    (CLKB *> Y) = (0.1883, 0.0279);
+  endspecify
 endmodule
 
 module ubm_dp_nor6_x1 (A, B, C, D, E, F, CLKB, Y);
@@ -120,6 +166,15 @@ module ubm_dp_nor6_x1 (A, B, C, D, E, F, CLKB, Y);
   always @*
     if (CLKB) Y_r = 1'b0;
     else if ((!(A|B|C|D|E|F)) === 1'b1) Y_r = 1'b1;
+  specify
+    (A *> Y) = (0.3755, 0.3755);
+    (B *> Y) = (0.3433, 0.3433);
+    (C *> Y) = (0.2825, 0.2825);
+    (D *> Y) = (0.2020, 0.2020);
+    (E *> Y) = (0.1298, 0.1298);
+    (F *> Y) = (0.0834, 0.0834);
+    (CLKB *> Y) = (0.3918, 0.0274);
+  endspecify
 endmodule
 
 module ubm_dp_nor8_x1 (A, B, C, D, E, F, G, H, CLKB, Y);
@@ -131,6 +186,17 @@ module ubm_dp_nor8_x1 (A, B, C, D, E, F, G, H, CLKB, Y);
   always @*
     if (CLKB) Y_r = 1'b0;
     else if ((!(A|B|C|D|E|F|G|H)) === 1'b1) Y_r = 1'b1;
+  specify
+    (A *> Y) = (0.6502, 0.6502);
+    (B *> Y) = (0.6180, 0.6180);
+    (C *> Y) = (0.5572, 0.5572);
+    (D *> Y) = (0.4765, 0.4765);
+    (E *> Y) = (0.4014, 0.4014);
+    (F *> Y) = (0.3468, 0.3468);
+    (G *> Y) = (0.3301, 0.3301);
+    (H *> Y) = (0.3366, 0.3366);
+    (CLKB *> Y) = (0.6735, 0.0301);
+  endspecify
 endmodule
 
 module ubm_pckbuf_x1 (CK, CLK, CLKB);
@@ -138,6 +204,10 @@ module ubm_pckbuf_x1 (CK, CLK, CLKB);
   output CLK, CLKB;
   assign CLK = CK;
   assign CLKB = !CK;
+  specify
+    (CK *> CLK) = (0.0579, 0.0643);
+    (CK *> CLKB) = (0.0482, 0.0510);
+  endspecify
 endmodule
 
 module ubm_carry4_st (G0, P0, G1, P1, G2, P2, G3, P3, CI, CO);

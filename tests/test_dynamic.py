@@ -1,0 +1,246 @@
+"""Dynamic (NORA) cells, electrical (issue #4): the Liberty data of the dynamic cells, droop
+inside the noise margin, and faults that must be seen: a damaged precharge, an N -> N
+cascade, a P/G swap in a 4-bit N,P,N,P chain (SPICE vs the Verilog models)."""
+import itertools
+import re
+
+import pytest
+
+from conftest import ROOT
+from ubmanch import cells, characterize as ch, dynchar, liberty
+
+CORNERS = ch.DEFAULT_CORNERS
+DYN = dynchar.CELLS_N + dynchar.CELLS_P
+
+
+@pytest.fixture(scope="session")
+def extracted(built):
+    return dynchar.ensure_extracted(DYN + ("ubm_pckbuf_x1",))
+
+
+@pytest.fixture(scope="session")
+def nm(extracted):
+    return dynchar.noise_margins(CORNERS)
+
+
+# ---------------------------------------------------------------- Liberty
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_liberty_dynamic_cells(corner):
+    lib = liberty.parse((liberty.VIEWS / f"{liberty.LIB_NAME}_{corner}.lib").read_text())
+    for n in DYN:
+        c = cells.get(n)
+        p = dynchar.pol(c)
+        cell = lib.group("cell", n)
+        assert cell is not None, f"{n} missing from the {corner} Liberty"
+        pins = {g.name: g for g in cell.groups_of("pin")}
+        assert set(pins) == set(c.inputs) | {c.clock} | set(c.outputs)
+        assert pins[c.clock].attrs.get("clock") == "true", f"{n}: clock pin not a clock"
+        assert 0 < float(pins[c.clock].attrs["capacitance"]) < 0.1
+        y = pins["Y"]
+        arcs = {t.attrs["related_pin"]: t for t in y.groups_of("timing")}
+        assert set(arcs) == set(c.inputs) | {c.clock}
+        ck = arcs[c.clock]
+        assert ck.attrs["timing_sense"] == "negative_unate" and ck.attrs["timing_type"] == "combinational"
+        for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            tab = ck.table(kind)
+            assert len(tab) == 7 and all(len(r) == 7 and all(v > 0 for v in r) for r in tab), (n, kind)
+        ev, other = ("fall", "rise") if p.n else ("rise", "fall")
+        for pin in c.inputs:
+            t = arcs[pin]
+            assert t.attrs["timing_sense"] == "negative_unate"
+            assert t.table(f"cell_{ev}") is not None and t.table(f"cell_{other}") is None, \
+                f"{n} {pin}: a data arc must time only the legal evaluate edge"
+            con = [g for g in pins[pin].groups_of("timing") if g.attrs.get("related_pin") == c.clock]
+            assert len(con) == 1 and con[0].attrs["timing_type"] == ("setup_rising" if p.n else "setup_falling")
+            tab = con[0].table("fall_constraint" if p.n else "rise_constraint")
+            assert tab is not None and len(tab) == 4 and all(len(r) == 4 for r in tab)
+        leaks = cell.groups_of("leakage_power")
+        assert len(leaks) == 2 ** (len(c.inputs) + 1)
+    buf = lib.group("cell", "ubm_pckbuf_x1")
+    pins = {g.name: g for g in buf.groups_of("pin")}
+    for out, sense in (("CLK", "positive_unate"), ("CLKB", "negative_unate")):
+        t = pins[out].group("timing")
+        assert t.attrs["related_pin"] == "CK" and t.attrs["timing_sense"] == sense
+        assert all(len(t.table(k)) == 7 for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"))
+
+
+def test_failed_point_is_named(extracted, tmp_path, monkeypatch):
+    """A run that stops names the cell, the arc and the table point."""
+    bad = tmp_path / "broken.spice"
+    bad.write_text(dynchar.netlist("ubm_dn_nand4_x1").read_text().replace("sg13_lv_nmos", "no_such_model"))
+    monkeypatch.setattr(dynchar, "netlist", lambda name: bad)
+    conv = ch.kit_conventions()
+    with pytest.raises(dynchar.DynError) as e:
+        dynchar.data_bench("ubm_dn_nand4_x1", "typ", conv, "A", {"B": 1, "C": 1, "D": 1}, [(2, 3)],
+                           str(tmp_path / "run"))
+    msg = str(e.value)
+    assert "ubm_dn_nand4_x1" in msg and "A->Y" in msg and f"slew={conv['index_1'][2]}" in msg \
+        and f"load={conv['index_2'][3]}" in msg, msg
+
+
+# ---------------------------------------------------------------- droop and noise margin
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_noise_margin_is_measured(nm, corner):
+    vdd = ch.CORNERS[corner].vdd
+    for side in ("N", "P"):
+        assert 0.1 * vdd < nm[corner][side]["margin"] < 0.6 * vdd, nm[corner][side]
+
+
+@pytest.mark.parametrize("name", DYN)
+def test_intact_droop_inside_margin(nm, name):
+    c = cells.get(name)
+    side = "N" if dynchar.pol(c).n else "P"
+    res = dynchar.droop_study(CORNERS, names=(name,), damaged=False)["intact"]
+    for corner in CORNERS:
+        r = res[(name, corner)]
+        assert r["droop"] < nm[corner][side]["margin"], f"{name} {corner}: droop {r}"
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_damaged_precharge_is_seen(nm, corner):
+    """nand8 without the precharge device of its top stack node (under A): Y shares charge
+    with that empty node. The damaged copy droops far more than the intact cell."""
+    c = cells.get("ubm_dn_nand8_x1")
+    net, _ = dynchar.damaged_netlist("ubm_dn_nand8_x1", "A", "B")
+    vec = {q: int(q == "A") for q in c.inputs}
+    intact = dynchar.droop_bench("ubm_dn_nand8_x1", corner, [vec])[0]["droop"]
+    damaged = dynchar.droop_bench("ubm_dn_nand8_x1", corner, [vec], net=net)[0]["droop"]
+    assert damaged > intact + 0.1, f"damaged {damaged:.3f} V vs intact {intact:.3f} V"
+
+
+# ---------------------------------------------------------------- cascades
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_nn_cascade_gives_wrong_carry(extracted, corner):
+    vdd = ch.CORNERS[corner].vdd
+    y1, y2 = dynchar.cascade_two(corner, legal=False)
+    assert y1 < vdd / 2, "first stage should evaluate (Y1 = !c1 = 0)"
+    assert y2 < vdd / 2, f"N -> N: Y2 = {y2:.3f} V; the Boolean value is 1, the race must have discharged it"
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_np_chain_gives_right_carry(extracted, corner):
+    vdd = ch.CORNERS[corner].vdd
+    y1, y2 = dynchar.cascade_two(corner, legal=True)
+    assert y1 < vdd / 2 and y2 > vdd / 2, f"N -> P: Y1 {y1:.3f} V, Y2 {y2:.3f} V; expected 0, 1"
+
+
+@pytest.fixture(scope="module")
+def verilog_good():
+    return dynchar.verilog_chain()
+
+
+def test_verilog_chain_is_boolean(verilog_good):
+    for v, got in zip(dynchar.CHAIN_VECTORS, verilog_good):
+        c = dynchar.carry(*v)
+        assert got == dict(C1N=1 - c[0], C2=c[1], C3N=1 - c[2], CO=c[3]), v
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_spice_chain_matches_verilog(extracted, verilog_good, corner):
+    rows = dynchar.spice_chain(corner)
+    for r, v in zip(rows, verilog_good):
+        assert r["got"] == v, f"{r['vector']}: SPICE {r['got']} ({r['volts']}) vs Verilog {v}"
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_pg_swap_is_seen(extracted, verilog_good, corner):
+    rows = dynchar.spice_chain(corner, swap_stage=2)
+    diff = [r["vector"] for r, v in zip(rows, verilog_good) if r["got"] != v]
+    assert diff, "P and G swapped on stage 2 gave the Verilog model's outputs on every vector"
+    assert ((0, 1, 1, 1), (0, 0, 0, 0), 0) in diff     # bit 2: P=1, G=0, carry in 0
+
+
+# ---------------------------------------------------------------- Liberty numbers vs the bench
+# The dynamic tables are not rebuilt in full here (the setup bisections alone cost ~15
+# CPU-min); instead, per cell, the evaluate clock arc and one data arc are re-simulated at
+# one table point, worst over every sensitising state, and must agree within TOL.
+
+TOL = 0.10
+POINT = (2, 5)          # off the diagonal, so swapped indexes are caught too
+
+
+def _lib_text(corner="typ"):
+    return (liberty.VIEWS / f"{liberty.LIB_NAME}_{corner}.lib").read_text()
+
+
+def dyn_resim(name, corner="typ"):
+    """{related pin: evaluate-edge delay (ns) at POINT}, worst over the sensitising states."""
+    c = cells.get(name)
+    p = dynchar.pol(c)
+    conv = ch.kit_conventions()
+    ev = p.edge(1 - p.ypre)
+    run = ROOT / "build" / "dyn" / "resim"
+    out = {}
+    worst = 0.0
+    for k, s in enumerate(dynchar.clock_states(c)):
+        r = dynchar.pulse_bench(name, corner, conv, c.clock, p.pre, {"Y": (ev, None)}, s, [POINT],
+                                str(run / f"{name}_{corner}_ck{k}"), f"{name} resim")
+        worst = max(worst, r[0][("Y", 1)]["delay"])
+    out[c.clock] = worst
+    pin, states = dynchar.data_arcs(c)[-1]
+    out[pin] = max(dynchar.data_bench(name, corner, conv, pin, s, [POINT],
+                                      str(run / f"{name}_{corner}_{pin}{k}"))[0]["delay"]
+                   for k, s in enumerate(states))
+    return ev, out
+
+
+def dyn_mismatches(text, name, ev, sim):
+    y = next(p for p in liberty.parse(text).group("cell", name).groups_of("pin") if p.name == "Y")
+    bad = []
+    for pin, v in sim.items():
+        t = next(t for t in y.groups_of("timing") if t.attrs["related_pin"] == pin)
+        got = t.table(f"cell_{ev}")[POINT[0]][POINT[1]]
+        if abs(got - v) > TOL * v:
+            bad.append(f"{name} {pin}->Y cell_{ev}{POINT}: table {got} vs simulated {v:.6g}")
+    return bad
+
+
+_DSIM = {}
+
+
+def dsim(name):
+    if name not in _DSIM:
+        _DSIM[name] = dyn_resim(name)
+    return _DSIM[name]
+
+
+@pytest.mark.parametrize("name", DYN)
+def test_dynamic_table_matches_simulation(extracted, name):
+    ev, sim = dsim(name)
+    assert not dyn_mismatches(_lib_text(), name, ev, sim)
+
+
+@pytest.mark.parametrize("name", DYN)
+def test_dynamic_halved_delay_is_caught(extracted, name):
+    ev, sim = dsim(name)
+    text = _lib_text()
+    c = cells.get(name)
+    start = text.index(f"  cell ({name}) {{")
+    start = text.index(f'related_pin : "{c.clock}";', text.index("pin (Y)", start))
+    start = text.index(f"cell_{ev} (", start)
+    vals = text.index("values (", start)
+    end = text.index(");", vals)
+    block = text[vals:end]
+    rows = re.findall(r'"([^"]*)"', block)
+    nums = rows[POINT[0]].split(", ")
+    nums[POINT[1]] = liberty.num(float(nums[POINT[1]]) / 2)
+    damaged = text[:vals] + block.replace(f'"{rows[POINT[0]]}"', f'"{", ".join(nums)}"', 1) + text[end:]
+    assert damaged != text
+    assert dyn_mismatches(damaged, name, ev, sim), "a halved clock-arc delay went unnoticed"
+
+
+def test_pckbuf_table_matches_simulation(extracted):
+    conv = ch.kit_conventions()
+    r = dynchar.pulse_bench("ubm_pckbuf_x1", "typ", conv, "CK", 0, {"CLK": ("rise", "fall"),
+                            "CLKB": ("fall", "rise")}, {}, [POINT],
+                            str(ROOT / "build" / "dyn" / "resim" / "pckbuf"), "pckbuf resim")[0]
+    cell = liberty.parse(_lib_text()).group("cell", "ubm_pckbuf_x1")
+    pins = {g.name: g for g in cell.groups_of("pin")}
+    for out, h_rise in (("CLK", 1), ("CLKB", 2)):
+        t = pins[out].group("timing")
+        for e, h in (("rise", h_rise), ("fall", 3 - h_rise)):
+            got, sim = t.table(f"cell_{e}")[POINT[0]][POINT[1]], r[(out, h)]["delay"]
+            assert abs(got - sim) <= TOL * sim, f"pckbuf CK->{out} cell_{e}: table {got} vs simulated {sim}"

@@ -38,20 +38,18 @@ Evaluate value:
 
 ## Pins
 
-Input capacitance: not characterised yet (dynamic-cell and slice characterisation land with issue #4).
+Input capacitance, pF: ours from views/ubmanch_<corner>.lib; the kit peer's from the kit Liberty and from our bench (reports/compare_kit.md, typ), each with the ratio ours typ / kit.
 
-| pin | direction |
-|---|---|
-| A | input |
-| B | input |
-| C | input |
-| D | input |
-| CLK | input |
-| Y | output |
-| VDD | power |
-| VSS | ground |
-
-Kit peer `sg13g2_nand4_1` input capacitance, typ (kit Liberty, pF): A 0.002871, B 0.00301, C 0.003029, D 0.002999.
+| pin | direction | C typ | C slow | kit lib C typ | ratio | kit, our bench C typ | ratio |
+|---|---|---|---|---|---|---|---|
+| A | input | 0.002695 | 0.002645 | 0.002871 | 0.94 |  |  |
+| B | input | 0.00255 | 0.0025 | 0.00301 | 0.85 |  |  |
+| C | input | 0.002708 | 0.002658 | 0.003029 | 0.89 |  |  |
+| D | input | 0.002449 | 0.002403 | 0.002999 | 0.82 |  |  |
+| CLK | input | 0.007703 | 0.007477 |  |  |  |  |
+| Y | output |  |  |  |  |  |  |
+| VDD | power |  |  |  |  |  |  |
+| VSS | ground |  |  |  |  |  |  |
 
 ## Area
 
@@ -61,9 +59,35 @@ Kit peer `sg13g2_nand4_1`: 10.89 um^2 (one row); ratio ours / kit 3.67.
 
 ## Delay and energy
 
-Not characterised yet (dynamic-cell and slice characterisation land with issue #4).
+Points (input transition ns, load pF): (0.0186, 0.001), (0.3294, 0.0648). Delay 50 % to 50 %, ns, from our Liberty (ngspice on the extracted layout). A data arc times only the legal evaluate edge; the clock arc has the evaluate edge and the precharge edge (see the cell's Liberty comments for the worst side state used).
 
-Kit peer `sg13g2_nand4_1` (kit Liberty) for reference:
+| arc | edge | point | typ | slow |
+|---|---|---|---|---|
+| CLK->Y | Y rise | (0.0186, 0.001) | 0.03331 | 0.04771 |
+| CLK->Y | Y rise | (0.3294, 0.0648) | 0.3964 | 0.5651 |
+| CLK->Y | Y fall | (0.0186, 0.001) | 0.119 | 0.1921 |
+| CLK->Y | Y fall | (0.3294, 0.0648) | 0.8322 | 1.332 |
+| A->Y | Y fall | (0.0186, 0.001) | 0.03638 | 0.05741 |
+| A->Y | Y fall | (0.3294, 0.0648) | 0.7598 | 1.193 |
+| B->Y | Y fall | (0.0186, 0.001) | 0.06856 | 0.111 |
+| B->Y | Y fall | (0.3294, 0.0648) | 0.7922 | 1.251 |
+| C->Y | Y fall | (0.0186, 0.001) | 0.09487 | 0.1543 |
+| C->Y | Y fall | (0.3294, 0.0648) | 0.8165 | 1.298 |
+| D->Y | Y fall | (0.0186, 0.001) | 0.1108 | 0.1802 |
+| D->Y | Y fall | (0.3294, 0.0648) | 0.8333 | 1.329 |
+
+| setup: least time from a data edge that is illegal in evaluate to the evaluate clock edge, ns, at the first point of the kit constraint index (fastest slews); negative: the data may move that long after the clock edge | typ | slow |
+|---|---|---|
+| A to CLK | -0.09375 | -0.1484 |
+| B to CLK | -0.08203 | -0.1289 |
+| C to CLK | -0.06641 | -0.1094 |
+| D to CLK | -0.05469 | -0.08984 |
+
+| leakage, mean of states (pW) | typ | slow |
+|---|---|---|
+| | 32.97 | 139.8 |
+
+Kit peer `sg13g2_nand4_1` (kit Liberty, static) for reference:
 
 | sg13g2_nand4_1 arc | point | delay rise typ | delay fall typ | delay rise slow | delay fall slow |
 |---|---|---|---|---|---|
@@ -71,3 +95,5 @@ Kit peer `sg13g2_nand4_1` (kit Liberty) for reference:
 | B->Y | (0.3294, 0.0648) | 0.3749 | 0.7012 | 0.5048 | 1.082 |
 | C->Y | (0.3294, 0.0648) | 0.379 | 0.6923 | 0.5103 | 1.083 |
 | D->Y | (0.3294, 0.0648) | 0.3822 | 0.6849 | 0.5147 | 1.083 |
+
+Noise margins, droop and the minimum clock frequency: reports/dynamic.md.

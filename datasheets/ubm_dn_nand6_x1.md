@@ -27,22 +27,20 @@ every other combination: Y = 1.
 
 ## Pins
 
-Input capacitance: not characterised yet (dynamic-cell and slice characterisation land with issue #4).
+Input capacitance, pF: ours from views/ubmanch_<corner>.lib; the kit peer's from the kit Liberty and from our bench (reports/compare_kit.md, typ), each with the ratio ours typ / kit.
 
-| pin | direction |
-|---|---|
-| A | input |
-| B | input |
-| C | input |
-| D | input |
-| E | input |
-| F | input |
-| CLK | input |
-| Y | output |
-| VDD | power |
-| VSS | ground |
-
-Kit peer `sg13g2_nand4_1` input capacitance, typ (kit Liberty, pF): A 0.002871, B 0.00301, C 0.003029, D 0.002999.
+| pin | direction | C typ | C slow | kit lib C typ | ratio | kit, our bench C typ | ratio |
+|---|---|---|---|---|---|---|---|
+| A | input | 0.002699 | 0.002682 | 0.002871 | 0.94 |  |  |
+| B | input | 0.002555 | 0.002514 | 0.00301 | 0.85 |  |  |
+| C | input | 0.002749 | 0.0027 | 0.003029 | 0.91 |  |  |
+| D | input | 0.002579 | 0.002529 | 0.002999 | 0.86 |  |  |
+| E | input | 0.002706 | 0.002656 |  |  |  |  |
+| F | input | 0.002459 | 0.002412 |  |  |  |  |
+| CLK | input | 0.01017 | 0.009889 |  |  |  |  |
+| Y | output |  |  |  |  |  |  |
+| VDD | power |  |  |  |  |  |  |
+| VSS | ground |  |  |  |  |  |  |
 
 ## Area
 
@@ -52,9 +50,41 @@ Kit peer `sg13g2_nand4_1`: 10.89 um^2 (one row); ratio ours / kit 5.67.
 
 ## Delay and energy
 
-Not characterised yet (dynamic-cell and slice characterisation land with issue #4).
+Points (input transition ns, load pF): (0.0186, 0.001), (0.3294, 0.0648). Delay 50 % to 50 %, ns, from our Liberty (ngspice on the extracted layout). A data arc times only the legal evaluate edge; the clock arc has the evaluate edge and the precharge edge (see the cell's Liberty comments for the worst side state used).
 
-Kit peer `sg13g2_nand4_1` (kit Liberty) for reference:
+| arc | edge | point | typ | slow |
+|---|---|---|---|---|
+| CLK->Y | Y rise | (0.0186, 0.001) | 0.03281 | 0.04673 |
+| CLK->Y | Y rise | (0.3294, 0.0648) | 0.3908 | 0.5601 |
+| CLK->Y | Y fall | (0.0186, 0.001) | 0.2405 | 0.3949 |
+| CLK->Y | Y fall | (0.3294, 0.0648) | 1.196 | 1.937 |
+| A->Y | Y fall | (0.0186, 0.001) | 0.03714 | 0.08583 |
+| A->Y | Y fall | (0.3294, 0.0648) | 0.9887 | 1.584 |
+| B->Y | Y fall | (0.0186, 0.001) | 0.07784 | 0.1354 |
+| B->Y | Y fall | (0.3294, 0.0648) | 1.039 | 1.668 |
+| C->Y | Y fall | (0.0186, 0.001) | 0.1282 | 0.2126 |
+| C->Y | Y fall | (0.3294, 0.0648) | 1.09 | 1.756 |
+| D->Y | Y fall | (0.0186, 0.001) | 0.1757 | 0.291 |
+| D->Y | Y fall | (0.3294, 0.0648) | 1.141 | 1.839 |
+| E->Y | Y fall | (0.0186, 0.001) | 0.2111 | 0.3494 |
+| E->Y | Y fall | (0.3294, 0.0648) | 1.181 | 1.903 |
+| F->Y | Y fall | (0.0186, 0.001) | 0.2293 | 0.3792 |
+| F->Y | Y fall | (0.3294, 0.0648) | 1.2 | 1.938 |
+
+| setup: least time from a data edge that is illegal in evaluate to the evaluate clock edge, ns, at the first point of the kit constraint index (fastest slews); negative: the data may move that long after the clock edge | typ | slow |
+|---|---|---|
+| A to CLK | -0.2031 | -0.332 |
+| B to CLK | -0.1836 | -0.3008 |
+| C to CLK | -0.1641 | -0.2734 |
+| D to CLK | -0.1445 | -0.2461 |
+| E to CLK | -0.125 | -0.2148 |
+| F to CLK | -0.1094 | -0.1953 |
+
+| leakage, mean of states (pW) | typ | slow |
+|---|---|---|
+| | 39.13 | 143.8 |
+
+Kit peer `sg13g2_nand4_1` (kit Liberty, static) for reference:
 
 | sg13g2_nand4_1 arc | point | delay rise typ | delay fall typ | delay rise slow | delay fall slow |
 |---|---|---|---|---|---|
@@ -62,3 +92,5 @@ Kit peer `sg13g2_nand4_1` (kit Liberty) for reference:
 | B->Y | (0.3294, 0.0648) | 0.3749 | 0.7012 | 0.5048 | 1.082 |
 | C->Y | (0.3294, 0.0648) | 0.379 | 0.6923 | 0.5103 | 1.083 |
 | D->Y | (0.3294, 0.0648) | 0.3822 | 0.6849 | 0.5147 | 1.083 |
+
+Noise margins, droop and the minimum clock frequency: reports/dynamic.md.

@@ -27,24 +27,22 @@ every other combination: Y = 1.
 
 ## Pins
 
-Input capacitance: not characterised yet (dynamic-cell and slice characterisation land with issue #4).
+Input capacitance, pF: ours from views/ubmanch_<corner>.lib; the kit peer's from the kit Liberty and from our bench (reports/compare_kit.md, typ), each with the ratio ours typ / kit.
 
-| pin | direction |
-|---|---|
-| A | input |
-| B | input |
-| C | input |
-| D | input |
-| E | input |
-| F | input |
-| G | input |
-| H | input |
-| CLK | input |
-| Y | output |
-| VDD | power |
-| VSS | ground |
-
-Kit peer `sg13g2_nand4_1` input capacitance, typ (kit Liberty, pF): A 0.002871, B 0.00301, C 0.003029, D 0.002999.
+| pin | direction | C typ | C slow | kit lib C typ | ratio | kit, our bench C typ | ratio |
+|---|---|---|---|---|---|---|---|
+| A | input | 0.002733 | 0.002846 | 0.002871 | 0.95 |  |  |
+| B | input | 0.002572 | 0.002665 | 0.00301 | 0.85 |  |  |
+| C | input | 0.002751 | 0.00274 | 0.003029 | 0.91 |  |  |
+| D | input | 0.002588 | 0.002547 | 0.002999 | 0.86 |  |  |
+| E | input | 0.00277 | 0.002721 |  |  |  |  |
+| F | input | 0.002609 | 0.002559 |  |  |  |  |
+| G | input | 0.002749 | 0.002699 |  |  |  |  |
+| H | input | 0.002497 | 0.002451 |  |  |  |  |
+| CLK | input | 0.01262 | 0.01228 |  |  |  |  |
+| Y | output |  |  |  |  |  |  |
+| VDD | power |  |  |  |  |  |  |
+| VSS | ground |  |  |  |  |  |  |
 
 ## Area
 
@@ -54,9 +52,47 @@ Kit peer `sg13g2_nand4_1`: 10.89 um^2 (one row); ratio ours / kit 7.33.
 
 ## Delay and energy
 
-Not characterised yet (dynamic-cell and slice characterisation land with issue #4).
+Points (input transition ns, load pF): (0.0186, 0.001), (0.3294, 0.0648). Delay 50 % to 50 %, ns, from our Liberty (ngspice on the extracted layout). A data arc times only the legal evaluate edge; the clock arc has the evaluate edge and the precharge edge (see the cell's Liberty comments for the worst side state used).
 
-Kit peer `sg13g2_nand4_1` (kit Liberty) for reference:
+| arc | edge | point | typ | slow |
+|---|---|---|---|---|
+| CLK->Y | Y rise | (0.0186, 0.001) | 0.03494 | 0.05011 |
+| CLK->Y | Y rise | (0.3294, 0.0648) | 0.3913 | 0.5626 |
+| CLK->Y | Y fall | (0.0186, 0.001) | 0.4036 | 0.6676 |
+| CLK->Y | Y fall | (0.3294, 0.0648) | 1.6 | 2.611 |
+| A->Y | Y fall | (0.0186, 0.001) | 0.07347 | 0.3357 |
+| A->Y | Y fall | (0.3294, 0.0648) | 1.218 | 2.033 |
+| B->Y | Y fall | (0.0186, 0.001) | 0.1148 | 0.3299 |
+| B->Y | Y fall | (0.3294, 0.0648) | 1.303 | 2.131 |
+| C->Y | Y fall | (0.0186, 0.001) | 0.1774 | 0.3432 |
+| C->Y | Y fall | (0.3294, 0.0648) | 1.38 | 2.246 |
+| D->Y | Y fall | (0.0186, 0.001) | 0.2353 | 0.4015 |
+| D->Y | Y fall | (0.3294, 0.0648) | 1.441 | 2.344 |
+| E->Y | Y fall | (0.0186, 0.001) | 0.2876 | 0.4806 |
+| E->Y | Y fall | (0.3294, 0.0648) | 1.496 | 2.434 |
+| F->Y | Y fall | (0.0186, 0.001) | 0.3351 | 0.559 |
+| F->Y | Y fall | (0.3294, 0.0648) | 1.547 | 2.517 |
+| G->Y | Y fall | (0.0186, 0.001) | 0.3705 | 0.6174 |
+| G->Y | Y fall | (0.3294, 0.0648) | 1.586 | 2.581 |
+| H->Y | Y fall | (0.0186, 0.001) | 0.3887 | 0.6472 |
+| H->Y | Y fall | (0.3294, 0.0648) | 1.606 | 2.615 |
+
+| setup: least time from a data edge that is illegal in evaluate to the evaluate clock edge, ns, at the first point of the kit constraint index (fastest slews); negative: the data may move that long after the clock edge | typ | slow |
+|---|---|---|
+| A to CLK | -0.3477 | -0.5742 |
+| B to CLK | -0.3203 | -0.5312 |
+| C to CLK | -0.2969 | -0.5 |
+| D to CLK | -0.2773 | -0.4688 |
+| E to CLK | -0.2539 | -0.4375 |
+| F to CLK | -0.2305 | -0.4062 |
+| G to CLK | -0.207 | -0.375 |
+| H to CLK | -0.1914 | -0.3555 |
+
+| leakage, mean of states (pW) | typ | slow |
+|---|---|---|
+| | 45.32 | 147.5 |
+
+Kit peer `sg13g2_nand4_1` (kit Liberty, static) for reference:
 
 | sg13g2_nand4_1 arc | point | delay rise typ | delay fall typ | delay rise slow | delay fall slow |
 |---|---|---|---|---|---|
@@ -64,3 +100,5 @@ Kit peer `sg13g2_nand4_1` (kit Liberty) for reference:
 | B->Y | (0.3294, 0.0648) | 0.3749 | 0.7012 | 0.5048 | 1.082 |
 | C->Y | (0.3294, 0.0648) | 0.379 | 0.6923 | 0.5103 | 1.083 |
 | D->Y | (0.3294, 0.0648) | 0.3822 | 0.6849 | 0.5147 | 1.083 |
+
+Noise margins, droop and the minimum clock frequency: reports/dynamic.md.

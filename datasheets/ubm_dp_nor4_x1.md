@@ -38,20 +38,18 @@ Evaluate value:
 
 ## Pins
 
-Input capacitance: not characterised yet (dynamic-cell and slice characterisation land with issue #4).
+Input capacitance, pF: ours from views/ubmanch_<corner>.lib; the kit peer's from the kit Liberty and from our bench (reports/compare_kit.md, typ), each with the ratio ours typ / kit.
 
-| pin | direction |
-|---|---|
-| A | input |
-| B | input |
-| C | input |
-| D | input |
-| CLKB | input |
-| Y | output |
-| VDD | power |
-| VSS | ground |
-
-Kit peer `sg13g2_nor4_1` input capacitance, typ (kit Liberty, pF): A 0.002987, B 0.003003, C 0.002972, D 0.002833.
+| pin | direction | C typ | C slow | kit lib C typ | ratio | kit, our bench C typ | ratio |
+|---|---|---|---|---|---|---|---|
+| A | input | 0.002373 | 0.002317 | 0.002987 | 0.79 |  |  |
+| B | input | 0.00258 | 0.002519 | 0.003003 | 0.86 |  |  |
+| C | input | 0.002453 | 0.002392 | 0.002972 | 0.83 |  |  |
+| D | input | 0.002616 | 0.002562 | 0.002833 | 0.92 |  |  |
+| CLKB | input | 0.009105 | 0.008839 |  |  |  |  |
+| Y | output |  |  |  |  |  |  |
+| VDD | power |  |  |  |  |  |  |
+| VSS | ground |  |  |  |  |  |  |
 
 ## Area
 
@@ -61,9 +59,35 @@ Kit peer `sg13g2_nor4_1`: 10.89 um^2 (one row); ratio ours / kit 3.67.
 
 ## Delay and energy
 
-Not characterised yet (dynamic-cell and slice characterisation land with issue #4).
+Points (input transition ns, load pF): (0.0186, 0.001), (0.3294, 0.0648). Delay 50 % to 50 %, ns, from our Liberty (ngspice on the extracted layout). A data arc times only the legal evaluate edge; the clock arc has the evaluate edge and the precharge edge (see the cell's Liberty comments for the worst side state used).
 
-Kit peer `sg13g2_nor4_1` (kit Liberty) for reference:
+| arc | edge | point | typ | slow |
+|---|---|---|---|---|
+| CLKB->Y | Y rise | (0.0186, 0.001) | 0.1883 | 0.2947 |
+| CLKB->Y | Y rise | (0.3294, 0.0648) | 1.213 | 1.878 |
+| CLKB->Y | Y fall | (0.0186, 0.001) | 0.02788 | 0.04134 |
+| CLKB->Y | Y fall | (0.3294, 0.0648) | 0.3561 | 0.5209 |
+| A->Y | Y rise | (0.0186, 0.001) | 0.1769 | 0.2786 |
+| A->Y | Y rise | (0.3294, 0.0648) | 1.214 | 1.875 |
+| B->Y | Y rise | (0.0186, 0.001) | 0.1497 | 0.236 |
+| B->Y | Y rise | (0.3294, 0.0648) | 1.184 | 1.825 |
+| C->Y | Y rise | (0.0186, 0.001) | 0.1055 | 0.1662 |
+| C->Y | Y rise | (0.3294, 0.0648) | 1.139 | 1.75 |
+| D->Y | Y rise | (0.0186, 0.001) | 0.04993 | 0.08128 |
+| D->Y | Y rise | (0.3294, 0.0648) | 1.082 | 1.657 |
+
+| setup: least time from a data edge that is illegal in evaluate to the evaluate clock edge, ns, at the first point of the kit constraint index (fastest slews); negative: the data may move that long after the clock edge | typ | slow |
+|---|---|---|
+| A to CLKB | -0.07812 | -0.1289 |
+| B to CLKB | -0.09766 | -0.1602 |
+| C to CLKB | -0.1211 | -0.1875 |
+| D to CLKB | -0.1406 | -0.2227 |
+
+| leakage, mean of states (pW) | typ | slow |
+|---|---|---|
+| | 50.31 | 816.1 |
+
+Kit peer `sg13g2_nor4_1` (kit Liberty, static) for reference:
 
 | sg13g2_nor4_1 arc | point | delay rise typ | delay fall typ | delay rise slow | delay fall slow |
 |---|---|---|---|---|---|
@@ -71,3 +95,5 @@ Kit peer `sg13g2_nor4_1` (kit Liberty) for reference:
 | B->Y | (0.3294, 0.0648) | 0.9542 | 0.3533 | 1.461 | 0.4826 |
 | C->Y | (0.3294, 0.0648) | 0.9542 | 0.3489 | 1.448 | 0.4768 |
 | D->Y | (0.3294, 0.0648) | 0.9395 | 0.3443 | 1.415 | 0.4698 |
+
+Noise margins, droop and the minimum clock frequency: reports/dynamic.md.

@@ -27,22 +27,20 @@ every other combination: Y = 0.
 
 ## Pins
 
-Input capacitance: not characterised yet (dynamic-cell and slice characterisation land with issue #4).
+Input capacitance, pF: ours from views/ubmanch_<corner>.lib; the kit peer's from the kit Liberty and from our bench (reports/compare_kit.md, typ), each with the ratio ours typ / kit.
 
-| pin | direction |
-|---|---|
-| A | input |
-| B | input |
-| C | input |
-| D | input |
-| E | input |
-| F | input |
-| CLKB | input |
-| Y | output |
-| VDD | power |
-| VSS | ground |
-
-Kit peer `sg13g2_nor4_1` input capacitance, typ (kit Liberty, pF): A 0.002987, B 0.003003, C 0.002972, D 0.002833.
+| pin | direction | C typ | C slow | kit lib C typ | ratio | kit, our bench C typ | ratio |
+|---|---|---|---|---|---|---|---|
+| A | input | 0.002379 | 0.002322 | 0.002987 | 0.80 |  |  |
+| B | input | 0.00257 | 0.00251 | 0.003003 | 0.86 |  |  |
+| C | input | 0.002469 | 0.00241 | 0.002972 | 0.83 |  |  |
+| D | input | 0.002614 | 0.002575 | 0.002833 | 0.92 |  |  |
+| E | input | 0.00247 | 0.002485 |  |  |  |  |
+| F | input | 0.002667 | 0.002797 |  |  |  |  |
+| CLKB | input | 0.01235 | 0.01201 |  |  |  |  |
+| Y | output |  |  |  |  |  |  |
+| VDD | power |  |  |  |  |  |  |
+| VSS | ground |  |  |  |  |  |  |
 
 ## Area
 
@@ -52,9 +50,41 @@ Kit peer `sg13g2_nor4_1`: 10.89 um^2 (one row); ratio ours / kit 5.67.
 
 ## Delay and energy
 
-Not characterised yet (dynamic-cell and slice characterisation land with issue #4).
+Points (input transition ns, load pF): (0.0186, 0.001), (0.3294, 0.0648). Delay 50 % to 50 %, ns, from our Liberty (ngspice on the extracted layout). A data arc times only the legal evaluate edge; the clock arc has the evaluate edge and the precharge edge (see the cell's Liberty comments for the worst side state used).
 
-Kit peer `sg13g2_nor4_1` (kit Liberty) for reference:
+| arc | edge | point | typ | slow |
+|---|---|---|---|---|
+| CLKB->Y | Y rise | (0.0186, 0.001) | 0.3918 | 0.6194 |
+| CLKB->Y | Y rise | (0.3294, 0.0648) | 1.801 | 2.805 |
+| CLKB->Y | Y fall | (0.0186, 0.001) | 0.02743 | 0.04048 |
+| CLKB->Y | Y fall | (0.3294, 0.0648) | 0.354 | 0.519 |
+| A->Y | Y rise | (0.0186, 0.001) | 0.3755 | 0.5964 |
+| A->Y | Y rise | (0.3294, 0.0648) | 1.806 | 2.807 |
+| B->Y | Y rise | (0.0186, 0.001) | 0.3433 | 0.5458 |
+| B->Y | Y rise | (0.3294, 0.0648) | 1.771 | 2.75 |
+| C->Y | Y rise | (0.0186, 0.001) | 0.2825 | 0.4502 |
+| C->Y | Y rise | (0.3294, 0.0648) | 1.706 | 2.648 |
+| D->Y | Y rise | (0.0186, 0.001) | 0.202 | 0.3419 |
+| D->Y | Y rise | (0.3294, 0.0648) | 1.62 | 2.516 |
+| E->Y | Y rise | (0.0186, 0.001) | 0.1298 | 0.293 |
+| E->Y | Y rise | (0.3294, 0.0648) | 1.533 | 2.39 |
+| F->Y | Y rise | (0.0186, 0.001) | 0.08345 | 0.2982 |
+| F->Y | Y rise | (0.3294, 0.0648) | 1.448 | 2.286 |
+
+| setup: least time from a data edge that is illegal in evaluate to the evaluate clock edge, ns, at the first point of the kit constraint index (fastest slews); negative: the data may move that long after the clock edge | typ | slow |
+|---|---|---|
+| A to CLKB | -0.1758 | -0.3086 |
+| B to CLKB | -0.1992 | -0.3398 |
+| C to CLKB | -0.2305 | -0.3828 |
+| D to CLKB | -0.2656 | -0.4258 |
+| E to CLKB | -0.293 | -0.4609 |
+| F to CLKB | -0.3203 | -0.5039 |
+
+| leakage, mean of states (pW) | typ | slow |
+|---|---|---|
+| | 49.69 | 1085 |
+
+Kit peer `sg13g2_nor4_1` (kit Liberty, static) for reference:
 
 | sg13g2_nor4_1 arc | point | delay rise typ | delay fall typ | delay rise slow | delay fall slow |
 |---|---|---|---|---|---|
@@ -62,3 +92,5 @@ Kit peer `sg13g2_nor4_1` (kit Liberty) for reference:
 | B->Y | (0.3294, 0.0648) | 0.9542 | 0.3533 | 1.461 | 0.4826 |
 | C->Y | (0.3294, 0.0648) | 0.9542 | 0.3489 | 1.448 | 0.4768 |
 | D->Y | (0.3294, 0.0648) | 0.9395 | 0.3443 | 1.415 | 0.4698 |
+
+Noise margins, droop and the minimum clock frequency: reports/dynamic.md.

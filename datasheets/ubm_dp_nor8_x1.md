@@ -27,24 +27,22 @@ every other combination: Y = 0.
 
 ## Pins
 
-Input capacitance: not characterised yet (dynamic-cell and slice characterisation land with issue #4).
+Input capacitance, pF: ours from views/ubmanch_<corner>.lib; the kit peer's from the kit Liberty and from our bench (reports/compare_kit.md, typ), each with the ratio ours typ / kit.
 
-| pin | direction |
-|---|---|
-| A | input |
-| B | input |
-| C | input |
-| D | input |
-| E | input |
-| F | input |
-| G | input |
-| H | input |
-| CLKB | input |
-| Y | output |
-| VDD | power |
-| VSS | ground |
-
-Kit peer `sg13g2_nor4_1` input capacitance, typ (kit Liberty, pF): A 0.002987, B 0.003003, C 0.002972, D 0.002833.
+| pin | direction | C typ | C slow | kit lib C typ | ratio | kit, our bench C typ | ratio |
+|---|---|---|---|---|---|---|---|
+| A | input | 0.00242 | 0.002363 | 0.002987 | 0.81 |  |  |
+| B | input | 0.002614 | 0.002553 | 0.003003 | 0.87 |  |  |
+| C | input | 0.002503 | 0.002443 | 0.002972 | 0.84 |  |  |
+| D | input | 0.002636 | 0.002597 | 0.002833 | 0.93 |  |  |
+| E | input | 0.002501 | 0.002516 |  |  |  |  |
+| F | input | 0.002668 | 0.002793 |  |  |  |  |
+| G | input | 0.002619 | 0.002633 |  |  |  |  |
+| H | input | 0.002844 | 0.00278 |  |  |  |  |
+| CLKB | input | 0.01563 | 0.01521 |  |  |  |  |
+| Y | output |  |  |  |  |  |  |
+| VDD | power |  |  |  |  |  |  |
+| VSS | ground |  |  |  |  |  |  |
 
 ## Area
 
@@ -54,9 +52,47 @@ Kit peer `sg13g2_nor4_1`: 10.89 um^2 (one row); ratio ours / kit 7.33.
 
 ## Delay and energy
 
-Not characterised yet (dynamic-cell and slice characterisation land with issue #4).
+Points (input transition ns, load pF): (0.0186, 0.001), (0.3294, 0.0648). Delay 50 % to 50 %, ns, from our Liberty (ngspice on the extracted layout). A data arc times only the legal evaluate edge; the clock arc has the evaluate edge and the precharge edge (see the cell's Liberty comments for the worst side state used).
 
-Kit peer `sg13g2_nor4_1` (kit Liberty) for reference:
+| arc | edge | point | typ | slow |
+|---|---|---|---|---|
+| CLKB->Y | Y rise | (0.0186, 0.001) | 0.6735 | 1.068 |
+| CLKB->Y | Y rise | (0.3294, 0.0648) | 2.463 | 3.853 |
+| CLKB->Y | Y fall | (0.0186, 0.001) | 0.0301 | 0.04498 |
+| CLKB->Y | Y fall | (0.3294, 0.0648) | 0.3563 | 0.5219 |
+| A->Y | Y rise | (0.0186, 0.001) | 0.6502 | 1.036 |
+| A->Y | Y rise | (0.3294, 0.0648) | 2.472 | 3.86 |
+| B->Y | Y rise | (0.0186, 0.001) | 0.618 | 0.9852 |
+| B->Y | Y rise | (0.3294, 0.0648) | 2.437 | 3.803 |
+| C->Y | Y rise | (0.0186, 0.001) | 0.5572 | 0.8896 |
+| C->Y | Y rise | (0.3294, 0.0648) | 2.372 | 3.701 |
+| D->Y | Y rise | (0.0186, 0.001) | 0.4765 | 0.7812 |
+| D->Y | Y rise | (0.3294, 0.0648) | 2.286 | 3.569 |
+| E->Y | Y rise | (0.0186, 0.001) | 0.4014 | 0.7321 |
+| E->Y | Y rise | (0.3294, 0.0648) | 2.197 | 3.441 |
+| F->Y | Y rise | (0.0186, 0.001) | 0.3468 | 0.736 |
+| F->Y | Y rise | (0.3294, 0.0648) | 2.1 | 3.327 |
+| G->Y | Y rise | (0.0186, 0.001) | 0.3301 | 0.7447 |
+| G->Y | Y rise | (0.3294, 0.0648) | 1.991 | 3.239 |
+| H->Y | Y rise | (0.0186, 0.001) | 0.3366 | 0.7557 |
+| H->Y | Y rise | (0.3294, 0.0648) | 1.902 | 3.212 |
+
+| setup: least time from a data edge that is illegal in evaluate to the evaluate clock edge, ns, at the first point of the kit constraint index (fastest slews); negative: the data may move that long after the clock edge | typ | slow |
+|---|---|---|
+| A to CLKB | -0.332 | -0.6016 |
+| B to CLKB | -0.3555 | -0.6328 |
+| C to CLKB | -0.3906 | -0.668 |
+| D to CLKB | -0.4258 | -0.7109 |
+| E to CLKB | -0.457 | -0.75 |
+| F to CLKB | -0.4883 | -0.7891 |
+| G to CLKB | -0.5234 | -0.8398 |
+| H to CLKB | -0.5664 | -0.8984 |
+
+| leakage, mean of states (pW) | typ | slow |
+|---|---|---|
+| | 49.64 | 1357 |
+
+Kit peer `sg13g2_nor4_1` (kit Liberty, static) for reference:
 
 | sg13g2_nor4_1 arc | point | delay rise typ | delay fall typ | delay rise slow | delay fall slow |
 |---|---|---|---|---|---|
@@ -64,3 +100,5 @@ Kit peer `sg13g2_nor4_1` (kit Liberty) for reference:
 | B->Y | (0.3294, 0.0648) | 0.9542 | 0.3533 | 1.461 | 0.4826 |
 | C->Y | (0.3294, 0.0648) | 0.9542 | 0.3489 | 1.448 | 0.4768 |
 | D->Y | (0.3294, 0.0648) | 0.9395 | 0.3443 | 1.415 | 0.4698 |
+
+Noise margins, droop and the minimum clock frequency: reports/dynamic.md.

@@ -30,19 +30,17 @@ Evaluate value:
 
 ## Pins
 
-Input capacitance: not characterised yet (dynamic-cell and slice characterisation land with issue #4).
+Input capacitance, pF: ours from views/ubmanch_<corner>.lib; the kit peer's from the kit Liberty and from our bench (reports/compare_kit.md, typ), each with the ratio ours typ / kit.
 
-| pin | direction |
-|---|---|
-| A1 | input |
-| A2 | input |
-| B1 | input |
-| CLKB | input |
-| Y | output |
-| VDD | power |
-| VSS | ground |
-
-Kit peer `sg13g2_o21ai_1` input capacitance, typ (kit Liberty, pF): A1 0.003372, A2 0.003341, B1 0.00321.
+| pin | direction | C typ | C slow | kit lib C typ | ratio | kit, our bench C typ | ratio |
+|---|---|---|---|---|---|---|---|
+| A1 | input | 0.002598 | 0.002538 | 0.003372 | 0.77 |  |  |
+| A2 | input | 0.00264 | 0.00258 | 0.003341 | 0.79 |  |  |
+| B1 | input | 0.002538 | 0.002479 | 0.00321 | 0.79 |  |  |
+| CLKB | input | 0.005315 | 0.005122 |  |  |  |  |
+| Y | output |  |  |  |  |  |  |
+| VDD | power |  |  |  |  |  |  |
+| VSS | ground |  |  |  |  |  |  |
 
 ## Area
 
@@ -52,12 +50,37 @@ Kit peer `sg13g2_o21ai_1`: 9.072 um^2 (one row); ratio ours / kit 3.20.
 
 ## Delay and energy
 
-Not characterised yet (dynamic-cell and slice characterisation land with issue #4).
+Points (input transition ns, load pF): (0.0186, 0.001), (0.3294, 0.0648). Delay 50 % to 50 %, ns, from our Liberty (ngspice on the extracted layout). A data arc times only the legal evaluate edge; the clock arc has the evaluate edge and the precharge edge (see the cell's Liberty comments for the worst side state used).
 
-Kit peer `sg13g2_o21ai_1` (kit Liberty) for reference:
+| arc | edge | point | typ | slow |
+|---|---|---|---|---|
+| CLKB->Y | Y rise | (0.0186, 0.001) | 0.11 | 0.1698 |
+| CLKB->Y | Y rise | (0.3294, 0.0648) | 0.7585 | 1.157 |
+| CLKB->Y | Y fall | (0.0186, 0.001) | 0.05718 | 0.09181 |
+| CLKB->Y | Y fall | (0.3294, 0.0648) | 0.4911 | 0.7346 |
+| A1->Y | Y rise | (0.0186, 0.001) | 0.0959 | 0.1493 |
+| A1->Y | Y rise | (0.3294, 0.0648) | 0.7481 | 1.132 |
+| A2->Y | Y rise | (0.0186, 0.001) | 0.07197 | 0.1116 |
+| A2->Y | Y rise | (0.3294, 0.0648) | 0.7286 | 1.093 |
+| B1->Y | Y rise | (0.0186, 0.001) | 0.0527 | 0.07975 |
+| B1->Y | Y rise | (0.3294, 0.0648) | 0.533 | 0.7753 |
+
+| setup: least time from a data edge that is illegal in evaluate to the evaluate clock edge, ns, at the first point of the kit constraint index (fastest slews); negative: the data may move that long after the clock edge | typ | slow |
+|---|---|---|
+| A1 to CLKB | -0.05078 | -0.07422 |
+| A2 to CLKB | -0.06641 | -0.09766 |
+| B1 to CLKB | -0.03516 | -0.05078 |
+
+| leakage, mean of states (pW) | typ | slow |
+|---|---|---|
+| | 68.39 | 695.1 |
+
+Kit peer `sg13g2_o21ai_1` (kit Liberty, static) for reference:
 
 | sg13g2_o21ai_1 arc | point | delay rise typ | delay fall typ | delay rise slow | delay fall slow |
 |---|---|---|---|---|---|
 | A1->Y | (0.3294, 0.0648) | 0.6266 | 0.4446 | 0.9082 | 0.6638 |
 | A2->Y | (0.3294, 0.0648) | 0.646 | 0.4356 | 0.9151 | 0.65 |
 | B1->Y | (0.3294, 0.0648) | 0.4112 | 0.4507 | 0.548 | 0.6517 |
+
+Noise margins, droop and the minimum clock frequency: reports/dynamic.md.
