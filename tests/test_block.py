@@ -217,9 +217,13 @@ def test_timing_both_corners(S):
     if S["untimed"]:
         assert "Not timed: these masters of ours have no Liberty cell yet" in text
     if {"typ", "slow"} <= set(S["our_libs"]):
-        # with our Liberty the worst register path runs down the whole carry chain
+        # with our Liberty the static path runs down the whole chain, and the dynamic paths
+        # are timed from the precharge clock through a clock arc of a dynamic cell
         for corner in ("typ", "slow"):
-            assert S["timing_clk"][corner]["our_stages"] == block.BITS, S["timing_clk"][corner]
+            st, dy, wd = (S[f"timing_{t}"][corner] for t in ("static", "dyn", "wide"))
+            assert st and st["our_stages"] == block.BITS, st
+            assert dy and dy["our_stages"] == block.DYN_DISCRETE and dy["dyn_arcs"] >= 1, dy
+            assert wd and wd["dyn_arcs"] >= 1 and "u_wp8/Y" in (block.OUT / f"timing_wide_{corner}.txt").read_text()
     else:
         assert "no Liberty" in text        # the report must say the chain is not timed
 

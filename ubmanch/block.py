@@ -726,7 +726,8 @@ def _pin_access_md(agg, summary):
     return "\n".join(L)
 
 
-DYN_PATHS = {"dyn": "NORA chain, worst path through u_dy7/Y (bit 8 of the discrete N/P stages)",
+DYN_PATHS = {"static": "static chain, worst path through u_st15/Y (all 16 mirror stages)",
+             "dyn": "NORA chain, worst path through u_dy7/Y (bit 8 of the discrete N/P stages)",
              "wide": "wide gate, worst path through u_wp8/Y (dp_nor8 group propagate)"}
 
 
@@ -769,10 +770,11 @@ def _timing_md(tim, clk, summary, dyn=None):
         L += ["Worst path:", "", "```", w["path"], "```", ""]
         if clk.get(corner) and clk[corner]["path"] != w["path"]:
             L += ["Worst register/port path (group clk):", "", "```", clk[corner]["path"], "```", ""]
-        for tag, what in (dyn or {}).items():
-            d = dyn[tag].get(corner)
-            L += [f"Dynamic cells, {what}: the precharge clock (clk -> u_ckinv -> pckbuf -> CLK/CLKB "
-                  "pins) reaches Y through the clock arcs, the data through the evaluate-only data arcs.", ""]
+        for tag, what in DYN_PATHS.items():
+            d = (dyn or {}).get(tag, {}).get(corner)
+            L += [f"{what[0].upper()}{what[1:]}" + ("." if tag == "static" else
+                  ": the precharge clock (clk -> u_ckinv -> pckbuf -> CLK/CLKB pins) reaches Y through the "
+                  "clock arcs, the data through the evaluate-only data arcs."), ""]
             L += ["```", d["path"], "```", ""] if d else ["no path reported", ""]
     return "\n".join(L)
 

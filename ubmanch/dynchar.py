@@ -1311,7 +1311,8 @@ def pckbuf_fanout(corner, counts=(1, 2, 4, 8, 16, 32, 64), ck_slew=EDGE):
     c_p = max(pincap(n, "CLKB") for n in CELLS_P)
     ramp = _ramp_full(ck_slew, conv)
     lo, hi, mid = conv["slew_lo"] * vdd, conv["slew_hi"] * vdd, vdd / 2
-    body = [f"VCK CK 0 PWL(0 0 1n 0 {{1n+{ramp:.6e}}} {vdd:.6g} 6n {vdd:.6g} {{6n+{ramp:.6e}}} 0)",
+    # 15 ns halves: 64 loads at the slow corner need ~5 ns to pass 80 %
+    body = [f"VCK CK 0 PWL(0 0 1n 0 {{1n+{ramp:.6e}}} {vdd:.6g} 16n {vdd:.6g} {{16n+{ramp:.6e}}} 0)",
             "X1 CK CLK CLKB VDD VSS ubm_pckbuf_x1", "CA CLK 0 {ca}", "CB CLKB 0 {cb}"]
     points = []
     for n in counts:
@@ -1322,7 +1323,7 @@ def pckbuf_fanout(corner, counts=(1, 2, 4, 8, 16, 32, 64), ck_slew=EDGE):
                 post += [f"meas tran s_{o}{h} trig v({o}) val={a:.6g} {e}=1 targ v({o}) val={b:.6g} {e}=1",
                          f"meas tran t_{o}{h} when v({o})={mid:.6g} {e}=1"]
         post += [f"meas tran t_CK{h} when v(CK)={mid:.6g} {e}=1" for h, e in ((1, "rise"), (2, "fall"))]
-        points.append(dict(alter=dict(ca=n * c_n * 1e-12, cb=n * c_p * 1e-12), an="tran 2e-12 11n", post=post))
+        points.append(dict(alter=dict(ca=n * c_n * 1e-12, cb=n * c_p * 1e-12), an="tran 2e-12 31n", post=post))
     text = deck(f"pckbuf fanout {corner}", corner, [netlist("ubm_pckbuf_x1")], body, dict(ca=1e-15, cb=1e-15), points)
     where = [f"cell ubm_pckbuf_x1, fanout {n}, corner {corner}" for n in counts]
     vals = run_deck((text, OUT / "runs" / f"fanout_{corner}", where))
