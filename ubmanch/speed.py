@@ -123,12 +123,15 @@ def dn_aoi21(name, k=1.0, footless=False, **over):
 
 def dp_oai21(name, k=1.0, headless=False, **over):
     """ubm_dp_oai21 topology: Y = (A1|A2)&B1 evaluated high, predischarged low.
-    headless: the A1 (P) device's source on VDD, only the B1 (G) branch keeps the head."""
+    headless: the A2 (carry) device's source on VDD, only the B1 (G) branch keeps the head."""
     w = {a: v * k for a, v in P_X1.items()}
     w.update(over)
-    body = [mos("NY", "Y", "CLKB", "VSS", "n", w["wny"]), mos("NX", "x", "CLKB", "VSS", "n", w["wnx"]),
-            mos("P1", "VDD" if headless else "h", "A1", "x", "p", w["wp"]),
-            mos("P2", "x", "A2", "Y", "p", w["wp"]),
+    if headless:      # the carry device moves to the rail: VDD -A2- x -A1- Y (A1 = !P is on
+        # for a propagate, so A1 on the rail would hold x against its predischarge device)
+        stack = [mos("P2", "VDD", "A2", "x", "p", w["wp"]), mos("P1", "x", "A1", "Y", "p", w["wp"])]
+    else:
+        stack = [mos("P1", "h", "A1", "x", "p", w["wp"]), mos("P2", "x", "A2", "Y", "p", w["wp"])]
+    body = [mos("NY", "Y", "CLKB", "VSS", "n", w["wny"]), mos("NX", "x", "CLKB", "VSS", "n", w["wnx"])] + stack + [
             mos("P3", "h", "B1", "Y", "p", w["wp"]),
             mos("PH", "h", "CLKB", "VDD", "p", w["wh"] / 2 if headless else w["wh"])]
     return name, "A1 A2 B1 CLKB Y VDD VSS", body
@@ -204,13 +207,15 @@ def nora(n, k=1.0, footless=False, pr=1.0):
     return _widths(Chain(tag, True, defs, inst, nodes), _cell_width(defs))
 
 
-def domino(n, k=1.0, ki=None):
+def domino(n, k=1.0, ki=None, footless=False):
+    """footless: stages 1..n-1 (their carry input is an inverter of a precharged-high node)."""
     ki = ki or k
-    tag = f"domino_x{k:g}" + (f"_i{ki:g}" if ki != k else "")
-    defs = subckt(dn_aoi21("sn0", k)) + subckt(inv("si", ki))
+    tag = f"domino_x{k:g}" + (f"_i{ki:g}" if ki != k else "") + ("_fl" if footless else "")
+    defs = subckt(dn_aoi21("sn0", k)) + subckt(dn_aoi21("snf", k, footless=True)) + subckt(inv("si", ki))
     inst, nodes = [], []
     for i in range(n):
-        inst += [f"Xs{i} VDD c{i} VSS CLK d{i + 1} VDD VSS sn0", f"Xi{i} d{i + 1} c{i + 1} VDD VSS si"]
+        st = "snf" if footless and i else "sn0"
+        inst += [f"Xs{i} VDD c{i} VSS CLK d{i + 1} VDD VSS {st}", f"Xi{i} d{i + 1} c{i + 1} VDD VSS si"]
         nodes.append((f"c{i + 1}", "rise", 0))
     return _widths(Chain(tag, True, defs, inst, nodes), _cell_width(defs))
 
@@ -290,7 +295,7 @@ def make(option, n):
         pr = float(mod["p"][1:]) if "p" in mod else 1.0
         return nora(n, k, footless="fl" in f, pr=pr)
     if f[0] == "domino":
-        return domino(n, k, ki=float(mod["i"][1:]) if "i" in mod else None)
+        return domino(n, k, ki=float(mod["i"][1:]) if "i" in mod else None, footless="fl" in f)
     if f[0] == "manch":
         return manchester(n, k, group=int(mod["g"][1:]),
                           kpass=float(f[-1][4:]) if f[-1].startswith("pass") else None)
@@ -300,7 +305,7 @@ def make(option, n):
 OPTIONS = ["kit_1", "kit_2", "kit_a21o_1", "kit_a21o_2",
            "nora_x1", "nora_x2", "nora_x4", "nora_x8",
            "nora_x4_fl", "nora_x4_p2", "nora_x4_fl_p2",
-           "domino_x1", "domino_x4", "domino_x4_i8",
+           "nora_x8_fl", "domino_x1", "domino_x4", "domino_x4_i8", "domino_x4_fl",
            "manch_x2_g4", "manch_x4_g4", "manch_x4_g2", "manch_x4_g4_pass8"]
 
 
@@ -417,6 +422,39 @@ def simulate(options=OPTIONS, bits=BITS, corners=cl.CORNER_NAMES, procs=PROCS):
             d["delay"] = max(d["delay_clk"], d["delay_ci"])
             d["cycle"] = d["delay_clk"] + d["precharge"]
     return data
+
+
+def table(data, n=16, kit_ref=None):
+    """Markdown rows at n bits: ps/bit typ and slow, ratio vs the fastest kit chain at each corner,
+    slope 8 -> 16 bits, precharge, min cycle, energy and width per bit."""
+    opts = list(dict.fromkeys(k[0] for k in data))
+    best = {c: min(data[(o, n, c)]["delay"] for o in opts if o.startswith("kit_") and (o, n, c) in data)
+            for c in cl.CORNER_NAMES if any(o.startswith("kit_") and (o, n, c) in data for o in opts)}
+    L = ["| option | ps/bit typ | ps/bit slow | x vs best kit typ / slow | slope 8->16 typ ps/bit | "
+         "d_clk / d_ci typ ps | precharge typ / slow ps | min cycle typ ps | energy typ pJ/cycle (clock) | "
+         "W um/bit (clocked) |", "|---|---|---|---|---|---|---|---|---|---|"]
+    for o in opts:
+        t, s = data.get((o, n, "typ")), data.get((o, n, "slow"))
+        if not t or not s:
+            continue
+        t8 = data.get((o, 8, "typ"))
+        pb = lambda d: d["delay"] * 1e12 / n  # noqa: E731
+        dyn = "delay_clk" in t
+        L.append(f"| {o} | {pb(t):.1f} | {pb(s):.1f} | "
+                 f"{best['typ'] / t['delay']:.2f} / {best['slow'] / s['delay']:.2f} | "
+                 + (f"{(t['delay'] - t8['delay']) * 1e12 / (n - 8):.1f}" if t8 else "-") + " | "
+                 + (f"{t['delay_clk']*1e12:.0f} / {t['delay_ci']*1e12:.0f} | {t['precharge']*1e12:.0f} / "
+                    f"{s['precharge']*1e12:.0f} | {(t['delay_clk'] + t['precharge'])*1e12:.0f} | "
+                    f"{t['energy']*1e12:.3f} ({t['energy_clk']*1e12:.3f}) | "
+                    if dyn else f"- | - | - | {t['energy']*1e12:.3f} (-) | ")
+                 + f"{t['width']/n:.2f} ({t['width_clk']/n:.2f}) |")
+    return "\n".join(L)
+
+
+def load(path=None):
+    p = path or OUT / "results.json"
+    raw = json.loads(p.read_text())
+    return {(k.split("|")[0], int(k.split("|")[1]), k.split("|")[2]): v for k, v in raw.items()}
 
 
 def main(argv):
