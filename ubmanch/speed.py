@@ -66,8 +66,11 @@ INV_X1 = dict(wn=0.74, wp=1.12)
 
 # ---------------------------------------------------------------- devices
 
+_NF = {"scale": 1}           # finger-count multiplier of the option being built (make(): _nf<m>)
+
+
 def fingers(kind, w):
-    return max(1, math.ceil(w / FINGER[kind] - 1e-9))
+    return max(1, math.ceil(w / FINGER[kind] - 1e-9)) * _NF["scale"]
 
 
 def mos(name, d, g, s, kind, w, ng=None):
@@ -189,11 +192,16 @@ def _widths(chain, cellw):
     return chain
 
 
-def nora(n, k=1.0, footless=False, pr=1.0):
-    tag = f"nora_x{k:g}" + ("_fl" if footless else "") + (f"_p{pr:g}" if pr != 1 else "")
-    cells = [dn_aoi21("sn0", k), dp_oai21("sp0", k * pr)]
+def nora(n, k=1.0, footless=False, pr=1.0, lean=0):
+    """lean=m: precharge / predischarge devices of the output at x(k/m), of the inner node at x1
+    (less self-load on the carry node, slower precharge)."""
+    tag = f"nora_x{k:g}" + ("_fl" if footless else "") + (f"_p{pr:g}" if pr != 1 else "") \
+        + (f"_lp{lean}" if lean else "")
+    nl = dict(wpy=N_X1["wpy"] * k / lean, wpx=N_X1["wpx"]) if lean else {}
+    pl = dict(wny=P_X1["wny"] * k * pr / lean, wnx=P_X1["wnx"]) if lean else {}
+    cells = [dn_aoi21("sn0", k, **nl), dp_oai21("sp0", k * pr, **pl)]
     if footless:
-        cells += [dn_aoi21("snf", k, footless=True), dp_oai21("spf", k * pr, headless=True)]
+        cells += [dn_aoi21("snf", k, footless=True, **nl), dp_oai21("spf", k * pr, headless=True, **pl)]
     defs = sum((subckt(c) for c in cells), [])
     inst, nodes = [], []
     for i in range(n):
@@ -289,11 +297,14 @@ def make(option, n):
     if option.startswith("kit_"):
         return kit_chain(n, option)
     f = option.split("_")
+    _NF["scale"] = next((int(x[2:]) for x in f if x.startswith("nf")), 1)
+    f = [x for x in f if not x.startswith("nf")]
     k = float(f[1][1:])
     mod = {x[:1]: x for x in f[2:]}
     if f[0] == "nora":
         pr = float(mod["p"][1:]) if "p" in mod else 1.0
-        return nora(n, k, footless="fl" in f, pr=pr)
+        return nora(n, k, footless="fl" in f, pr=pr,
+                    lean=next((int(x[2:]) for x in f if x.startswith("lp")), 0))
     if f[0] == "domino":
         return domino(n, k, ki=float(mod["i"][1:]) if "i" in mod else None, footless="fl" in f)
     if f[0] == "manch":
@@ -305,8 +316,8 @@ def make(option, n):
 OPTIONS = ["kit_1", "kit_2", "kit_a21o_1", "kit_a21o_2",
            "nora_x1", "nora_x2", "nora_x4", "nora_x8",
            "nora_x4_fl", "nora_x4_p2", "nora_x4_fl_p2",
-           "nora_x8_fl", "domino_x1", "domino_x4", "domino_x4_i8", "domino_x4_fl",
-           "manch_x2_g4", "manch_x4_g4", "manch_x4_g2", "manch_x4_g4_pass8"]
+           "nora_x6_fl", "nora_x8_fl", "nora_x16_fl", "nora_x8_fl_p1.5", "nora_x8_fl_nf2", "nora_x8_fl_lp4", "nora_x16_fl_lp4", "nora_x8_fl_lp2", "nora_x6_fl_lp2", "nora_x12_fl_lp2", "nora_x16_fl_lp2", "domino_x1", "domino_x4", "domino_x4_i8", "domino_x4_fl",
+           "manch_x2_g4", "manch_x4_g4", "manch_x4_g2", "manch_x4_g4_pass8", "manch_x8_g2"]
 
 
 # ---------------------------------------------------------------- benches
