@@ -2,7 +2,8 @@
 needs to approach the 50 ps/bit target, against the kit's static chains.
 
     python -m ubmanch.speed               every option, typ and slow -> build/speed/results.json
-    python -m ubmanch.speed nora_x4 kit_1 only those options
+    python -m ubmanch.speed nora_x4 kit_1 only those options (merged into results.json)
+    python -m ubmanch.speed --table       the markdown table of reports/dyn_speed.md
 
 Benches only: hand-written SPICE of the cells (kit sg13_lv_nmos/pmos, junction
 geometry ad/as/pd/ps written the way the kit's own netlists write it, no wiring),
@@ -469,6 +470,9 @@ def load(path=None):
 
 
 def main(argv):
+    if argv[:1] == ["--table"]:           # the table of reports/dyn_speed.md from build/speed/results.json
+        print(table(load()))
+        return
     options = argv or OPTIONS
     t0 = time.time()
     data = simulate(options)
