@@ -60,6 +60,9 @@ GDS, extraction output and run folders are build products: never committed.
   (built or planned, with the reason). `cdl/<cell>.cdl` – hand-written CDL from the schematic.
 - `ubmanch/drc.py`, `lvs.py`, `xor.py`, `arrays.py`, `faults.py` – one check each, the
   abutment arrays, and the damaged copies that prove each check can fail.
+- `ubmanch/speed.py` – schematic benches of the dynamic carry speed study (sizes, footless,
+  domino, Manchester, kit drives), not in `make`: `python -m ubmanch.speed`; report
+  `reports/dyn_speed.md`, written by hand from `python -m ubmanch.speed --table`.
 
 ## The template
 
