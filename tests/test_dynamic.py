@@ -20,7 +20,17 @@ def extracted(built):
 
 @pytest.fixture(scope="session")
 def nm(extracted):
-    return dynchar.noise_margins(CORNERS)
+    """Noise margins, computed once per test run (one xdist worker computes, the others read)."""
+    import fcntl
+    import json
+    import os
+    cache = ROOT / "build" / "dyn" / f"nm_test.{os.getppid()}.json"
+    cache.parent.mkdir(parents=True, exist_ok=True)
+    with open(ROOT / "build" / "dyn" / ".nm.lock", "w") as fh:
+        fcntl.flock(fh, fcntl.LOCK_EX)
+        if not cache.exists():
+            cache.write_text(json.dumps(dynchar.noise_margins(CORNERS)))
+    return json.loads(cache.read_text())
 
 
 # ---------------------------------------------------------------- Liberty
@@ -95,19 +105,22 @@ def test_intact_droop_inside_margin(nm, name):
     res = dynchar.droop_study(CORNERS, names=(name,), damaged=False)["intact"]
     for corner in CORNERS:
         r = res[(name, corner)]
-        assert r["droop"] < nm[corner][side]["margin"], f"{name} {corner}: droop {r}"
+        assert r["droop"] < dynchar.DROOP_BUDGET_PART * nm[corner][side]["margin"], f"{name} {corner}: droop {r}"
 
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_damaged_precharge_is_seen(nm, corner):
     """nand8 without the precharge device of its top stack node (under A): Y shares charge
-    with that empty node. The damaged copy droops far more than the intact cell."""
+    with that empty node. The damaged copy droops past the droop budget (part of the noise
+    margin, dynchar.DROOP_BUDGET_PART); the intact cell stays inside it."""
     c = cells.get("ubm_dn_nand8_x1")
     net, _ = dynchar.damaged_netlist("ubm_dn_nand8_x1", "A", "B")
     vec = {q: int(q == "A") for q in c.inputs}
     intact = dynchar.droop_bench("ubm_dn_nand8_x1", corner, [vec])[0]["droop"]
     damaged = dynchar.droop_bench("ubm_dn_nand8_x1", corner, [vec], net=net)[0]["droop"]
     assert damaged > intact + 0.1, f"damaged {damaged:.3f} V vs intact {intact:.3f} V"
+    budget = dynchar.DROOP_BUDGET_PART * nm[corner]["N"]["margin"]
+    assert intact < budget < damaged, f"budget {budget:.3f} V: intact {intact:.3f} V, damaged {damaged:.3f} V"
 
 
 # ---------------------------------------------------------------- cascades

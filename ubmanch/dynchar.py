@@ -78,6 +78,8 @@ CELLS_N = ("ubm_dn_aoi21_x1", "ubm_dn_nand4_x1", "ubm_dn_nand6_x1", "ubm_dn_nand
 CELLS_P = ("ubm_dp_oai21_x1", "ubm_dp_nor4_x1", "ubm_dp_nor6_x1", "ubm_dp_nor8_x1")
 I_CRIT_PER_SQUARE = 100e-9     # A: constant-current threshold, per W/L
 SETUP_MARGIN_PART = 0.5        # setup: Y may droop by this part of the noise margin
+DROOP_BUDGET_PART = SETUP_MARGIN_PART   # charge sharing may use this part of the noise margin; the
+                               # rest is kept for coupling, supply bounce and leakage in evaluate
 SETUP_LO, SETUP_HI, SETUP_ITER = -3e-9, 5e-9, 11     # bisection bracket (s) and steps (~4 ps)
 DATA_CLK_SLEW = 0.0966         # ns, 20-80 clock edge in the data-arc bench (kit index_1[1])
 HOLD_OHM_ON, HOLD_OHM_OFF = 1e-3, 1e15
@@ -1395,21 +1397,24 @@ def report(corners=ch.DEFAULT_CORNERS, procs=None, path=REPORT):
           f"Half period {DROOP_HALF * 1e9:g} ns, edges {EDGE} ns 20-80. Vectors: every off state (<= 4 inputs), "
           "else every maximal off state and every prefix state. A negative droop: Y ends beyond its rail "
           "(clock and gate feedthrough).", "",
-          "| cell | corner | worst droop (V) | vector | noise margin (V) | inside |", "|---|---|---|---|---|---|"]
+          f"Droop budget: {DROOP_BUDGET_PART:g} x the noise margin (the rest is kept for coupling, supply "
+          "bounce and leakage; the Liberty setup constraint uses the same part).", "",
+          "| cell | corner | worst droop (V) | vector | noise margin (V) | inside the budget |", "|---|---|---|---|---|---|"]
     for n in CELLS_N + CELLS_P:
         for k in corners:
             r = dr["intact"][(n, k)]
             m = nm[k]["N" if pol(table.get(n)).n else "P"]["margin"]
-            L.append(f"| {n} | {k} | {r['droop']:.3f} | {r['vector']} | {m:.3f} | {'yes' if r['droop'] < m else 'NO'} |")
+            L.append(f"| {n} | {k} | {r['droop']:.3f} | {r['vector']} | {m:.3f} | {'yes' if r['droop'] < DROOP_BUDGET_PART * m else 'NO'} |")
     L += ["", "## Damaged copies: one precharge (P: predischarge) device removed", "",
           "The extracted netlist with the device that refills one stack node removed (node named by the two "
           "inputs around it). Vectors: 'all but bottom' (every input active except the bottom one, as in the "
           "issue) and the prefix vector that joins exactly the nodes above and at the damaged one to Y.", "",
-          "| cell | node | vector | corner | droop (V) | noise margin (V) | past the margin |", "|---|---|---|---|---|---|---|"]
+          "| cell | node | vector | corner | droop (V) | noise margin (V) | past the budget | past the margin |",
+          "|---|---|---|---|---|---|---|---|"]
     for r in dr["damaged"]:
         m = nm[r["corner"]]["N" if pol(table.get(r["cell"])).n else "P"]["margin"]
         L.append(f"| {r['cell']} | {r['node']} | {r['vector']} | {r['corner']} | {r['droop']:.3f} | {m:.3f} | "
-                 f"{'yes' if r['droop'] > m else 'no'} |")
+                 f"{'yes' if r['droop'] > DROOP_BUDGET_PART * m else 'no'} | {'yes' if r['droop'] > m else 'no'} |")
     L += ["", "## Leakage hold and minimum clock frequency", "",
           "Evaluate held with the network off (every maximal off state and the all-inactive state, applied in "
           "evaluate), Y precharged and driving its receiver; time until Y leaks past the noise margin (and half "
