@@ -56,13 +56,17 @@ def _load(cell, corner):
 
 # Dynamic cells against the nearest kit cell or composition of kit cells with the same
 # function (a path of kit stages: delays add, areas and energies add).
-DYN_PEERS = {
-    "ubm_dn_nand4_x1": ("sg13g2_nand4_1", ("sg13g2_nand4_1",)),
-    "ubm_dp_nor4_x1": ("sg13g2_nor4_1", ("sg13g2_nor4_1",)),
-    "ubm_dn_nand6_x1": ("nand4 + nand2 -> or2", ("sg13g2_nand4_1", "sg13g2_nand2_1", "sg13g2_or2_1")),
-    "ubm_dp_nor6_x1": ("nor4 + nor2 -> and2", ("sg13g2_nor4_1", "sg13g2_nor2_1", "sg13g2_and2_1")),
-    "ubm_dn_nand8_x1": ("2 x nand4 -> or2", ("sg13g2_nand4_1", "sg13g2_nand4_1", "sg13g2_or2_1")),
-    "ubm_dp_nor8_x1": ("2 x nor4 -> and2", ("sg13g2_nor4_1", "sg13g2_nor4_1", "sg13g2_and2_1")),
+DYN_PEERS = {   # cell: (label, the kit stages on the critical path, every kit cell used)
+    "ubm_dn_nand4_x1": ("sg13g2_nand4_1", ("sg13g2_nand4_1",), ("sg13g2_nand4_1",)),
+    "ubm_dp_nor4_x1": ("sg13g2_nor4_1", ("sg13g2_nor4_1",), ("sg13g2_nor4_1",)),
+    "ubm_dn_nand6_x1": ("nand4 + nand2 -> or2", ("sg13g2_nand4_1", "sg13g2_or2_1"),
+                        ("sg13g2_nand4_1", "sg13g2_nand2_1", "sg13g2_or2_1")),
+    "ubm_dp_nor6_x1": ("nor4 + nor2 -> and2", ("sg13g2_nor4_1", "sg13g2_and2_1"),
+                       ("sg13g2_nor4_1", "sg13g2_nor2_1", "sg13g2_and2_1")),
+    "ubm_dn_nand8_x1": ("2 x nand4 -> or2", ("sg13g2_nand4_1", "sg13g2_or2_1"),
+                        ("sg13g2_nand4_1", "sg13g2_nand4_1", "sg13g2_or2_1")),
+    "ubm_dp_nor8_x1": ("2 x nor4 -> and2", ("sg13g2_nor4_1", "sg13g2_and2_1"),
+                       ("sg13g2_nor4_1", "sg13g2_nor4_1", "sg13g2_and2_1")),
 }
 DYN_POINT = (3, 3)
 DYN_DIR = ROOT / "build" / "dyn"
@@ -82,13 +86,14 @@ def dynamic_section(corner, kdata, kinfo):
          "evaluate) and the clock -> Y evaluate arc; energy per evaluation = internal energy of the "
          "clock's evaluate and precharge edges with Y switching (clock-pin energy included), the output "
          "load's own CV^2 excluded as in every column. **kit**: a path of kit cells with the same "
-         "function; delay = sum of each stage's worst arc (rise or fall) at the same point, energy = sum "
-         "of each stage's rise + fall internal energy of its worst arc, area and leakage summed.", "",
+         "function; delay = sum over the critical path's stages of each one's worst arc (rise or fall) at the "
+         "same point, energy = sum over every kit cell of its worst arc's rise + fall internal energy "
+         "(every cell switches once), area and leakage summed over every kit cell.", "",
          "| cell | kit path | area ours / kit (um^2) | data->Y ours / kit (ns) | clock->Y ours (ns) | "
          "precharge ours (ns) | energy/eval ours / kit (pJ) | leakage mean ours / kit (pW) |",
          "|---|---|---|---|---|---|---|---|"]
     from .build import gds_path
-    for name, (label, parts) in DYN_PEERS.items():
+    for name, (label, path, parts) in DYN_PEERS.items():
         f = DYN_DIR / f"{name}_{corner}.json"
         if not f.exists():
             raise FileNotFoundError(f"{f} missing: run python -m ubmanch.liberty first")
@@ -100,7 +105,7 @@ def dynamic_section(corner, kdata, kinfo):
         e_ours = (ck[f"{ev}_power"][i][j] + ck[f"{re_}_power"][i][j]
                   + d["clock_power"]["rise"][i] + d["clock_power"]["fall"][i])
         k_delay = sum(max(_worst(kdata[(p, corner)]["arcs"], f"cell_{e}", i, j) for e in ("rise", "fall"))
-                      for p in parts)
+                      for p in path)
         k_energy = 0.0
         for p in parts:
             arcs = kdata[(p, corner)]["arcs"]
@@ -127,7 +132,7 @@ def run(step_check=False, corner="typ"):
     for p in peers:
         net = extract.extract_kit(p)
         targets.append(ch.kit_target(p, kinfo[p]["function"], net))
-    dyn_kit = sorted({k for _, parts in DYN_PEERS.values() for k in parts} - set(peers))
+    dyn_kit = sorted({k for _, _, parts in DYN_PEERS.values() for k in parts} - set(peers))
     for p in dyn_kit:
         kinfo[p] = kit_lib_cell(klib, p)
         targets.append(ch.kit_target(p, kinfo[p]["function"], extract.extract_kit(p)))

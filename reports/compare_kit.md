@@ -16,7 +16,7 @@ Units: ns, pF, pJ (internal energy per output edge), pW, um^2. Table points are 
 | C(A1) rise/fall avg | 0.00434763 | 0.00440784 | 0.00301392 |
 | C(A2) rise/fall avg | 0.00410652 | 0.00411005 | 0.00304949 |
 | C(B1) rise/fall avg | 0.00459298 | 0.00459988 | 0.00287829 |
-| leakage, mean of states | 75.7589 | 75.7629 | 114.477 |
+| leakage, mean of states | 75.7589 | 75.7609 | 114.477 |
 | leakage, worst state | 96.4604 | 96.4609 | |
 | A1->Y delay rise (0.0186, 0.001) [A2&!B1] | 0.0582211 | 0.0508573 | 0.0469064 |
 | A1->Y delay rise (0.3294, 0.0648) [A2&!B1] | 0.534071 | 0.523536 | 0.536899 |
@@ -33,7 +33,7 @@ Units: ns, pF, pJ (internal energy per output edge), pW, um^2. Table points are 
 | A1->Y transition fall (0.0186, 0.001) [A2&!B1] | 0.0399759 | 0.0334902 | 0.0275017 |
 | A1->Y transition fall (0.3294, 0.0648) [A2&!B1] | 0.388712 | 0.382862 | 0.40801 |
 | A1->Y transition fall (1.263, 0.18) [A2&!B1] | 1.05112 | 1.04655 | 1.18014 |
-| A1->Y internal energy fall (0.0186, 0.001) [A2&!B1] | 4.2096e-5 | -0.000246951 | 0.0031325 |
+| A1->Y internal energy fall (0.0186, 0.001) [A2&!B1] | 4.20959e-5 | -0.000246951 | 0.0031325 |
 | A1->Y internal energy fall (0.3294, 0.0648) [A2&!B1] | 1.13666e-5 | -0.000251616 | 0.00296748 |
 | A1->Y internal energy fall (1.263, 0.18) [A2&!B1] | 0.000463843 | 0.000205263 | 0.00299207 |
 | A1->Y internal energy rise + fall (0.0186, 0.001) | 0.0108362 | 0.009019 | 0.00758364 |
@@ -90,8 +90,8 @@ Units: ns, pF, pJ (internal energy per output edge), pW, um^2. Table points are 
 | C(A1) rise/fall avg | 0.00823693 | 0.00832836 | 0.00581309 |
 | C(A2) rise/fall avg | 0.00853417 | 0.00876313 | 0.00608046 |
 | C(B1) rise/fall avg | 0.00915725 | 0.00865804 | 0.00564011 |
-| leakage, mean of states | 151.528 | 151.514 | 228.945 |
-| leakage, worst state | 192.928 | 192.919 | |
+| leakage, mean of states | 151.522 | 151.517 | 228.945 |
+| leakage, worst state | 192.922 | 192.923 | |
 | A1->Y delay rise (0.0186, 0.001) [A2&!B1] | 0.0588253 | 0.0450419 | 0.0426879 |
 | A1->Y delay rise (0.3294, 0.0648) [A2&!B1] | 0.347843 | 0.33394 | 0.537448 |
 | A1->Y delay rise (1.263, 0.18) [A2&!B1] | 0.973518 | 0.959867 | 1.55229 |
@@ -164,8 +164,8 @@ Units: ns, pF, pJ (internal energy per output edge), pW, um^2. Table points are 
 | C(A1) rise/fall avg | 0.00469308 | 0.00458518 | 0.00337156 |
 | C(A2) rise/fall avg | 0.00425441 | 0.00491642 | 0.00334058 |
 | C(B1) rise/fall avg | 0.00459423 | 0.00510415 | 0.00320965 |
-| leakage, mean of states | 76.0124 | 69.1943 | 126.648 |
-| leakage, worst state | 129.371 | 92.4913 | |
+| leakage, mean of states | 76.0162 | 69.1927 | 126.648 |
+| leakage, worst state | 129.376 | 92.4871 | |
 | A1->Y delay rise (0.0186, 0.001) [!A2&B1] | 0.0631971 | 0.0729293 | 0.066851 |
 | A1->Y delay rise (0.3294, 0.0648) [!A2&B1] | 0.548076 | 0.614308 | 0.626579 |
 | A1->Y delay rise (1.263, 0.18) [!A2&B1] | 1.56075 | 1.69691 | 1.76604 |
@@ -238,8 +238,8 @@ Units: ns, pF, pJ (internal energy per output edge), pW, um^2. Table points are 
 | C(A1) rise/fall avg | 0.00829947 | 0.00458518 | 0.00337156 |
 | C(A2) rise/fall avg | 0.00875592 | 0.00491642 | 0.00334058 |
 | C(B1) rise/fall avg | 0.00935025 | 0.00510415 | 0.00320965 |
-| leakage, mean of states | 151.984 | 69.1943 | 126.648 |
-| leakage, worst state | 258.703 | 92.4913 | |
+| leakage, mean of states | 151.996 | 69.1927 | 126.648 |
+| leakage, worst state | 258.707 | 92.4871 | |
 | A1->Y delay rise (0.0186, 0.001) [!A2&B1] | 0.0612369 | 0.0729293 | 0.066851 |
 | A1->Y delay rise (0.3294, 0.0648) [!A2&B1] | 0.347929 | 0.614308 | 0.626579 |
 | A1->Y delay rise (1.263, 0.18) [!A2&B1] | 0.973624 | 1.69691 | 1.76604 |
@@ -255,9 +255,9 @@ Units: ns, pF, pJ (internal energy per output edge), pW, um^2. Table points are 
 | A1->Y transition fall (0.0186, 0.001) [!A2&B1] | 0.0320775 | 0.0328703 | 0.0269136 |
 | A1->Y transition fall (0.3294, 0.0648) [!A2&B1] | 0.217199 | 0.38905 | 0.402078 |
 | A1->Y transition fall (1.263, 0.18) [!A2&B1] | 0.615032 | 1.0602 | 1.13869 |
-| A1->Y internal energy fall (0.0186, 0.001) [!A2&B1] | -3.77845e-6 | -0.000447254 | 0.00478476 |
+| A1->Y internal energy fall (0.0186, 0.001) [!A2&B1] | -3.77846e-6 | -0.000447254 | 0.00478476 |
 | A1->Y internal energy fall (0.3294, 0.0648) [!A2&B1] | -0.000233454 | -0.00051447 | 0.00455651 |
-| A1->Y internal energy fall (1.263, 0.18) [!A2&B1] | 0.00063402 | -0.00016167 | 0.00464309 |
+| A1->Y internal energy fall (1.263, 0.18) [!A2&B1] | 0.000634021 | -0.00016167 | 0.00464309 |
 | A1->Y internal energy rise + fall (0.0186, 0.001) | 0.0230615 | 0.0110344 | 0.0099143 |
 | A1->Y internal energy rise + fall (0.3294, 0.0648) | 0.0232566 | 0.0111913 | 0.00946467 |
 | A1->Y internal energy rise + fall (1.263, 0.18) | 0.0253721 | 0.0119906 | 0.00968633 |
@@ -298,11 +298,26 @@ Units: ns, pF, pJ (internal energy per output edge), pW, um^2. Table points are 
 | B1->Y transition fall (0.3294, 0.0648) [A1&!A2] | 0.222601 | 0.389023 | 0.404849 |
 | B1->Y transition fall (1.263, 0.18) [A1&!A2] | 0.64904 | 1.06866 | 1.18574 |
 | B1->Y internal energy fall (0.0186, 0.001) [A1&!A2] | -5.5012e-5 | -0.000463031 | 0.00241514 |
-| B1->Y internal energy fall (0.3294, 0.0648) [A1&!A2] | -6.81993e-5 | -0.000356245 | 0.00256896 |
+| B1->Y internal energy fall (0.3294, 0.0648) [A1&!A2] | -6.81995e-5 | -0.000356245 | 0.00256896 |
 | B1->Y internal energy fall (1.263, 0.18) [A1&!A2] | 0.0015912 | 0.000214513 | 0.00277628 |
 | B1->Y internal energy rise + fall (0.0186, 0.001) | 0.0179483 | 0.00839568 | 0.00414078 |
 | B1->Y internal energy rise + fall (0.3294, 0.0648) | 0.0183648 | 0.00885725 | 0.00453293 |
 | B1->Y internal energy rise + fall (1.263, 0.18) | 0.0218667 | 0.00999328 | 0.00496846 |
+
+## Wide dynamic cells vs kit cells
+
+Same bench for both (Magic C+R extraction, ngspice, typ); point (3, 3) of the kit index. **ours**: evaluate delay = worst data -> Y arc (the legal evaluate edge, clock already in evaluate) and the clock -> Y evaluate arc; energy per evaluation = internal energy of the clock's evaluate and precharge edges with Y switching (clock-pin energy included), the output load's own CV^2 excluded as in every column. **kit**: a path of kit cells with the same function; delay = sum over the critical path's stages of each one's worst arc (rise or fall) at the same point, energy = sum over every kit cell of its worst arc's rise + fall internal energy (every cell switches once), area and leakage summed over every kit cell.
+
+| cell | kit path | area ours / kit (um^2) | data->Y ours / kit (ns) | clock->Y ours (ns) | precharge ours (ns) | energy/eval ours / kit (pJ) | leakage mean ours / kit (pW) |
+|---|---|---|---|---|---|---|---|
+| ubm_dn_nand4_x1 | sg13g2_nand4_1 | 39.9168 / 10.8864 | 0.83333 / 0.688632 | 0.832155 | 0.396404 | 0.015725 / 0.0138312 | 32.971 / 61.9105 |
+| ubm_dp_nor4_x1 | sg13g2_nor4_1 | 39.9168 / 10.8864 | 1.21431 / 0.952541 | 1.21279 | 0.356077 | 0.0187923 / 0.0140671 | 50.3147 / 45.6821 |
+| ubm_dn_nand6_x1 | nand4 + nand2 -> or2 | 61.6896 / 27.216 | 1.20041 / 1.03702 | 1.19644 | 0.390788 | 0.0260066 / 0.037916 | 39.1338 / 211.741 |
+| ubm_dp_nor6_x1 | nor4 + nor2 -> and2 | 61.6896 / 27.216 | 1.80644 / 1.30495 | 1.80088 | 0.354039 | 0.0306614 / 0.0379883 | 49.6904 / 214.953 |
+| ubm_dn_nand8_x1 | 2 x nand4 -> or2 | 79.8336 / 30.8448 | 1.60611 / 1.03702 | 1.59998 | 0.39133 | 0.0358597 / 0.043584 | 45.3205 / 215.062 |
+| ubm_dp_nor8_x1 | 2 x nor4 -> and2 | 79.8336 / 30.8448 | 2.47226 / 1.30495 | 2.4634 | 0.356251 | 0.0421309 / 0.04425 | 49.6401 / 206.672 |
+
+A dynamic cell also needs its clock phase each cycle and gives its result only in evaluate: the precharge time above is spent every cycle, and an N cell feeds only P cells.
 
 ## Notes
 
@@ -312,9 +327,9 @@ Units: ns, pF, pJ (internal energy per output edge), pW, um^2. Table points are 
 
 ## Runtimes
 
-Kit peers (3 cells, typ): 486 transient points in 23.4 s on 8 processes (20.7 points/s, 93 CPU-s).
+Kit peers (3 cells, typ): 1318 transient points in 42.0 s on 8 processes (31.4 points/s, 242 CPU-s).
 
-Library (`python -m ubmanch.liberty`): ubm_aoi21_x1, ubm_aoi21_x2, ubm_oai21_x1, ubm_oai21_x2 at typ, slow: 1296 transient points in 130.6 s of simulation on 2 processes (9.9 points/s); 133.7 s with extraction and writing. ngspice CPU time 225 s (0.17 s/point), so about 113 s of simulation on 2 free cores. The machine was shared with other jobs while this was measured.
+Library (`python -m ubmanch.liberty`): ubm_aoi21_x1, ubm_aoi21_x2, ubm_oai21_x1, ubm_oai21_x2 at typ, slow: 1296 transient points in 227.5 s of simulation on 8 processes (5.7 points/s); 234.5 s with extraction and writing. ngspice CPU time 256 s (0.20 s/point), so about 128 s of simulation on 2 free cores. The machine was shared with other jobs while this was measured.
 
 ## Time step check
 
