@@ -41,6 +41,7 @@ block: setup cells
 report: views
 	$(PY) -m ubmanch.compare --step-check
 	$(PY) -m ubmanch.carrylen
+	$(PY) -m ubmanch.dynchar
 
 clean:
 	rm -rf build

@@ -25,15 +25,19 @@ equivalence runs, the block flow at ~150 tool CPU-s), so about 10-15 minutes on 
 | `make views` | LEF (`views/ubmanch.lef`, SITE `ubm_dh`), Liberty from our ngspice runs on Magic-extracted layouts (`views/ubmanch_typ.lib`, `_slow.lib`), Verilog with specify (`views/ubmanch.v`), datasheets (`datasheets/<cell>.md`, picture in `build/datasheets/`) | `views/`, `datasheets/` |
 | `make check` / `make test` | everything below, ending with pytest's summary line | `build/`, pytest temp dirs |
 | `make block` | 16-bit carry chain placed and routed by OpenROAD between kit rows, pin-access report, merged GDS through kit DRC and LVS, OpenSTA at typ and slow | `build/block/`, `reports/pin_access.md`, `reports/block_timing.md` |
-| `make report` | our cells against their kit peers on the same extraction and bench; carry delay against length (4-64 bits) for static, CMOS dynamic and the kit chain | `reports/compare_kit.md`, `reports/carry_length.md`, `.png` |
+| `make report` | our cells against their kit peers on the same extraction and bench (static cells arc by arc; wide dynamic cells against kit nand4/nor4 and kit compositions); carry delay against length (4-64 bits) for static, CMOS dynamic and the kit chain; the dynamic cells' electrical report (noise margins, droop with and without a stack precharge device, leakage hold / minimum clock, cascades, pckbuf fanout) | `reports/compare_kit.md`, `reports/carry_length.md`, `.png`, `reports/dynamic.md` |
 
 What `make test` checks: kit DRC with zero errors (each cell alone, every ordered pair
 abutted in all R0/MY combinations, our double rows inside a kit R0/MX row stack with kit
 cells beside them); kit LVS of every layout against its hand CDL; a KLayout XOR of Activ,
 GatPoly and Metal1 against every kit cell; the template (height, rails, wells, pins on
 Metal1 with two on-grid access points, no Metal2); LEF pins equal to the drawn pins;
-committed LEF/Liberty/Verilog/datasheets equal to a rebuild; OpenSTA reading the Liberty;
-one arc per cell re-simulated within 10 %; Icarus runs of the Verilog models with live
+committed LEF/Verilog/datasheets and the static cells' Liberty equal to a rebuild; OpenSTA
+reading the Liberty; one arc per static cell, and per dynamic cell its evaluate clock arc,
+one data arc and the pckbuf arcs, re-simulated within 10 % (a full dynamic rebuild, with
+its bisected setup constraints, costs ~170 CPU-minutes: 10064 CPU-s measured, so it runs in
+`make views`, not in CI); the dynamic cells' droop inside its budget (half the noise
+margin) and a nand8 without one stack precharge device past it; Icarus runs of the Verilog models with live
 specify delays; the extracted netlists against the Verilog models in ngspice at typ and
 slow; the N/P cascade checker; the block flow. Every check has a planted fault that it
 must catch (spacing cut, removed contact, swapped inputs, cut inner node, moved LEF pin,
