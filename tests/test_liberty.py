@@ -27,7 +27,7 @@ def static_cells():
     """Static cells: their Liberty is rebuilt in full here. The dynamic cells' tables
     (bisected setup constraints, ~15 CPU-min) are re-simulated at sample points in
     tests/test_dynamic.py instead."""
-    return [c.name for c in liberty.cell_list() if c.style == "static"]
+    return [c.name for c in liberty.cell_list() if c.style == "static" or (c.style == "slice" and not c.clock)]
 
 
 REBUILT = ROOT / "build" / "views_check"
@@ -106,10 +106,11 @@ def resimulate(name, corner, pin):
     """cell_rise and cell_fall of name/pin at POINT: the worst over every sensitising state."""
     t = ch.ours(cells.get(name))
     conv = ch.kit_conventions()
-    sense, states = next((s, st) for p, s, st in ch.arcs(t.inputs, t.function) if p == pin)
+    sense, states = next((s, st) for p, s, st in ch.arcs(t.inputs, t.function, t.max_states) if p == pin)
     worst = {"rise": 0.0, "fall": 0.0}
     for k, s in enumerate(states):
-        b = ch.Bench(t.name, t.subckt, t.netlist, t.ports, pin, t.output, sense, s, corner, (POINT,))
+        b = ch.Bench(t.name, t.subckt, t.netlist, t.ports, pin, t.output, sense, s, corner, (POINT,),
+                     settle_extra=t.settle_extra)
         r = ch._run((b, conv, str(ROOT / "build" / "char" / "resim" / f"{name}_{corner}_{pin}_{k}_{os.getpid()}")))[0]
         for e in worst:
             worst[e] = max(worst[e], r[e]["delay"])
@@ -133,8 +134,8 @@ _SIM = {}
 
 
 def sim_for(name, corner):
-    c = cells.get(name)
-    pin = ch.arcs(c.inputs, c.function)[-1][0]      # the arc with the most side-input states
+    t = ch.ours(cells.get(name))
+    pin = ch.arcs(t.inputs, t.function, t.max_states)[-1][0]      # the arc with the most side-input states
     if (name, corner) not in _SIM:
         _SIM[(name, corner)] = (pin, resimulate(name, corner, pin))
     return _SIM[(name, corner)]

@@ -89,6 +89,19 @@ TABLE = [
 ]
 
 
+def logic_function(cell: Cell) -> str:
+    """The Boolean function of the output: the table's, or for a slice the stages' functions
+    composed along the carry (stage i: A1 = P<i>, A2 = carry in, B1 = G<i>)."""
+    if cell.style != "slice":
+        return cell.function
+    carry = "CI"
+    for i, st in enumerate(cell.stages):
+        f = get(st).function
+        sub = {"A1": f"P{i}", "A2": f"({carry})", "B1": f"G{i}"}
+        carry = re.sub(r"\b(A1|A2|B1)\b", lambda m: sub[m.group(1)], f)
+    return carry
+
+
 def read_cdl(path: Path):
     """(ports, devices) of the one .SUBCKT in a hand-written CDL file."""
     lines, cur = [], ""
@@ -165,7 +178,7 @@ def validate(cell: Cell, grid_um: float = 0.005):
 
 # Views that cannot yet serve every built style, and why (printed, never silent).
 VIEW_PENDING = {
-    "liberty": ({"bi_n", "bi_p", "slice"}, "slice (issue #4) and BiCMOS (issue #7) characterisation not yet"),
+    "liberty": ({"bi_n", "bi_p", "slice_dyn"}, "dynamic slice (issue #4) and BiCMOS (issue #7) characterisation not yet"),
 }
 
 
@@ -176,7 +189,7 @@ def cells(built_only=True, view=None):
     out = [c for c in TABLE if c.built or not built_only]
     if view in VIEW_PENDING:
         styles, _ = VIEW_PENDING[view]
-        out = [c for c in out if c.style not in styles]
+        out = [c for c in out if view_style(c) not in styles]
     return out
 
 
@@ -185,7 +198,12 @@ def pending(view):
     if view not in VIEW_PENDING:
         return []
     styles, why = VIEW_PENDING[view]
-    return [(c.name, why) for c in cells() if c.style in styles]
+    return [(c.name, why) for c in cells() if view_style(c) in styles]
+
+
+def view_style(c):
+    """The style a view sees: a slice with a clock is a dynamic slice."""
+    return "slice_dyn" if c.style == "slice" and c.clock else c.style
 
 
 def get(name: str) -> Cell:

@@ -54,6 +54,7 @@ STEP_MIN = 0.5e-12
 STEP_MAX = 200e-12
 SETTLE_BASE = 0.3e-9        # s after the input ramp, plus:
 SETTLE_NS_PER_PF = 40.0    # half-period allowance for the load, checked by SETTLED
+SLICE_SETTLE = 1.5e-9      # s more per half period for a 4-stage slice's slow tail
 SETTLED = 0.02             # output must be within 2 % of a rail at each half-period end
 
 
@@ -121,8 +122,9 @@ def logic(function, values):
     return int(eval(py))  # noqa: S307 - our own cell table
 
 
-def arcs(inputs, function):
-    """[(pin, sense, [side states])]; a state is a dict of the other inputs."""
+def arcs(inputs, function, max_states=0):
+    """[(pin, sense, [side states])]; a state is a dict of the other inputs. With max_states,
+    only the first that many sensitising states of each pin are kept."""
     out = []
     for pin in inputs:
         others = [p for p in inputs if p != pin]
@@ -135,7 +137,7 @@ def arcs(inputs, function):
                 senses.add("positive_unate" if hi > lo else "negative_unate")
         if len(senses) != 1:
             raise CharError(f"pin {pin} of {function}: non-unate or no arc ({senses})")
-        out.append((pin, senses.pop(), states))
+        out.append((pin, senses.pop(), states[:max_states] if max_states else states))
     return out
 
 
@@ -158,16 +160,17 @@ class Bench:
     corner: str
     points: tuple      # ((i, j), ...)
     step_scale: float = 1.0
+    settle_extra: float = 0.0  # s added to each half period (deep cells: a slice's 4 stages)
 
 
 def _ramp(slew, conv):
     return slew / (conv["slew_hi"] - conv["slew_lo"])
 
 
-def _times(slew, load, conv):
+def _times(slew, load, conv, extra=0.0):
     ramp = _ramp(slew, conv) * 1e-9
     t0 = 0.1e-9
-    th = ramp + SETTLE_BASE + SETTLE_NS_PER_PF * load * 1e-9
+    th = ramp + SETTLE_BASE + extra + SETTLE_NS_PER_PF * load * 1e-9
     return t0, ramp, th
 
 
@@ -197,7 +200,7 @@ def _deck(b: Bench, conv):
     neg = b.sense == "negative_unate"
     for k, (i, j) in enumerate(b.points):
         slew, load = conv["index_1"][i], conv["index_2"][j]
-        t0, ramp, th = _times(slew, load, conv)
+        t0, ramp, th = _times(slew, load, conv, b.settle_extra)
         stop = t0 + 2 * th
         lines += [f"echo @@PT {k}",
                   f"alterparam ramp={ramp:.6e}", f"alterparam cl={load*1e-12:.6e}",
@@ -263,7 +266,7 @@ def _run(args):
             rail = c.vdd if eout == "rise" else 0.0
             if abs(yend - rail) > SETTLED * c.vdd:
                 raise CharError(f"{where}: output {eout} did not settle (V={yend:.4g} at half-period end)")
-            _, _, th = _times(conv["index_1"][i], conv["index_2"][j], conv)
+            _, _, th = _times(conv["index_1"][i], conv["index_2"][j], conv, b.settle_extra)
             e = -c.vdd * vals[f"q{h}"] + c.vdd * vals["i0"] * th   # J, static (DC, before the pulse) removed
             if eout == "rise":     # the charge that went into the load came from VDD
                 e -= conv["index_2"][j] * 1e-12 * c.vdd * (vals[f"y{h}"] - vals[f"y{h-1}"])
@@ -319,6 +322,8 @@ class Target:
     inputs: tuple
     output: str
     function: str
+    max_states: int = 0       # keep only this many sensitising states per pin (0: all)
+    settle_extra: float = 0.0  # s added to each half period
 
 
 def _child_cpu():
@@ -357,13 +362,13 @@ def characterize(targets, corners=DEFAULT_CORNERS, conv=None, procs=None, points
 
     def bench(t, pin, sense, state, corner, pts):
         return Bench(t.name, t.subckt, str(Path(t.netlist).resolve()), t.ports, pin, t.output,
-                     sense, state, corner, tuple(pts), step_scale)
+                     sense, state, corner, tuple(pts), step_scale, t.settle_extra)
 
     # phase 1: probe every sensitising state (and leakage, in the same pool)
     jobs, keys = [], []
     for t in targets:
         for corner in corners:
-            for pin, sense, states in arcs(t.inputs, t.function):
+            for pin, sense, states in arcs(t.inputs, t.function, t.max_states):
                 for s in states:
                     keys.append((t.name, corner, pin, when(s)))
                     jobs.append(bench(t, pin, sense, s, corner, probe))
@@ -386,7 +391,7 @@ def characterize(targets, corners=DEFAULT_CORNERS, conv=None, procs=None, points
     jobs = []
     for t in targets:
         for corner in corners:
-            for pin, sense, states in arcs(t.inputs, t.function):
+            for pin, sense, states in arcs(t.inputs, t.function, t.max_states):
                 chosen = {when(best[(t.name, corner, pin, e)][1]): best[(t.name, corner, pin, e)][1]
                           for e in ("rise", "fall")}
                 for s in chosen.values():
@@ -410,8 +415,8 @@ def characterize(targets, corners=DEFAULT_CORNERS, conv=None, procs=None, points
             d = dict(cell=t.name, corner=corner, vdd=CORNERS[corner].vdd, temp=CORNERS[corner].temp,
                      lib=CORNERS[corner].lib, index_1=conv["index_1"], index_2=conv["index_2"],
                      points=[list(p) for p in grid], function=t.function, output=t.output,
-                     step_scale=step_scale, arcs=[], pins={})
-            for pin, sense, states in arcs(t.inputs, t.function):
+                     step_scale=step_scale, arcs=[], pins={}, max_states=t.max_states)
+            for pin, sense, states in arcs(t.inputs, t.function, t.max_states):
                 arc = dict(pin=pin, sense=sense, sensitising=[when(s) for s in states])
                 for edge in ("rise", "fall"):
                     w = when(best[(t.name, corner, pin, edge)][1])
@@ -475,8 +480,12 @@ def step_check(target, corner="typ", procs=None, sub=(0, 3, 6)):
 
 def ours(c, netlist=None):
     from .extract import OUT as EXT
+    from .cells import logic_function
+    # a slice: only the stages from the pin's bit up switch; the lower bits only set the carry
+    # into that bit, so one sensitising state per pin stands for all of them
     return Target(c.name, c.name, str(netlist or EXT / f"{c.name}.spice"), c.pins, c.inputs,
-                  c.outputs[0], c.function)
+                  c.outputs[0], logic_function(c), 1 if c.style == "slice" else 0,
+                  SLICE_SETTLE if c.style == "slice" else 0.0)
 
 
 def kit_target(cell, function, netlist=None):

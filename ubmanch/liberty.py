@@ -227,6 +227,9 @@ def header(corner, conv, d, extra=None):
 def cell_text(d, area, step_note=""):
     c = d["cell"]
     L = [f"  cell ({c}) {{", f"    area : {num(area)};"]
+    if d.get("max_states"):
+        L.append(f"    /* each arc timed in its first {d['max_states']} sensitising state(s) only: the lower bits of "
+                 "a slice only set the carry into the pin's bit (ubmanch/characterize.py ours()) */")
     leak = d["leakage"]
     L.append(f"    cell_leakage_power : {num(sum(x['value'] for x in leak) / len(leak))};")
     for x in leak:
@@ -381,8 +384,22 @@ def cell_list(names=()):
     return [c for c in table.cells(view="liberty") if not names or c.name in names]
 
 
-def main(names=(), corners=None, out_dir=None):
-    """Extract, characterise and write the Liberty files (to views/, or out_dir)."""
+def merge(path, fresh_text, order):
+    """Put the cells of fresh_text into the Liberty file at `path` (replacing cells of the
+    same name), keeping its header and the table's cell order: characterise a few cells
+    without re-running the whole library."""
+    head, have = split_cells(Path(path).read_text())
+    _, fresh = split_cells(fresh_text)
+    have.update(fresh)
+    unknown = sorted(set(have) - set(order))
+    if unknown:
+        raise ValueError(f"{path}: cells {', '.join(unknown)} are not in the cell table")
+    Path(path).write_text(head + "".join(have[n].rstrip("\n") + "\n" for n in order if n in have) + "}\n")
+
+
+def main(names=(), corners=None, out_dir=None, into_views=False):
+    """Extract, characterise and write the Liberty files (to views/, or out_dir). With
+    into_views, only the named cells are characterised and merged into views/."""
     from . import build, characterize as ch, extract
     corners = corners or ch.DEFAULT_CORNERS
     t0 = time.time()
@@ -395,8 +412,8 @@ def main(names=(), corners=None, out_dir=None):
     t1 = time.time()
     print(f"[liberty] extracted {len(todo)} cells in {t1-t0:.1f} s", flush=True)
     conv = ch.kit_conventions()
-    static = [c for c in todo if c.style == "static"]
-    dyn = [c for c in todo if c.style != "static"]
+    static = [c for c in todo if c.style == "static" or (c.style == "slice" and not c.clock)]
+    dyn = [c for c in todo if c not in static]
     data, stats = ch.characterize([ch.ours(c, nets[c.name]) for c in static], corners, conv) if static else ({}, {})
     extra = None
     if dyn:                 # NORA cells and the clock buffer (ubmanch/dynchar.py)
@@ -407,6 +424,14 @@ def main(names=(), corners=None, out_dir=None):
         extra = dynchar.kit_extra()
     areas = {c.name: area(build.gds_path(c.name), c.name) for c in todo}
     for corner in corners:
+        if into_views:
+            from . import cells as table
+            tmp = ch.OUT / f"merge_{corner}.lib"
+            write(corner, [data[(c.name, corner)] for c in todo], areas, conv, tmp, extra)
+            p = VIEWS / f"{LIB_NAME}_{corner}.lib"
+            merge(p, tmp.read_text(), [c.name for c in table.cells(view="liberty")])
+            print(f"[liberty] merged {', '.join(c.name for c in todo)} into {p}")
+            continue
         path = Path(out_dir) / f"{LIB_NAME}_{corner}.lib" if out_dir else None
         p = write(corner, [data[(c.name, corner)] for c in todo], areas, conv, path, extra)
         print(f"[liberty] wrote {p}")
@@ -422,5 +447,9 @@ if __name__ == "__main__":
     args = [a for a in sys.argv[1:] if not a.startswith("--")]
     if "--no-sim" in sys.argv:
         rewrite(args)
+    elif "--merge" in sys.argv:       # python -m ubmanch.liberty --merge CELL...
+        if not args:
+            sys.exit("liberty --merge: name the cells to characterise")
+        main(args, into_views=True)
     else:
         main(args)

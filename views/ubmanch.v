@@ -218,6 +218,17 @@ module ubm_carry4_st (G0, P0, G1, P1, G2, P2, G3, P3, CI, CO);
   ubm_oai21_x1 s1 (.A1(P1), .A2(c1), .B1(G1), .Y(c2));
   ubm_aoi21_x1 s2 (.A1(P2), .A2(c2), .B1(G2), .Y(c3));
   ubm_oai21_x1 s3 (.A1(P3), .A2(c3), .B1(G3), .Y(CO));
+  specify
+    (G0 *> CO) = (0.2823, 0.2879);
+    (P0 *> CO) = (0.3203, 0.3206);
+    (G1 *> CO) = (0.1876, 0.2282);
+    (P1 *> CO) = (0.2407, 0.2296);
+    (G2 *> CO) = (0.1015, 0.1306);
+    (P2 *> CO) = (0.1401, 0.1451);
+    (G3 *> CO) = (0.0289, 0.0460);
+    (P3 *> CO) = (0.0648, 0.0498);
+    (CI *> CO) = (0.3248, 0.3304);
+  endspecify
 endmodule
 
 module ubm_carry4_dyn (G0, P0, G1, P1, G2, P2, G3, P3, CI, CLKB, CLK, CO);
