@@ -290,3 +290,189 @@ def ubm_dp_nor6_x1():
 
 def ubm_dp_nor4_x1():
     return _stack_plan("ubm_dp_nor4_x1", "p", 2)
+
+
+# -- x8 footless-carry NORA pair (reports/dyn_speed.md, "x8 versions") ----------------
+#
+# One plan serves both polarities (kind "n": ubm_dn_aoi21f_x8, kind "p": ubm_dp_oai21f_x8);
+# the P cell is the N cell with NMOS and PMOS rows swapped and the channel levels mirrored.
+# "Evaluate rows" are n1/n0 in the N cell (p1/p0 in the P cell), "service rows" the others.
+#
+# Top evaluate row: the carry series pair (A1 = P, A2 = carry), 8 + 8 fingers, in islands
+#   [S -A2- x -A1- Y] J [Y -A1- x -A2- S -A2- x -A1- Y] J ... J [Y -A1- x -A2- S]
+# (S = the evaluate supply). Bottom evaluate row: the G branch, B1 8 fingers and the clocked
+# foot (head) 4 fingers, in islands [Y -B1- f -CK- S -CK- f -B1- Y] x2, [Y -B1- f -B1- Y] x2.
+# With Metal1 only, two signal nets whose contacts alternate along a row cannot both be
+# joined from the channel: the inner node (x, f) is joined by a Metal1 bus next to the row,
+# and the Y contacts that it encloses go to poly jumpers (J columns, where the diffusion
+# breaks) and are joined by a second bus beyond it, crossing the inner bus on poly.
+# The gates rise on their own poly to two more buses; pins stand at the right end, where
+# the buses end one after another.  Columns J15/J25 carry Y through the middle rail, so
+# the two halves' Y buses are one net.
+# Left block: the precharge (predischarge) devices: output pair (2 fingers, bottom
+# service row) and the inner-node device x (0.30, top service row), on three clock
+# columns that run through all rows; Gf is a clock jumper down to the bottom clock bus.
+# In the bottom half the output precharge's Y goes round the VDD (VSS) column on a low
+# (high) strap to the first Y column; the clock columns are joined by a strap in the top
+# channel.
+
+def _pin_link(net, half, first, lvl, track, span):
+    """A bus from column `first` at level lvl to a pin on `track`, and a pin-wide riser into
+    the pin (no notch between the narrower bus and the pin); the riser starts level with
+    the bus's far edge so that it reaches no closer to the next level."""
+    from .. import kit
+    pw = kit.rule("V1_a") + 2 * kit.rule("V1_c")     # the pin width (matrix.Drawer draws pins so)
+    mid = sum(span) / 2
+    into = (pw - kit.rule("M1_a")) / 2 * (1 if mid > lvl else -1)
+    return [Strap(net, half, [(first, lvl), (f"t{track}", lvl)]),
+            Strap(net, half, [(f"t{track}", round(lvl + into, 3)), (f"t{track}", mid)], width=pw)]
+
+
+def _fast_aoi21f(kind):
+    n = kind == "n"
+    er = ("n0", "n1") if n else ("p0", "p1")          # evaluate rows: bottom, top
+    sr = ("p0", "p1") if n else ("n0", "n1")          # service rows
+    S = "VSS" if n else "VDD"                          # evaluate supply
+    T = "VDD" if n else "VSS"                          # service supply
+    ck = "CLK" if n else "CLKB"
+    f = "f" if n else "h"
+    name = "ubm_dn_aoi21f_x8" if n else "ubm_dp_oai21f_x8"
+    # channel levels, row-local um: stub (Y to J), inner bus, Y bus, gate bus 1, gate bus 2
+    if n:
+        ys, yi, yy, y1, y2 = 1.50, 1.90, 2.30, 2.70, 3.10
+        pin_y, pin_1, pin_2 = (1.535, 2.245), (1.955, 2.665), (2.375, 3.085)
+        cy = 1.50                                      # top clock strap
+        ev_mid, sv_mid = 0.85, 2.74
+    else:
+        ys, yi, yy, y1, y2 = 1.92, 1.58, 1.24, 0.90, 0.56
+        pin_y, pin_1, pin_2 = (1.535, 2.245), (1.115, 1.825), (1.115, 1.825)
+        cy = 1.92
+        ev_mid, sv_mid = 2.74, 0.85
+    cols = []          # (name, {row: entry})
+
+    def col(h, **e):
+        ent = {r: "." for r in ("n0", "p0", "p1", "n1")}
+        ent.update(e)
+        cols.append((h, ent))
+
+    b0, b1 = er            # bottom / top evaluate rows
+    s0, s1 = sr
+    # left block
+    col("Da", **{s1: "x", s0: T})
+    col("Gb", **{s1: ck, s0: ck, **({} if n else {"p0": "=" + ck, "p1": "=" + ck})})
+    col("Dc", **{s1: T, s0: "Y"})
+    col("Gd", **{s0: ck, **({"p1": "=" + ck} if n else {"p0": "=" + ck, "p1": "=" + ck, "n1": "=" + ck})})
+    col("De", **{s0: T})
+    col("Gf", **({"p0": "=" + ck, "p1": "=" + ck} if n else {"n0": "=" + ck, "p0": "=" + ck, "p1": "=" + ck}))
+    # top row sequence (D0..D40) and bottom row sequence on the same columns
+    top = ["S", "A2", "x", "A1", "Y", "J"] + ["Y", "A1", "x", "A2", "S", "A2", "x", "A1", "Y", "J"] * 3 + \
+          ["Y", "A1", "x", "A2", "S"]
+    bot = {6: "Y", 7: "B1", 8: f, 9: ck, 10: "S", 11: ck, 12: f, 13: "B1", 14: "Y", 15: "J",
+           16: "Y", 17: "B1", 18: f, 19: ck, 20: "S", 21: ck, 22: f, 23: "B1", 24: "Y", 25: "J",
+           26: "Y", 27: "B1", 28: f, 29: "B1", 30: "Y", 31: "J", 32: "Y", 33: "B1", 34: f, 35: "B1", 36: "Y"}
+    jtop = [i for i, v in enumerate(top) if v == "J"]
+    jbot = [i for i, v in bot.items() if v == "J"]
+    for i, v in enumerate(top):
+        h = f"{'D' if i % 2 == 0 else 'G'}{i}"
+        e = {}
+        tv = {"S": S}.get(v, v)
+        bv = bot.get(i, ".")
+        bv = {"S": S}.get(bv, bv)
+        if v != "J":
+            e[b1] = tv
+        if bv != "J" and bv != ".":
+            e[b0] = bv
+        if i in jtop:
+            e["p1"] = "=Y"                 # jumpers run over the PMOS rows in both cells
+        if i in jbot:
+            e["p0"] = "=Y"
+        col(h, **e)
+    names = [h for h, _ in cols]
+    grid = "  " + "  ".join(f"{h:5s}" for h in names) + "\n"
+    for r in ("n1", "p1", "p0", "n0"):
+        grid += f"{r}: " + "  ".join(f"{e[r]:5s}" for _, e in cols) + "\n"
+
+    def D(i):
+        return f"D{i}"
+
+    def G(i):
+        return f"G{i}"
+
+    pads, straps = [], []
+    # -- top half (1) --
+    xcols = [i for i, v in enumerate(top) if v == "x"]
+    a1 = [i for i, v in enumerate(top) if v == "A1"]
+    a2 = [i for i, v in enumerate(top) if v == "A2"]
+    for i in xcols:
+        straps.append(Strap("x", 1, [(D(i), ev_mid), (D(i), yi)]))
+    straps.append(Strap("x", 1, [("Da", 3.15 if n else 0.63), ("Da", yi), (D(xcols[-1]), yi)]))
+    for j in jtop:
+        straps.append(Strap("Y", 1, [(D(j - 1), ev_mid), (D(j - 1), ys), (D(j + 1), ys), (D(j + 1), ev_mid)]))
+        pads += [Pad("Y", G(j), 1, ys), Pad("Y", G(j), 1, yy)]
+    for i in a1:
+        pads.append(Pad("A1", G(i), 1, y1))
+    for i in a2:
+        pads.append(Pad("A2", G(i), 1, y2))
+    # clock columns joined in the top channel
+    pads += [Pad(ck, "Gb", 1, cy), Pad(ck, "Gd", 1, cy), Pad(ck, "Gf", 1, cy)]
+    straps.append(Strap(ck, 1, [("Gb", cy), ("Gf", cy)]))
+    # -- bottom half (0) --
+    fcols = [i for i, v in bot.items() if v == f]
+    b1c = [i for i, v in bot.items() if v == "B1"]
+    ckc = [i for i, v in bot.items() if v == ck]
+    for i in fcols:
+        straps.append(Strap(f, 0, [(D(i), ev_mid), (D(i), yi)]))
+    straps.append(Strap(f, 0, [(D(fcols[0]), yi), (D(fcols[-1]), yi)]))
+    for j in jbot:
+        straps.append(Strap("Y", 0, [(D(j - 1), ev_mid), (D(j - 1), ys), (D(j + 1), ys), (D(j + 1), ev_mid)]))
+        pads += [Pad("Y", G(j), 0, ys), Pad("Y", G(j), 0, yy)]
+    yl, yr = min(i for i, v in bot.items() if v == "Y"), max(i for i, v in bot.items() if v == "Y")
+    straps.append(Strap("Y", 0, [(D(yl), ev_mid), (D(yl), yy), (D(yr), yy), (D(yr), ev_mid)]))
+    # output precharge (predischarge) Y round the service supply column to the first Y column
+    straps.append(Strap("Y", 0, [("Dc", sv_mid), ("Dc", ys), (D(yl), ys)]))
+    for i in b1c:
+        pads.append(Pad("B1", G(i), 0, y1))
+    for i in ckc:
+        pads.append(Pad(ck, G(i), 0, y2))
+    pads.append(Pad(ck, "Gf", 0, y2, dx=0.12))
+    # pins at the right end, on tracks, one after another
+    from ..matrix import Drawer
+    p = Plan(name=name, sites=99, grid=grid, wn=0.74, wp=1.12,
+             w={f"{s1}:Gb": 0.30}, left=0.0)
+    d = Drawer(p)
+    d.place_rows()
+    d.place_columns()
+    xs = {k: v / 1000 for k, v in d.xs.items()}
+    from .. import kit
+    pitch = kit.tracks()[("Metal2", "X")][1]
+    tr = lambda x_min: int(-(-round(x_min, 4) // pitch))
+    # a pin (half width pw/2) clear of a strap (half width M1_a/2) on the column before it
+    clear = kit.rule("M1_a") / 2 + kit.rule("M1_b") + (kit.rule("V1_a") + 2 * kit.rule("V1_c")) / 2
+    pins = []
+    # top: Y, A1, A2 east of the last x strip
+    t = tr(xs[D(xcols[-1])] + clear)
+    tops = [("Y", yy, pin_y), ("A1", y1, pin_1), ("A2", y2, pin_2)]
+    for k, (net, lvl, span) in enumerate(tops):
+        pins.append(Pin(net, t + k, 1, *span))
+        first = {"Y": G(jtop[0]), "A1": G(a1[0]), "A2": G(a2[0])}[net]
+        straps += _pin_link(net, 1, first, lvl, t + k, span)
+    last_top = t + 2
+    # bottom: B1, CK east of the last Y column
+    t = tr(xs[D(yr)] + clear)
+    bots = [("B1", y1, pin_1), (ck, y2, pin_2)]
+    for k, (net, lvl, span) in enumerate(bots):
+        pins.append(Pin(net, t + k, 0, *span))
+        first = {"B1": G(b1c[0]), ck: "Gf+0.12"}[net]
+        straps += _pin_link(net, 0, first, lvl, t + k, span)
+    last = max(last_top, t + 1)
+    p.sites = last + 1
+    p.pads, p.pins, p.straps = pads, pins, straps
+    return p
+
+
+def ubm_dn_aoi21f_x8():
+    return _fast_aoi21f("n")
+
+
+def ubm_dp_oai21f_x8():
+    return _fast_aoi21f("p")
