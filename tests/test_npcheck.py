@@ -5,7 +5,7 @@ from conftest import CASES
 from ubmanch import npcheck
 
 
-@pytest.mark.parametrize("case", ["np_good_chain.v", "np_domino.v", "np_slices.v"])
+@pytest.mark.parametrize("case", ["np_good_chain.v", "np_domino.v", "np_slices.v", "np_footless_good.v"])
 def test_accepts(case):
     assert npcheck.check_file(CASES / case) > 0
 
@@ -20,3 +20,14 @@ def test_rejects_and_names(case, words):
     with pytest.raises(npcheck.CascadeError) as e:
         npcheck.check_file(CASES / case)
     assert words in str(e.value)
+
+
+def test_footless_input_needs_an_opposite_dynamic_driver():
+    """Monotonic but illegal for a footless branch: a primary input, and a P output through a buffer."""
+    with pytest.raises(npcheck.CascadeError) as e:
+        npcheck.check_file(CASES / "np_footless_bad.v")
+    msg = str(e.value)
+    assert ("footless input A2 of N cell s0 (ubm_dn_aoi21f_x8): net ci is driven by no cell (a primary input)"
+            in msg)
+    assert ("footless input A2 of N cell s2 (ubm_dn_aoi21f_x8): net c2b is driven by b1 (sg13g2_buf_1)" in msg)
+    assert "cell s1 " not in msg, "the legal footless P stage s1 was flagged"

@@ -42,6 +42,8 @@ class Cell:
     planned: str = ""             # non-empty: not built yet, and why
     note: str = ""
     stages: tuple = ()            # slices: the stage cells, carry in to carry out
+    footless: tuple = ()          # dynamic inputs without a clocked foot (head): each must be
+                                  # driven straight by a dynamic cell of the opposite type
 
     @property
     def built(self):
@@ -65,13 +67,13 @@ TABLE = [
     Cell("ubm_oai21_x2", "static", "!((A1|A2)&B1)", ("A1", "A2", "B1"), ("Y",), 2, kit_peer="sg13g2_o21ai_1"),
     Cell("ubm_dn_aoi21_x1", "dyn_n", "!((A1&A2)|B1)", ("A1", "A2", "B1"), ("Y",), 1, "CLK", "sg13g2_a21oi_1"),
     Cell("ubm_dn_aoi21f_x8", "dyn_n", "!((A1&A2)|B1)", ("A1", "A2", "B1"), ("Y",), 8, "CLK", "sg13g2_a21oi_2",
-         note="footless carry branch: A2 must come from a P cell (low during precharge)"),
+         note="footless carry branch: A2 must come from a P cell (low during precharge)", footless=("A2",)),
     Cell("ubm_dn_nand4_x1", "dyn_n", "!(A&B&C&D)", ("A", "B", "C", "D"), ("Y",), 1, "CLK", "sg13g2_nand4_1"),
     Cell("ubm_dn_nand6_x1", "dyn_n", "!(A&B&C&D&E&F)", tuple("ABCDEF"), ("Y",), 1, "CLK", "sg13g2_nand4_1"),
     Cell("ubm_dn_nand8_x1", "dyn_n", "!(A&B&C&D&E&F&G&H)", tuple("ABCDEFGH"), ("Y",), 1, "CLK", "sg13g2_nand4_1"),
     Cell("ubm_dp_oai21_x1", "dyn_p", "!((A1|A2)&B1)", ("A1", "A2", "B1"), ("Y",), 1, "CLKB", "sg13g2_o21ai_1"),
     Cell("ubm_dp_oai21f_x8", "dyn_p", "!((A1|A2)&B1)", ("A1", "A2", "B1"), ("Y",), 8, "CLKB", "sg13g2_o21ai_1",
-         note="headless carry branch: A2 must come from an N cell (high during predischarge)"),
+         note="headless carry branch: A2 must come from an N cell (high during predischarge)", footless=("A2",)),
     Cell("ubm_dp_nor4_x1", "dyn_p", "!(A|B|C|D)", ("A", "B", "C", "D"), ("Y",), 1, "CLKB", "sg13g2_nor4_1"),
     Cell("ubm_dp_nor6_x1", "dyn_p", "!(A|B|C|D|E|F)", tuple("ABCDEF"), ("Y",), 1, "CLKB", "sg13g2_nor4_1"),
     Cell("ubm_dp_nor8_x1", "dyn_p", "!(A|B|C|D|E|F|G|H)", tuple("ABCDEFGH"), ("Y",), 1, "CLKB", "sg13g2_nor4_1"),
@@ -135,6 +137,9 @@ def validate(cell: Cell, grid_um: float = 0.005):
         raise CellTableError(cell.name, "cell names are ubm_<function>[_x<drive>]")
     if cell.style.startswith(("dyn", "bi")) and not cell.clock:
         raise CellTableError(cell.name, "a dynamic cell needs a clock pin")
+    if cell.footless and (cell.style not in ("dyn_n", "dyn_p", "bi_n", "bi_p")
+                          or not set(cell.footless) <= set(cell.inputs)):
+        raise CellTableError(cell.name, f"footless input(s) {cell.footless} must be data inputs of a dynamic cell")
     if not cell.built:
         return
     if not cell.cdl.exists():

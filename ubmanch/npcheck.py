@@ -5,7 +5,16 @@ NORA discipline: an N cell (dyn_n, bi_n) output falls during evaluate, a P cell
 cell's only fall. Static cells pass monotonicity on, inverting it if the cell is
 negative unate; a cell that is neither makes its output non-monotonic.
 So N -> N, P -> P, N -> buffer -> N, N -> inverter -> P are rejected; N -> P,
-P -> N and N -> inverter -> N (domino) are accepted. Mixed CMOS/BiCMOS chains
+P -> N and N -> inverter -> N (domino) are accepted.
+
+Footless inputs (the cell table's `footless`, e.g. A2 of ubm_dn_aoi21f_x8): the
+device on such an input has no clocked foot (head), so the input must be off for the
+whole precharge phase: low on an N cell, high on a P cell.  Only the output of a
+dynamic cell of the opposite type guarantees that (a P output is predischarged low
+while an N cell precharges, and the other way round), so a footless input must be
+driven straight by such a cell: no primary input, no static cell in between (even
+an inverting one: N -> inverter -> footless N is rejected, its input is high during
+precharge), no cell of the same type. Mixed CMOS/BiCMOS chains
 follow the same rule: BN and DN are both N, BP and DP both P.
 
 `python -m ubmanch.npcheck NETLIST [...]` (SPICE/CDL or structural Verilog).
@@ -160,6 +169,21 @@ def check(insts):
                 errors.append(f"{ok}->{kind} cascade: net {net} from {origin.name if origin else '?'} "
                               f"({origin.cell if origin else '?'}) is {c} during evaluate and reaches "
                               f"{kind} cell {i.name} ({i.cell}) input {p}")
+    opposite = {"N": "P", "P": "N"}
+    for i in insts:
+        try:
+            foot = table.get(i.cell).footless
+        except table.CellTableError:
+            foot = ()
+        kind = roles[i.name][0][0]
+        for p in foot:
+            net = i.pins.get(p)
+            d = drivers.get(net)
+            dkind = roles[d.name][0][1] if d else None
+            if dkind != opposite.get(kind):
+                by = f"{d.name} ({d.cell})" if d else "no cell (a primary input)"
+                errors.append(f"footless input {p} of {kind} cell {i.name} ({i.cell}): net {net} is driven by {by}, "
+                              f"not straight by a {opposite.get(kind)} cell, so it is not off during precharge")
     if errors:
         raise CascadeError("; ".join(errors))
 
