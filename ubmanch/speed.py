@@ -293,10 +293,48 @@ def kit_chain(n, tag):
     return _widths(Chain(tag, False, defs, inst, nodes), _cell_width(defs))
 
 
+EXT_X8 = {"N": "ubm_dn_aoi21f_x8", "P": "ubm_dp_oai21f_x8"}
+
+
+def nora_extracted(n):
+    """ext_x8_fl: the drawn x8 footless pair, Magic-extracted (C + R, dynchar.ensure_extracted),
+    on stages 1..n-1; stage 0 is the schematic footed x8 lp2 N stage of nora_x8_fl_lp2 (its
+    c0 is held high in the clock bench, so it needs its foot; no footed x8 cell is drawn).
+    Width columns come from the hand CDL of the drawn cells (the extracted device lines
+    carry Magic's node names)."""
+    from . import cells as table
+    paths = dc.ensure_extracted(EXT_X8.values())
+    s0 = dn_aoi21("sn0", 8, wpy=N_X1["wpy"] * 8 / 2, wpx=N_X1["wpx"])
+    defs = subckt(s0)
+    for name, path in paths.items():
+        defs += [l for l in path.read_text().splitlines() if l.strip() and not l.startswith("*")]
+    inst, nodes = [], []
+    cellw = {"sn0": width_of(s0[2])}
+    for name in EXT_X8.values():
+        tot = clk = 0.0
+        c = table.get(name)
+        for _, nodes_, model, params in table.read_cdl(c.cdl)[1]:
+            w = table._um(next(v for k, v in params.items() if k.lower() == "w"))
+            tot += w
+            clk += w if nodes_[1] == c.clock else 0.0
+        cellw[name] = (tot, clk)
+    for i in range(n):
+        if i % 2 == 0:
+            cell = "sn0" if i == 0 else EXT_X8["N"]
+            inst.append(f"Xs{i} VDD c{i} VSS CLK c{i + 1} VDD VSS {cell}")
+            nodes.append((f"c{i + 1}", "fall", 1))
+        else:
+            inst.append(f"Xs{i} VSS c{i} VDD CLKB c{i + 1} VDD VSS {EXT_X8['P']}")
+            nodes.append((f"c{i + 1}", "rise", 0))
+    return _widths(Chain("ext_x8_fl", True, defs, inst, nodes), cellw)
+
+
 def make(option, n):
     """Chain of an option name (see OPTIONS)."""
     if option.startswith("kit_"):
         return kit_chain(n, option)
+    if option == "ext_x8_fl":
+        return nora_extracted(n)
     f = option.split("_")
     _NF["scale"] = next((int(x[2:]) for x in f if x.startswith("nf")), 1)
     f = [x for x in f if not x.startswith("nf")]
