@@ -17,7 +17,10 @@ Stimulus (all inputs through EDGE linear ramps, outputs loaded with LOAD_PF):
   of PERIOD each (N cells: CLK 0 then 1; P cells: CLKB 1 then 0); the data
   change only DATA_AFTER into precharge (legal NORA use), so every input
   combination (same Gray walk and multi-bit changes) is evaluated once; sampled
-  SAMPLE_BEFORE the end of each phase;
+  SAMPLE_BEFORE the end of each phase; a footless input (cell table `footless`)
+  is held off through precharge (N cells 0, P cells 1), as the opposite-type
+  dynamic cell that must drive it holds it, and takes its vector value
+  DATA_AFTER into evaluate (a monotonic edge, as that driver's evaluate edge);
 - the precharge clock buffer: CK is its clock (CK 0 then 1 per cycle), no data.
 """
 import os
@@ -134,7 +137,11 @@ def stimulus(c):
         vals = _bits(v, data)
         waves[clk] += [(t, pre), (t + PERIOD, ev)]
         for p in data:
-            waves[p].append((t + DATA_AFTER if k else 0.0, vals[p]))
+            if p in c.footless:
+                waves[p] += [(t + DATA_AFTER if k else 0.0, pre if c.style in ("dyn_p", "bi_p") else 0),
+                             (t + PERIOD + DATA_AFTER, vals[p])]
+            else:
+                waves[p].append((t + DATA_AFTER if k else 0.0, vals[p]))
         d = f"cycle {k} ({_desc(vals)})" if data else f"cycle {k}"
         samples.append(Sample(t + PERIOD - SAMPLE_BEFORE, f"{d}, precharge {clk}={pre}"))
         samples.append(Sample(t + 2 * PERIOD - SAMPLE_BEFORE, f"{d}, evaluate {clk}={ev}"))
