@@ -80,6 +80,8 @@ Pins are Metal1 (8/0 + 8/2, text on 8/25), vertical, 0.21 um wide on a Metal2 x 
 | ubm_aoi21_x2 / ubm_oai21_x2 | same, twice the width | 6 | 21.77 | a21oi_2 (14.52) |
 | ubm_dn_aoi21_x1 | N (CLK): precharged high | 6 | 21.77 | |
 | ubm_dp_oai21_x1 | P (CLKB): predischarged low | 8 | 29.03 | |
+| ubm_dn_aoi21f_x8 | N, x8, footless carry (A2 from a P cell only) | 28 | 101.6 | a21oi_2 |
+| ubm_dp_oai21f_x8 | P, x8, headless carry (A2 from an N cell only) | 29 | 105.2 | o21ai_1 |
 | ubm_dn_nand4/6/8_x1 | N, precharge on every stack node | 11/17/22 | 39.9/61.7/79.8 | nand4_1 |
 | ubm_dp_nor4/6/8_x1 | P, predischarge on every stack node | 11/17/22 | 39.9/61.7/79.8 | nor4_1 |
 | ubm_pckbuf_x1 | CK -> CLK, CLKB | 7 | 25.40 | |
