@@ -233,8 +233,49 @@ ubm_dn_aoi21f_x16 but MN2 `x A2 f` and MNF `f CLK VSS` 11.84 um, 16 fingers.
 row): every width above halved, finger counts halved (MPY 2.24/2, MN1-3 5.92/8, MNF 2.96/4
 (footed 5.92/8); MNY 1.48/2, MP1-3 8.96/8, MPH 4.48/4); MPX, MNX stay 0.30/1.
 
+## Extracted: the drawn x8 footless pair (ubm_dn_aoi21f_x8 / ubm_dp_oai21f_x8)
+
+Drawn from the "x8 versions" device list above (N: 28 sites, 13.44 x 7.56 um = 101.6 um^2;
+P: 29 sites, 13.92 x 7.56 um = 105.2 um^2), kit DRC 0, kit LVS match against
+`cdl/ubm_dn_aoi21f_x8.cdl` / `cdl/ubm_dp_oai21f_x8.cdl`. Bench `python -m ubmanch.speed
+ext_x8_fl nora_x8_fl_lp2` (option `ext_x8_fl` in `ubmanch/speed.py`): the same benches,
+load (10 fF per carry node), slew, corners and ideal clocks as the table above; stages 1..15
+are the Magic C + R extracted cells (`ubmanch/extract.py`, `dynchar.ensure_extracted`),
+stage 0 is the schematic footed x8 lp2 N stage (c0 is held high in the clock bench; no
+footed x8 cell is drawn). The schematic row was re-run in the same session and reproduces
+the table above.
+
+| 16 bits | ps/bit typ | ps/bit slow | d_clk / d_ci typ ps | precharge typ / slow ps | min cycle typ ps | energy typ pJ/cycle | slope 8->16 typ ps/bit |
+|---|---|---|---|---|---|---|---|
+| nora_x8_fl_lp2 (schematic) | 44.9 | 71.4 | 719 / 713 | 260 / 364 | 979 | 2.28 | 42.8 |
+| **ext_x8_fl (extracted)** | **84.5** | **135.8** | 1351 / 1345 | 443 / 651 | 1794 | 4.05 | 85.2 |
+
+(8 bits, extracted: 83.8 typ / 133.6 slow ps/bit.)
+
+**The extraction costs this layout 1.88x (typ) / 1.90x (slow), not the 1.15x estimated
+above.** Against the kit: 1.79x / 1.75x kit_2 schematic (151.2 / 237.2), 2.13x / 2.10x the
+extracted kit_1 chain of reports/carry_length.md (179.9 / 285.9). Far from 50 ps/bit and
+from 3.5x at either corner.
+
+Why: the carry node of each stage carries far more wiring than its 10 fF load. From the
+extracted N cell, Y has 17.2 fF of wiring capacitance (11.6 fF of it to VSS/substrate) and
+A2 (the next stage's carry input) 9.4 fF (P cell: Y 21.5 fF, A2 10.0 fF): ~27 fF of wiring
+per carry node on top of the 10 fF load. The cause is the Metal1-only routing of 8-finger
+devices whose two signal terminals alternate along a row: Y is joined by two buses running
+the length of the cell (one per half, ~10 um each), poly jumpers (J columns, two of them
+through the middle rail) and stubs, and every A2 finger rises on its own poly to a bus
+~2 um away. The Y junction area is also about twice the schematic's (every Y diffusion
+serves one finger, at the island ends, instead of being shared by two).
+
+What a faster drawing would need (not done): Y on shared inner diffusion strips in one
+half only with a short bus; A2 fingers joined by a short poly comb instead of risers to a
+long bus; or a Metal2 layer inside the cell, which the template forbids (pins on Metal1,
+no Metal2). Until then, **the schematic x8/x16 figures above are not a layout estimate**:
+the x16 cell drawn the same way would carry roughly twice this wiring.
+
 ## Not done
 
-No layout, no extraction of the new sizes, no clock driver for them, no droop / hold / noise
-/ cascade checks on the footless variants, no fast corner, no keeper study. Area is given as
+No layout of the x16 cells (the x8 pair is drawn and extracted, above), no footed x8/x16 first stage, no clock driver for them, no droop / hold / noise
+checks on the footless variants (the N/P cascade checker now knows footless inputs:
+`ubmanch/npcheck.py`), no fast corner, no keeper study. Area is given as
 device width only.
