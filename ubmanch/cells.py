@@ -59,6 +59,9 @@ class Cell:
 
 
 _ISSUE = {4: "CMOS dynamic cells land with issue #4", 7: "BiCMOS cells land with issue #7"}
+_X8 = ("drawn (kit DRC 0, kit LVS match: python -m ubmanch.build NAME), not built: Liberty, droop/hold "
+       "checks and a place in the block are still to come; extracted 16-bit chain 84.5 ps/bit typ "
+       "(reports/dyn_speed.md), short of the 50 ps/bit target")
 
 TABLE = [
     Cell("ubm_aoi21_x1", "static", "!((A1&A2)|B1)", ("A1", "A2", "B1"), ("Y",), 1, kit_peer="sg13g2_a21oi_1"),
@@ -67,13 +70,13 @@ TABLE = [
     Cell("ubm_oai21_x2", "static", "!((A1|A2)&B1)", ("A1", "A2", "B1"), ("Y",), 2, kit_peer="sg13g2_o21ai_1"),
     Cell("ubm_dn_aoi21_x1", "dyn_n", "!((A1&A2)|B1)", ("A1", "A2", "B1"), ("Y",), 1, "CLK", "sg13g2_a21oi_1"),
     Cell("ubm_dn_aoi21f_x8", "dyn_n", "!((A1&A2)|B1)", ("A1", "A2", "B1"), ("Y",), 8, "CLK", "sg13g2_a21oi_2",
-         note="footless carry branch: A2 must come from a P cell (low during precharge)", footless=("A2",)),
+         _X8, note="footless carry branch: A2 must come from a P cell (low during precharge)", footless=("A2",)),
     Cell("ubm_dn_nand4_x1", "dyn_n", "!(A&B&C&D)", ("A", "B", "C", "D"), ("Y",), 1, "CLK", "sg13g2_nand4_1"),
     Cell("ubm_dn_nand6_x1", "dyn_n", "!(A&B&C&D&E&F)", tuple("ABCDEF"), ("Y",), 1, "CLK", "sg13g2_nand4_1"),
     Cell("ubm_dn_nand8_x1", "dyn_n", "!(A&B&C&D&E&F&G&H)", tuple("ABCDEFGH"), ("Y",), 1, "CLK", "sg13g2_nand4_1"),
     Cell("ubm_dp_oai21_x1", "dyn_p", "!((A1|A2)&B1)", ("A1", "A2", "B1"), ("Y",), 1, "CLKB", "sg13g2_o21ai_1"),
     Cell("ubm_dp_oai21f_x8", "dyn_p", "!((A1|A2)&B1)", ("A1", "A2", "B1"), ("Y",), 8, "CLKB", "sg13g2_o21ai_1",
-         note="headless carry branch: A2 must come from an N cell (high during predischarge)", footless=("A2",)),
+         _X8, note="headless carry branch: A2 must come from an N cell (high during predischarge)", footless=("A2",)),
     Cell("ubm_dp_nor4_x1", "dyn_p", "!(A|B|C|D)", ("A", "B", "C", "D"), ("Y",), 1, "CLKB", "sg13g2_nor4_1"),
     Cell("ubm_dp_nor6_x1", "dyn_p", "!(A|B|C|D|E|F)", tuple("ABCDEF"), ("Y",), 1, "CLKB", "sg13g2_nor4_1"),
     Cell("ubm_dp_nor8_x1", "dyn_p", "!(A|B|C|D|E|F|G|H)", tuple("ABCDEFGH"), ("Y",), 1, "CLKB", "sg13g2_nor4_1"),

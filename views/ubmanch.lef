@@ -446,142 +446,6 @@ MACRO ubm_dn_aoi21_x1
   END
 END ubm_dn_aoi21_x1
 
-MACRO ubm_dn_aoi21f_x8
-  CLASS CORE ;
-  ORIGIN 0 0 ;
-  FOREIGN ubm_dn_aoi21f_x8 0 0 ;
-  SIZE 13.44 BY 7.56 ;
-  SYMMETRY X Y ;
-  SITE ubm_dh ;
-  PIN A1
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 12.375 4.895 12.585 5.605 ;
-    END
-  END A1
-  PIN A2
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 12.855 4.475 13.065 5.185 ;
-    END
-  END A2
-  PIN B1
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 11.415 1.955 11.625 2.665 ;
-    END
-  END B1
-  PIN CLK
-    DIRECTION INPUT ;
-    USE CLOCK ;
-    PORT
-      LAYER Metal1 ;
-        RECT 11.895 2.375 12.105 3.085 ;
-    END
-  END CLK
-  PIN Y
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 11.895 5.315 12.105 6.025 ;
-    END
-  END Y
-  PIN VDD
-    DIRECTION INOUT ;
-    USE POWER ;
-    SHAPE ABUTMENT ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0 3.56 13.44 4 ;
-    END
-  END VDD
-  PIN VSS
-    DIRECTION INOUT ;
-    USE GROUND ;
-    SHAPE ABUTMENT ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0 -0.22 13.44 0.22 ;
-        RECT 0 7.34 13.44 7.78 ;
-    END
-  END VSS
-  OBS
-    LAYER Metal1 ;
-      RECT 0.18 2.27 0.34 3.56 ;
-      RECT 0.18 4.26 0.34 5.58 ;
-      RECT 0.18 5.58 11.62 5.74 ;
-      RECT 0.385 5.98 1.725 6.14 ;
-      RECT 0.69 1.42 3.46 1.58 ;
-      RECT 0.69 1.58 0.85 3.21 ;
-      RECT 0.69 4 0.85 4.54 ;
-      RECT 1.23 2.27 1.39 3.56 ;
-      RECT 1.585 3.02 11.895 3.085 ;
-      RECT 1.585 3.085 12.105 3.18 ;
-      RECT 1.77 6.41 1.93 7.34 ;
-      RECT 1.975 4.38 13.065 4.475 ;
-      RECT 1.975 4.475 12.855 4.54 ;
-      RECT 2.28 5.74 2.44 7.01 ;
-      RECT 2.485 4.78 12.585 4.895 ;
-      RECT 2.485 4.895 12.375 4.94 ;
-      RECT 2.79 5.98 3.46 6.14 ;
-      RECT 2.79 6.14 2.95 7.01 ;
-      RECT 2.995 5.18 12.105 5.315 ;
-      RECT 2.995 5.315 11.895 5.34 ;
-      RECT 3.3 0.55 3.46 1.42 ;
-      RECT 3.3 1.58 3.46 2.22 ;
-      RECT 3.3 2.22 11.11 2.38 ;
-      RECT 3.3 6.14 3.46 7.01 ;
-      RECT 3.505 2.62 11.415 2.665 ;
-      RECT 3.505 2.665 11.625 2.78 ;
-      RECT 3.81 0.55 3.97 1.82 ;
-      RECT 3.81 1.82 10.6 1.98 ;
-      RECT 3.81 5.74 3.97 7.01 ;
-      RECT 4.32 0.22 4.48 1.15 ;
-      RECT 4.32 6.41 4.48 7.34 ;
-      RECT 4.83 0.55 4.99 1.82 ;
-      RECT 4.83 5.74 4.99 7.01 ;
-      RECT 5.34 0.55 5.5 1.42 ;
-      RECT 5.34 1.42 6.01 1.58 ;
-      RECT 5.34 5.98 6.01 6.14 ;
-      RECT 5.34 6.14 5.5 7.01 ;
-      RECT 5.85 0.55 6.01 1.42 ;
-      RECT 5.85 6.14 6.01 7.01 ;
-      RECT 6.36 0.55 6.52 1.82 ;
-      RECT 6.36 5.74 6.52 7.01 ;
-      RECT 6.87 0.22 7.03 1.15 ;
-      RECT 6.87 6.41 7.03 7.34 ;
-      RECT 7.38 0.55 7.54 1.82 ;
-      RECT 7.38 5.74 7.54 7.01 ;
-      RECT 7.89 0.55 8.05 1.42 ;
-      RECT 7.89 1.42 8.56 1.58 ;
-      RECT 7.89 5.98 8.56 6.14 ;
-      RECT 7.89 6.14 8.05 7.01 ;
-      RECT 8.4 0.55 8.56 1.42 ;
-      RECT 8.4 6.14 8.56 7.01 ;
-      RECT 8.91 0.55 9.07 1.82 ;
-      RECT 8.91 5.74 9.07 7.01 ;
-      RECT 9.42 0.55 9.58 1.42 ;
-      RECT 9.42 1.42 10.09 1.58 ;
-      RECT 9.42 6.41 9.58 7.34 ;
-      RECT 9.93 0.55 10.09 1.42 ;
-      RECT 9.93 5.74 10.09 7.01 ;
-      RECT 10.44 0.55 10.6 1.82 ;
-      RECT 10.44 5.98 11.11 6.14 ;
-      RECT 10.44 6.14 10.6 7.01 ;
-      RECT 10.95 0.55 11.11 2.22 ;
-      RECT 10.95 6.14 11.11 7.01 ;
-      RECT 11.46 5.74 11.62 7.01 ;
-      RECT 11.97 6.41 12.13 7.34 ;
-  END
-END ubm_dn_aoi21f_x8
-
 MACRO ubm_dn_nand4_x1
   CLASS CORE ;
   ORIGIN 0 0 ;
@@ -1055,142 +919,6 @@ MACRO ubm_dp_oai21_x1
       RECT 2.97 5.58 3.38 5.74 ;
   END
 END ubm_dp_oai21_x1
-
-MACRO ubm_dp_oai21f_x8
-  CLASS CORE ;
-  ORIGIN 0 0 ;
-  FOREIGN ubm_dp_oai21f_x8 0 0 ;
-  SIZE 13.92 BY 7.56 ;
-  SYMMETRY X Y ;
-  SITE ubm_dh ;
-  PIN A1
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 12.855 5.735 13.065 6.445 ;
-    END
-  END A1
-  PIN A2
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 13.335 5.735 13.545 6.445 ;
-    END
-  END A2
-  PIN B1
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 11.895 1.115 12.105 1.825 ;
-    END
-  END B1
-  PIN CLKB
-    DIRECTION INPUT ;
-    USE CLOCK ;
-    PORT
-      LAYER Metal1 ;
-        RECT 12.375 1.115 12.585 1.825 ;
-    END
-  END CLKB
-  PIN Y
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 12.375 5.315 12.585 6.025 ;
-    END
-  END Y
-  PIN VDD
-    DIRECTION INOUT ;
-    USE POWER ;
-    SHAPE ABUTMENT ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0 3.56 13.92 4 ;
-    END
-  END VDD
-  PIN VSS
-    DIRECTION INOUT ;
-    USE GROUND ;
-    SHAPE ABUTMENT ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0 -0.22 13.92 0.22 ;
-        RECT 0 7.34 13.92 7.78 ;
-    END
-  END VSS
-  OBS
-    LAYER Metal1 ;
-      RECT 0.18 0.22 0.34 1.15 ;
-      RECT 0.18 5.9 11.95 6.06 ;
-      RECT 0.18 6.06 0.34 7.08 ;
-      RECT 0.385 5.56 1.725 5.72 ;
-      RECT 0.69 0.55 0.85 1.84 ;
-      RECT 0.69 1.84 3.55 2 ;
-      RECT 0.69 6.8 0.85 7.34 ;
-      RECT 1.23 0.22 1.39 1.15 ;
-      RECT 1.585 0.48 12.585 0.64 ;
-      RECT 1.8 4 1.96 5.29 ;
-      RECT 2.005 6.92 13.545 7.08 ;
-      RECT 2.31 4.35 2.47 5.9 ;
-      RECT 2.515 6.58 13.065 6.74 ;
-      RECT 2.82 4.35 2.98 5.56 ;
-      RECT 2.82 5.56 3.55 5.72 ;
-      RECT 3.055 6.24 12.585 6.4 ;
-      RECT 3.39 1.16 11.44 1.32 ;
-      RECT 3.39 1.32 3.55 1.84 ;
-      RECT 3.39 2 3.55 3.21 ;
-      RECT 3.39 4.35 3.55 5.56 ;
-      RECT 3.595 0.82 12.105 0.98 ;
-      RECT 3.9 1.5 10.87 1.66 ;
-      RECT 3.9 1.66 4.06 3.21 ;
-      RECT 3.9 4.35 4.06 5.9 ;
-      RECT 4.41 2.27 4.57 3.56 ;
-      RECT 4.41 4 4.57 5.29 ;
-      RECT 4.92 1.66 5.08 3.21 ;
-      RECT 4.92 4.35 5.08 5.9 ;
-      RECT 5.43 1.84 6.16 2 ;
-      RECT 5.43 2 5.59 3.21 ;
-      RECT 5.43 4.35 5.59 5.56 ;
-      RECT 5.43 5.56 6.16 5.72 ;
-      RECT 6 2 6.16 3.21 ;
-      RECT 6 4.35 6.16 5.56 ;
-      RECT 6.51 1.66 6.67 3.21 ;
-      RECT 6.51 4.35 6.67 5.9 ;
-      RECT 7.02 2.27 7.18 3.56 ;
-      RECT 7.02 4 7.18 5.29 ;
-      RECT 7.53 1.66 7.69 3.21 ;
-      RECT 7.53 4.35 7.69 5.9 ;
-      RECT 8.04 1.84 8.77 2 ;
-      RECT 8.04 2 8.2 3.21 ;
-      RECT 8.04 4.35 8.2 5.56 ;
-      RECT 8.04 5.56 8.77 5.72 ;
-      RECT 8.61 2 8.77 3.21 ;
-      RECT 8.61 4.35 8.77 5.56 ;
-      RECT 9.12 1.66 9.28 3.21 ;
-      RECT 9.12 4.35 9.28 5.9 ;
-      RECT 9.63 1.84 10.36 2 ;
-      RECT 9.63 2 9.79 3.21 ;
-      RECT 9.63 4 9.79 5.29 ;
-      RECT 10.2 2 10.36 3.21 ;
-      RECT 10.2 4.35 10.36 5.9 ;
-      RECT 10.71 1.66 10.87 3.21 ;
-      RECT 10.71 4.35 10.87 5.56 ;
-      RECT 10.71 5.56 11.44 5.72 ;
-      RECT 11.28 1.32 11.44 3.21 ;
-      RECT 11.28 4.35 11.44 5.56 ;
-      RECT 11.79 4.35 11.95 5.9 ;
-      RECT 11.895 0.98 12.105 1.115 ;
-      RECT 12.3 4 12.46 4.95 ;
-      RECT 12.375 0.64 12.585 1.115 ;
-      RECT 12.375 6.025 12.585 6.24 ;
-      RECT 12.855 6.445 13.065 6.58 ;
-      RECT 13.335 6.445 13.545 6.92 ;
-  END
-END ubm_dp_oai21f_x8
 
 MACRO ubm_dp_nor4_x1
   CLASS CORE ;

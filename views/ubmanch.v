@@ -62,17 +62,6 @@ module ubm_dn_aoi21_x1 (A1, A2, B1, CLK, Y);
   endspecify
 endmodule
 
-module ubm_dn_aoi21f_x8 (A1, A2, B1, CLK, Y);
-  input A1, A2, B1, CLK;
-  output Y;
-  reg Y_r;
-  assign Y = Y_r;
-  // precharge high while CLK=0; in evaluate it may only fall, then holds
-  always @*
-    if (!CLK) Y_r = 1'b1;
-    else if ((!((A1&A2)|B1)) === 1'b0) Y_r = 1'b0;
-endmodule
-
 module ubm_dn_nand4_x1 (A, B, C, D, CLK, Y);
   input A, B, C, D, CLK;
   output Y;
@@ -148,17 +137,6 @@ module ubm_dp_oai21_x1 (A1, A2, B1, CLKB, Y);
     (B1 *> Y) = (0.0527, 0.0527);
     (CLKB *> Y) = (0.1100, 0.0572);
   endspecify
-endmodule
-
-module ubm_dp_oai21f_x8 (A1, A2, B1, CLKB, Y);
-  input A1, A2, B1, CLKB;
-  output Y;
-  reg Y_r;
-  assign Y = Y_r;
-  // predischarged low while CLKB=1; in evaluate it may only rise, then holds
-  always @*
-    if (CLKB) Y_r = 1'b0;
-    else if ((!((A1|A2)&B1)) === 1'b1) Y_r = 1'b1;
 endmodule
 
 module ubm_dp_nor4_x1 (A, B, C, D, CLKB, Y);
