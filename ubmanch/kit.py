@@ -39,6 +39,7 @@ TRACKS = "libs.tech/librelane/sg13g2_stdcell/tracks.info"
 STD_GDS = "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
 STD_CDL = "libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl"
 RUN_DRC = "libs.tech/klayout/tech/drc/run_drc.py"
+DRC_DECK = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_maximal.drc"
 RUN_LVS = "libs.tech/klayout/tech/lvs/run_lvs.py"
 
 
@@ -103,3 +104,13 @@ def tracks() -> dict:
 @lru_cache(None)
 def dbu_grid() -> float:
     return rule("grid")
+
+
+def deck_rule(name: str) -> float:
+    """A value the DRC deck writes into the check itself rather than the rules json
+    (e.g. npnG2.d.NWell): the last `N.um` of the check whose output is `name`."""
+    text = kit_file(DRC_DECK).read_text()
+    m = re.search(r"([0-9.]+)\.um[^\n]*\)\s*\n\s*end\.\(\)\.output\(\"" + re.escape(name) + r"\"", text)
+    if not m:
+        raise KitError(f"check {name!r} with a um value not found in the kit's {DRC_DECK}")
+    return float(m.group(1))

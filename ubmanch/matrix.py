@@ -21,18 +21,37 @@ Activ, GatPoly (merged through rows where the gate net continues, crossing the
 middle rail through a gap in the VDD tap), contacts and Metal1 straps (trimmed
 clear of other nets' Metal1), gate pads, pins and labels. Supply straps run to
 their rail by themselves.
+
+An HBT zone (grid column "Q<name>", every entry ".") holds one kit npn13G2
+PCell (placed by ubmanch/npn.py, never redrawn) in an "open frame": only the
+outer VSS rails and taps run through it; the middle VDD rail, VDD tap, NWell
+and PMOS pSD stop at the zone edges as at a cell edge, because the device's
+emitter sits where the rail would be. VDD keeps running through the cell on
+Metal1: up (or down) the zone's left edge, over (or under) the device, and
+down (up) its right edge back to the rail. The device's terminals are then
+reached from the other half: Hbt.reach says which half of the cell sees them.
 """
 from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from . import kit
+from . import kit, npn
 from .geom import nm, rule, snap
 from .template import Template
 
 ROWS = ("n0", "p0", "p1", "n1")          # bottom to top
 HALF = {"n0": 0, "p0": 0, "p1": 1, "n1": 1}
 SUPPLY = {"n": "VSS", "p": "VDD"}
+
+
+def hbt_span() -> int:
+    """Width (nm) of one npn13G2 PCell."""
+    return npn.footprint()["bbox"].width()
+
+
+def hbt_margin(tpl) -> int:
+    """Zone edge to device bbox (nm): see npn.zone_margin."""
+    return npn.zone_margin()
 
 
 class LayoutError(ValueError):
@@ -75,6 +94,19 @@ class Strap:
 
 
 @dataclass
+class Hbt:
+    """One npn13G2 in grid column `col` ("Q..."): its nets, and the half ("bottom"/"top")
+    from which its terminals are reached. The VDD bypass goes round the other side.
+    mirror=True flips the device up-down (C below E, B above)."""
+    col: str
+    c: str
+    b: str
+    e: str
+    reach: str = "bottom"
+    mirror: bool = False
+
+
+@dataclass
 class Plan:
     name: str
     sites: int
@@ -87,6 +119,7 @@ class Plan:
     x: dict = field(default_factory=dict)   # column -> minimum x (um), to align with tracks
     left: float = 0.0                       # x (um) of the first column, 0: automatic
     w: dict = field(default_factory=dict)   # "row:GATECOL" -> that device's width (um), default wn/wp
+    hbts: list = field(default_factory=list)   # Hbt per "Q" column of the grid
 
 
 def parse_grid(name, text):
@@ -104,8 +137,13 @@ def parse_grid(name, text):
         rows.setdefault(r, ["."] * len(head))
     kinds = [h[0] for h in head]
     for a, b in zip(kinds, kinds[1:]):
+        if "Q" in (a, b):
+            continue                  # an HBT zone ends the MOS columns like a cell edge
         if (a == "D") == (b == "D"):
             raise LayoutError(name, f"columns must alternate diffusion/gate: {head}")
+    for i, h in enumerate(head):
+        if h[0] == "Q" and any(rows[r][i] != "." for r in ROWS):
+            raise LayoutError(name, f"HBT column {h} holds MOS entries; it must be all '.'")
     cols = [(h, {r: rows[r][i] for r in ROWS}) for i, h in enumerate(head)]
     return cols
 
@@ -236,10 +274,31 @@ class Drawer:
         names = [h for h, _ in self.cols]
         edge_poly = rule("Gat_b") // 2 + rule("Gat_a") // 2
         edge_act = nm(self.t.act_edge) + rule("Cnt_c") + rule("Cnt_a") // 2
-        x = nm(self.p.left) if self.p.left else (edge_act if names[0][0] == "D" else edge_poly)
+        margin = lambda h: edge_act if h[0] == "D" else edge_poly  # noqa: E731  (a column to a cell/zone edge)
+        site = nm(self.t.site_w)
+        self.zones = []            # (hbt, x0, x1) in nm: the open-frame x ranges
+        hbts = {q.col: q for q in self.p.hbts}
+        x = nm(self.p.left) if self.p.left else margin(names[0])
         prev = None
         for h, ent in self.cols:
-            if prev is not None:
+            if h[0] == "Q":
+                if h not in hbts:
+                    self.err(f"HBT column {h} has no Hbt entry in the plan")
+                # the zone starts on a site edge past the last MOS column, as if a new cell began there
+                if prev is None:
+                    x0 = 0
+                elif prev[0][0] == "Q":
+                    x0 = self.zones[-1][2]                 # two devices side by side: zone after zone
+                else:
+                    x0 = -(-(x + margin(prev[0])) // site) * site
+                w = -(-(hbt_span() + 2 * hbt_margin(self.t)) // site) * site
+                self.zones.append((hbts[h], x0, x0 + w))
+                self.xs[h] = x0 + w // 2
+                prev = (h, ent)
+                continue
+            if prev is not None and prev[0][0] == "Q":
+                x = self.zones[-1][2] + margin(h)          # first column after a zone: as at a cell edge
+            elif prev is not None:
                 ph, pe = prev
                 d, g = (pe, ent) if ph[0] == "D" else (ent, pe)
                 dh, gh = (ph, h) if ph[0] == "D" else (h, ph)
@@ -251,10 +310,13 @@ class Drawer:
                 x = want
             self.xs[h] = x
             prev = (h, ent)
-        last_h, last_e = self.cols[-1]
-        margin = edge_act if last_h[0] == "D" else edge_poly
-        if x + margin > self.width:
-            self.err(f"devices need {(x+margin)/1000:.3f} um but {self.p.sites} sites give {self.width/1000:.3f} um")
+        for q in self.p.hbts:
+            if q.col not in self.xs:
+                self.err(f"Hbt {q.col} is not a column of the grid")
+        last_h = self.cols[-1][0]
+        end = self.zones[-1][2] if last_h[0] == "Q" else x + margin(last_h)
+        if end > self.width:
+            self.err(f"devices need {end/1000:.3f} um but {self.p.sites} sites give {self.width/1000:.3f} um")
 
     # -- diffusion -----------------------------------------------------
     def draw_activ(self):
@@ -417,26 +479,86 @@ class Drawer:
         for net, b in strips:
             self.metal(net, b)
 
+    # -- HBT zones ---------------------------------------------------------------
+    def draw_hbts(self):
+        """Device terminals as Metal1 of their nets (so straps and contacts keep clear), and
+        the VDD bypass round each device on the side away from where its terminals are reached."""
+        H, hw = self.H, nm(self.t.row.rail_hw)
+        # the bypass keeps the rail's full width (no neck for the row's VDD current), so it
+        # is wide Metal1 and keeps the wide-metal space from the device's terminals
+        sp = rule("M1_e") if 2 * hw >= rule("M1_e_w") else rule("M1_b")
+        fp = npn.footprint()
+        self.hbt_places = []       # (Hbt, db.Trans) for the instances
+        for q, x0, x1 in self.zones:
+            if q.reach not in ("bottom", "top"):
+                self.err(f"Hbt {q.col}: reach must be 'bottom' or 'top'")
+            oy = npn.origin_y_nm(H, q.mirror)
+            cx = self.xs[q.col]
+            tr = db.Trans(db.Trans.M0 if q.mirror else db.Trans.R0, cx, oy)
+            self.hbt_places.append((q, tr))
+            for term, net in (("C", q.c), ("B", q.b), ("E", q.e)):
+                self.m1.append((net, fp["terminals"][term].transformed(tr)))
+            m1 = fp["m1"].transformed(tr)
+            # legs inside the zone edges by the wide-metal space less the half space the MOS side keeps
+            inset = rule("M1_e") - rule("M1_b") // 2
+            xl, xr = x0 + inset, x1 - inset
+            if q.reach == "bottom":                # bypass over the device
+                lo = m1.top + sp
+                parts = [db.Box(xl, lo, xr, lo + 2 * hw), db.Box(xl, H // 2 - hw, xl + 2 * hw, lo + 2 * hw),
+                         db.Box(xr - 2 * hw, H // 2 - hw, xr, lo + 2 * hw)]
+                if lo + 2 * hw + sp > H - hw:
+                    self.err(f"{q.col}: no room for the VDD bypass above the device")
+            else:                                  # bypass under the device
+                hi = m1.bottom - sp
+                parts = [db.Box(xl, hi - 2 * hw, xr, hi), db.Box(xl, hi - 2 * hw, xl + 2 * hw, H // 2 + hw),
+                         db.Box(xr - 2 * hw, hi - 2 * hw, xr, H // 2 + hw)]
+                if hi - 2 * hw - sp < hw:
+                    self.err(f"{q.col}: no room for the VDD bypass below the device")
+            parts += [db.Box(x0, H // 2 - hw, xl + 2 * hw, H // 2 + hw), db.Box(xr - 2 * hw, H // 2 - hw, x1, H // 2 + hw)]
+            for b in parts:
+                self.metal("VDD", b)
+                self.add("Metal1.pin", b)
+
+    def segments(self):
+        """[(a, b)] x ranges (nm) of the MOS template: the cell width less the HBT zones."""
+        out, a = [], 0
+        for _, x0, x1 in sorted(self.zones, key=lambda z: z[1]):
+            if x0 > a:
+                out.append((a, x0))
+            a = x1
+        if a < self.width:
+            out.append((a, self.width))
+        return out
+
     # -- frame ---------------------------------------------------------------
     def frame(self):
-        """Rails, taps, wells and implants of the template, with tap gaps where poly crosses or a pad sits on a rail."""
+        """Rails, taps, wells and implants of the template, with tap gaps where poly crosses or a pad
+        sits on a rail. The middle rail, VDD tap, NWell and PMOS pSD run only over the MOS segments."""
         r, W, H = self.t.row, self.width, self.H
         rail, tap = nm(r.rail_hw), nm(r.tap_hw)
-        for y, net in ((0, "VSS"), (H // 2, "VDD"), (H, "VSS")):
+        segs = self.segments()
+        for y, net in ((0, "VSS"), (H, "VSS")):
             b = db.Box(0, y - rail, W, y + rail)
             self.add("Metal1", b)
             self.add("Metal1.pin", b)
             self.m1.append((net, b))
-        self.labels += [("VSS", W // 2, 0), ("VDD", W // 2, H // 2), ("VSS", W // 2, H)]
+        for a, b_ in segs:
+            b = db.Box(a, H // 2 - rail, b_, H // 2 + rail)
+            self.add("Metal1", b)
+            self.add("Metal1.pin", b)
+            self.m1.append(("VDD", b))
+        vdd_x = (segs[0][0] + segs[0][1]) // 2 if segs else W // 2
+        self.labels += [("VSS", W // 2, 0), ("VDD", vdd_x, H // 2), ("VSS", W // 2, H)]
         # taps: ptap under the VSS rails, ntap under VDD, gapped where a gate crosses the middle
         ca, cc, aa = rule("Cnt_a"), rule("Cnt_c"), rule("Act_a")
-        for y in (0, H // 2, H):
-            segs = [[0, W]]
+        spans = [(0, 0, W), (H, 0, W)] + [(H // 2, a, b) for a, b in segs]
+        for y, s0, s1 in spans:
+            segs_ = [[s0, s1]]
             gaps = [(x, gh) for x, gh, ry in sorted(self.crossings) if ry == y]
             if gaps:
                 for x, gap_half in gaps:
                     new = []
-                    for a, b in segs:
+                    for a, b in segs_:
                         if x + gap_half <= a or x - gap_half >= b:
                             new.append([a, b])
                             continue
@@ -444,8 +566,8 @@ class Drawer:
                             new.append([a, x - gap_half])
                         if b - (x + gap_half) >= aa:
                             new.append([x + gap_half, b])
-                    segs = new
-            for a, b in segs:
+                    segs_ = new
+            for a, b in segs_:
                 if gaps and (b - a) * 2 * tap < nm(1000 * kit.rule("Act_d")):
                     continue    # a gapped tap piece below the Activ minimum area is left out
                 self.add("Activ", db.Box(a, y - tap, b, y + tap))
@@ -463,11 +585,21 @@ class Drawer:
         pst = nm(r.psd_tap_hw)
         for y in (0, H):
             self.add("pSD", db.Box(-psx, y - pst, W + psx, y + pst))
-        for half in (0, 1):
-            a, b = self.cy(half, nm(r.psd_lo)), self.cy(half, nm(r.psd_hi))
-            self.add("pSD", db.Box(-psx, min(a, b), W + psx, max(a, b)))
+        fp = npn.footprint()
+        for q, tr in self.hbt_places:
+            # the VSS tap's pSD grown to meet the device's pSD ring (pSD.b forbids the slot between)
+            bb = fp["bbox"].transformed(tr)
+            x0, x1 = next((a, b) for z, a, b in self.zones if z is q)
+            if bb.bottom > pst:
+                self.add("pSD", db.Box(x0, -pst, x1, bb.bottom))
+            if bb.top < H - pst:
+                self.add("pSD", db.Box(x0, bb.top, x1, H + pst))
         nwx = nm(r.nw_x_ovl)
-        self.add("NWell", db.Box(-nwx, nm(r.nw_lo), W + nwx, H - nm(r.nw_lo)))
+        for a, b in segs:
+            for half in (0, 1):
+                lo, hi = self.cy(half, nm(r.psd_lo)), self.cy(half, nm(r.psd_hi))
+                self.add("pSD", db.Box(a - psx, min(lo, hi), b + psx, max(lo, hi)))
+            self.add("NWell", db.Box(a - nwx, nm(r.nw_lo), b + nwx, H - nm(r.nw_lo)))
         self.add("prBoundary.boundary", db.Box(0, 0, W, H))
 
     def check_edges(self):
@@ -481,6 +613,14 @@ class Drawer:
                 if b.left < d or b.right > W - d:
                     self.err(f"{layer} at x {b.left/1000:.3f}..{b.right/1000:.3f} is closer than "
                              f"{d/1000:.3f} um to the cell edge (y {b.bottom/1000:.3f}..{b.top/1000:.3f})")
+        for _, x0, x1 in self.zones:
+            # MOS poly and contacts stay out of the open frame by the same half spacing
+            for layer, d in keep.items():
+                for p in self.shapes.get(layer, db.Region()).merged().each():
+                    b = p.bbox()
+                    if b.right > x0 - d and b.left < x1 + d:
+                        self.err(f"{layer} at x {b.left/1000:.3f}..{b.right/1000:.3f} reaches into the "
+                                 f"HBT zone {x0/1000:.3f}..{x1/1000:.3f}")
         d = rule("M1_b") // 2
         for net, b in self.m1:
             if net in ("VDD", "VSS") and b.width() == W:
@@ -492,6 +632,7 @@ class Drawer:
     def draw(self, layout: db.Layout) -> db.Cell:
         self.place_rows()
         self.place_columns()
+        self.draw_hbts()
         self.draw_activ()
         self.draw_poly()
         self.draw_pins_straps()
@@ -499,6 +640,9 @@ class Drawer:
         self.check_edges()
         self.frame()
         cell = layout.create_cell(self.p.name)
+        for q, tr in self.hbt_places:
+            dev = npn.place(layout)
+            cell.insert(db.CellInstArray(dev.cell_index(), tr))
         for name, reg in self.shapes.items():
             li = layout.layer(*kit.layer(name))
             cell.shapes(li).insert(reg.merged())

@@ -23,7 +23,7 @@ from functools import lru_cache
 import klayout.db as db
 
 from . import kit
-from .geom import nm, rule
+from .geom import nm, rule, snap
 from .template import Template
 
 PY_DIR = "libs.tech/klayout/python"
@@ -143,6 +143,46 @@ def frame_report(nx: int = 1) -> dict:
     return {"origin_y": oy, "device_y": dev, "frame_y": mid, "overlaps": clash,
             "fits_between_vss_rails": dev["bbox"][0] >= mid["VSS rail inner edges"][0] - 1e-9
             and dev["bbox"][1] <= mid["VSS rail inner edges"][1] + 1e-9}
+
+
+# ---------------------------------------------------------------- the device in a cell
+
+@lru_cache(None)
+def footprint(nx: int = 1) -> dict:
+    """The device in nm about its origin: bbox, Metal1 bbox, terminal Metal1 boxes, guard-ring inset."""
+    g = geometry(nx)
+    n = lambda b: db.Box(nm(b.left), nm(b.bottom), nm(b.right), nm(b.top))  # noqa: E731
+    act = [n(b) for b in g["layers"]["Activ"]]
+    bb = n(g["bbox"])
+    m1 = db.Box()
+    for b in g["terminals"].values():
+        m1 += n(b)
+    trans = [n(b) for b in g["layers"]["TRANS"]]
+    return {"bbox": bb, "m1": m1, "terminals": {t: n(b) for t, b in g["terminals"].items()},
+            "guard_inset": min(a.left for a in act) - bb.left,
+            "trans_inset": min(t.left for t in trans) - bb.left}
+
+
+def zone_margin(nx: int = 1) -> int:
+    """Least distance (nm) from an HBT zone edge to the device bbox, so that whatever stands
+    beyond the edge (our MOS columns, or any kit cell abutting there) is clear of the device:
+    its n+ tap Activ running to the edge (pSD.d to the device's pSD, npnG2.d.N_Activ to its
+    TRANS), its pSD overhang (pSD.b), and its NWell overhang (NW.f to the device's p+ guard
+    ring, npnG2.d.NWell to its TRANS)."""
+    r = Template().row
+    fp = footprint(nx)
+    guard, trans = fp["guard_inset"], fp["trans_inset"]
+    return max(rule("pSD_d"), nm(r.psd_x_ovl) + rule("pSD_b"),
+               nm(r.nw_x_ovl) + rule("NW_f") - guard,
+               nm(kit.deck_rule("npnG2.d.N_Activ")) - trans,
+               nm(r.nw_x_ovl) + nm(kit.deck_rule("npnG2.d.NWell")) - trans)
+
+
+def origin_y_nm(H: int, mirror: bool, nx: int = 1) -> int:
+    """Device origin y (nm) that centres its (possibly mirrored) bbox in a cell of height H."""
+    b = footprint(nx)["bbox"]
+    lo, hi = (-b.top, -b.bottom) if mirror else (b.bottom, b.top)
+    return snap(H // 2 - (lo + hi) // 2)
 
 
 # ---------------------------------------------------------------- DRC probe frames
