@@ -76,12 +76,15 @@ class Pad:
 
 @dataclass
 class Pin:
-    """A vertical Metal1 pin on Metal2 x track `track`, row-local y0..y1 (um) of `half`."""
+    """A vertical Metal1 pin on Metal2 x track `track`, row-local y0..y1 (um) of `half`.
+    span=k stretches it over k more tracks to the right: two x access points where the
+    channel has room for only one Metal1 y track."""
     net: str
     track: int
     half: int
     y0: float
     y1: float
+    span: int = 0
 
 
 @dataclass
@@ -408,7 +411,8 @@ class Drawer:
             if not (0 < x < self.width):
                 self.err(f"pin {pin.net} on track {pin.track} lies on or outside the cell edge")
             a, b = self.cy(pin.half, nm(pin.y0)), self.cy(pin.half, nm(pin.y1))
-            box = db.Box(x - vw // 2, min(a, b), x + vw // 2, max(a, b))
+            x2 = self.xof(f"t{pin.track + pin.span}")
+            box = db.Box(x - vw // 2, min(a, b), x2 + vw // 2, max(a, b))
             self.metal(pin.net, box)
             self.add("Metal1.pin", box)
             self.labels.append((pin.net, x, (a + b) // 2))
