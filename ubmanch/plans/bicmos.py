@@ -41,7 +41,6 @@ def ubm_bn_aoi21_x1():
     """
     w = {"n0:G2": 0.37, "n0:G6": 0.37, "p1:G6": 0.30, "n0:G10": 0.30, "p0:G14": 0.30, "n0:G18": 0.30,
          "p0:G21": 0.30, "n0:G21": 0.30, "p0:G25": 1.12, "p0:G27": 1.12, "n0:G25": 0.30, "n0:G27": 0.30}
-    q1, q2 = 9.84, 18.0          # device centres as placed (checked against the drawer in tests)
     ck, yn, pbp, yp, pbn = 1.72, 1.38, 2.06, 2.42, 1.05     # bottom channel levels, cell y
     nbp, nbn, ym = 1.98, 1.38, 2.6                           # MR bottom channel levels
     zc, yic = 6.6, 6.0                                       # corridor, cell y
@@ -81,20 +80,20 @@ def ubm_bn_aoi21_x1():
             Strap("Y", 0, [("D17", 0.6), ("D17", yn)]),
             Strap("Y", 0, [("D15", 3.1), ("D15", yp), ("t13", yp)]),
             Strap("Y", 0, [("D17", 2.9), ("D17", yp)]),
-            Strap("pb", 0, [("D13", 2.9), ("D13", pbp), ("t14", pbp), ("t14", 2.41), (q1 - 0.9, 2.41)]),
-            Strap("pb", 0, [("D19", 0.6), ("D19", pbn), (q1, pbn), (q1, 2.4)]),
+            Strap("pb", 0, [("D13", 2.9), ("D13", pbp), ("t14", pbp), ("t14", 2.41), ("Q1-0.9", 2.41)]),
+            Strap("pb", 0, [("D19", 0.6), ("D19", pbn), ("Q1", pbn), ("Q1", 2.4)]),
             # Q1 collector up into the VDD bypass over it
-            Strap("VDD", 0, [(q1, 4.7), (q1, 5.2)]),
+            Strap("VDD", 0, [("Q1", 4.7), ("Q1", 5.2)]),
             # Q1 emitter (Y) on to Q2's collector, round the inside of Q2's bypass
-            Strap("Y", 0, [("t13", 2.88), (q2 - 1.65, 2.88), (q2 - 1.65, 4.685), (q2 - 0.9, 4.685)]),
+            Strap("Y", 0, [("t13", 2.88), ("Q2-1.65", 2.88), ("Q2-1.65", 4.685), ("Q2-0.9", 4.685)]),
             # Q2 emitter to the VSS rail, left of its base
-            Strap("VSS", 0, [(q2 - 0.3, 3.3), (q2 - 1.25, 3.3), (q2 - 1.25, 0.0)]),
+            Strap("VSS", 0, [("Q2-0.3", 3.3), ("Q2-1.25", 3.3), ("Q2-1.25", 0.0)]),
             # Q2 base out right to MR: from its side (to MPS in p0) and from below (to MNK/MND in n0)
-            Strap("nb", 0, [(q2 + 0.9, 2.41), (q2 + 1.25, 2.41), (q2 + 1.25, nbp), ("D24", nbp), ("D24", 2.9)]),
-            Strap("nb", 0, [(q2, 2.4), (q2, nbn), ("D28", nbn), ("D28", 0.6)]),
+            Strap("nb", 0, [("Q2+0.9", 2.41), ("Q2+1.25", 2.41), ("Q2+1.25", nbp), ("D24", nbp), ("D24", 2.9)]),
+            Strap("nb", 0, [("Q2", 2.4), ("Q2", nbn), ("D28", nbn), ("D28", 0.6)]),
             Strap("nb", 0, [("D24", 0.6), ("D24", nbn)]),
             # Q2 collector (Y) out right to the inverter's gate
-            Strap("Y", 0, [(q2 + 0.9, 4.685), (q2 + 1.6, 4.685), (q2 + 1.6, ym), ("G21-0.14", ym)]),
+            Strap("Y", 0, [("Q2+0.9", 4.685), ("Q2+1.6", 4.685), ("Q2+1.6", ym), ("G21-0.14", ym)]),
             # MR: the inverter's two yi drains onto the jumper J23
             Strap("yi", 0, [("D22", 3.1), ("D22", 2.32), ("J23-0.12", 2.32)]),
             Strap("yi", 0, [("D22", 0.6), ("D22", 1.04), ("J23-0.12", 1.04)]),
