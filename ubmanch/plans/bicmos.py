@@ -99,3 +99,80 @@ def ubm_bn_aoi21_x1():
             Strap("yi", 0, [("D22", 0.6), ("D22", 1.04), ("J23-0.12", 1.04)]),
         ],
     )
+
+
+def ubm_bp_oai21_x1():
+    # Same frame as ubm_bn_aoi21_x1: Q4 (C VDD, B ub, E Y) in the first zone, Q3 (C Y, B qb, E VSS)
+    # in the second, both reached from the bottom under one VDD bypass each.
+    #  J0..J12  the PMOS network of ubm_dp_oai21_x1 with ub for Y (head in two fingers on G6/G8),
+    #          the two ub ends brought down on J0/J12; A2, A1, B1 pinned below (above ub),
+    #          CLKB pinned above on the head's strap.
+    #  J14..J20 the ub group: p0 Y -ck- ub -CLKB- Y (MPU, MPC), n0 VSS -CLKB- Y -CLKB- ub
+    #          (MNY, MNU); the Y ends in p0 and n0 meet on the jumpers J14/J20; ub leaves in p0
+    #          (to Q4's base from the left) and in n0 (from below).  Above it the clock inverter
+    #          ck = !CLKB (MPI, MNI) on G18, whose poly is also MPC's and MNU's gate.  MPU's ck
+    #          comes up G16; ck leaves for Q3's base group along the corridor.
+    #  D21..D29 (MR) as in ubm_bn_aoi21_x1 with ck for z and qb for nb.
+    grid = """
+         J0  D1  G2  D3  G4  D5  G6   D7  G8   D9  G10 D11 J12 D13 J14 D15 G16  D17 G18  D19 J20 Q1 Q2 D21 G22 D23 J24 D25 G26 D27 G28 D29
+     n1: .   .   .   .   .   .   .    .   .    .   .   .   .   .   .   .   .    VSS CLKB ck  .   .  .  .   .   .   .   .   .   .   .   .
+     p1: =ub ub  A2  ~   A1  h   CLKB VDD CLKB h   B1  ub  =ub .   .   .   =ck  VDD CLKB ck  .   .  .  .   .   .   =yi .   =yi .   =ck .
+     p0: =ub .   =A2 .   =A1 .   =CLKB .  .    .   =B1 .   =ub .   =Y  Y   ck   ub  CLKB Y   =Y  .  .  VDD Y   yi  =yi qb  yi  ~   ck  VDD
+     n0: .   .   .   .   .   .   .    .   .    .   .   .   .   .   .   VSS CLKB Y   CLKB ub  .   .  .  VSS Y   yi  =yi qb  yi  VSS ck  qb
+    """
+    w = {"p1:G6": 0.56, "p1:G8": 0.56, "p0:G16": 0.30, "n0:G16": 0.37, "n0:G18": 0.30, "p1:G18": 0.56,
+         "n1:G18": 0.30, "p0:G22": 0.30, "n0:G22": 0.30, "n0:G26": 0.30, "n0:G28": 0.30}
+    yp, ub, yn, ckb, ubn = 2.3, 1.95, 1.6, 1.2, 0.95     # bottom channel levels, cell y
+    qbp, qbn, ym = 1.98, 1.38, 2.6                        # MR bottom channel levels
+    ckc, ckb_t, ck_t = 6.6, 6.3, 5.88                     # corridor ck; top CLKB strap; top ck link
+    top = lambda y: round(7.56 - y, 3)  # noqa: E731  (cell y -> top-half row-local y)
+    return Plan(
+        name="ubm_bp_oai21_x1", sites=52, grid=grid, wn=0.30, wp=1.12, w=w,
+        x={"J14": 3.75},              # D13 is empty: J14 kept clear of J12 and its pads by hand
+        hbts=[Hbt("Q1", c="VDD", b="ub", e="Y"), Hbt("Q2", c="Y", b="qb", e="VSS")],
+        pads=[Pad("ub", "J0", 1, 1.9, dx=0.085), Pad("ub", "J12", 1, 1.9, dx=-0.085),
+              Pad("ub", "J0", 0, ub, dx=0.085), Pad("ub", "J12", 0, ub, dx=-0.085),
+              Pad("CLKB", "G6", 1, top(ckb_t)), Pad("CLKB", "G8", 1, top(ckb_t)), Pad("CLKB", "G18", 1, top(ckb_t), dx=-0.1, vertical=True),
+              Pad("CLKB", "G6", 0, ckb), Pad("CLKB", "G16", 0, ckb, dx=-0.1, vertical=True),
+              Pad("A2", "G2", 0, 2.55, dx=-0.1), Pad("A1", "G4", 0, 2.55, dx=0.1), Pad("B1", "G10", 0, 2.55),
+              Pad("ck", "G16", 1, top(ck_t)),
+              Pad("Y", "J14", 0, yp, dx=-0.1), Pad("Y", "J14", 0, yn, dx=-0.1),
+              Pad("Y", "J20", 0, yp, dx=0.1), Pad("Y", "J20", 0, yn, dx=0.1),
+              Pad("Y", "G22", 0, ym, dx=-0.14), Pad("yi", "J24", 0, 2.32, dx=-0.12), Pad("yi", "J24", 0, 1.04, dx=-0.12),
+              Pad("yi", "J24", 1, top(6.0)), Pad("yi", "G26", 1, top(6.0)), Pad("ck", "G28", 1, top(ckc))],
+        pins=[Pin("A2", 1, 0, 2.375, 3.085), Pin("A1", 3, 0, 2.375, 3.085), Pin("B1", 5, 0, 2.375, 3.085),
+              Pin("CLKB", 3, 1, top(6.445), top(6.155), span=1), Pin("Y", 13, 0, 2.36, 3.09)],
+        straps=[
+            # network (as ubm_dp_oai21_x1): ub ends down the jumpers, h ends joined over the head
+            Strap("ub", 1, [("D1", 2.3), ("D1", 1.9), ("J0+0.085", 1.9)]),
+            Strap("ub", 1, [("D11", 2.3), ("D11", 1.9), ("J12-0.085", 1.9)]),
+            Strap("h", 1, [("D5", 2.3), ("D5", 1.95), ("D9", 1.95), ("D9", 2.3)]),
+            Strap("CLKB", 1, [("G6", top(ckb_t)), ("G18-0.1", top(ckb_t))]),
+            Strap("A1", 0, [("G4+0.1", 2.55), ("t3", 2.55)]),
+            # clock inverter: ck across the channel at D19, to MPU's gate (G16) and out to the corridor
+            Strap("ck", 1, [("D19", 0.6), ("D19", 3.1)]),
+            Strap("ck", 1, [("G16", top(ck_t)), ("D19", top(ck_t))]),
+            Strap("ck", 1, [("D19", top(ckc)), ("G28", top(ckc))]),
+            Strap("yi", 1, [("J24", top(6.0)), ("G26", top(6.0))]),
+            # bottom: CLKB low from the head's pad to MNY; ub along the middle to Q4's base
+            Strap("CLKB", 0, [("G6", ckb), ("G16-0.1", ckb)]),
+            Strap("ub", 0, [("J0+0.085", ub), ("t14", ub), ("t14", 2.41), ("Q1-0.9", 2.41)]),
+            Strap("ub", 0, [("D17", 2.9), ("D17", ub)]),
+            Strap("ub", 0, [("D19", 0.6), ("D19", ubn), ("Q1", ubn), ("Q1", 2.4)]),
+            # Y: p0 ends high, n0 end low, joined through J14/J20; out to the pin and Q4's emitter
+            Strap("Y", 0, [("D15", 3.1), ("D15", yp), ("J14-0.1", yp)]),
+            Strap("Y", 0, [("J14-0.1", yn), ("J20+0.1", yn)]),
+            Strap("Y", 0, [("D17", 0.6), ("D17", yn)]),
+            Strap("Y", 0, [("D19", 2.9), ("D19", yp), ("t13", yp)]),
+            # zones and MR as in ubm_bn_aoi21_x1
+            Strap("VDD", 0, [("Q1", 4.7), ("Q1", 5.2)]),
+            Strap("Y", 0, [("t13", 2.88), ("Q2-1.65", 2.88), ("Q2-1.65", 4.685), ("Q2-0.9", 4.685)]),
+            Strap("VSS", 0, [("Q2-0.3", 3.3), ("Q2-1.25", 3.3), ("Q2-1.25", 0.0)]),
+            Strap("qb", 0, [("Q2+0.9", 2.41), ("Q2+1.25", 2.41), ("Q2+1.25", qbp), ("D25", qbp), ("D25", 2.9)]),
+            Strap("qb", 0, [("Q2", 2.4), ("Q2", qbn), ("D29", qbn), ("D29", 0.6)]),
+            Strap("qb", 0, [("D25", 0.6), ("D25", qbn)]),
+            Strap("Y", 0, [("Q2+0.9", 4.685), ("Q2+1.6", 4.685), ("Q2+1.6", ym), ("G22-0.14", ym)]),
+            Strap("yi", 0, [("D23", 3.1), ("D23", 2.32), ("J24-0.12", 2.32)]),
+            Strap("yi", 0, [("D23", 0.6), ("D23", 1.04), ("J24-0.12", 1.04)]),
+        ],
+    )
