@@ -1,6 +1,7 @@
 """Build the cells' layouts from their plans: `python -m ubmanch.build [cell ...]`.
 
-Writes build/gds/<cell>.gds per cell and build/gds/ubmanch.gds with them all.
+Writes build/gds/<cell>.gds per cell and build/gds/ubmanch.gds with them all (built cells only;
+a planned cell with a plan is drawn to build/gds/<cell>.gds when named).
 """
 import sys
 import time
@@ -32,6 +33,14 @@ def gds_path(name) -> Path:
 def build(names=None, quiet=False):
     GDS.mkdir(parents=True, exist_ok=True)
     todo = [c for c in table.cells() if not names or c.name in names]
+    # a planned cell named on the command line is drawn too, if it has a plan (not added to ubmanch.gds)
+    for c in table.cells(built_only=False):
+        if names and c.name in names and not c.built:
+            ly, cell, d = draw(c)
+            ly.write(str(gds_path(c.name)))
+            if not quiet:
+                print(f"[cells] {c.name:18s} {d.width * DBU:5.2f} x {d.H * DBU:4.2f} um  ({d.p.sites} sites)  "
+                      f"drawn, not built: {c.planned}", flush=True)
     lib = db.Layout()
     lib.dbu = DBU
     for c in todo:
@@ -42,7 +51,8 @@ def build(names=None, quiet=False):
         if not quiet:
             w = d.width * DBU
             print(f"[cells] {c.name:18s} {w:5.2f} x {d.H*DBU:4.2f} um  ({d.p.sites} sites)  {time.time()-t0:4.1f} s", flush=True)
-    lib.write(str(GDS / "ubmanch.gds"))
+    if todo:
+        lib.write(str(GDS / "ubmanch.gds"))
     for c in table.cells(built_only=False):
         if not c.built and not quiet and not names:
             print(f"[cells] {c.name:18s} skipped: {c.planned}")

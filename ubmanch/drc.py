@@ -61,3 +61,13 @@ def violations(gds, top, run_dir, **kw):
             out.append((it.findtext("category").strip("'"), it.findtext("cell"),
                         (it.findtext("values/value") or "")[:120]))
     return out
+
+
+if __name__ == "__main__":
+    # python -m ubmanch.drc GDS TOPCELL [RUN_DIR]: every violation the kit deck reports, main deck included
+    import sys
+    v = violations(sys.argv[1], sys.argv[2], sys.argv[3] if len(sys.argv) > 3 else f"build/drc/{sys.argv[2]}")
+    print(f"kit DRC {sys.argv[2]}: {len(v)} violations {dict(collections.Counter(r for r, _, _ in v))}")
+    for item in v[:20]:
+        print("  ", *item)
+    sys.exit(1 if v else 0)

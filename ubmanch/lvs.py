@@ -47,3 +47,11 @@ def run(gds, cdl, top, run_dir, mode="deep") -> tuple:
     if p.returncode != 0:
         return False, f"run_lvs.py failed (exit {p.returncode}); see {run_dir}/runner.out"
     return verdict(run_dir)
+
+
+if __name__ == "__main__":
+    # python -m ubmanch.lvs GDS CDL TOPCELL [RUN_DIR]: the verdict from the log and the .lvsdb, not the exit code
+    import sys
+    ok, why = run(sys.argv[1], sys.argv[2], sys.argv[3], sys.argv[4] if len(sys.argv) > 4 else f"build/lvs/{sys.argv[3]}")
+    print(f"kit LVS {sys.argv[3]}: {'MATCH' if ok else 'FAIL'} ({why})")
+    sys.exit(0 if ok else 1)
