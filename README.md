@@ -55,7 +55,8 @@ GDS, extraction output and run folders are build products: never committed.
   nets, pins on Metal2 x tracks. Nets cross the shared VDD rail only on poly, through a
   gap in the VDD tap.
 - `ubmanch/plans/*.py` – one plan per cell: the stick grid, pads, pins and straps, as a
-  layout designer's notes.
+  layout designer's notes. A grid column `Q<n>` is an HBT zone: the kit's npn13G2 PCell
+  (placed by `ubmanch/npn.py`) in an open frame, with VDD carried round it on Metal1.
 - `ubmanch/cells.py` – the cell table, single source of truth for every mission cell
   (built or planned, with the reason). `cdl/<cell>.cdl` – hand-written CDL from the schematic.
 - `ubmanch/drc.py`, `lvs.py`, `xor.py`, `arrays.py`, `faults.py` – one check each, the
@@ -83,7 +84,11 @@ Pins are Metal1 (8/0 + 8/2, text on 8/25), vertical, 0.21 um wide on a Metal2 x 
 | ubm_carry4_st | static 4-bit carry slice (odd-bit G/P active low) | 16 | 58.06 | |
 | ubm_carry4_dyn | NORA N,P,N,P 4-bit carry slice | 28 | 101.6 | |
 
-BiCMOS cells (issue #7) are listed in the cell table as planned.
+BiCMOS cells (issue #7) are listed in the cell table as planned. `ubm_bn_aoi21_x1` and
+`ubm_bp_oai21_x1` are drawn (52 sites each: two kit npn13G2 PCells in HBT zones plus our MOS
+columns) and clean in kit DRC alone, in abutment and in a kit row stack, and match their hand
+CDL in kit LVS (`tests/test_bicmos_layout.py`); they are not built cells yet because the block
+flow's Metal1 followpins would cross the npn emitters. See `reports/bicmos_design.md` section 5.
 
 ## Choices
 

@@ -1,6 +1,7 @@
 # BiCMOS dynamic cells (issue #7): groundwork
 
-Status: these are schematics only, simulated from the hand CDL. No layout is drawn yet. The
+Status: schematics simulated from the hand CDL (sections 2-3); the layouts of `ubm_bn_aoi21_x1`
+and `ubm_bp_oai21_x1` are drawn and clean in kit DRC and LVS (section 5), but not yet built cells. The
 HBT PCell has been placed by code and checked with the kit DRC inside two probe frames.
 Code: `ubmanch/npn.py` (PCell and frame), `ubmanch/bicmos.py` (benches), `tests/test_bicmos.py`.
 
@@ -157,7 +158,7 @@ through that overshoot. Worst forward VBE is 0.875 V (vbe_max 1.6). Worst revers
 in line with Kuo 1992's remark that the gain at short chains is small. Any gain has to come
 from heavier loads or long carry chains (later work).
 
-## 4. Next steps for layout
+## 4. Next steps for layout (as planned before the layout; see section 5 for what was done)
 
 1. Add an HBT frame to `template.py`/`matrix.py`: an x-range with only the VSS rails and
    taps, the VSS-tap pSD merged with the device's pSD ring, and no middle rail, VDD tap,
@@ -173,3 +174,110 @@ from heavier loads or long carry chains (later work).
    le/we/Nx/m and the substrate net (npn_sub vs VSS) before drawing the full cells.
 4. Design: revisit the bp evaluate path (for example a direct PMOS completion path from a
    full-swing node) and try Nx=2 for the evaluating npn. Then nand8/nor8 and carry4_bi.
+
+## 5. Layout (issue #7): the HBT zone, `ubm_bn_aoi21_x1` and `ubm_bp_oai21_x1`
+
+**One-device LVS probe (item 3 of section 4).** The device alone in the open frame, with
+top-level labels on its C/B/E Metal1 and VSS on the rail, extracts as
+`Q$1 C B E VSS npn13G2 we=70n le=900n Nx=1 m=1` and matches the CDL line
+`Q1 C B E VSS npn13G2 le=900e-9 we=70.0n m=1`: the substrate terminal lands on VSS through the
+ptaps, so the CDL form of section 2 is right.
+
+**The HBT zone (generator, `matrix.py`).** A grid column `Q<n>` (all entries `.`) with a
+`Hbt(col, c, b, e, reach, mirror)` in the plan is an HBT zone:
+- the zone starts on a site edge after the last MOS column, as if a new cell began there, and
+  is `ceil((6.70 + 2 m) / 0.48)` sites wide = **17 sites (8.16 um)**;
+- m, the zone edge to the device bbox, is the largest of pSD.d (neighbour's n+ tap Activ at the
+  edge), pSD overhang + pSD.b, NWell overhang + NW.f - guard-ring inset, npnG2.d.N_Activ - TRANS
+  inset, NWell overhang + npnG2.d.NWell - TRANS inset (the npnG2.d values, 1.21, are written
+  in the DRC deck itself, not in the rules json: `kit.deck_rule` reads them from
+  `sg13g2_maximal.drc`). m = 0.55 um, set by npnG2.d.NWell; a first probe with m = 0.49 had 2
+  npnG2.d.NWell errors against the MOS segment's NWell;
+- over the zone only the outer VSS rails and taps run; the middle rail, VDD tap, NWell and
+  PMOS pSD stop at the zone edges with the same overhangs as at a cell edge (so a MOS
+  segment beside a zone looks, to the device, like any kit or ubmanch cell abutting it);
+  the VSS-tap pSD is grown to meet the device's pSD ring;
+- **VDD crosses the zone on Metal1, round the device**: rail stubs come in from both zone
+  edges, legs go up just inside the edges, and a bypass of the rail's full width (0.44, no neck
+  for the row's VDD current) runs over the device's Metal1 (C) with the wide-metal space M1.e
+  (0.22; an M1.b-spaced bypass gave 2 M1.e errors). `reach="top"` puts the bypass under the
+  device instead. The device's terminals are then reached from the half away from the bypass;
+  everything inside the loop belongs to that half.
+
+**Consequences for abutment.** The cell keeps the template at both edges (VSS rails whole,
+VDD rail at y = 3.78 at both edges, MOS segments at both ends), so it abuts like any other cell,
+and VDD is one Metal1 piece from edge to edge (checked in `tests/test_bicmos_layout.py`). The
+middle rail is interrupted only inside the cell: the row's VDD current detours over each
+device. A place-and-route flow must not draw its own straight Metal1 VDD followpin across the
+cell: at y = 3.56..4.00 it would land on Q1's emitter (Y) and Q2's emitter (VSS). Our block
+flow does draw such followpins over every row, which is one reason the cell is not a built
+cell yet (below).
+
+**`ubm_bn_aoi21_x1`** (`ubmanch/plans/bicmos.py`), 52 sites = 24.96 x 7.56 um:
+- left MOS group: the logic of `ubm_dn_aoi21_x1` with z for Y (f jumpers, foot in n0, MPZ on
+  G6), MNZ on the foot's f, and the Q1 group (MPB, MPE, MPY in p0, MNB in n0);
+- Q1 and Q2 side by side, both reached from the bottom half, one VDD bypass over each;
+  Q1's collector is strapped up into its bypass; Q1's emitter carries the Y pin and runs on to
+  Q2's collector inside Q2's loop; Q2's emitter goes down to the bottom VSS rail;
+- right MOS group: the inverter yi = !Y and the Q2 base group (MPS, MPD, MNK, MND);
+- z and yi cross between the groups in the corridor above the two bypasses.
+- Planarity note: in a channel, a net that links the p row to the n row blocks every net that
+  must pass it, and three nets (Y, pb, nb) have both p and n devices. Each such link is made
+  either through a jumper column (J16 for Y, J23 for yi) or at the HBT terminal itself (pb
+  reaches Q1's base from the left and from below; nb reaches Q2's base from its right side and
+  from below).
+
+**`ubm_bp_oai21_x1`**, same frame and width (52 sites = 24.96 x 7.56 um), Q4 (C VDD, B ub,
+E Y) where bn has Q1 and Q3 (C Y, B qb, E VSS) where bn has Q2:
+- left MOS group: the PMOS network of `ubm_dp_oai21_x1` with ub for Y (head in two 0.56
+  fingers, ub ends down the jumpers J0/J12, A2/A1/B1 pinned below, CLKB pinned above on the
+  head's strap); the ub group MPU/MPC in p0 and MNY/MNU in n0 (Y ends joined through the
+  jumpers J14/J20, ub to Q4's base from the left and from below); the clock inverter
+  ck = !CLKB (MPI/MNI) on G18, the same poly as MPC's and MNU's gate;
+- right MOS group: as bn's with ck for z and qb for nb; ck crosses in the corridor.
+
+Results (kit deck, `--no_density`; verdicts by `ubmanch/drc.py` / `ubmanch/lvs.py`, which count
+the main deck's items too and read the LVS log and .lvsdb rather than the runner's exit code):
+
+| check | ubm_bn_aoi21_x1 | ubm_bp_oai21_x1 |
+|---|---|---|
+| kit DRC, cell alone | **0** | **0** |
+| kit DRC, every ordered pair R0/MY of both cells with `ubm_aoi21_x1`, `ubm_dn_aoi21_x1` | 0 | 0 |
+| kit DRC, kit row stack (kit R0/MX rows above and below, kit cells beside in both halves) | 0 | 0 |
+| kit DRC, pairs with every built cell and each other (one-off run) | 0 | 0 |
+| kit DRC, kit row stack with every built cell (one-off run) | 0 | 0 |
+| kit LVS against the hand CDL | **match** | **match** |
+
+To repeat:
+
+    python -m ubmanch.build ubm_bn_aoi21_x1 ubm_bp_oai21_x1      # planned cells are drawn when named
+    python -m ubmanch.drc build/gds/ubm_bn_aoi21_x1.gds ubm_bn_aoi21_x1
+    python -m ubmanch.lvs build/gds/ubm_bn_aoi21_x1.gds cdl/ubm_bn_aoi21_x1.cdl ubm_bn_aoi21_x1
+    pytest tests/test_bicmos_layout.py
+
+`tests/test_bicmos_layout.py` (part of `make test`, ~80 s on 3 workers) runs the alone, pairs
+and kit-stack DRC, the LVS and the frame checks (VSS rails whole, VDD at both edges and one
+Metal1 piece from edge to edge, no NWell or VDD tap over a device, no Metal2/Via1 of ours).
+
+Run notes: twice during this work a kit run failed without a verdict, once with the kit's
+`sg13g2_maximal.drc` klayout process ending with exit 11 and once with the PCell library
+unable to read `sg13g2_pycell_lib/ihp/rfpmosHV_code.py`, a file that is there; both runs
+passed when repeated. `ubmanch/drc.py` reports such runs as failures to run, never as clean.
+
+**Why they are not built cells yet.** DRC and LVS are clean, but making them built puts them into
+every check of `make test`, and three of those cannot pass without work that is not done:
+- the block flow places every built cell (`test_netlist_uses_every_built_cell`,
+  `test_cell_counts`), and its pdngen Metal1 followpins along every row edge would short the
+  emitters (above); the followpins have to be cut over HBT zones first;
+- `tests/test_template.py` asserts a full-width middle rail and no Metal2 anywhere in the
+  cell hierarchy; an HBT zone cannot have either (the emitter sits on the rail, the emitter
+  Metal2 plate is part of the PCell). The checks in `tests/test_bicmos_layout.py` say what
+  holds instead; the template test was not changed;
+- views (LEF, Verilog, datasheet) and the Magic-extracted equivalence runs would have to
+  cover a cell with a kit HBT, which has not been tried.
+
+**Still short.** Post-layout figures (the table of section 3 is from the schematic); the block
+flow's followpin cut over HBT zones; a template test that states the zone frame for built
+cells; the two-HBT width (52 sites, 3.4x `ubm_dn_aoi21_x1`) is set by the two 17-site zones,
+so sharing one zone margin between neighbouring devices (they are both p-substrate devices
+with the same ring) is the first place to look for area; nand8/nor8 and carry4_bi.
