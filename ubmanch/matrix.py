@@ -49,7 +49,7 @@ def hbt_span() -> int:
     return npn.footprint()["bbox"].width()
 
 
-def hbt_margin(tpl) -> int:
+def hbt_margin() -> int:
     """Zone edge to device bbox (nm): see npn.zone_margin."""
     return npn.zone_margin()
 
@@ -294,7 +294,7 @@ class Drawer:
                     x0 = self.zones[-1][2]                 # two devices side by side: zone after zone
                 else:
                     x0 = -(-(x + margin(prev[0])) // site) * site
-                w = -(-(hbt_span() + 2 * hbt_margin(self.t)) // site) * site
+                w = -(-(hbt_span() + 2 * hbt_margin()) // site) * site
                 self.zones.append((hbts[h], x0, x0 + w))
                 self.xs[h] = x0 + w // 2
                 prev = (h, ent)

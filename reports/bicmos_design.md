@@ -204,6 +204,14 @@ ptaps, so the CDL form of section 2 is right.
   device instead. The device's terminals are then reached from the half away from the bypass;
   everything inside the loop belongs to that half.
 
+**Interrupting the rail instead.** The brief's alternative, a middle rail that simply stops
+over the zone with VDD carried by the MOS part, does not fit these cells: the two zones sit
+between the left and the right MOS group (each group needs the devices' terminals on its own
+side), so the right group's VDD would have no path to the left group's inside the cell, and
+with a zone at a cell edge the rail would be missing at that edge, which the abutment (and the
+LEF's SHAPE ABUTMENT pins) need. VDD continuity would then rest on the neighbours and on a PDN
+strap landing on each piece. The bypass keeps one VDD piece from edge to edge inside the cell.
+
 **Consequences for abutment.** The cell keeps the template at both edges (VSS rails whole,
 VDD rail at y = 3.78 at both edges, MOS segments at both ends), so it abuts like any other cell,
 and VDD is one Metal1 piece from edge to edge (checked in `tests/test_bicmos_layout.py`). The
