@@ -284,6 +284,15 @@ every check of `make test`, and three of those cannot pass without work that is 
 - views (LEF, Verilog, datasheet) and the Magic-extracted equivalence runs would have to
   cover a cell with a kit HBT, which has not been tried.
 
+**Post-layout extraction is not there yet.** A trial of the project's Magic extraction
+(`ubmanch/extract.py`, the kit's magicrc) on `ubm_bn_aoi21_x1` stops in `normalise` because
+Magic writes the PCell as its own `.subckt npn13G2` beside the cell's. Inside it the device
+line reads `npn13g2 le=70n we=0.9u` (le and we swapped against the kit LVS's we=70n le=900n)
+and its emitter node is an internal net with no element to the Metal1 emitter port, so even a
+flattened netlist would leave the emitter floating. The MOS part extracts as usual. Until this
+is sorted out (flattening, and the kit Magic tech's emitter connection), Liberty, the Verilog
+equivalence runs and post-layout figures cannot cover these cells.
+
 **Still short.** Post-layout figures (the table of section 3 is from the schematic); the block
 flow's followpin cut over HBT zones; a template test that states the zone frame for built
 cells; the two-HBT width (52 sites, 3.4x `ubm_dn_aoi21_x1`) is set by the two 17-site zones,
