@@ -11,9 +11,14 @@ Layout notes for the whole file (see reports/bicmos_design.md for the why):
   pass: such links go through a jumper column (two pads on one poly) or meet at
   the HBT terminal itself (pb at Q1's base from the left and from below).
 Conventions as in plans/static.py: y row-local (from that half's outer VSS rail);
-zone straps are given in cell y (half 0).
+zone straps are given in cell y (half 0), x as "Q1+0.9" (from the device centre); their y
+values sit on the device's terminal Metal1 as placed (`python -m ubmanch.npn` prints it:
+B 2.295..2.535, E 2.770..4.325, C 4.565..4.805), which kit LVS confirms.
 """
 from ..matrix import Hbt, Pad, Pin, Plan, Strap
+from ..template import Template
+
+H = Template().height    # cell height (um), for the top half's row-local y of corridor levels
 
 
 def ubm_bn_aoi21_x1():
@@ -44,7 +49,7 @@ def ubm_bn_aoi21_x1():
     ck, yn, pbp, yp, pbn = 1.72, 1.38, 2.06, 2.42, 1.05     # bottom channel levels, cell y
     nbp, nbn, ym = 1.98, 1.38, 2.6                           # MR bottom channel levels
     zc, yic = 6.6, 6.0                                       # corridor, cell y
-    top = lambda y: round(7.56 - y, 3)  # noqa: E731  (cell y -> top-half row-local y)
+    top = lambda y: round(H - y, 3)  # noqa: E731  (cell y -> top-half row-local y)
     return Plan(
         name="ubm_bn_aoi21_x1", sites=52, grid=grid, wn=0.74, wp=0.56, w=w,
         hbts=[Hbt("Q1", c="VDD", b="pb", e="Y"), Hbt("Q2", c="Y", b="nb", e="VSS")],
@@ -125,7 +130,7 @@ def ubm_bp_oai21_x1():
     yp, ub, yn, ckb, ubn = 2.3, 1.95, 1.6, 1.2, 0.95     # bottom channel levels, cell y
     qbp, qbn, ym = 1.98, 1.38, 2.6                        # MR bottom channel levels
     ckc, ckb_t, ck_t = 6.6, 6.3, 5.88                     # corridor ck; top CLKB strap; top ck link
-    top = lambda y: round(7.56 - y, 3)  # noqa: E731  (cell y -> top-half row-local y)
+    top = lambda y: round(H - y, 3)  # noqa: E731  (cell y -> top-half row-local y)
     return Plan(
         name="ubm_bp_oai21_x1", sites=52, grid=grid, wn=0.30, wp=1.12, w=w,
         x={"J14": 3.75},              # D13 is empty: J14 kept clear of J12 and its pads by hand
