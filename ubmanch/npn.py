@@ -18,6 +18,7 @@ names, none of which npn13G2_code uses).
 """
 import os
 import sys
+import tempfile
 from functools import lru_cache
 
 import klayout.db as db
@@ -44,7 +45,16 @@ def load():
     where = [os.path.realpath(p) for p in cni.__path__]
     if where != [os.path.realpath(os.path.join(cni_dir, "cni"))]:
         raise kit.KitError(f"`cni` resolves to {where}, not the kit's {cni_dir}/cni")
-    import sg13g2_pycell_lib  # noqa: F401,E402  (registers SG13_dev on import)
+    # the kit lib preprocesses each PCell module into <tempdir>/<module>_pre.py and deletes it
+    # again: processes importing it at once (pytest -n, kit runs) race on those names, so
+    # this import gets a temp dir of its own
+    old = tempfile.tempdir
+    with tempfile.TemporaryDirectory(prefix="ubm_pycell_") as own:
+        tempfile.tempdir = own
+        try:
+            import sg13g2_pycell_lib  # noqa: F401,E402  (registers SG13_dev on import)
+        finally:
+            tempfile.tempdir = old
     lib = db.Library.library_by_name(LIB)
     if lib is None or PCELL not in lib.layout().pcell_names():
         raise kit.KitError(f"kit PCell library {LIB} did not register {PCELL}")

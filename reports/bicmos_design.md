@@ -267,10 +267,16 @@ To repeat:
 and kit-stack DRC, the LVS and the frame checks (VSS rails whole, VDD at both edges and one
 Metal1 piece from edge to edge, no NWell or VDD tap over a device, no Metal2/Via1 of ours).
 
-Run notes: twice during this work a kit run failed without a verdict, once with the kit's
-`sg13g2_maximal.drc` klayout process ending with exit 11 and once with the PCell library
-unable to read `sg13g2_pycell_lib/ihp/rfpmosHV_code.py`, a file that is there; both runs
-passed when repeated. `ubmanch/drc.py` reports such runs as failures to run, never as clean.
+Run notes: during this work some runs failed without a verdict: the PCell library "unable to
+read" `sg13g2_pycell_lib/ihp/rfpmosHV_code.py` (a file that is there) or
+`/tmp/bondpad_code_pre.py`, and once a kit DRC run of the kit stack ending with exit 11 in the
+`sg13g2_maximal.drc` klayout process. Cause of the first kind: the kit lib preprocesses every
+PCell module into `<tempdir>/<module>_pre.py`, imports it and deletes it, so processes that
+import it at the same time (pytest workers drawing BiCMOS cells) race on those file names; its
+traceback then names the kit file instead of the temp file. `npn.load()` now gives the import
+a temp directory of its own; with that, three parallel draws and two `-n 3` runs of the layout
+tests passed. The exit-11 run passed when repeated and was not traced further.
+`ubmanch/drc.py` reports such runs as failures to run, never as clean.
 
 **Why they are not built cells yet.** DRC and LVS are clean, but making them built puts them into
 every check of `make test`, and three of those cannot pass without work that is not done:
