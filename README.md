@@ -87,13 +87,20 @@ Pins are Metal1 (8/0 + 8/2, text on 8/25), vertical, 0.21 um wide on a Metal2 x 
 | ubm_aoi21_x2 / ubm_oai21_x2 | same, twice the width | 6 | 21.77 | a21oi_2 (14.52) |
 | ubm_dn_aoi21_x1 | N (CLK): precharged high | 6 | 21.77 | |
 | ubm_dp_oai21_x1 | P (CLKB): predischarged low | 8 | 29.03 | |
-| ubm_dn_aoi21f_x8 | N, x8, footless carry (A2 from a P cell only) | 28 | 101.6 | a21oi_2 |
-| ubm_dp_oai21f_x8 | P, x8, headless carry (A2 from an N cell only) | 29 | 105.2 | o21ai_1 |
 | ubm_dn_nand4/6/8_x1 | N, precharge on every stack node | 11/17/22 | 39.9/61.7/79.8 | nand4_1 |
 | ubm_dp_nor4/6/8_x1 | P, predischarge on every stack node | 11/17/22 | 39.9/61.7/79.8 | nor4_1 |
 | ubm_pckbuf_x1 | CK -> CLK, CLKB | 7 | 25.40 | |
 | ubm_carry4_st | static 4-bit carry slice (odd-bit G/P active low) | 16 | 58.06 | |
 | ubm_carry4_dyn | NORA N,P,N,P 4-bit carry slice | 28 | 101.6 | |
+
+Drawn, not built yet (kit DRC 0 alone, in abutment and in a kit row stack; kit LVS match;
+`tests/test_bicmos_layout.py`), so not in LEF/Liberty/Verilog or the block:
+
+| cell | function | sites | area um^2 | why not built |
+|---|---|---|---|---|
+| ubm_dn_aoi21f_x8 | N, x8, footless carry (A2 from a P cell only) | 28 | 101.6 | Liberty, droop/hold checks, block use pending; extracted chain 84.5 ps/bit (reports/dyn_speed.md) |
+| ubm_dp_oai21f_x8 | P, x8, headless carry (A2 from an N cell only) | 29 | 105.2 | as above |
+| ubm_bn_aoi21_x1 / ubm_bp_oai21_x1 | BiCMOS N / P | 52 | | block followpins, extraction of the HBT (below) |
 
 BiCMOS cells (issue #7) are listed in the cell table as planned. `ubm_bn_aoi21_x1` and
 `ubm_bp_oai21_x1` are drawn (52 sites each: two kit npn13G2 PCells in HBT zones plus our MOS
