@@ -2,7 +2,6 @@
 inside the noise margin, and faults that must be seen: a damaged precharge, an N -> N
 cascade, a P/G swap in a 4-bit N,P,N,P chain (SPICE vs the Verilog models)."""
 import itertools
-import re
 
 import pytest
 
@@ -231,16 +230,7 @@ def test_dynamic_halved_delay_is_caught(extracted, name):
     ev, sim = dsim(name)
     text = _lib_text()
     c = cells.get(name)
-    start = text.index(f"  cell ({name}) {{")
-    start = text.index(f'related_pin : "{c.clock}";', text.index("pin (Y)", start))
-    start = text.index(f"cell_{ev} (", start)
-    vals = text.index("values (", start)
-    end = text.index(");", vals)
-    block = text[vals:end]
-    rows = re.findall(r'"([^"]*)"', block)
-    nums = rows[POINT[0]].split(", ")
-    nums[POINT[1]] = liberty.num(float(nums[POINT[1]]) / 2)
-    damaged = text[:vals] + block.replace(f'"{rows[POINT[0]]}"', f'"{", ".join(nums)}"', 1) + text[end:]
+    damaged = liberty.scale_value(text, name, c.clock, f"cell_{ev}", POINT, 0.5, after="pin (Y)")
     assert damaged != text
     assert dyn_mismatches(damaged, name, ev, sim), "a halved clock-arc delay went unnoticed"
 

@@ -160,15 +160,4 @@ def test_halved_delay_is_caught(views, name):
 
 def halve_delay(text, name, pin):
     """The Liberty text with cell_fall[POINT] of name/pin halved."""
-    start = text.index(f"  cell ({name}) {{")
-    start = text.index(f'related_pin : "{pin}";', start)
-    start = text.index("cell_fall (", start)
-    vals = text.index("values (", start)
-    rows_end = text.index(");", vals)
-    block = text[vals:rows_end]
-    rows = re.findall(r'"([^"]*)"', block)
-    nums = rows[POINT[0]].split(", ")
-    nums[POINT[1]] = liberty.num(float(nums[POINT[1]]) / 2)
-    new_row = ", ".join(nums)
-    block2 = block.replace(f'"{rows[POINT[0]]}"', f'"{new_row}"', 1)
-    return text[:vals] + block2 + text[rows_end:]
+    return liberty.scale_value(text, name, pin, "cell_fall", POINT, 0.5)

@@ -265,6 +265,24 @@ def cell_text(d, area, step_note=""):
     return L
 
 
+def scale_value(text, cell, related, kind, point, factor, after=""):
+    """The Liberty text with one table value (kind, point) of cell's arc from `related`
+    scaled by factor (the first such arc after the marker `after`): a damaged copy for the
+    tests that must see a wrong number."""
+    start = text.index(f"  cell ({cell}) {{")
+    if after:
+        start = text.index(after, start)
+    start = text.index(f'related_pin : "{related}";', start)
+    start = text.index(f"{kind} (", start)
+    vals = text.index("values (", start)
+    end = text.index(");", vals)
+    block = text[vals:end]
+    rows = re.findall(r'"([^"]*)"', block)
+    nums = rows[point[0]].split(", ")
+    nums[point[1]] = num(float(nums[point[1]]) * factor)
+    return text[:vals] + block.replace(f'"{rows[point[0]]}"', f'"{", ".join(nums)}"', 1) + text[end:]
+
+
 def split_cells(text):
     """(header text, {cell name: its text}) of a Liberty file written by write()."""
     body = text.rstrip()

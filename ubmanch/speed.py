@@ -379,12 +379,7 @@ def bench(chain, n, corner, kind, scale=1.0, tstep=cl.TSTEP):
         t1, t2 = t0, t0 + w
         stop = t2 + w
         body.append(f"Vc0 c0 0 PWL(0 0 {t1:.6e} 0 {t1 + r:.6e} {v} {t2:.6e} {v} {t2 + r:.6e} 0)")
-        post += [f"meas tran d_rise trig v(c0) val={mid} rise=1 targ v({last}) val={mid} rise=1",
-                 f"meas tran d_fall trig v(c0) val={mid} fall=1 targ v({last}) val={mid} fall=1",
-                 f"meas tran q1 integ i(vvdd) from={t1:.6e} to={t2:.6e}",
-                 f"meas tran q2 integ i(vvdd) from={t2:.6e} to={stop:.6e}",
-                 f"meas tran y1 find v({last}) at={t2 - 1e-12:.6e}",
-                 f"meas tran y2 find v({last}) at={stop - 1e-12:.6e}"]
+        post += cl.edge_meas(last, mid, t1, t2, stop)
     else:
         on = v if chain.c0_on else 0
         t1 = t0
