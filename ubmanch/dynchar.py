@@ -187,7 +187,7 @@ def ensure_extracted(names):
         if not p.exists():
             if not build.gds_path(n).exists():
                 build.build([n], quiet=True)
-            p = extract.extract_ours(c)
+            p = extract.extract_ours(c, if_missing=True)
         out[n] = p
     return out
 

@@ -7,6 +7,8 @@ with the kit's own spice) and its ports are put in the order of `pins`
 (Magic orders them by its own rules).  Kit cells are read from the kit GDS,
 which is only read, never written.
 """
+import contextlib
+import fcntl
 import os
 import re
 import shutil
@@ -99,9 +101,27 @@ def _canonical(lines):
     return out + body + lines[end:]
 
 
-def extract(gds, cell, pins, name=None, out_dir=OUT):
-    """Extract `cell` from `gds`; return the path of build/extract/<name>.spice."""
+@contextlib.contextmanager
+def _lock(name, out_dir):
+    """One extraction of a name at a time across processes (pytest workers share build/)."""
+    Path(out_dir).mkdir(parents=True, exist_ok=True)
+    with open(Path(out_dir) / f".{name}.lock", "w") as fh:
+        fcntl.flock(fh, fcntl.LOCK_EX)
+        yield
+
+
+def extract(gds, cell, pins, name=None, out_dir=OUT, if_missing=False):
+    """Extract `cell` from `gds`; return the path of build/extract/<name>.spice. With
+    if_missing, a netlist already there (or written meanwhile by another process) is kept."""
     name = name or cell
+    with _lock(name, out_dir):
+        out = Path(out_dir) / f"{name}.spice"
+        if if_missing and out.exists():
+            return out
+        return _extract(gds, cell, pins, name, out_dir)
+
+
+def _extract(gds, cell, pins, name, out_dir):
     gds = Path(gds).resolve()
     if not gds.exists():
         raise ExtractError(cell, f"GDS not found: {gds}")
@@ -121,7 +141,9 @@ def extract(gds, cell, pins, name=None, out_dir=OUT):
         raise ExtractError(cell, f"Magic exit {p.returncode}, no netlist {raw.name}; log {run/'magic.log'}:\n{tail}")
     text, ndev = normalise(raw.read_text(), cell, name, pins)
     out = Path(out_dir) / f"{name}.spice"
-    out.write_text(f"* {name}: {cell} from {gds.name}, Magic C+R (extresist), {ndev} devices\n" + text)
+    tmp = out.with_suffix(".spice.tmp")
+    tmp.write_text(f"* {name}: {cell} from {gds.name}, Magic C+R (extresist), {ndev} devices\n" + text)
+    os.replace(tmp, out)          # readers never see a half-written netlist
     return out
 
 
@@ -140,9 +162,9 @@ def extract_kit(cell, out_dir=OUT):
     return extract(kit.kit_file(kit.STD_GDS), cell, kit_pins(cell), f"kit_{cell}", out_dir)
 
 
-def extract_ours(c, out_dir=OUT):
+def extract_ours(c, out_dir=OUT, if_missing=False):
     from .build import gds_path
-    return extract(gds_path(c.name), c.name, c.pins, c.name, out_dir)
+    return extract(gds_path(c.name), c.name, c.pins, c.name, out_dir, if_missing)
 
 
 if __name__ == "__main__":
