@@ -38,7 +38,7 @@ def gds(tmp_path_factory):
     for n in DRAWN:
         ly, _, _ = build.draw(cells.get(n))
         out[n] = d / f"{n}.gds"
-        ly.write(str(out[n]))
+        build.write(ly, out[n])
     return out
 
 
@@ -59,7 +59,7 @@ def test_drc_clean(built, gds, tmp_path, maker):
     ly = arrays.load([gds[n] for n in DRAWN] + [build.gds_path(n) for n in names if n not in DRAWN])
     top = maker(ly, names)
     out = tmp_path / f"{top.name}.gds"
-    ly.write(str(out))
+    build.write(ly, out)
     v = drc.violations(out, top.name, tmp_path / "drc")
     assert v == [], f"{len(v)} DRC violations: {collections.Counter(r for r, _, _ in v)}, first: {v[:5]}"
 

@@ -26,6 +26,14 @@ def draw(cell, layout=None, plan=None):
     return ly, c, d
 
 
+def write(layout, path):
+    """GDS of plain geometry: no PCell context, so a reader (the kit DRC/LVS klayout among
+    them) sees the kit npn13G2 exactly as placed and never re-runs the kit's PCell code."""
+    opt = db.SaveLayoutOptions()
+    opt.write_context_info = False
+    layout.write(str(path), opt)
+
+
 def gds_path(name) -> Path:
     return GDS / f"{name}.gds"
 
@@ -37,7 +45,7 @@ def build(names=None, quiet=False):
     for c in table.cells(built_only=False):
         if names and c.name in names and not c.built:
             ly, cell, d = draw(c)
-            ly.write(str(gds_path(c.name)))
+            write(ly, gds_path(c.name))
             if not quiet:
                 print(f"[cells] {c.name:18s} {d.width * DBU:5.2f} x {d.H * DBU:4.2f} um  ({d.p.sites} sites)  "
                       f"drawn, not built: {c.planned}", flush=True)
@@ -46,13 +54,13 @@ def build(names=None, quiet=False):
     for c in todo:
         t0 = time.time()
         ly, cell, d = draw(c)
-        ly.write(str(gds_path(c.name)))
+        write(ly, gds_path(c.name))
         lib.read(str(gds_path(c.name)))
         if not quiet:
             w = d.width * DBU
             print(f"[cells] {c.name:18s} {w:5.2f} x {d.H*DBU:4.2f} um  ({d.p.sites} sites)  {time.time()-t0:4.1f} s", flush=True)
     if todo:
-        lib.write(str(GDS / "ubmanch.gds"))
+        write(lib, GDS / "ubmanch.gds")
     for c in table.cells(built_only=False):
         if not c.built and not quiet and not names:
             print(f"[cells] {c.name:18s} skipped: {c.planned}")
