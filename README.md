@@ -16,7 +16,7 @@ Measured on this machine (8 cores, shared with other jobs): `make test` on a cle
 arrays, kit LVS per cell, a fresh characterisation for the Liberty check, the ngspice
 equivalence runs, the block flow at ~150 tool CPU-s), so about 10-15 minutes on 2 cores.
 With the BiCMOS layout checks (`tests/test_bicmos_layout.py`, 7 tests): 213 tests, pytest part
-578 s with `make test JOBS=3` on this shared machine (measured 16 Dec 2026).
+578-649 s with `make test JOBS=3` on this shared machine (two runs, 16 Dec 2026).
 
 ## Make targets
 

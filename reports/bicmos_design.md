@@ -263,7 +263,7 @@ To repeat:
     python -m ubmanch.lvs build/gds/ubm_bn_aoi21_x1.gds cdl/ubm_bn_aoi21_x1.cdl ubm_bn_aoi21_x1
     pytest tests/test_bicmos_layout.py
 
-`tests/test_bicmos_layout.py` (part of `make test`, ~80 s on 3 workers) runs the alone, pairs
+`tests/test_bicmos_layout.py` (part of `make test`, 50-60 s on 3 workers) runs the alone, pairs
 and kit-stack DRC, the LVS and the frame checks (VSS rails whole, VDD at both edges and one
 Metal1 piece from edge to edge, no NWell or VDD tap over a device, no Metal2/Via1 of ours).
 
@@ -275,8 +275,13 @@ PCell module into `<tempdir>/<module>_pre.py`, imports it and deletes it, so pro
 import it at the same time (pytest workers drawing BiCMOS cells) race on those file names; its
 traceback then names the kit file instead of the temp file. `npn.load()` now gives the import
 a temp directory of its own; with that, three parallel draws and two `-n 3` runs of the layout
-tests passed. The exit-11 run passed when repeated and was not traced further.
-`ubmanch/drc.py` reports such runs as failures to run, never as clean.
+tests passed. The exit-11 runs (two of three full `make test` runs, always the kit-stack DRC of
+these cells) crash in klayout's teardown (`db::DeepShapeStore` destructor, after every rule had
+been written); our GDS then still carried the PCell context (`LIB=SG13_dev PCELL=npn13G2`), so
+the DRC's klayout had to resolve the kit PCell on reading. `build.write` now writes GDS without
+PCell context (the device's geometry exactly as placed); since then three `-n 3` runs of the
+layout tests passed, also faster (50-60 s against 80 s), and the cells are still DRC 0 / LVS
+match. `ubmanch/drc.py` reports such runs as failures to run, never as clean.
 
 **Why they are not built cells yet.** DRC and LVS are clean, but making them built puts them into
 every check of `make test`, and three of those cannot pass without work that is not done:
