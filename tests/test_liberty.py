@@ -61,7 +61,39 @@ def test_committed_liberty_is_current(views, rebuilt, corner):
     _, fresh = liberty.split_cells(rebuilt[corner].read_text())
     for n in static_cells():
         assert n in ours, f"{n} missing from {views[corner].name}: run make views"
+        if cells.get(n).style == "slice":
+            # Magic's extraction of a 4-stage slice varies run to run in a parasitic's last digit
+            # (seen: C 0.51596f vs 0.51595f on the same GDS), so the tables can move in their 6th
+            # digit (an internal energy, a difference of large charges, in its 4th): same text,
+            # numbers within SLICE_REL of each other or SLICE_ABS apart (0.1 ps, 0.1 fJ)
+            bad = _numeric_mismatch(ours[n], fresh[n], SLICE_REL)
+            assert not bad, f"{n} in {views[corner].name} differs from a fresh characterisation: {bad}"
+            continue
         assert ours[n] == fresh[n], f"{n} in {views[corner].name} differs from a fresh characterisation: run make views"
+
+
+SLICE_REL = 1e-4
+SLICE_ABS = 1e-4         # in the file's units: ns, pJ, pF, pW
+_NUM = re.compile(r"-?\d+\.?\d*(?:e[-+]?\d+)?")
+
+
+def _numeric_mismatch(a, b, rel):
+    """'' when a and b have the same text and numbers within rel (else the first difference)."""
+    if _NUM.sub("#", a) != _NUM.sub("#", b):
+        return "text differs"
+    for x, y in zip(_NUM.findall(a), _NUM.findall(b)):
+        fx, fy = float(x), float(y)
+        if abs(fx - fy) > max(rel * max(abs(fx), abs(fy)), SLICE_ABS):
+            return f"{x} vs {y}"
+    return ""
+
+
+def test_numeric_compare_sees_a_change():
+    text = 'values ("0.491112, 0.624124");'
+    assert not _numeric_mismatch(text, text.replace("0.624124", "0.624125"), SLICE_REL)
+    assert _numeric_mismatch(text, text.replace("0.624124", "0.624924"), SLICE_REL)
+    assert _numeric_mismatch(text, text.replace("0.491112", "0.491312"), SLICE_REL)
+    assert _numeric_mismatch(text, text.replace("values", "value"), SLICE_REL)
 
 
 @pytest.mark.parametrize("corner", CORNERS)
