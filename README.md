@@ -12,11 +12,9 @@ in three styles: static CMOS, CMOS dynamic (NORA N/P) and BiCMOS dynamic (`npn13
 `.ci/run` runs `make test` on a clean clone (CI=true) and ends with pytest's `N passed` line.
 
 Measured on this machine (16 Dec 2026, shared with other jobs): `make test` on a clean clone,
-261 tests, pytest part 378 s on 8 cores. On 2 cores (`taskset -c 6,7`, so `nproc` = 2) an
-earlier state with 247 tests took 18 min 47 s wall, 29 CPU-min; the 14 tests added since
-(the static slice's Liberty rebuild, ~13 CPU-min, and the drawn-cell DRC/LVS) bring that to
-an estimated 25-30 minutes on 2 cores. The full dynamic Liberty is not rebuilt in CI (see
-below).
+261 tests: pytest part 378 s on 8 cores; on 2 cores (`taskset -c 6,7`, so `nproc` = 2) 30 min
+05 s wall for the whole `.ci/run` (setup included), 56 CPU-min. The full dynamic Liberty is
+not rebuilt in CI (see below).
 
 ## Make targets
 
