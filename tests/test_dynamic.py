@@ -214,8 +214,19 @@ _DSIM = {}
 
 
 def dsim(name):
+    """dyn_resim once per cell and test run, shared by the xdist workers through a file."""
+    import fcntl
+    import json
+    import os
     if name not in _DSIM:
-        _DSIM[name] = dyn_resim(name)
+        cache = ROOT / "build" / "dyn" / f"resim_{name}.{os.getppid()}.json"
+        cache.parent.mkdir(parents=True, exist_ok=True)
+        with open(ROOT / "build" / "dyn" / f".resim_{name}.lock", "w") as fh:
+            fcntl.flock(fh, fcntl.LOCK_EX)
+            if not cache.exists():
+                cache.write_text(json.dumps(dyn_resim(name)))
+        ev, sim = json.loads(cache.read_text())
+        _DSIM[name] = (ev, sim)
     return _DSIM[name]
 
 

@@ -27,7 +27,7 @@ def static_cells():
     """Static cells: their Liberty is rebuilt in full here. The dynamic cells' tables
     (bisected setup constraints, ~15 CPU-min) are re-simulated at sample points in
     tests/test_dynamic.py instead."""
-    return [c.name for c in liberty.cell_list() if c.style == "static" or (c.style == "slice" and not c.clock)]
+    return [c.name for c in liberty.cell_list() if cells.is_static(c)]
 
 
 REBUILT = ROOT / "build" / "views_check"

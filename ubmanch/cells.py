@@ -222,6 +222,11 @@ def view_style(c):
     return "slice_dyn" if c.style == "slice" and c.clock else c.style
 
 
+def is_static(c):
+    """Combinational (no clock): a static cell or a static slice, characterised as such."""
+    return view_style(c) in ("static", "slice")
+
+
 def get(name: str) -> Cell:
     for c in TABLE:
         if c.name == name:

@@ -430,7 +430,8 @@ def main(names=(), corners=None, out_dir=None, into_views=False):
     t1 = time.time()
     print(f"[liberty] extracted {len(todo)} cells in {t1-t0:.1f} s", flush=True)
     conv = ch.kit_conventions()
-    static = [c for c in todo if c.style == "static" or (c.style == "slice" and not c.clock)]
+    from .cells import is_static
+    static = [c for c in todo if is_static(c)]
     dyn = [c for c in todo if c not in static]
     data, stats = ch.characterize([ch.ours(c, nets[c.name]) for c in static], corners, conv) if static else ({}, {})
     extra = None
