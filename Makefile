@@ -33,6 +33,8 @@ views: cells
 check: test
 
 test: setup cells
+	export UBM_BLOCK_RUN=$$(date +%s%N); \
+	$(PY) -m ubmanch.block --for-tests; \
 	$(PY) -m pytest -n $(JOBS) -p no:cacheprovider -q tests
 
 block: setup cells

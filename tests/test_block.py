@@ -11,7 +11,9 @@ import pytest
 
 from ubmanch import block, cells, lvs, npcheck
 
-_RUN_ID = os.environ.get("PYTEST_XDIST_TESTRUNUID") or uuid.uuid4().hex
+# `make test` runs the flow before pytest (python -m ubmanch.block --for-tests) and passes its
+# stamp in UBM_BLOCK_RUN; a bare pytest run makes its own run inside the session
+_RUN_ID = os.environ.get("UBM_BLOCK_RUN") or os.environ.get("PYTEST_XDIST_TESTRUNUID") or uuid.uuid4().hex
 CPU_LIMIT_S = 300              # CI budget for the whole block flow: tool CPU seconds (2 cores: ~150 s wall)
 
 

@@ -890,6 +890,14 @@ def verdict(S):
 
 
 def main(argv):
+    if "--for-tests" in argv:
+        # `make test` runs the flow here, alone, before pytest: its CPU budget is then the
+        # flow's own cost, not inflated by 8 test workers sharing the cores (143 CPU-s alone,
+        # 302 inside pytest -n 8 on the same GDS). The tests read this run by its stamp.
+        S = run(OUT, reports=OUT / "reports")
+        (OUT / "summary.run_id").write_text(os.environ["UBM_BLOCK_RUN"])
+        print(f"[block] for the tests: {len(verdict(S))} problem(s), {S['cpu_s']} CPU-s")
+        return 0                     # the verdict is the tests' to give
     S = run(checks="--no-checks" not in argv)
     c = S["counts"]
     print(f"[block] die {S['die_um'][0]} x {S['die_um'][1]} um, ours {c['ours']} {c['ours_by_master']}, "

@@ -64,12 +64,23 @@ class Corner:
     lib: str          # section of cornerMOSlv.lib
     vdd: float
     temp: float
+    hbt: str = ""     # section of cornerHBT.lib, for netlists with an npn13G2
+
+
+def model_lines(corner: str, *netlists) -> list:
+    """The kit model sections a deck needs: MOS always, the HBT's only for netlists that
+    use npn13G2 (so MOS-only decks stay as they were)."""
+    c = CORNERS[corner]
+    out = [f".lib cornerMOSlv.lib {c.lib}"]
+    if any("npn13g2" in Path(n).read_text().lower() for n in netlists):
+        out.append(f".lib cornerHBT.lib {c.hbt}")
+    return out
 
 
 CORNERS = {
-    "typ": Corner("typ", "mos_tt", 1.2, 25.0),
-    "slow": Corner("slow", "mos_ss", 1.08, 125.0),
-    "fast": Corner("fast", "mos_ff", 1.32, -40.0),
+    "typ": Corner("typ", "mos_tt", 1.2, 25.0, "hbt_typ"),
+    "slow": Corner("slow", "mos_ss", 1.08, 125.0, "hbt_wcs"),
+    "fast": Corner("fast", "mos_ff", 1.32, -40.0, "hbt_bcs"),
 }
 DEFAULT_CORNERS = ("typ", "slow")
 
@@ -184,7 +195,7 @@ def _deck(b: Bench, conv):
     c = CORNERS[b.corner]
     v = c.vdd
     lines = [f"* {b.cell} {b.pin}->{b.out} {when(b.state)} {b.corner}",
-             f".lib cornerMOSlv.lib {c.lib}",
+             *model_lines(b.corner, b.netlist),
              f".include {b.netlist}",
              f".param vdd={v} ramp=1n cl=1p t0=0.1n th=2n",
              ".option noinit",
@@ -278,7 +289,7 @@ def _run(args):
 
 def _leak_deck(cell, subckt, netlist, ports, inputs, corner):
     c = CORNERS[corner]
-    lines = [f"* leakage {cell} {corner}", f".lib cornerMOSlv.lib {c.lib}", f".include {netlist}",
+    lines = [f"* leakage {cell} {corner}", *model_lines(corner, netlist), f".include {netlist}",
              ".param " + " ".join(f"v_{p}=0" for p in inputs), ".option noinit",
              f"Vvdd VDD 0 {c.vdd}", "Vvss VSS 0 0"]
     lines += [f"V{p} {p} 0 {{v_{p}}}" for p in inputs]

@@ -208,7 +208,7 @@ def deck(title, corner, includes, body, params, points):
     """A deck running `points` in one ngspice process. A point: dict(alter={}, an='tran ...',
     post=[control lines: meas, let, echo])."""
     c = ch.CORNERS[corner]
-    L = [f"* {title}", f".lib cornerMOSlv.lib {c.lib}"] + [f".include {Path(p).resolve()}" for p in includes]
+    L = [f"* {title}", *ch.model_lines(corner, *includes)] + [f".include {Path(p).resolve()}" for p in includes]
     allp = dict(vdd=c.vdd, **params)
     L.append(".param " + " ".join(f"{k}={v:.6e}" if isinstance(v, float) else f"{k}={v}" for k, v in allp.items()))
     L += [".option noinit", "Vvdd VDD 0 {vdd}", "Vvss VSS 0 0"] + body

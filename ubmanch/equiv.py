@@ -163,7 +163,7 @@ def deck(c, st, netlist, corner):
     cor = ch.CORNERS[corner]
     v = cor.vdd
     ports = c.pins            # extract.extract_ours puts the subckt ports in this order
-    L = [f"* equiv {c.name} {corner}", f".lib cornerMOSlv.lib {cor.lib}", f".include {netlist}",
+    L = [f"* equiv {c.name} {corner}", *ch.model_lines(corner, netlist), f".include {netlist}",
          ".option noinit", f"Vvdd VDD 0 {v}", "Vvss VSS 0 0"]
     for p in st.pins:
         ch_ = _changes(st.waves[p])
