@@ -114,14 +114,39 @@ def read_cdl(path):
     return name, ports, devs
 
 
-def hbts(cell):
-    """[(name, c, b, e)] of the npn devices of a cell's CDL."""
+def hbts(cell, netlist=None):
+    """[(name, c, b, e)] of the npn devices of a cell's CDL (or of an extracted netlist)."""
+    if netlist:
+        _, body = spice_body(cell, netlist)
+        return [(f[0], *f[1:4]) for f in map(str.split, body) if f[0][0] in "Xx" and f[5:6] == [HBT_MODEL]]
     _, _, devs = read_cdl(CDL / f"{cell}.cdl")
     return [(d[1], *d[2][:3]) for d in devs if d[0] == "Q"]
 
 
-def spice_body(cell):
-    """The cell's devices as ngspice X lines, flat, on the CDL's own net names."""
+def read_extracted(path):
+    """(ports, element lines) of the one .subckt of an extracted netlist (extract.py's form:
+    HBTs already `X.. c b e sub npn13G2 Nx=..`), for flattening into the bench."""
+    ports, body, inside = None, [], False
+    for ln in Path(path).read_text().splitlines():
+        f = ln.split()
+        if not f or f[0].startswith("*"):
+            continue
+        if f[0].lower() == ".subckt":
+            ports, inside = f[2:], True
+        elif f[0].lower() == ".ends":
+            break
+        elif inside:
+            body.append(ln.strip())
+    if ports is None:
+        raise ValueError(f"{path}: no .subckt")
+    return ports, body
+
+
+def spice_body(cell, netlist=None):
+    """The cell's devices as ngspice X lines, flat, on the CDL's own net names; with `netlist`
+    (an extracted .spice of the cell), its elements as they are, on the extracted net names."""
+    if netlist:
+        return read_extracted(netlist)
     _, ports, devs = read_cdl(CDL / f"{cell}.cdl")
     out = []
     for kind, name, nets, model, params in devs:
@@ -166,10 +191,10 @@ def _pwl(points):
     return "PWL(" + " ".join(f"{t:.4g}n {v:.4g}" for t, v in points) + ")"
 
 
-def bench(cell, corner, folder):
+def bench(cell, corner, folder, netlist=None):
     style = CELLS[cell]
     c = CORNERS[corner]
-    ports, body = spice_body(cell)
+    ports, body = spice_body(cell, netlist)
     T = T_PRE + T_EVAL
     cyc = schedule(style)
     vdd = c.vdd
@@ -198,7 +223,10 @@ def bench(cell, corner, folder):
         if data:
             move(data[0], t0 + T_PRE + T_DATA, data[1] * vdd)
     tend = len(cyc) * T
-    nodes = sorted(({n for ln in body for n in ln.split()[1:5]} | set(ports)) - {"VSS"})
+    if netlist:      # the extracted R tree has hundreds of nodes: record the ports and the HBT terminals
+        nodes = sorted(({n for h in hbts(cell, netlist) for n in h[1:]} | set(ports)) - {"VSS"})
+    else:
+        nodes = sorted(({n for ln in body for n in ln.split()[1:5]} | set(ports)) - {"VSS"})
     lines = [f"* bench {cell} {corner}",
              f".lib cornerMOSlv.lib {c.mos}",
              f".lib cornerHBT.lib {c.hbt}",
@@ -219,19 +247,19 @@ def bench(cell, corner, folder):
     return out, cyc, T
 
 
-def run(cell, corner, keep=None):
-    """Simulate one cell at one corner; return its figures (dict)."""
+def run(cell, corner, keep=None, netlist=None):
+    """Simulate one cell at one corner (its CDL, or the extracted `netlist`); return its figures."""
     folder = Path(keep) if keep else Path(tempfile.mkdtemp(prefix=f"bic_{cell}_{corner}_"))
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(kit.kit_file(SPICEINIT), folder / ".spiceinit")
-    out, cyc, T = bench(cell, corner, folder)
+    out, cyc, T = bench(cell, corner, folder, netlist)
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit.pdk_root()), OMP_NUM_THREADS="1")
     p = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, env=env,
                        capture_output=True, text=True, timeout=600)
     (folder / "ngspice.log").write_text(p.stdout + p.stderr)
     if p.returncode != 0 or not out.exists():
         raise RuntimeError(f"ngspice failed on {cell} {corner}; see {folder}/ngspice.log")
-    res = measure(cell, corner, out, cyc, T)
+    res = measure(cell, corner, out, cyc, T, netlist)
     if not keep:
         shutil.rmtree(folder, ignore_errors=True)
     return res
@@ -270,7 +298,7 @@ def _cross(t, v, level, after, rising, before=None):
                  np.interp(level, [vv[i], vv[i - 1]], [tt[i], tt[i - 1]]))
 
 
-def measure(cell, corner, path, cyc, T):
+def measure(cell, corner, path, cyc, T, netlist=None):
     style = CELLS[cell]
     vdd = CORNERS[corner].vdd
     w = _load(path)
@@ -329,7 +357,7 @@ def measure(cell, corner, path, cyc, T):
             vals = [x[key] for x in lst]
             res[f"{key}_{kind}"] = None if not vals or None in vals else max(vals)
     res["hbt"] = {}
-    for name, c, b, e in hbts(cell) if cell.startswith("ubm_b") else []:
+    for name, c, b, e in hbts(cell, netlist) if cell.startswith("ubm_b") else []:
         v = lambda n: 0.0 * t if n.upper() == "VSS" else w[f"v({n.lower()})"]  # noqa: E731
         vce, vbe = v(c) - v(e), v(b) - v(e)
         res["hbt"][name] = {"vce_max": float(vce.max()), "vce_min": float(vce.min()),

@@ -5,7 +5,8 @@
 The subckt is renamed to `name` (kit cells: kit_<cell>, so it cannot clash
 with the kit's own spice) and its ports are put in the order of `pins`
 (Magic orders them by its own rules).  Kit cells are read from the kit GDS,
-which is only read, never written.
+which is only read, never written. A cell holding kit npn13G2 PCells is extracted
+flat, its HBTs as the kit's `npn13G2 c b e bn Nx=` subcircuit (extract_hbt.py says why).
 """
 import contextlib
 import fcntl
@@ -16,7 +17,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import kit
+from . import extract_hbt, kit
 from .cells import ROOT
 
 OUT = ROOT / "build" / "extract"
@@ -24,7 +25,7 @@ MAGICRC = "libs.tech/magic/ihp-sg13g2.magicrc"
 
 TCL = """\
 gds read {gds}
-load {cell}
+{prep}load {cell}
 select top cell
 extract path ./ext
 extract do resistance
@@ -62,8 +63,9 @@ def _lines(text):
     return out
 
 
-def normalise(text, cell, name, pins):
-    """Rename the subckt `cell` to `name`, ports in the order `pins`."""
+def normalise(text, cell, name, pins, hbts=0):
+    """Rename the subckt `cell` to `name`, ports in the order `pins`; with `hbts` kit npn13G2
+    PCells in the layout, their lines put in the kit's subcircuit form (extract_hbt)."""
     lines = _lines(text)
     head = [i for i, l in enumerate(lines) if l.lower().startswith(".subckt")]
     if len(head) != 1:
@@ -79,6 +81,8 @@ def normalise(text, cell, name, pins):
     if ndev == 0:
         raise ExtractError(cell, "Magic produced no devices")
     lines[head[0]] = f".subckt {name} " + " ".join(pins)
+    if hbts:
+        lines = extract_hbt.rewrite(lines, cell, hbts, pins)
     return "\n".join(_canonical(lines)) + "\n", ndev
 
 
@@ -129,7 +133,9 @@ def _extract(gds, cell, pins, name, out_dir):
     shutil.rmtree(run, ignore_errors=True)
     (run / "ext").mkdir(parents=True)
     raw = run / f"{cell}_magic.spice"
-    (run / "extract.tcl").write_text(TCL.format(gds=gds, cell=cell, out=raw.name))
+    nq = extract_hbt.count(gds, cell)
+    prep, top = (extract_hbt.tcl_prep(cell, pins), extract_hbt.flat_name(cell)) if nq else ("", cell)
+    (run / "extract.tcl").write_text(TCL.format(gds=gds, prep=prep, cell=top, out=raw.name))
     cmd = ["magic", "-dnull", "-noconsole", "-rcfile", str(kit.kit_file(MAGICRC)), "extract.tcl"]
     try:
         p = subprocess.run(cmd, cwd=run, env=env(), capture_output=True, text=True, timeout=300)
@@ -139,7 +145,7 @@ def _extract(gds, cell, pins, name, out_dir):
     if p.returncode != 0 or not raw.exists():
         tail = "\n".join((p.stdout + p.stderr).strip().splitlines()[-8:])
         raise ExtractError(cell, f"Magic exit {p.returncode}, no netlist {raw.name}; log {run/'magic.log'}:\n{tail}")
-    text, ndev = normalise(raw.read_text(), cell, name, pins)
+    text, ndev = normalise(raw.read_text(), cell, name, pins, nq)
     out = Path(out_dir) / f"{name}.spice"
     tmp = out.with_suffix(".spice.tmp")
     tmp.write_text(f"* {name}: {cell} from {gds.name}, Magic C+R (extresist), {ndev} devices\n" + text)

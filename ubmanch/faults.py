@@ -69,3 +69,21 @@ def cut_inner_node(name, out):
     cell.shapes(m1).insert(reg)
     ly.write(str(out))
     return f"strap of {net} cut at ({cx/1000:.3f}, {cy/1000:.3f})"
+
+
+def cut_hbt_emitter(name, out, hbt=None):
+    """Our Metal1 that reaches an npn13G2's emitter cut away round its emitter Metal1 (the kit
+    PCell itself untouched): the emitter is left on its own Metal1/Metal2 island."""
+    from . import npn
+    ly, cell, d = draw(table.get(name))
+    q, tr = next((q, tr) for q, tr in d.hbt_places if hbt in (None, q.col))
+    e = npn.footprint()["terminals"]["E"].transformed(tr)
+    m1 = _layer(ly, "Metal1")
+    reg = db.Region(cell.shapes(m1))
+    hit = reg.interacting(db.Region(e))
+    assert not hit.is_empty(), f"{q.col}: none of our Metal1 touches the emitter"
+    reg -= db.Region(e.enlarged(rule("M1_b"), rule("M1_b")))
+    cell.shapes(m1).clear()
+    cell.shapes(m1).insert(reg)
+    ly.write(str(out))
+    return f"{q.col} emitter ({q.e}) Metal1 link cut"

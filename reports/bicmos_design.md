@@ -295,14 +295,32 @@ every check of `make test`, and three of those cannot pass without work that is 
 - views (LEF, Verilog, datasheet) and the Magic-extracted equivalence runs would have to
   cover a cell with a kit HBT, which has not been tried.
 
-**Post-layout extraction is not there yet.** A trial of the project's Magic extraction
-(`ubmanch/extract.py`, the kit's magicrc) on `ubm_bn_aoi21_x1` stops in `normalise` because
-Magic writes the PCell as its own `.subckt npn13G2` beside the cell's. Inside it the device
-line reads `npn13g2 le=70n we=0.9u` (le and we swapped against the kit LVS's we=70n le=900n)
-and its emitter node is an internal net with no element to the Metal1 emitter port, so even a
-flattened netlist would leave the emitter floating. The MOS part extracts as usual. Until this
-is sorted out (flattening, and the kit Magic tech's emitter connection), Liberty, the Verilog
-equivalence runs and post-layout figures cannot cover these cells.
+**Post-layout extraction (branch hbt_extract).** Magic with the kit magicrc, as is, gets the
+PCell wrong: the kit tech declares `gec` (the npn13G2 emitter window) as an active type but not
+in its `contact` section, so the emitter never reaches its Metal1 (the device line's emitter is
+a private node), it writes `npn13g2 le=70n we=0.9u` (le/we swapped, no Nx), and extresist on the
+hierarchy leaves nets that meet only inside the PCell (Q1's base, reached from two sides) in
+unconnected pieces; the VDD label on its non-rectangular pin polygon is read as a plain label,
+not a port. `ubmanch/extract_hbt.py` repaints `gec` as `nec` (the emitter contact the same tech
+defines), flattens the cell, makes the pin labels ports and rewrites each device to
+`X.. c b e VSS npn13G2 Nx=1`, refusing (ExtractError) when an HBT terminal reaches no port or
+device. Limitation: extresist cannot tap a bipolar into its R tree, so each HBT terminal sits on
+its net's root node. The extracted netlists in the bench of section 3 (`bicmos.run(...,
+netlist=)`, `tests/test_hbt_extract.py`), next to the CDL (t90 / tpd in ps):
+
+| cell | corner | swing % VDD CDL / ext | eval t90 | data t90 | pre t90 | max VCE V |
+|---|---|---|---|---|---|---|
+| ubm_bn_aoi21_x1 | typ | 101.3 / 101.4 | 180 / 236 | 147 / 193 | 236 / 353 | 1.310 / 1.313 |
+| ubm_bn_aoi21_x1 | slow | 101.2 / 100.9 | 288 / 380 | 237 / 311 | 376 / **552** | 1.177 / 1.180 |
+| ubm_bp_oai21_x1 | typ | 102.3 / 101.7 | 591 / 913 | 420 / 650 | 148 / 187 | 1.306 / 1.284 |
+| ubm_bp_oai21_x1 | slow | 102.1 / 99.6 | 908 / **1403** | 643 / 994 | 241 / 304 | 1.172 / 1.154 |
+
+Logic is right in every phase and the swing is full, but post-layout two transitions miss the
+half-phase t90 limit at slow (bn precharge 552 > 500 ps, bp evaluate 1403 > 1000 ps), and bn's
+precharge npn Q1 peaks at VBE 0.594 V at typ (< 0.6 V: it barely conducts; CDL 0.646 V). The
+slow-down is the parasitic C alone (with every C removed the extracted runs equal the CDL's):
+Y carries 9-10 fF of wiring (the route across both zones, Q1's emitter plate), ub in bp ~7 fF.
+These three tests fail in `tests/test_hbt_extract.py`; the limits were not changed.
 
 **Still short.** Post-layout figures (the table of section 3 is from the schematic); the block
 flow's followpin cut over HBT zones; a template test that states the zone frame for built
