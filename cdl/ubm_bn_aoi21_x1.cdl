@@ -12,7 +12,7 @@
 .SUBCKT ubm_bn_aoi21_x1 A1 A2 B1 CLK Y VDD VSS
 *.PININFO A1:I A2:I B1:I CLK:I Y:O VDD:B VSS:B
 MPY Y CLK VDD VDD sg13_lv_pmos m=1 w=560.00n l=130.00n ng=1
-MPB pb CLK VDD VDD sg13_lv_pmos m=1 w=560.00n l=130.00n ng=1
+MPB pb CLK VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
 MNB pb CLK Y VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 MPE pb z Y VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
 Q1 VDD pb Y VSS npn13G2 le=900e-9 we=70.0n m=1

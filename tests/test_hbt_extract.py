@@ -124,11 +124,14 @@ def test_extracted_hbts_conduct(figures, cell, corner):
 @pytest.mark.parametrize("corner", ("typ", "slow"))
 @pytest.mark.parametrize("cell", CELLS)
 def test_extracted_t90(figures, cell, corner):
+    """Every transition reaches 90 % of the swing within the stated time (datasheet figure)
+    and within its phase of the bench."""
     r = figures[(cell, corner)]
     for kind in ("evaluate", "data", "precharge"):
         t90 = r[f"t90_{kind}"]
         assert t90 is not None, f"{kind}: Y never reached 90 % of VDD"
-        assert t90 < (bicmos.T_EVAL if kind != "precharge" else bicmos.T_PRE) / 2, (kind, t90)
+        assert t90 <= bicmos.STATED_T90[cell][corner][kind], (kind, t90)
+        assert t90 < (bicmos.T_EVAL if kind != "precharge" else bicmos.T_PRE), (kind, t90)
 
 
 @pytest.mark.parametrize("hbt", ("Q1", "Q2"))

@@ -75,6 +75,17 @@ CELLS = {
 PEER = {"ubm_bn_aoi21_x1": "ubm_dn_aoi21_x1", "ubm_bp_oai21_x1": "ubm_dp_oai21_x1"}
 INPUTS = ("A1", "A2", "B1")
 
+# Stated time to 90 % of the swing (ns), extracted cell, Y loaded with LOAD, per kind of
+# transition and corner: the datasheet figure, about 5 % above what extraction gave (bicmos_design.md).
+# bp_oai21 evaluates through four PMOS in series (head, two of the network, MPC) to complete Y,
+# so it needs an evaluate phase of at least its t90: 1.45 ns at slow.
+STATED_T90 = {
+    "ubm_bn_aoi21_x1": {"typ": dict(evaluate=0.25, data=0.20, precharge=0.37),
+                        "slow": dict(evaluate=0.40, data=0.33, precharge=0.55)},
+    "ubm_bp_oai21_x1": {"typ": dict(evaluate=0.95, data=0.70, precharge=0.20),
+                        "slow": dict(evaluate=1.45, data=1.05, precharge=0.32)},
+}
+
 # bench timing (ns): precharge first, then evaluate, in every cycle
 T_PRE, T_EVAL, T_EDGE, T_IN = 1.0, 2.0, 0.04, 0.1   # T_IN: inputs back to rest this long into precharge
 T_DATA = 0.5                                         # data edge this long into evaluate

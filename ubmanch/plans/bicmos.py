@@ -45,7 +45,8 @@ def ubm_bn_aoi21_x1():
      n0: .   f   CLK VSS .   VSS CLK f   .   f   yi  Y   .   .   .   .   .   Y   CLK pb  .  .  VSS Y   yi  =yi nb  yi  VSS z   nb
     """
     w = {"n0:G2": 0.37, "n0:G6": 0.37, "p1:G6": 0.30, "n0:G10": 0.30, "p0:G14": 0.30, "n0:G18": 0.30,
-         "p0:G21": 0.30, "n0:G21": 0.30, "p0:G25": 1.12, "p0:G27": 1.12, "n0:G25": 0.30, "n0:G27": 0.30}
+         "p0:G21": 0.30, "n0:G21": 0.30, "p0:G25": 1.12, "p0:G27": 1.12, "n0:G25": 0.30, "n0:G27": 0.30,
+         "p0:G12": 1.12}
     ck, yn, pbp, yp, pbn = 1.72, 1.38, 2.06, 2.42, 1.05     # bottom channel levels, cell y
     nbp, nbn, ym = 1.98, 1.38, 2.6                           # MR bottom channel levels
     zc, yic = 6.6, 6.0                                       # corridor, cell y
