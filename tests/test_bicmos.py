@@ -1,11 +1,16 @@
 """BiCMOS dynamic cells (issue #7), schematic level: the hand CDL in ngspice at typ and slow.
 
-Asserts, for ubm_bn_aoi21_x1 and ubm_bp_oai21_x1 over every input state and a data-driven
-evaluate: correct logic at the end of every phase, rail-to-rail swing (>= 95 % of VDD), every
-transition reaching 90 % of VDD within its phase, and HBT headroom against the kit model's
-limits (VCE <= vce_max, |VBE| <= vbe_max, reverse VBE small). Also that the CDL parses in
-the kit's LVS form (Q c b e sub npn13G2 le= we= m=) and that the measurement can fail.
+Asserts, for ubm_bn_aoi21_x1 and ubm_bp_oai21_x1 over every input state, and for
+ubm_bn_nand8_x1 and ubm_bp_nor8_x1 over all off, every single-input-off vector, all on and the
+charge-sharing worst case (all but the clocked-end input on after a full discharge), each with
+a data-driven evaluate: correct logic at the end of every phase, rail-to-rail swing (>= 95 % of
+VDD), every transition reaching 90 % of VDD within half its phase, and HBT headroom against the
+kit model's limits (VCE <= vce_max, |VBE| <= vbe_max, reverse VBE small). Also that the CDL
+parses in the kit's LVS form (Q c b e sub npn13G2 le= we= m=), that the measurement can fail,
+and that the nand8's internal precharge devices are what keeps Y up in the charge-sharing case
+(a copy without them droops, asserted).
 """
+import functools
 import os
 
 import pytest
@@ -15,13 +20,21 @@ os.environ.setdefault("PDK_ROOT", "/opt/pdk")
 
 from ubmanch import bicmos  # noqa: E402
 
-CELLS = ("ubm_bn_aoi21_x1", "ubm_bp_oai21_x1")
+CELLS = ("ubm_bn_aoi21_x1", "ubm_bp_oai21_x1", "ubm_bn_nand8_x1", "ubm_bp_nor8_x1")
 REVERSE_VBE_MAX = 0.3     # our own design margin, well inside the model's 1.6 V
+
+
+@functools.cache
+def _run(cell, corner):
+    return bicmos.run(cell, corner)
 
 
 @pytest.fixture(scope="module")
 def figures():
-    return bicmos.figures(list(CELLS))
+    class Lazy(dict):        # one simulation per (cell, corner), run by the test that needs it
+        def __missing__(self, key):
+            return _run(*key)
+    return Lazy()
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -29,7 +42,7 @@ def test_cdl_form(cell):
     name, ports, devs = bicmos.read_cdl(bicmos.CDL / f"{cell}.cdl")
     assert name == cell
     clock = "CLK" if "_bn_" in cell else "CLKB"
-    assert ports == ["A1", "A2", "B1", clock, "Y", "VDD", "VSS"]
+    assert ports == [*bicmos.CELLS[cell].inputs, clock, "Y", "VDD", "VSS"]
     q = [d for d in devs if d[0] == "Q"]
     assert len(q) == 2
     for _, qname, nets, model, params in q:
@@ -48,11 +61,12 @@ def test_swing_and_headroom(figures, cell, corner):
     assert not r["errors"], r["errors"]
     assert r["swing"] >= 0.95 * vdd, r
     assert r["VOL"] <= 0.05 * vdd and r["VOH"] >= 0.95 * vdd, r
+    style = bicmos.CELLS[cell]
     for kind in ("evaluate", "data", "precharge"):
         t90 = r[f"t90_{kind}"]
         assert t90 is not None, f"{kind}: Y never reached 90 % of VDD"
-        assert t90 < (bicmos.T_EVAL if kind != "precharge" else bicmos.T_PRE) / 2, (kind, t90)
-    assert set(r["hbt"]) == {"Q1", "Q2"} if "_bn_" in cell else {"Q3", "Q4"}
+        assert t90 < (style.t_eval if kind != "precharge" else style.t_pre) / 2, (kind, t90)
+    assert set(r["hbt"]) == ({"Q1", "Q2"} if "_bn_" in cell else {"Q3", "Q4"})
     assert r["vce_max"] <= bicmos.HBT_VCE_MAX, r["hbt"]
     assert r["vbe_max"] <= bicmos.HBT_VBE_MAX, r["hbt"]
     assert r["vbe_rev"] <= min(REVERSE_VBE_MAX, bicmos.HBT_VBE_REV), r["hbt"]
@@ -77,3 +91,37 @@ def test_measure_catches_a_stuck_output(tmp_path):
         bicmos.CDL = old
     assert r["hbt"]["Q2"]["vbe_max"] < 0.6 or r["errors"] or r["t90_evaluate"] is None \
         or r["t90_evaluate"] > 2 * 0.180
+
+
+def _without(tmp_path, cell, drop):
+    """A damaged copy of a cell's CDL without the device lines whose names are in `drop`."""
+    src = (bicmos.CDL / f"{cell}.cdl").read_text()
+    lines = src.splitlines()
+    gone = [ln for ln in lines if ln.split()[:1] and ln.split()[0] in drop]
+    assert len(gone) == len(drop), f"{cell}: not every device of {drop} is in the CDL"
+    fake = tmp_path / "cdl"
+    fake.mkdir(exist_ok=True)
+    (fake / f"{cell}.cdl").write_text("\n".join(ln for ln in lines if ln not in gone) + "\n")
+    return fake
+
+
+@pytest.mark.parametrize("corner", ("typ", "slow"))
+def test_nand8_internal_precharge_holds_y(figures, tmp_path, corner):
+    """Charge-sharing worst case (all but H on after a full discharge): with its seven stack-node
+    precharge devices the nand8 keeps z and Y at their precharge level; a damaged copy without
+    them (MP1..MP7) shares z's charge with the empty stack and droops more (by more than
+    10 % of VDD on z and on Y)."""
+    cell = "ubm_bn_nand8_x1"
+    r = figures[(cell, corner)]
+    vdd = r["vdd"]
+    assert "droop_y" in r and "droop_node" in r
+    fake = _without(tmp_path, cell, {f"MP{i}" for i in range(1, 8)})
+    old = bicmos.CDL
+    bicmos.CDL = fake
+    try:
+        d = bicmos.run(cell, corner)
+    finally:
+        bicmos.CDL = old
+    assert r["droop_y"] < 0.05 * vdd and r["droop_node"] < 0.05 * vdd, r
+    assert d["droop_node"] > r["droop_node"] + 0.1 * vdd, (d["droop_node"], r["droop_node"])
+    assert d["droop_y"] > r["droop_y"] + 0.1 * vdd, (d["droop_y"], r["droop_y"])

@@ -9,7 +9,12 @@ the bench, so every inner node (HBT bases) can be read.
 
 One bench per cell and corner runs every input state through a precharge /
 evaluate cycle, then one data-driven evaluate (B1 moving in its legal
-direction while the clock is in evaluate). From the waveforms:
+direction while the clock is in evaluate). Wide cells (nand8/nor8: 256 states)
+run instead all inputs off, every single-input-off vector, all on (a full
+discharge: the inputs go back before the precharge edge, so the stack nodes are
+refilled only by their own precharge devices), then the charge-sharing worst
+case (every input on but the one at the clocked end of the stack), then the
+data-driven evaluate (that input arriving last). From the waveforms:
 
   VOH / VOL    Y at the end of every phase in which Y is logically high / low
   swing        VOH - VOL  (the rails are 0 and VDD)
@@ -17,10 +22,12 @@ direction while the clock is in evaluate). From the waveforms:
                i.e. 90 % of the full VDD swing, worst over all transitions of a kind
   tpd          edge at 50 % to Y at 50 %, worst over the transitions of a kind
   HBT          max VCE, max VBE and most negative VBE of every npn over the whole run
+  droop        wide cells: in the charge-sharing cycle's evaluate, how far Y (droop_y) and the
+               stack's own node (droop_node: z, ub) get from their precharge rail
 
 Corners: typ = mos_tt + hbt_typ, 1.2 V, 25 C; slow = mos_ss + hbt_wcs, 1.08 V, 125 C.
 
-    python -m ubmanch.bicmos       # table of figures, BiCMOS cells against dn/dp
+    python -m ubmanch.bicmos [cells]   # table of figures, BiCMOS cells against dn/dp
 """
 import os
 import re
@@ -60,23 +67,44 @@ CORNERS = {
 
 @dataclass(frozen=True)
 class Style:
-    """A cell's clocking: 'n' precharges Y high (CLK=0), 'p' predischarges Y low (CLKB=1)."""
+    """A cell's clocking: 'n' precharges Y high (CLK=0), 'p' predischarges Y low (CLKB=1).
+
+    Wide cells (more than 3 inputs) name their stack from the output end (`stack`), the
+    dynamic node that the stack drives (`node`: the output stage's input), and their own
+    phase lengths (an 8-high stack needs longer than the aoi21 benches give)."""
     kind: str
     clock: str
-    function: str          # python expression of A1, A2, B1: the logic value of Y
+    function: str          # python expression of the inputs: the logic value of Y
+    inputs: tuple = ("A1", "A2", "B1")
+    stack: tuple = ()      # wide cells: the series inputs from the output end to the clocked end
+    node: str = ""         # wide cells: the stack's output node (the output stage's input)
+    t_pre: float = 1.0     # ns, precharge phase
+    t_eval: float = 2.0    # ns, evaluate phase
+
+    @property
+    def wide(self):
+        return len(self.inputs) > 3
 
 
+_NAND8 = "not (" + " and ".join("ABCDEFGH") + ")"
+_NOR8 = "not (" + " or ".join("ABCDEFGH") + ")"
 CELLS = {
     "ubm_bn_aoi21_x1": Style("n", "CLK", "not ((A1 and A2) or B1)"),
     "ubm_bp_oai21_x1": Style("p", "CLKB", "not ((A1 or A2) and B1)"),
     "ubm_dn_aoi21_x1": Style("n", "CLK", "not ((A1 and A2) or B1)"),
     "ubm_dp_oai21_x1": Style("p", "CLKB", "not ((A1 or A2) and B1)"),
+    "ubm_bn_nand8_x1": Style("n", "CLK", _NAND8, tuple("ABCDEFGH"), tuple("ABCDEFGH"), "z", 1.0, 2.0),
+    "ubm_bp_nor8_x1": Style("p", "CLKB", _NOR8, tuple("ABCDEFGH"), tuple("HGFEDCBA"), "ub", 1.0, 4.0),
+    "ubm_dn_nand8_x1": Style("n", "CLK", _NAND8, tuple("ABCDEFGH"), tuple("ABCDEFGH"), "Y", 1.0, 2.0),
+    "ubm_dp_nor8_x1": Style("p", "CLKB", _NOR8, tuple("ABCDEFGH"), tuple("HGFEDCBA"), "Y", 1.0, 4.0),
 }
-PEER = {"ubm_bn_aoi21_x1": "ubm_dn_aoi21_x1", "ubm_bp_oai21_x1": "ubm_dp_oai21_x1"}
+PEER = {"ubm_bn_aoi21_x1": "ubm_dn_aoi21_x1", "ubm_bp_oai21_x1": "ubm_dp_oai21_x1",
+        "ubm_bn_nand8_x1": "ubm_dn_nand8_x1", "ubm_bp_nor8_x1": "ubm_dp_nor8_x1"}
 INPUTS = ("A1", "A2", "B1")
 
-# bench timing (ns): precharge first, then evaluate, in every cycle
+# bench timing (ns): precharge first, then evaluate, in every cycle (aoi21 cells; wide cells: Style)
 T_PRE, T_EVAL, T_EDGE, T_IN = 1.0, 2.0, 0.04, 0.1   # T_IN: inputs back to rest this long into precharge
+T_EARLY = 0.1        # ns: in a wide cell's full-discharge cycle the inputs go back this long before precharge
 T_DATA = 0.5                                         # data edge this long into evaluate
 LOAD = 10e-15
 
@@ -138,27 +166,62 @@ def spice_body(cell):
 
 # ---------------------------------------------------------------- bench
 
-def states():
-    return [dict(zip(INPUTS, ((k >> 2) & 1, (k >> 1) & 1, k & 1))) for k in range(8)]
+def states(style=None):
+    """Input states of the plain cycles: every state of a 3-input cell; for a wide cell
+    all inputs off, every single-input-off vector and all on ('on': the level at which
+    the input's stack device conducts)."""
+    if style is None or not style.wide:
+        ins = style.inputs if style else INPUTS
+        return [dict(zip(ins, ((k >> 2) & 1, (k >> 1) & 1, k & 1))) for k in range(8)]
+    on = 1 if style.kind == "n" else 0
+    out = [{p: 1 - on for p in style.inputs}]
+    for q in style.inputs:
+        out.append({p: (1 - on if p == q else on) for p in style.inputs})
+    out.append({p: on for p in style.inputs})
+    return out
 
 
 def _data_case(style):
     """(static inputs, pin, level before, level after) for the data-driven evaluate."""
+    if style.wide:             # the clocked-end input arrives last, the rest of the stack on
+        on = 1 if style.kind == "n" else 0
+        bottom = style.stack[-1]
+        return {p: on for p in style.inputs if p != bottom}, bottom, 1 - on, on
     if style.kind == "n":        # N: inputs may only rise in evaluate
         return {"A1": 0, "A2": 0}, "B1", 0, 1
     return {"A1": 1, "A2": 1}, "B1", 1, 0   # P: inputs may only fall in evaluate
 
 
+@dataclass(frozen=True)
+class Cycle:
+    """One precharge / evaluate cycle of the bench: input levels in evaluate, an optional
+    data edge (pin, level) T_DATA into evaluate, `early`: the inputs go back to rest
+    T_EARLY before the precharge edge that ends the cycle (not T_IN after it), so no stack
+    node is refilled through the stack in the next precharge; `tag` names special cycles."""
+    lv: dict
+    data: tuple = None
+    early: bool = False
+    tag: str = ""
+
+    def __iter__(self):               # (lv, data), as the cycles were tuples before
+        return iter((self.lv, self.data))
+
+
 def schedule(style):
-    """Per cycle: (input levels in that cycle's phases, data edge or None)."""
-    cyc = []
-    for s in states():
-        cyc.append((s, None))
+    """The bench's cycles (Cycle)."""
+    cyc = [Cycle(s) for s in states(style)]
+    if style.wide:
+        # charge-sharing worst case: a full discharge (every node of the stack emptied, inputs
+        # back before precharge), then every input but the clocked-end one on: all the stack's
+        # inner nodes join the dynamic node, which only their own precharge devices refilled
+        on = 1 if style.kind == "n" else 0
+        cyc[-1] = Cycle(cyc[-1].lv, early=True, tag="full")
+        cyc.append(Cycle({p: (1 - on if p == style.stack[-1] else on) for p in style.inputs}, tag="share"))
     static, pin, a, b = _data_case(style)
-    cyc.append((dict(static, **{pin: a}), (pin, b)))
+    cyc.append(Cycle(dict(static, **{pin: a}), (pin, b)))
     # one more plain cycle with the NORA-legal precharge inputs, to end on a precharge
     rest = 0 if style.kind == "n" else 1
-    cyc.append(({p: rest for p in INPUTS}, None))
+    cyc.append(Cycle({p: rest for p in style.inputs}))
     return cyc
 
 
@@ -170,7 +233,8 @@ def bench(cell, corner, folder):
     style = CELLS[cell]
     c = CORNERS[corner]
     ports, body = spice_body(cell)
-    T = T_PRE + T_EVAL
+    t_pre, t_eval = style.t_pre, style.t_eval
+    T = t_pre + t_eval
     cyc = schedule(style)
     vdd = c.vdd
     pre_lvl = 0 if style.kind == "n" else vdd
@@ -178,25 +242,30 @@ def bench(cell, corner, folder):
     clk = [(0, pre_lvl)]
     for k in range(len(cyc)):
         t0 = k * T
-        clk += [(t0 + T_PRE, pre_lvl), (t0 + T_PRE + T_EDGE, ev_lvl),
+        clk += [(t0 + t_pre, pre_lvl), (t0 + t_pre + T_EDGE, ev_lvl),
                 (t0 + T - T_EDGE / 2, ev_lvl), (t0 + T + T_EDGE / 2, pre_lvl)]
     # NORA-legal inputs: at the rest level (N: low, P: high) through every precharge,
     # moving to the cycle's state together with the clock edge that starts evaluate
     rest = 0 if style.kind == "n" else vdd
-    wave = {p: [(0, rest)] for p in INPUTS}
+    inputs = style.inputs
+    wave = {p: [(0, rest)] for p in inputs}
 
     def move(p, when, v):
         last = wave[p][-1][1]
         if v != last:
             wave[p] += [(when, last), (when + T_EDGE, v)]
 
-    for k, (lv, data) in enumerate(cyc):
+    for k, cy in enumerate(cyc):
+        lv, data = cy
         t0 = k * T
-        for p in INPUTS:
+        for p in inputs:
             move(p, t0 + T_IN, rest)
-            move(p, t0 + T_PRE, lv[p] * vdd)
+            move(p, t0 + t_pre, lv[p] * vdd)
         if data:
-            move(data[0], t0 + T_PRE + T_DATA, data[1] * vdd)
+            move(data[0], t0 + t_pre + T_DATA, data[1] * vdd)
+        if cy.early:
+            for p in inputs:
+                move(p, t0 + T - T_EDGE / 2 - T_EARLY - T_EDGE, rest)
     tend = len(cyc) * T
     nodes = sorted(({n for ln in body for n in ln.split()[1:5]} | set(ports)) - {"VSS"})
     lines = [f"* bench {cell} {corner}",
@@ -206,7 +275,7 @@ def bench(cell, corner, folder):
              f"VDD VDD 0 {vdd}",
              "VSS VSS 0 0",
              f"VCK {style.clock} 0 {_pwl(clk)}"]
-    for p in INPUTS:
+    for p in inputs:
         lines.append(f"V{p} {p} 0 {_pwl(wave[p])}")
     lines.append(f"CL Y VSS {LOAD}")
     lines += body
@@ -292,9 +361,11 @@ def measure(cell, corner, path, cyc, T):
                             "tpd": None if t50 is None else t50 - t_edge})
 
     errors = []
+    t_pre = style.t_pre
+    droop = {}
     for k, (lv, data) in enumerate(cyc):
         t0 = k * T
-        t_ev = t0 + T_PRE
+        t_ev = t0 + t_pre
         t_end = t0 + T
         # end of precharge
         v_pre = _at(t, y, t_ev - 0.01)
@@ -321,9 +392,15 @@ def measure(cell, corner, path, cyc, T):
             else:
                 te = edge_time(ck, t_ev - 0.05, rising=pre_high)
                 record("evaluate", te, val, t_end)
+        if getattr(cyc[k], "tag", "") == "share":
+            # charge sharing: how far Y and the stack's node leave their precharge level in evaluate
+            m = (t >= t_ev) & (t <= t_end)
+            for key, n in (("droop_y", "y"), ("droop_node", style.node.lower())):
+                vv = w[f"v({n})"][m]
+                droop[key] = float(vdd - vv.min()) if pre_high else float(vv.max())
     voh, vol = min(highs), max(lows)
     res = {"cell": cell, "corner": corner, "vdd": vdd, "VOH": voh, "VOL": vol, "swing": voh - vol,
-           "swing_frac": (voh - vol) / vdd, "errors": errors}
+           "swing_frac": (voh - vol) / vdd, "errors": errors, **droop}
     for kind, lst in trans.items():
         for key in ("t90", "tpd"):
             vals = [x[key] for x in lst]
@@ -352,13 +429,14 @@ def _ps(x):
 
 def table(res):
     rows = ["| cell | corner | VOH V | VOL V | swing V (% VDD) | eval tpd ps | eval t90 ps | data tpd ps | "
-            "data t90 ps | pre t90 ps | max VCE V | max VBE V | max reverse VBE V |",
-            "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+            "data t90 ps | pre t90 ps | max VCE V | max VBE V | max reverse VBE V | droop Y / node mV |",
+            "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for (c, k), r in res.items():
         h = lambda key: f"{r[key]:.3f}" if key in r else "-"  # noqa: E731
         rows.append(f"| {c} | {k} | {r['VOH']:.3f} | {r['VOL']:.3f} | {r['swing']:.3f} ({100 * r['swing_frac']:.1f}) | "
                     f"{_ps(r['tpd_evaluate'])} | {_ps(r['t90_evaluate'])} | {_ps(r['tpd_data'])} | "
-                    f"{_ps(r['t90_data'])} | {_ps(r['t90_precharge'])} | {h('vce_max')} | {h('vbe_max')} | {h('vbe_rev')} |")
+                    f"{_ps(r['t90_data'])} | {_ps(r['t90_precharge'])} | {h('vce_max')} | {h('vbe_max')} | {h('vbe_rev')} | "
+                    + (f"{1000 * r['droop_y']:.1f} / {1000 * r['droop_node']:.1f} |" if "droop_y" in r else "- |"))
     return "\n".join(rows)
 
 
