@@ -9,7 +9,9 @@
 *   Q2 pulls Y down; once Y is below the inverter's threshold, yi high cuts the base feed (MPS),
 *   empties the base (MNK) and turns on MNZ, which completes Y to VSS and holds it there;
 *   MND (gate z, high in precharge) holds Q2's base off in precharge;
-*   MNZ returns through the foot node ft, so it cannot fight MPY/Q1 in precharge
+*   MNZ returns through its own clocked foot MNG (as aoi21's MNZ returns through the network's
+*   foot), so it cannot fight MPY/Q1 in precharge; its own, because the stack's foot sits at the
+*   far end of the 8-high stack in the layout, away from Y
 .SUBCKT ubm_bn_nand8_x1 A B C D E F G H CLK Y VDD VSS
 *.PININFO A:I B:I C:I D:I E:I F:I G:I H:I CLK:I Y:O VDD:B VSS:B
 MPY Y CLK VDD VDD sg13_lv_pmos m=1 w=560.00n l=130.00n ng=1
@@ -41,5 +43,6 @@ MNK nb yi VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 Q2 Y nb VSS VSS npn13G2 le=900e-9 we=70.0n m=1
 MPV yi Y VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
 MNV yi Y VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
-MNZ Y yi ft VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
+MNZ Y yi fz VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
+MNG fz CLK VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
 .ENDS

@@ -86,8 +86,8 @@ TABLE = [
     Cell("ubm_dp_nor8_x1", "dyn_p", "!(A|B|C|D|E|F|G|H)", tuple("ABCDEFGH"), ("Y",), 1, "CLKB", "sg13g2_nor4_1"),
     Cell("ubm_bn_aoi21_x1", "bi_n", "!((A1&A2)|B1)", ("A1", "A2", "B1"), ("Y",), 1, "CLK", "sg13g2_a21oi_1", _DRAWN_HBT),
     Cell("ubm_bp_oai21_x1", "bi_p", "!((A1|A2)&B1)", ("A1", "A2", "B1"), ("Y",), 1, "CLKB", "sg13g2_o21ai_1", _DRAWN_HBT),
-    Cell("ubm_bn_nand8_x1", "bi_n", "!(A&B&C&D&E&F&G&H)", tuple("ABCDEFGH"), ("Y",), 1, "CLK", "sg13g2_nand4_1", _ISSUE[7]),
-    Cell("ubm_bp_nor8_x1", "bi_p", "!(A|B|C|D|E|F|G|H)", tuple("ABCDEFGH"), ("Y",), 1, "CLKB", "sg13g2_nor4_1", _ISSUE[7]),
+    Cell("ubm_bn_nand8_x1", "bi_n", "!(A&B&C&D&E&F&G&H)", tuple("ABCDEFGH"), ("Y",), 1, "CLK", "sg13g2_nand4_1", _DRAWN_HBT),
+    Cell("ubm_bp_nor8_x1", "bi_p", "!(A|B|C|D|E|F|G|H)", tuple("ABCDEFGH"), ("Y",), 1, "CLKB", "sg13g2_nor4_1", _DRAWN_HBT),
     Cell("ubm_pckbuf_x1", "clock", "CK", ("CK",), ("CLK", "CLKB"), 1, kit_peer="sg13g2_buf_1"),
     # slices: stage i takes A1=P<i>, A2=carry in, B1=G<i>; odd stages (oai21) take
     # active-low P/G, so CI and CO are both true polarity and slices chain

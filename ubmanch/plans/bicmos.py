@@ -181,3 +181,268 @@ def ubm_bp_oai21_x1():
             Strap("yi", 0, [("D23", 0.6), ("D23", 1.04), ("J24-0.12", 1.04)]),
         ],
     )
+
+
+# -- wide cells: the stack block of ubm_dn_nand8_x1 / ubm_dp_nor8_x1, mirrored -------------
+#
+# The block is plans/dynamic.py's stack cell (the stack in the top half, every stack node's
+# service device in the other top row, the nodes reaching them on nested L straps, the bottom
+# half only poly, the clock strap and the input pins) with its output node renamed and its
+# columns in reverse order, so that the output node's service column stands at the block's
+# right edge, next to the output stage; its columns are named Ds<i>/Gs<i> after the dynamic
+# cell's D<i>/G<i>.
+
+def _stack_block(name, kind, node, drop_svc=False):
+    """The mirrored stack block, its output node renamed `node`. drop_svc: without the output
+    node's own service device (and its clock column); the node's strap then ends on its level
+    above the stack's end column, for the plan to carry on."""
+    from . import dynamic
+    c = dynamic._stack_cell(name, kind, 4)
+    X = c["X"]
+    ysvc = [s for s in c["straps"] if s.net == "Y"][0].points[-1][0]
+    i = int(ysvc[1:])
+    # the output node's service device: the gate beside its column that has a width of its own
+    gi = next(j for j in (i - 1, i + 1) if any(k.endswith(":" + X(j)) for k in c["w"]))
+    gone = {X(i), X(gi)} if drop_svc else set()
+    ren = lambda v: node if v == "Y" else v  # noqa: E731
+    cname = lambda j: f"{c['cols'][j][0]}s{j}"  # noqa: E731
+    cols = [(cname(j), {r: ren(v) for r, v in e.items()}) for j, (k, e) in enumerate(c["cols"])
+            if X(j) not in gone][::-1]
+    old = {X(j): cname(j) for j in range(len(c["cols"]))}
+    mv = lambda x: old.get(x, x) if isinstance(x, str) else x  # noqa: E731
+    straps = []
+    for s in c["straps"]:
+        if s.half != 1:
+            continue
+        pts = s.points[:2] if (s.net == "Y" and drop_svc) else s.points
+        straps.append(Strap(node if s.net == "Y" else s.net, s.half, [(mv(x), y) for x, y in pts]))
+    w = {f"{k.split(':')[0]}:{old[k.split(':')[1]]}": v for k, v in c["w"].items()
+         if k.split(":")[1] not in gone}
+    ck = "CLK" if kind == "n" else "CLKB"
+    ckcols = [old[p.col] for p in c["pads"] if p.net == ck and p.col not in gone]
+    gates = {g: old[X(c["s"] + 2 * k + 1)] for k, g in enumerate(c["gates"])}
+    end = [s for s in straps if s.net == node][0].points[1]      # (stack end column, level)
+    return dict(cols=cols, straps=straps, w=w, ckcols=ckcols, gates=gates, svc=old[ysvc],
+                svc_gate=old[X(gi)], ck=ck, end=end)
+
+
+def _grid(cols):
+    rows = ("n1", "p1", "p0", "n0")
+    out = "  " + "  ".join(f"{h:6s}" for h, _ in cols) + "\n"
+    for r in rows:
+        out += f"{r}: " + "  ".join(f"{e[r]:6s}" for _, e in cols) + "\n"
+    return out
+
+
+def _col(name, **ent):
+    e = {r: "." for r in ("n1", "p1", "p0", "n0")}
+    e.update(ent)
+    return (name, e)
+
+
+def _place(plan):
+    """Column x (um) and HBT zones (um) of a plan, as the generator places them."""
+    from ..matrix import Drawer
+    d = Drawer(plan)
+    d.place_rows()
+    d.place_columns()
+    return {k: v / 1000 for k, v in d.xs.items()}, [(q.col, a / 1000, b / 1000) for q, a, b in d.zones]
+
+
+def _input_pins(gates, xs, taken=()):
+    """Pads in two staggered bands below the stack's gates and a pin on the nearest free track."""
+    pads, pins, straps = [], [], []
+    for i, (g, col) in enumerate(gates.items()):
+        gx = xs[col]
+        t = round(gx / 0.48)
+        y, band = (1.47, (1.115, 1.825)) if i % 2 == 0 else (2.31, (1.955, 2.665))
+        pads.append(Pad(g, col, 0, y))
+        pins.append(Pin(g, t, 0, *band))
+        straps.append(Strap(g, 0, [(col, y), (f"t{t}", y)]))
+    return pads, pins, straps
+
+
+def ubm_bn_nand8_x1():
+    # Columns, left to right:
+    #  Ds36..Ds0  the stack block of ubm_dn_nand8_x1, mirrored, with z for Y: the foot at the far
+    #          left, the 8-NMOS stack in n1 ending in z at Ds10, the precharge devices of n7..n4
+    #          left of the stack and of n3..n1 and z (MPZ, on Ds0) right of it, all in p1; the
+    #          bottom half carries the input pins and the clock strap.
+    #  Gb Dv Gc  MNZ's own foot MNG (n0, VSS on Dv, CLK on Gc).
+    #  D9..D19 as ubm_bn_aoi21_x1's: MNZ on G10 (its foot node fz uncontacted on D9), the Q1
+    #          group (MPB, MPE, MPY in p0, MNB in n0), Y through the jumper J16.
+    #  Q1, Q2, D20..D28 (MR) as ubm_bn_aoi21_x1's.
+    # z leaves MPZ's column along the top channel, rises into the corridor at Dv and runs over
+    # to MR's G27 past MPE's gate pad on G14; yi comes back along the corridor to MNZ's G10.
+    sb = _stack_block("ubm_dn_nand8_x1", "n", "z")
+    cols = list(sb["cols"]) + [
+        _col("Gb"), _col("Dv", n0="VSS"), _col("Gc", n0="CLK"),
+        _col("D9", n0="~"), _col("G10", p1="=yi", p0="=yi", n0="yi"), _col("D11", p0="VDD", n0="Y"),
+        _col("G12", p0="CLK"), _col("D13", p0="pb"), _col("G14", p1="=z", p0="z"), _col("D15", p0="Y"),
+        _col("J16", p0="=Y"), _col("D17", p0="Y", n0="Y"), _col("G18", p0="CLK", n0="CLK"),
+        _col("D19", p0="VDD", n0="pb"), _col("Q1"), _col("Q2"),
+        _col("D20", p0="VDD", n0="VSS"), _col("G21", p0="Y", n0="Y"), _col("D22", p0="yi", n0="yi"),
+        _col("J23", p1="=yi", p0="=yi", n0="=yi"), _col("D24", p0="nb", n0="nb"),
+        _col("G25", p1="=yi", p0="yi", n0="yi"), _col("D26", p0="~", n0="VSS"),
+        _col("G27", p1="=z", p0="z", n0="z"), _col("D28", p0="VDD", n0="nb")]
+    w = dict(sb["w"], **{k: 0.30 for k in sb["w"] if k.endswith(":" + sb["svc_gate"])})   # MPZ 0.30
+    w.update({"n0:G10": 0.30, "p0:G14": 0.30, "n0:G18": 0.30, "p0:G21": 0.30, "n0:G21": 0.30,
+              "p0:G25": 1.12, "p0:G27": 1.12, "n0:G25": 0.30, "n0:G27": 0.30})
+    hbts = [Hbt("Q1", c="VDD", b="pb", e="Y"), Hbt("Q2", c="Y", b="nb", e="VSS")]
+    probe = Plan(name="ubm_bn_nand8_x1", sites=999, grid=_grid(cols), wn=0.74, wp=0.56, w=w,
+                 hbts=hbts, left=0.48)
+    xs, zones = _place(probe)
+    z1 = zones[0][1]                       # Q1's zone edge: the Y pin and pb's riser stand on tracks in it
+    ty, tp = round(z1 / 0.48) + 1, round(z1 / 0.48) + 2
+    ck, yn, pbp, yp, pbn = 1.72, 1.38, 2.06, 2.42, 1.05     # bottom channel levels, cell y
+    nbp, nbn, ym = 1.98, 1.38, 2.6                           # MR bottom channel levels
+    zc, yic = 6.6, 6.0                                       # corridor, cell y
+    top = lambda y: round(H - y, 3)  # noqa: E731  (cell y -> top-half row-local y)
+    ipads, ipins, istraps = _input_pins(sb["gates"], xs)
+    last_ck = sb["ckcols"][-1] if xs[sb["ckcols"][-1]] > xs[sb["ckcols"][0]] else sb["ckcols"][0]
+    pads = [Pad("CLK", c, 0, 0.8) for c in sb["ckcols"]] + ipads + [
+        Pad("CLK", "Gc", 0, ck), Pad("CLK", "G12", 0, ck), Pad("CLK", "G18", 0, ck),
+        Pad("yi", "G10", 1, top(5.38), dx=0.05), Pad("z", "G14", 1, top(zc)),
+        Pad("Y", "J16", 0, yp), Pad("Y", "J16", 0, yn),
+        Pad("Y", "G21", 0, ym, dx=-0.14), Pad("yi", "J23", 0, 2.32, dx=-0.12), Pad("yi", "J23", 0, 1.04, dx=-0.12),
+        Pad("yi", "J23", 1, top(yic)), Pad("yi", "G25", 1, top(yic)), Pad("z", "G27", 1, top(zc))]
+    pins = [Pin("CLK", 1, 0, 0.695, 1.405), Pin("Y", ty, 0, 2.36, 3.09)] + ipins
+    straps = list(sb["straps"]) + istraps + [
+        # clock: the block's strap low in the bottom channel, up at its last clock column to the
+        # output stage's level
+        Strap("CLK", 0, [("t1", 0.8), (last_ck, 0.8), (last_ck, ck), ("G18", ck)]),
+        # z: from MPZ's column out right, up into the corridor, over to MR's G27
+        Strap("z", 1, [(sb["svc"], 1.5), ("Dv", 1.5), ("Dv", top(zc)), ("G27", top(zc))]),
+        # yi: from MR's J23/G25 along the corridor down to G10 (MNZ)
+        Strap("yi", 1, [("G10+0.05", top(5.38)), ("G12", top(5.38)), ("G12", top(yic)), ("G25", top(yic))]),
+        # Q1 group
+        Strap("Y", 0, [("D11", 0.6), ("D11", yn), ("D17", yn)]),
+        Strap("Y", 0, [("D17", 0.6), ("D17", yn)]),
+        Strap("Y", 0, [("D15", 3.1), ("D15", yp), (f"t{ty}", yp)]),
+        Strap("Y", 0, [("D17", 2.9), ("D17", yp)]),
+        Strap("pb", 0, [("D13", 2.9), ("D13", pbp), (f"t{tp}", pbp), (f"t{tp}", 2.41), ("Q1-0.9", 2.41)]),
+        Strap("pb", 0, [("D19", 0.6), ("D19", pbn), ("Q1", pbn), ("Q1", 2.4)]),
+        Strap("VDD", 0, [("Q1", 4.7), ("Q1", 5.2)]),
+        Strap("Y", 0, [(f"t{ty}", 2.88), ("Q2-1.65", 2.88), ("Q2-1.65", 4.685), ("Q2-0.9", 4.685)]),
+        Strap("VSS", 0, [("Q2-0.3", 3.3), ("Q2-1.25", 3.3), ("Q2-1.25", 0.0)]),
+        Strap("nb", 0, [("Q2+0.9", 2.41), ("Q2+1.25", 2.41), ("Q2+1.25", nbp), ("D24", nbp), ("D24", 2.9)]),
+        Strap("nb", 0, [("Q2", 2.4), ("Q2", nbn), ("D28", nbn), ("D28", 0.6)]),
+        Strap("nb", 0, [("D24", 0.6), ("D24", nbn)]),
+        Strap("Y", 0, [("Q2+0.9", 4.685), ("Q2+1.6", 4.685), ("Q2+1.6", ym), ("G21-0.14", ym)]),
+        Strap("yi", 0, [("D22", 3.1), ("D22", 2.32), ("J23-0.12", 2.32)]),
+        Strap("yi", 0, [("D22", 0.6), ("D22", 1.04), ("J23-0.12", 1.04)]),
+    ]
+    last = max(xs.values())
+    sites = int(-(-(last + 0.135 + 0.42) // 0.48))
+    return Plan(name="ubm_bn_nand8_x1", sites=sites, grid=_grid(cols), wn=0.74, wp=0.56, w=w,
+                hbts=hbts, left=0.48, pads=pads, pins=pins, straps=straps)
+
+
+def ubm_bp_nor8_x1():
+    # Columns, left to right:
+    #  Ds36..Ds2  the stack block of ubm_dp_nor8_x1, mirrored, with ub for Y and without Y's own
+    #          predischarge device (ub is emptied through the transmission gate MNU/MPU, as in
+    #          ubm_bp_oai21_x1): the head at the far left, the 8-PMOS stack in p1 ending in ub at
+    #          Ds10, the predischarge devices of n1..n7 in n1; ub leaves the stack's end on the
+    #          top channel's lowest level.  Ds2 (VSS of the last predischarge pair) also feeds MNW,
+    #          and takes VDD in p1 for MPW.
+    #  Ju      the inverter ui = !ub (MNW/MPW, gate ub), its poly going on down to the bottom
+    #          channel, where ub leaves for Q4's base and the transmission gate.
+    #  Di Gf Ds  ui on Di, its n1 and p1 ends joined through Gf's poly (two pads), so the top
+    #          channel stays open for CLKB; Gf is MPF's gate (p0: Y on Di, VDD on Ds).
+    #  J14..J20 as ubm_bp_oai21_x1's: MPU/MPC in p0, MNY/MNU in n0, the clock inverter ck = !CLKB
+    #          on G18 above; CLKB comes to G18 along the top channel from a pad on the block's last
+    #          clock column, and to G16 (MNY) along the bottom channel from the block's clock strap.
+    #  Q1, Q2, D21..D29 (MR) as ubm_bp_oai21_x1's.
+    sb = _stack_block("ubm_dp_nor8_x1", "p", "ub", drop_svc=True)
+    cols = [(h, dict(e)) for h, e in sb["cols"]]
+    cols[-1][1]["p1"] = "VDD"                     # Ds2: MPW's source
+    cols += [
+        _col("Ju", n1="ub", p1="ub", p0="=ub"), _col("Di", n1="ui", p1="ui", p0="Y"),
+        _col("Gf", n1="=ui", p1="=ui", p0="ui"), _col("Ds", p0="VDD"),
+        _col("J14", p0="=Y"), _col("D15", p0="Y", n0="VSS"), _col("G16", p1="=ck", p0="ck", n0="CLKB"),
+        _col("D17", n1="VSS", p1="VDD", p0="ub", n0="Y"),
+        _col("G18", n1="CLKB", p1="CLKB", p0="CLKB", n0="CLKB"),
+        _col("D19", n1="ck", p1="ck", p0="Y", n0="ub"), _col("J20", p0="=Y"), _col("Q1"), _col("Q2"),
+        _col("D21", p0="VDD", n0="VSS"), _col("G22", p0="Y", n0="Y"), _col("D23", p0="yi", n0="yi"),
+        _col("J24", p1="=yi", p0="=yi", n0="=yi"), _col("D25", p0="qb", n0="qb"),
+        _col("G26", p1="=yi", p0="yi", n0="yi"), _col("D27", p0="~", n0="VSS"),
+        _col("G28", p1="=ck", p0="ck", n0="ck"), _col("D29", p0="VDD", n0="qb")]
+    w = dict(sb["w"])
+    w.update({"n1:Ju": 0.30, "p1:Ju": 0.30, "p0:Gf": 0.56,
+              "p0:G16": 0.30, "n0:G16": 0.37, "n0:G18": 0.30, "p1:G18": 0.56, "n1:G18": 0.30,
+              "p0:G22": 0.30, "n0:G22": 0.30, "n0:G26": 0.30, "n0:G28": 0.30})
+    hbts = [Hbt("Q1", c="VDD", b="ub", e="Y"), Hbt("Q2", c="Y", b="qb", e="VSS")]
+    probe = Plan(name="ubm_bp_nor8_x1", sites=999, grid=_grid(cols), wn=0.30, wp=1.12, w=w,
+                 hbts=hbts, left=0.48)
+    xs, zones = _place(probe)
+    # J20's pads (shifted away from D19's Activ) keep half a poly space from Q1's zone: if the
+    # zone's site edge falls too close, J20 moves right up to the next site edge's limit
+    from ..geom import rule
+    reach = 0.1 + (rule("Cnt_a") + 2 * rule("Cnt_d") + rule("Gat_b")) / 2000
+    if xs["J20"] + reach > zones[0][1]:
+        probe.x = {"J20": round(zones[0][1] + 0.48 - reach, 3)}
+        xs, zones = _place(probe)
+    z1 = zones[0][1]
+    ty, tp = round(z1 / 0.48) + 1, round(z1 / 0.48) + 2
+    yp, ub, yn, ckb, ubn = 2.3, 1.95, 1.6, 1.2, 0.95     # bottom channel levels, cell y
+    qbp, qbn, ym = 1.98, 1.38, 2.6                        # MR bottom channel levels
+    ckc, ck_t = 6.6, 5.84                                 # corridor ck; top ck link (cell y)
+    ckb_t, uil, uih = 1.28, 0.92, 1.8                     # top CLKB, ui's two pads (top row-local)
+    top = lambda y: round(H - y, 3)  # noqa: E731  (cell y -> top-half row-local y)
+    ipads, ipins, istraps = _input_pins(sb["gates"], xs)
+    ckcols = sorted(sb["ckcols"], key=lambda c: xs[c])
+    last_ck = ckcols[-1]
+    end_col, end_lvl = sb["end"]
+    pads = [Pad("CLKB", c, 0, 0.8) for c in ckcols] + ipads + [
+        Pad("CLKB", last_ck, 1, ckb_t, dx=0.1, vertical=True),
+        Pad("CLKB", "G18", 1, ckb_t, dx=-0.1, vertical=True),
+        Pad("CLKB", "G16", 0, ckb, dx=-0.1, vertical=True),
+        Pad("ub", "Ju", 1, end_lvl, dx=-0.1, vertical=True), Pad("ub", "Ju", 0, ub),
+        Pad("ui", "Gf", 1, uil, dx=0.1), Pad("ui", "Gf", 1, uih),
+        Pad("ck", "G16", 1, top(ck_t)),
+        Pad("Y", "J14", 0, yp, dx=-0.1), Pad("Y", "J14", 0, yn, dx=-0.1),
+        Pad("Y", "J20", 0, yp, dx=0.1), Pad("Y", "J20", 0, yn, dx=0.1),
+        Pad("Y", "G22", 0, ym, dx=-0.14), Pad("yi", "J24", 0, 2.32, dx=-0.12), Pad("yi", "J24", 0, 1.04, dx=-0.12),
+        Pad("yi", "J24", 1, top(6.0)), Pad("yi", "G26", 1, top(6.0)), Pad("ck", "G28", 1, top(ckc))]
+    pins = [Pin("CLKB", 1, 0, 0.695, 1.405), Pin("Y", ty, 0, 2.36, 3.09)] + ipins
+    straps = list(sb["straps"]) + istraps + [
+        # ub: from the stack's end along the top channel to the inverter's gate, down its poly
+        Strap("ub", 1, [(end_col, end_lvl), ("Ju-0.1", end_lvl)]),
+        # ui: n1 end low and p1 end high onto Gf's two pads
+        Strap("ui", 1, [("Di", 0.6), ("Di", uil), ("Gf+0.1", uil)]),
+        Strap("ui", 1, [("Di", 3.1), ("Di", uih), ("Gf", uih)]),
+        # CLKB: top from the block's last clock column to the clock inverter (G18); bottom from the
+        # block's clock strap to MNY's gate (G16)
+        Strap("CLKB", 1, [(f"{last_ck}+0.1", ckb_t), ("G18-0.1", ckb_t)]),
+        Strap("CLKB", 0, [("t1", 0.8), (last_ck, 0.8), (last_ck, ckb), ("G16-0.1", ckb)]),
+        # clock inverter: ck across the channel at D19, to MPU's gate (G16) and out to the corridor
+        Strap("ck", 1, [("D19", 0.6), ("D19", 3.1)]),
+        Strap("ck", 1, [("G16", top(ck_t)), ("D19", top(ck_t))]),
+        Strap("ck", 1, [("D19", top(ckc)), ("G28", top(ckc))]),
+        Strap("yi", 1, [("J24", top(6.0)), ("G26", top(6.0))]),
+        # bottom: ub from Ju to Q4's base (from the left and from below) and the gate's ends
+        Strap("ub", 0, [("Ju", ub), (f"t{tp}", ub), (f"t{tp}", 2.41), ("Q1-0.9", 2.41)]),
+        Strap("ub", 0, [("D17", 2.9), ("D17", ub)]),
+        Strap("ub", 0, [("D19", 0.6), ("D19", ubn), ("Q1", ubn), ("Q1", 2.4)]),
+        # Y: MPF's and MPU's p0 ends high onto J14, the n0 end low, joined through J14/J20
+        Strap("Y", 0, [("Di", 3.1), ("Di", yp), ("J14-0.1", yp)]),
+        Strap("Y", 0, [("D15", 3.1), ("D15", yp), ("J14-0.1", yp)]),
+        Strap("Y", 0, [("J14-0.1", yn), ("J20+0.1", yn)]),
+        Strap("Y", 0, [("D17", 0.6), ("D17", yn)]),
+        Strap("Y", 0, [("D19", 2.9), ("D19", yp), (f"t{ty}", yp)]),
+        # zones and MR as in ubm_bp_oai21_x1
+        Strap("VDD", 0, [("Q1", 4.7), ("Q1", 5.2)]),
+        Strap("Y", 0, [(f"t{ty}", 2.88), ("Q2-1.65", 2.88), ("Q2-1.65", 4.685), ("Q2-0.9", 4.685)]),
+        Strap("VSS", 0, [("Q2-0.3", 3.3), ("Q2-1.25", 3.3), ("Q2-1.25", 0.0)]),
+        Strap("qb", 0, [("Q2+0.9", 2.41), ("Q2+1.25", 2.41), ("Q2+1.25", qbp), ("D25", qbp), ("D25", 2.9)]),
+        Strap("qb", 0, [("Q2", 2.4), ("Q2", qbn), ("D29", qbn), ("D29", 0.6)]),
+        Strap("qb", 0, [("D25", 0.6), ("D25", qbn)]),
+        Strap("Y", 0, [("Q2+0.9", 4.685), ("Q2+1.6", 4.685), ("Q2+1.6", ym), ("G22-0.14", ym)]),
+        Strap("yi", 0, [("D23", 3.1), ("D23", 2.32), ("J24-0.12", 2.32)]),
+        Strap("yi", 0, [("D23", 0.6), ("D23", 1.04), ("J24-0.12", 1.04)]),
+    ]
+    last = max(xs.values())
+    sites = int(-(-(last + 0.135 + 0.42) // 0.48))
+    return Plan(name="ubm_bp_nor8_x1", sites=sites, grid=_grid(cols), wn=0.30, wp=1.12, w=w,
+                hbts=hbts, left=0.48, x=probe.x, pads=pads, pins=pins, straps=straps)
