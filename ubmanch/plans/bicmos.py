@@ -249,6 +249,22 @@ def _place(plan):
     return {k: v / 1000 for k, v in d.xs.items()}, [(q.col, a / 1000, b / 1000) for q, a, b in d.zones]
 
 
+def _fewest_sites(plan):
+    """The least number of sites in which the generator places the plan's columns."""
+    from ..matrix import Drawer, LayoutError
+    xs, zones = _place(plan)
+    n = int(max([*xs.values(), *(b for _, _, b in zones)]) / 0.48) + 3     # a few sites past the last column
+    while n > 1:
+        try:
+            d = Drawer(Plan(**{**plan.__dict__, "sites": n - 1}))
+            d.place_rows()
+            d.place_columns()
+        except LayoutError:
+            break
+        n -= 1
+    return n
+
+
 def _input_pins(gates, xs, taken=()):
     """Pads in two staggered bands below the stack's gates and a pin on the nearest free track."""
     pads, pins, straps = [], [], []
@@ -268,16 +284,21 @@ def ubm_bn_nand8_x1():
     #          left, the 8-NMOS stack in n1 ending in z at Ds10, the precharge devices of n7..n4
     #          left of the stack and of n3..n1 and z (MPZ, on Ds0) right of it, all in p1; the
     #          bottom half carries the input pins and the clock strap.
-    #  Gb Dv Gc  MNZ's own foot MNG (n0, VSS on Dv, CLK on Gc).
-    #  D9..D19 as ubm_bn_aoi21_x1's: MNZ on G10 (its foot node fz uncontacted on D9), the Q1
-    #          group (MPB, MPE, MPY in p0, MNB in n0), Y through the jumper J16.
+    #          Under its last two clock columns MNZ's own foot MNG sits in n0 (VSS on Ds2, CLK on
+    #          Gs1, fz uncontacted on Ds0), so the block's clock strap rises to the output stage's
+    #          level at Gs7, and Gs3/Gs1 take their pads there.
+    #  Gb      MNZ (n0, gate yi from the corridor).
+    #  D11..D19 as ubm_bn_aoi21_x1's: the Q1 group (MPB, MPE, MPY in p0, MNB in n0), MNZ's Y on
+    #          D11, Y through the jumper J16.
     #  Q1, Q2, D20..D28 (MR) as ubm_bn_aoi21_x1's.
-    # z leaves MPZ's column along the top channel, rises into the corridor at Dv and runs over
-    # to MR's G27 past MPE's gate pad on G14; yi comes back along the corridor to MNZ's G10.
+    # z leaves MPZ's column along the top channel, rises into the corridor over Gb and runs over
+    # to MR's G27 past MPE's gate pad on G14; yi comes back along the corridor to MNZ's Gb.
     sb = _stack_block("ubm_dn_nand8_x1", "n", "z")
-    cols = list(sb["cols"]) + [
-        _col("Gb"), _col("Dv", n0="VSS"), _col("Gc", n0="CLK"),
-        _col("D9", n0="~"), _col("G10", p1="=yi", p0="=yi", n0="yi"), _col("D11", p0="VDD", n0="Y"),
+    cols = [(h, dict(e)) for h, e in sb["cols"]]
+    ent = dict(cols)
+    ent["Ds2"]["n0"], ent[sb["svc_gate"]]["n0"], ent[sb["svc"]]["n0"] = "VSS", "CLK", "~"   # MNG
+    cols += [
+        _col("Gb", p1="=yi", p0="=yi", n0="yi"), _col("D11", p0="VDD", n0="Y"),
         _col("G12", p0="CLK"), _col("D13", p0="pb"), _col("G14", p1="=z", p0="z"), _col("D15", p0="Y"),
         _col("J16", p0="=Y"), _col("D17", p0="Y", n0="Y"), _col("G18", p0="CLK", n0="CLK"),
         _col("D19", p0="VDD", n0="pb"), _col("Q1"), _col("Q2"),
@@ -286,11 +307,11 @@ def ubm_bn_nand8_x1():
         _col("G25", p1="=yi", p0="yi", n0="yi"), _col("D26", p0="~", n0="VSS"),
         _col("G27", p1="=z", p0="z", n0="z"), _col("D28", p0="VDD", n0="nb")]
     w = dict(sb["w"], **{k: 0.30 for k in sb["w"] if k.endswith(":" + sb["svc_gate"])})   # MPZ 0.30
-    w.update({"n0:G10": 0.30, "p0:G14": 0.30, "n0:G18": 0.30, "p0:G21": 0.30, "n0:G21": 0.30,
+    w.update({"n0:Gb": 0.30, "p0:G14": 0.30, "n0:G18": 0.30, "p0:G21": 0.30, "n0:G21": 0.30,
               "p0:G25": 1.12, "p0:G27": 1.12, "n0:G25": 0.30, "n0:G27": 0.30})
     hbts = [Hbt("Q1", c="VDD", b="pb", e="Y"), Hbt("Q2", c="Y", b="nb", e="VSS")]
     probe = Plan(name="ubm_bn_nand8_x1", sites=999, grid=_grid(cols), wn=0.74, wp=0.56, w=w,
-                 hbts=hbts, left=0.48)
+                 hbts=hbts)
     xs, zones = _place(probe)
     z1 = zones[0][1]                       # Q1's zone edge: the Y pin and pb's riser stand on tracks in it
     ty, tp = round(z1 / 0.48) + 1, round(z1 / 0.48) + 2
@@ -299,10 +320,11 @@ def ubm_bn_nand8_x1():
     zc, yic = 6.6, 6.0                                       # corridor, cell y
     top = lambda y: round(H - y, 3)  # noqa: E731  (cell y -> top-half row-local y)
     ipads, ipins, istraps = _input_pins(sb["gates"], xs)
-    last_ck = sb["ckcols"][-1] if xs[sb["ckcols"][-1]] > xs[sb["ckcols"][0]] else sb["ckcols"][0]
-    pads = [Pad("CLK", c, 0, 0.8) for c in sb["ckcols"]] + ipads + [
-        Pad("CLK", "Gc", 0, ck), Pad("CLK", "G12", 0, ck), Pad("CLK", "G18", 0, ck),
-        Pad("yi", "G10", 1, top(5.38), dx=0.05), Pad("z", "G14", 1, top(zc)),
+    ckcols = sorted(sb["ckcols"], key=lambda c: xs[c])
+    low, high = ckcols[:-2], ckcols[-2:]       # the last two clear of MNG: pads at the stage's level
+    pads = [Pad("CLK", c, 0, 0.8) for c in low] + [Pad("CLK", c, 0, ck) for c in high] + ipads + [
+        Pad("CLK", "G12", 0, ck), Pad("CLK", "G18", 0, ck),
+        Pad("yi", "Gb", 1, top(5.38), dx=0.1, vertical=True), Pad("z", "G14", 1, top(zc)),
         Pad("Y", "J16", 0, yp), Pad("Y", "J16", 0, yn),
         Pad("Y", "G21", 0, ym, dx=-0.14), Pad("yi", "J23", 0, 2.32, dx=-0.12), Pad("yi", "J23", 0, 1.04, dx=-0.12),
         Pad("yi", "J23", 1, top(yic)), Pad("yi", "G25", 1, top(yic)), Pad("z", "G27", 1, top(zc))]
@@ -310,11 +332,11 @@ def ubm_bn_nand8_x1():
     straps = list(sb["straps"]) + istraps + [
         # clock: the block's strap low in the bottom channel, up at its last clock column to the
         # output stage's level
-        Strap("CLK", 0, [("t1", 0.8), (last_ck, 0.8), (last_ck, ck), ("G18", ck)]),
+        Strap("CLK", 0, [("t1", 0.8), (low[-1], 0.8), (low[-1], ck), ("G18", ck)]),
         # z: from MPZ's column out right, up into the corridor, over to MR's G27
-        Strap("z", 1, [(sb["svc"], 1.5), ("Dv", 1.5), ("Dv", top(zc)), ("G27", top(zc))]),
-        # yi: from MR's J23/G25 along the corridor down to G10 (MNZ)
-        Strap("yi", 1, [("G10+0.05", top(5.38)), ("G12", top(5.38)), ("G12", top(yic)), ("G25", top(yic))]),
+        Strap("z", 1, [(sb["svc"], 1.5), ("Gb", 1.5), ("Gb", top(zc)), ("G27", top(zc))]),
+        # yi: from MR's J23/G25 along the corridor down to Gb (MNZ)
+        Strap("yi", 1, [("Gb+0.1", top(5.38)), ("G12", top(5.38)), ("G12", top(yic)), ("G25", top(yic))]),
         # Q1 group
         Strap("Y", 0, [("D11", 0.6), ("D11", yn), ("D17", yn)]),
         Strap("Y", 0, [("D17", 0.6), ("D17", yn)]),
@@ -332,10 +354,10 @@ def ubm_bn_nand8_x1():
         Strap("yi", 0, [("D22", 3.1), ("D22", 2.32), ("J23-0.12", 2.32)]),
         Strap("yi", 0, [("D22", 0.6), ("D22", 1.04), ("J23-0.12", 1.04)]),
     ]
-    last = max(xs.values())
-    sites = int(-(-(last + 0.135 + 0.42) // 0.48))
-    return Plan(name="ubm_bn_nand8_x1", sites=sites, grid=_grid(cols), wn=0.74, wp=0.56, w=w,
-                hbts=hbts, left=0.48, pads=pads, pins=pins, straps=straps)
+    plan = Plan(name="ubm_bn_nand8_x1", sites=999, grid=_grid(cols), wn=0.74, wp=0.56, w=w,
+                hbts=hbts, pads=pads, pins=pins, straps=straps)
+    plan.sites = _fewest_sites(plan)
+    return plan
 
 
 def ubm_bp_nor8_x1():
@@ -374,7 +396,7 @@ def ubm_bp_nor8_x1():
               "p0:G22": 0.30, "n0:G22": 0.30, "n0:G26": 0.30, "n0:G28": 0.30})
     hbts = [Hbt("Q1", c="VDD", b="ub", e="Y"), Hbt("Q2", c="Y", b="qb", e="VSS")]
     probe = Plan(name="ubm_bp_nor8_x1", sites=999, grid=_grid(cols), wn=0.30, wp=1.12, w=w,
-                 hbts=hbts, left=0.48)
+                 hbts=hbts)
     xs, zones = _place(probe)
     # J20's pads (shifted away from D19's Activ) keep half a poly space from Q1's zone: if the
     # zone's site edge falls too close, J20 moves right up to the next site edge's limit
@@ -442,7 +464,7 @@ def ubm_bp_nor8_x1():
         Strap("yi", 0, [("D23", 3.1), ("D23", 2.32), ("J24-0.12", 2.32)]),
         Strap("yi", 0, [("D23", 0.6), ("D23", 1.04), ("J24-0.12", 1.04)]),
     ]
-    last = max(xs.values())
-    sites = int(-(-(last + 0.135 + 0.42) // 0.48))
-    return Plan(name="ubm_bp_nor8_x1", sites=sites, grid=_grid(cols), wn=0.30, wp=1.12, w=w,
-                hbts=hbts, left=0.48, x=probe.x, pads=pads, pins=pins, straps=straps)
+    plan = Plan(name="ubm_bp_nor8_x1", sites=999, grid=_grid(cols), wn=0.30, wp=1.12, w=w,
+                hbts=hbts, x=probe.x, pads=pads, pins=pins, straps=straps)
+    plan.sites = _fewest_sites(plan)
+    return plan

@@ -99,12 +99,16 @@ Drawn, not built yet (kit DRC 0 alone, in abutment and in a kit row stack; kit L
 | ubm_dn_aoi21f_x8 | N, x8, footless carry (A2 from a P cell only) | 28 | 101.6 | Liberty, droop/hold checks, block use pending; extracted chain 84.5 ps/bit (reports/dyn_speed.md) |
 | ubm_dp_oai21f_x8 | P, x8, headless carry (A2 from an N cell only) | 29 | 105.2 | as above |
 | ubm_bn_aoi21_x1 / ubm_bp_oai21_x1 | BiCMOS N / P | 52 | | block followpins, extraction of the HBT (below) |
+| ubm_bn_nand8_x1 / ubm_bp_nor8_x1 | BiCMOS N / P, 8 inputs | 66 | 239.5 | as above |
 
 BiCMOS cells (issue #7) are listed in the cell table as planned. `ubm_bn_aoi21_x1` and
 `ubm_bp_oai21_x1` are drawn (52 sites each: two kit npn13G2 PCells in HBT zones plus our MOS
 columns) and clean in kit DRC alone, in abutment and in a kit row stack, and match their hand
 CDL in kit LVS (`tests/test_bicmos_layout.py`); they are not built cells yet because the block
 flow's Metal1 followpins would cross the npn emitters. See `reports/bicmos_design.md` section 5.
+`ubm_bn_nand8_x1` and `ubm_bp_nor8_x1` (66 sites each: the mirrored stack block of
+dn_nand8/dp_nor8 driving the same output stages) are drawn and checked the same way, and
+simulated from their hand CDL at typ and slow (`tests/test_bicmos.py`); section 6 there.
 
 ## Choices
 

@@ -309,3 +309,92 @@ flow's followpin cut over HBT zones; a template test that states the zone frame 
 cells; the two-HBT width (52 sites, 3.4x `ubm_dn_aoi21_x1`) is set by the two 17-site zones,
 so sharing one zone margin between neighbouring devices (they are both p-substrate devices
 with the same ring) is the first place to look for area; nand8/nor8 and carry4_bi.
+
+## 6. `ubm_bn_nand8_x1` and `ubm_bp_nor8_x1` (issue #7)
+
+**Schematics** (`cdl/ubm_bn_nand8_x1.cdl`, `cdl/ubm_bp_nor8_x1.cdl`; the comments in the files
+describe each device). The logic network is the one of `ubm_dn_nand8_x1` / `ubm_dp_nor8_x1`:
+an 8-high NMOS stack with its clocked foot, or an 8-high PMOS stack with its clocked head, and
+every internal stack node n1..n7 with its own 300n precharge (predischarge) device. Instead of
+Y the stack drives the dynamic node of the BiCMOS output stage (z for bn, Q4's base ub for bp).
+Two departures from the aoi21/oai21 stages:
+- bn_nand8: MNZ (the MOS completion of Y to VSS) returns through a clocked foot of its own,
+  MNG (0.74u), not through the stack's foot. The purpose is the same as in bn_aoi21: no fight
+  with MPY/Q1 in precharge. The reason is the layout: the stack's foot sits at the far end of
+  the 8-high stack, away from Y.
+- bp_nor8: completing Y through MPC puts ten PMOS in series with Y (head, eight inputs, MPC).
+  The stage as in bp_oai21 reached only 94.1 % of VDD at slow by the end of a 4 ns evaluate
+  (eval t90 2.13 ns typ, 3.35 ns slow). An inverter ui = !ub (MPW/MNW, 0.30u) and MPF (0.56u,
+  Y to VDD, gate ui) were added. Once the stack lifts ub past the inverter's threshold, MPF
+  completes Y straight from the rail. MPC stays on CLKB as in bp_oai21. A faster variant, with
+  MPC gated by ui, gave 1070/1739 ps typ/slow, but would split MPC's gate from the clock
+  inverter's poly in the layout.
+
+**Bench** (`ubmanch/bicmos.py`). Wide cells do not run all 256 states. The cycles are: all
+inputs off; every single-input-off vector; all on, a full discharge in which the inputs go back
+0.1 ns before the precharge edge so that no stack node is refilled through the stack; then the
+charge-sharing worst case, every input on but the one at the clocked end (H for the nand8, A
+for the nor8); then a data-driven evaluate with that input arriving 0.5 ns into evaluate.
+Phases: precharge 1 ns, evaluate 2 ns (nand8) or 4 ns (nor8). The limit is t90 < half the
+phase. The aoi21 benches are unchanged (their bench files are byte-equal to the earlier ones
+except for the output path). Droop is read in the charge-sharing cycle's evaluate: how far Y
+and the stack's node get from their precharge rail.
+
+| cell | corner | VOH / VOL V | swing % VDD | eval tpd / t90 ps | data tpd / t90 ps | pre t90 ps | max VCE V | max VBE V | max rev. VBE V | droop Y / node mV |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ubm_bn_nand8_x1 | typ | 1.200 / -0.017 | 101.4 | 514 / **530** | 493 / 509 | 231 | 1.314 | 0.872 | 0.029 | 0.0 / 0.1 |
+| ubm_bn_nand8_x1 | slow | 1.080 / -0.016 | 101.5 | 860 / **888** | 828 / 857 | 359 | 1.179 | 0.772 | 0.029 | 0.1 / 0.3 |
+| ubm_dn_nand8_x1 | typ | 1.200 / -0.006 | 100.5 | 513 / 805 | 494 / 786 | 176 | | | | 0.0 / 0.0 |
+| ubm_dn_nand8_x1 | slow | 1.080 / 0.049 | 95.5 | 859 / 1324 | 831 / 1296 | 255 | | | | 0.0 / 0.0 |
+| ubm_bp_nor8_x1 | typ | 1.225 / 0.000 | 102.1 | 991 / **1137** | 967 / 1113 | 148 | 1.293 | 0.874 | 0.143 | 0.0 / 0.0 |
+| ubm_bp_nor8_x1 | slow | 1.102 / 0.000 | 102.1 | 1629 / **1852** | 1594 / 1817 | 244 | 1.160 | 0.772 | 0.115 | 0.0 / 0.0 |
+| ubm_dp_nor8_x1 | typ | 1.206 / 0.000 | 100.5 | 870 / 1415 | 846 / 1391 | 144 | | | | 0.0 / 0.0 |
+| ubm_dp_nor8_x1 | slow | 1.079 / 0.000 | 99.9 | 1396 / 2210 | 1361 / 2176 | 223 | | | | 0.0 / 0.0 |
+
+- Both BiCMOS cells swing rail to rail with correct logic in every phase. Their t90 is 34 %
+  (nand8) and 16-20 % (nor8) shorter than the dn/dp peers on the same bench. The 50 % delays
+  are the same (nand8) or later (nor8): the stack itself sets them. The stack node is smaller
+  than Y, but the stage adds a step.
+- nor8 slow has the least margin: t90 1852 ps against a 2000 ps limit.
+- HBT: worst VCE is 1.314 V (model vce_max 1.6). Worst reverse VBE is 0.143 V (our 0.3 V
+  margin).
+- Charge sharing:
+  - With the internal precharge devices, the all-but-H vector leaves Y and z within 0.3 mV of
+    VDD. The gate coupling of the seven rising inputs actually lifts z above VDD.
+  - A damaged copy of the nand8 without MP1..MP7 droops z by 646 mV (typ) / 662 mV (slow), and
+    Y falls to 0 (droop 1.23 / 1.12 V, a logic error). `tests/test_bicmos.py` asserts that the
+    damaged copy droops more than the intact cell by over 10 % of VDD on z and on Y.
+  - Removing a single precharge device is masked in this vector by that input coupling: z
+    droop 0.3 mV against 0.1 mV intact. That is why the check removes all seven.
+  - The nor8 without its predischarge devices: Y rises by 129 mV and ub by 511 mV at slow. At
+    typ that copy does not reach a DC operating point in ngspice (floating stack nodes).
+    Neither figure is asserted.
+
+**Layout** (`ubmanch/plans/bicmos.py`).
+- Each cell is the stack block of `plans/dynamic.py` (the dn_nand8/dp_nor8 stack cell),
+  mirrored so that the output node's end stands next to the output stage, followed by the
+  aoi21/oai21 stage's columns, the two HBT zones and MR.
+- bn_nand8:
+  - MNG sits under the block's last two clock columns, so the block's clock strap rises at
+    its third-last one.
+  - z leaves MPZ's column along the top channel and rises into the corridor. MNZ gets yi on a
+    column of its own.
+- bp_nor8:
+  - The block drops dp_nor8's output predischarge device; ub is emptied through the
+    transmission gate, as in bp_oai21.
+  - ub runs from the stack's end along the top channel to the inverter's gate (Ju), and down
+    Ju's poly into the bottom channel.
+  - ui's n1 and p1 ends meet on MPF's gate poly, so CLKB can pass along the top channel from
+    the block's last clock column to the clock inverter.
+- Both cells leave the left margin to the generator and take the fewest sites the generator
+  can place them in: **66 sites = 31.68 x 7.56 um (239.5 um^2) each**. For comparison:
+  dn_nand8/dp_nor8 use 22 sites and bn_aoi21 52; the two HBT zones are 34 of the 66 sites.
+- Kit DRC 0 alone, in the pairs (R0/MY with each other, the aoi21 BiCMOS pair, `ubm_aoi21_x1`
+  and `ubm_dn_aoi21_x1`) and in the kit row stack. Kit LVS matches the hand CDL. The frame
+  checks pass. All of these run in `tests/test_bicmos_layout.py`.
+
+**Still short.** Same as section 5 for the aoi21 pair: no post-layout figures (HBT
+extraction), no Liberty/LEF/block use.
+- The Q1 group's clock devices could go under the stack block's clock columns in the bottom
+  half, for about 4 sites in bn_nand8. This was tried on paper only: the pb/Y crossings there
+  need jumper columns.
