@@ -131,7 +131,8 @@ def test_extracted_t90(figures, cell, corner):
         t90 = r[f"t90_{kind}"]
         assert t90 is not None, f"{kind}: Y never reached 90 % of VDD"
         assert t90 <= bicmos.STATED_T90[cell][corner][kind], (kind, t90)
-        assert t90 < (bicmos.T_EVAL if kind != "precharge" else bicmos.T_PRE), (kind, t90)
+        st = bicmos.CELLS[cell]
+        assert t90 < (st.t_eval if kind != "precharge" else st.t_pre), (kind, t90)
 
 
 @pytest.mark.parametrize("hbt", ("Q1", "Q2"))
