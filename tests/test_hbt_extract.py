@@ -18,7 +18,7 @@ os.environ.setdefault("PDK_ROOT", "/opt/pdk")
 from ubmanch import bicmos, build, cells, extract, faults  # noqa: E402
 from ubmanch.extract_hbt import si  # noqa: E402
 
-CELLS = ("ubm_bn_aoi21_x1", "ubm_bp_oai21_x1")
+CELLS = ("ubm_bn_aoi21_x1", "ubm_bp_oai21_x1", "ubm_bn_nand8_x1", "ubm_bp_nor8_x1")
 REVERSE_VBE_MAX = 0.3     # as tests/test_bicmos.py
 
 

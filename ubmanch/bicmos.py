@@ -111,6 +111,10 @@ STATED_T90 = {
                         "slow": dict(evaluate=0.40, data=0.33, precharge=0.55)},
     "ubm_bp_oai21_x1": {"typ": dict(evaluate=0.95, data=0.70, precharge=0.20),
                         "slow": dict(evaluate=1.45, data=1.05, precharge=0.32)},
+    "ubm_bn_nand8_x1": {"typ": dict(evaluate=0.80, data=0.79, precharge=0.36),
+                        "slow": dict(evaluate=1.33, data=1.31, precharge=0.57)},
+    "ubm_bp_nor8_x1": {"typ": dict(evaluate=1.78, data=1.76, precharge=0.20),
+                       "slow": dict(evaluate=2.86, data=2.84, precharge=0.33)},
 }
 
 # bench timing (ns): precharge first, then evaluate, in every cycle (aoi21 cells; wide cells: Style)
@@ -435,6 +439,9 @@ def measure(cell, corner, path, cyc, T, netlist=None):
             # charge sharing: how far Y and the stack's node leave their precharge level in evaluate
             m = (t >= t_ev) & (t <= t_end)
             for key, n in (("droop_y", "y"), ("droop_node", style.node.lower())):
+                if f"v({n})" not in w:       # an extracted netlist: Magic names inner nets its own way
+                    droop[key] = None
+                    continue
                 vv = w[f"v({n})"][m]
                 droop[key] = float(vdd - vv.min()) if pre_high else float(vv.max())
     voh, vol = min(highs), max(lows)

@@ -73,7 +73,7 @@ from .cells import ROOT
 
 OUT = ROOT / "build" / "dyn"
 REPORT = ROOT / "reports" / "dynamic.md"
-DYN_STYLES = ("dyn_n", "dyn_p")
+DYN_STYLES = ("dyn_n", "dyn_p", "bi_n", "bi_p")
 CELLS_N = ("ubm_dn_aoi21_x1", "ubm_dn_nand4_x1", "ubm_dn_nand6_x1", "ubm_dn_nand8_x1")
 CELLS_P = ("ubm_dp_oai21_x1", "ubm_dp_nor4_x1", "ubm_dp_nor6_x1", "ubm_dp_nor8_x1")
 I_CRIT_PER_SQUARE = 100e-9     # A: constant-current threshold, per W/L

@@ -312,7 +312,7 @@ def dyn_cell_text(d, area):
     L = [f"  cell ({c}) {{", f"    area : {num(area)};"] + _leak_pg(d)
     if d["kind"] != "clock":
         L.append(f"    /* NORA {'N: precharge while CLK=0, evaluate while CLK=1, inputs may only rise in evaluate'
-                 if d['kind'] == 'dyn_n' else 'P: predischarge while CLKB=1, evaluate while CLKB=0, inputs may only fall in evaluate'};"
+                 if d['kind'] in ('dyn_n', 'bi_n') else 'P: predischarge while CLKB=1, evaluate while CLKB=0, inputs may only fall in evaluate'};"
                  f" noise margin of this output {num(d['noise_margin'])} V (ubmanch/dynchar.py) */")
     cons = {}
     for k in d["constraints"]:
