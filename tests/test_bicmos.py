@@ -5,6 +5,11 @@ evaluate: correct logic at the end of every phase, rail-to-rail swing (>= 95 % o
 transition reaching 90 % of VDD within its phase, and HBT headroom against the kit model's
 limits (VCE <= vce_max, |VBE| <= vbe_max, reverse VBE small). Also that the CDL parses in
 the kit's LVS form (Q c b e sub npn13G2 le= we= m=) and that the measurement can fail.
+
+The slice ubm_carry4_bi (four stages flat in its hand CDL): the ripple bench (every P active,
+CI rising in evaluate) gives the right carry at every stage in every phase, CO swings rail to
+rail, every HBT stays inside its headroom, and the CI->CO delay (CO loaded by 10 fF) is there
+at typ and slow; a carry chain cut in the CDL must fail it.
 """
 import os
 
@@ -77,3 +82,54 @@ def test_measure_catches_a_stuck_output(tmp_path):
         bicmos.CDL = old
     assert r["hbt"]["Q2"]["vbe_max"] < 0.6 or r["errors"] or r["t90_evaluate"] is None \
         or r["t90_evaluate"] > 2 * 0.180
+
+
+@pytest.fixture(scope="module")
+def slice_figures():
+    return {k: bicmos.run_slice(k) for k in ("typ", "slow")}
+
+
+def test_slice_cdl_form():
+    name, ports, devs = bicmos.read_cdl(bicmos.CDL / f"{bicmos.SLICE}.cdl")
+    assert name == bicmos.SLICE
+    assert ports == ["G0", "P0", "G1", "P1", "G2", "P2", "G3", "P3", "CI", "CLK", "CLKB", "CO", "VDD", "VSS"]
+    # four stages flat: each stage's devices once, the carries chained c1..c3
+    stage = {c: bicmos.read_cdl(bicmos.CDL / f"{c}.cdl")[2] for c in CELLS}
+    assert len(devs) == 2 * (len(stage["ubm_bn_aoi21_x1"]) + len(stage["ubm_bp_oai21_x1"]))
+    assert len([d for d in devs if d[0] == "Q"]) == 8
+    nets = {n for d in devs for n in d[2]}
+    assert {"c1", "c2", "c3", "CI", "CO"} <= nets
+
+
+@pytest.mark.parametrize("corner", ("typ", "slow"))
+def test_slice_ripple(slice_figures, corner):
+    r = slice_figures[corner]
+    vdd = r["vdd"]
+    assert not r["errors"], r["errors"]
+    assert r["swing"] >= 0.95 * vdd, r
+    assert r["VOL"] <= 0.05 * vdd and r["VOH"] >= 0.95 * vdd, r
+    assert r["tpd_ci_co"] is not None and r["t90_ci_co"] is not None, r
+    assert r["t90_ci_co"] < bicmos.SLICE_T_EVAL - bicmos.SLICE_T_DATA, r
+    assert len(r["hbt"]) == 8
+    assert r["vce_max"] <= bicmos.HBT_VCE_MAX, r["hbt"]
+    assert r["vbe_max"] <= bicmos.HBT_VBE_MAX, r["hbt"]
+    assert r["vbe_rev"] <= min(REVERSE_VBE_MAX, bicmos.HBT_VBE_REV), r["hbt"]
+    print(f"{bicmos.SLICE} {corner}: CI->CO tpd {r['tpd_ci_co'] * 1000:.0f} ps, t90 {r['t90_ci_co'] * 1000:.0f} ps, "
+          f"swing {100 * r['swing_frac']:.1f} % VDD, max VCE {r['vce_max']:.3f} V")
+
+
+def test_slice_bench_catches_a_cut_carry(tmp_path):
+    """Planted fault: stage 1's carry-in gate tied off, so the carry never reaches CO."""
+    src = (bicmos.CDL / f"{bicmos.SLICE}.cdl").read_text()
+    bad = src.replace("MP21 x1 c1 ub1", "MP21 x1 VDD ub1")
+    assert bad != src
+    fake = tmp_path / "cdl"
+    fake.mkdir()
+    (fake / f"{bicmos.SLICE}.cdl").write_text(bad)
+    old = bicmos.CDL
+    bicmos.CDL = fake
+    try:
+        r = bicmos.run_slice("typ")
+    finally:
+        bicmos.CDL = old
+    assert any("CO" in e for e in r["errors"]) and r["tpd_ci_co"] is None

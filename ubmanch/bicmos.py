@@ -20,7 +20,8 @@ direction while the clock is in evaluate). From the waveforms:
 
 Corners: typ = mos_tt + hbt_typ, 1.2 V, 25 C; slow = mos_ss + hbt_wcs, 1.08 V, 125 C.
 
-    python -m ubmanch.bicmos       # table of figures, BiCMOS cells against dn/dp
+    python -m ubmanch.bicmos                 # table of figures, BiCMOS cells against dn/dp
+    python -m ubmanch.bicmos ubm_carry4_bi   # the 4-bit slice's ripple bench (CI -> CO)
 """
 import os
 import re
@@ -219,18 +220,22 @@ def bench(cell, corner, folder):
     return out, cyc, T
 
 
-def run(cell, corner, keep=None):
-    """Simulate one cell at one corner; return its figures (dict)."""
-    folder = Path(keep) if keep else Path(tempfile.mkdtemp(prefix=f"bic_{cell}_{corner}_"))
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(kit.kit_file(SPICEINIT), folder / ".spiceinit")
-    out, cyc, T = bench(cell, corner, folder)
+def _ngspice(folder, out, cell, corner):
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit.pdk_root()), OMP_NUM_THREADS="1")
     p = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, env=env,
                        capture_output=True, text=True, timeout=600)
     (folder / "ngspice.log").write_text(p.stdout + p.stderr)
     if p.returncode != 0 or not out.exists():
         raise RuntimeError(f"ngspice failed on {cell} {corner}; see {folder}/ngspice.log")
+
+
+def run(cell, corner, keep=None):
+    """Simulate one cell at one corner; return its figures (dict)."""
+    folder = Path(keep) if keep else Path(tempfile.mkdtemp(prefix=f"bic_{cell}_{corner}_"))
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(kit.kit_file(SPICEINIT), folder / ".spiceinit")
+    out, cyc, T = bench(cell, corner, folder)
+    _ngspice(folder, out, cell, corner)
     res = measure(cell, corner, out, cyc, T)
     if not keep:
         shutil.rmtree(folder, ignore_errors=True)
@@ -341,6 +346,109 @@ def measure(cell, corner, path, cyc, T):
     return res
 
 
+# ---------------------------------------------------------------- the 4-bit slice
+
+# ubm_carry4_bi: the hand CDL of the slice (four stages flat), N stages on CLK, P stages on CLKB.
+# Ripple bench: every P active (P0, P2 high; P1, P3 active low, so low), every G inactive (G0, G2
+# low; G1, G3 high), so CO = CI.  Cycle 0: CI stays low (CO stays low); cycle 1: CI rises
+# SLICE_T_DATA into evaluate, its legal edge into an N stage, and the carry ripples through all
+# four stages to CO; cycle 2: CI back low with the precharge, a plain cycle that ends on a
+# precharge.  CO carries LOAD; the inner carries c1..c3 only the next stage.
+SLICE = "ubm_carry4_bi"
+SLICE_STATIC = {"G0": 0, "P0": 1, "G1": 1, "P1": 0, "G2": 0, "P2": 1, "G3": 1, "P3": 0}
+SLICE_CI = (0, 1, 0)                 # CI in the evaluate of each cycle (cycle 1: a data edge)
+SLICE_T_EVAL = 4.0                   # ns: room for the ripple through four stages at slow
+SLICE_T_DATA = 0.5
+# (carry, its logic level as a function of the true carry, the level it takes in precharge)
+SLICE_CARRIES = (("c1", lambda c: 1 - c, 1), ("c2", lambda c: c, 0), ("c3", lambda c: 1 - c, 1),
+                 ("CO", lambda c: c, 0))
+
+
+def slice_bench(corner, folder, cell=SLICE):
+    c = CORNERS[corner]
+    ports, body = spice_body(cell)
+    vdd = c.vdd
+    T = T_PRE + SLICE_T_EVAL
+    n = len(SLICE_CI)
+    clk = [(0, 0)]
+    for k in range(n):
+        t0 = k * T
+        clk += [(t0 + T_PRE, 0), (t0 + T_PRE + T_EDGE, vdd), (t0 + T - T_EDGE / 2, vdd), (t0 + T + T_EDGE / 2, 0)]
+    clkb = [(t, vdd - v) for t, v in clk]
+    ci = [(0, 0)]
+    for k, lv in enumerate(SLICE_CI):
+        if lv:
+            te = k * T + T_PRE + SLICE_T_DATA
+            ci += [(te, 0), (te + T_EDGE, vdd), (k * T + T + T_IN, vdd), (k * T + T + T_IN + T_EDGE, 0)]
+    tend = n * T
+    nodes = sorted(({x for ln in body for x in ln.split()[1:5]} | set(ports)) - {"VSS"})
+    lines = [f"* ripple bench {cell} {corner}",
+             f".lib cornerMOSlv.lib {c.mos}", f".lib cornerHBT.lib {c.hbt}", f".temp {c.temp}",
+             f"VDD VDD 0 {vdd}", "VSS VSS 0 0",
+             f"VCK CLK 0 {_pwl(clk)}", f"VCKB CLKB 0 {_pwl(clkb)}", f"VCI CI 0 {_pwl(ci)}"]
+    for p, v in SLICE_STATIC.items():
+        lines.append(f"V{p} {p} 0 {v * vdd}")
+    lines.append(f"CL CO VSS {LOAD}")
+    lines += body
+    out = folder / "wave.txt"
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              f"tran 1p {tend}n 0 2p",
+              f"wrdata {out} {' '.join(f'v({x})' for x in nodes)}", "quit", ".endc", ".end"]
+    (folder / "bench.sp").write_text("\n".join(lines) + "\n")
+    return out, T
+
+
+def run_slice(corner, keep=None, cell=SLICE):
+    """The ripple bench of the slice at one corner; its figures (dict)."""
+    folder = Path(keep) if keep else Path(tempfile.mkdtemp(prefix=f"bic_{cell}_{corner}_"))
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(kit.kit_file(SPICEINIT), folder / ".spiceinit")
+    out, T = slice_bench(corner, folder, cell)
+    _ngspice(folder, out, cell, corner)
+    res = measure_slice(cell, corner, out, T)
+    if not keep:
+        shutil.rmtree(folder, ignore_errors=True)
+    return res
+
+
+def measure_slice(cell, corner, path, T):
+    """Logic of every carry at the end of every phase, CO's swing, CI->CO delay (50 % to 50 %
+    and to 90 % of VDD, CI's rising edge in cycle 1) and every HBT's VCE/VBE over the run."""
+    vdd = CORNERS[corner].vdd
+    w = _load(path)
+    t = w["time"] * 1e9
+    errors, highs, lows = [], [], []
+    for k, ci in enumerate(SLICE_CI):
+        t_ev, t_end = k * T + T_PRE, (k + 1) * T
+        for name, logic, pre in SLICE_CARRIES:
+            v = w[f"v({name.lower()})"]
+            for phase, when, want in (("precharge", t_ev - 0.01, pre), ("evaluate", t_end - 0.01, logic(ci))):
+                x = _at(t, v, when)
+                if (x > vdd / 2) != bool(want):
+                    errors.append(f"cycle {k} CI={ci} {phase}: {name} = {x:.3f} V, logic {want}")
+                if name == "CO":
+                    (highs if want else lows).append(x)
+    co, ci_w = w["v(co)"], w["v(ci)"]
+    k = SLICE_CI.index(1)
+    t_ci = _cross(t, ci_w, vdd / 2, k * T + T_PRE, rising=True)
+    t50 = _cross(t, co, vdd / 2, t_ci, True, (k + 1) * T)
+    t90 = _cross(t, co, 0.9 * vdd, t_ci, True, (k + 1) * T)
+    voh, vol = min(highs), max(lows)
+    res = {"cell": cell, "corner": corner, "vdd": vdd, "VOH": voh, "VOL": vol, "swing": voh - vol,
+           "swing_frac": (voh - vol) / vdd, "errors": errors,
+           "tpd_ci_co": None if t50 is None else t50 - t_ci, "t90_ci_co": None if t90 is None else t90 - t_ci,
+           "hbt": {}}
+    for name, c, b, e in hbts(cell):
+        v = lambda n: 0.0 * t if n.upper() == "VSS" else w[f"v({n.lower()})"]  # noqa: E731
+        vce, vbe = v(c) - v(e), v(b) - v(e)
+        res["hbt"][name] = {"vce_max": float(vce.max()), "vce_min": float(vce.min()),
+                            "vbe_max": float(vbe.max()), "vbe_min": float(vbe.min())}
+    res["vce_max"] = max(h["vce_max"] for h in res["hbt"].values())
+    res["vbe_max"] = max(h["vbe_max"] for h in res["hbt"].values())
+    res["vbe_rev"] = max(-h["vbe_min"] for h in res["hbt"].values())
+    return res
+
+
 def figures(cells=None, corners=("typ", "slow")):
     cells = cells or list(CELLS)
     return {(c, k): run(c, k) for c in cells for k in corners}
@@ -362,8 +470,25 @@ def table(res):
     return "\n".join(rows)
 
 
+def slice_table(res):
+    rows = ["| cell | corner | CO VOH V | CO VOL V | swing V (% VDD) | CI->CO tpd ps | CI->CO t90 ps | "
+            "max VCE V | max VBE V | max reverse VBE V |", "|---|---|---|---|---|---|---|---|---|---|"]
+    for k, r in res.items():
+        rows.append(f"| {r['cell']} | {k} | {r['VOH']:.3f} | {r['VOL']:.3f} | {r['swing']:.3f} "
+                    f"({100 * r['swing_frac']:.1f}) | {_ps(r['tpd_ci_co'])} | {_ps(r['t90_ci_co'])} | "
+                    f"{r['vce_max']:.3f} | {r['vbe_max']:.3f} | {r['vbe_rev']:.3f} |")
+    return "\n".join(rows)
+
+
 if __name__ == "__main__":
     import sys
+    if sys.argv[1:] == [SLICE]:
+        res = {k: run_slice(k) for k in CORNERS}
+        print(slice_table(res))
+        for r in res.values():
+            for e in r["errors"]:
+                print(f"{r['cell']} {r['corner']}: {e}")
+        sys.exit(0)
     res = figures(sys.argv[1:] or None)
     print(table(res))
     for r in res.values():

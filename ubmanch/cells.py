@@ -66,6 +66,10 @@ _X8 = ("drawn (kit DRC 0, kit LVS match: python -m ubmanch.build NAME), not buil
 # every built cell goes into the block and its Metal1 VDD followpin would cross the npn emitters
 _DRAWN_HBT = ("layout drawn, kit DRC 0 and LVS match (tests/test_bicmos_layout.py); not built until "
               "the block's Metal1 followpins stop over HBT zones and the template test knows them (issue #7)")
+# the BiCMOS slice: hand CDL simulated (tests/test_bicmos.py); built only after its stages are
+_DRAWN_SLICE_HBT = ("hand CDL simulated at typ/slow (tests/test_bicmos.py); not built until its stages "
+                    "ubm_bn_aoi21_x1 / ubm_bp_oai21_x1 are built cells (block followpins over HBT zones, "
+                    "template test, extraction of the kit npn13G2: issue #7)")
 
 TABLE = [
     Cell("ubm_aoi21_x1", "static", "!((A1&A2)|B1)", ("A1", "A2", "B1"), ("Y",), 1, kit_peer="sg13g2_a21oi_1"),
@@ -97,8 +101,9 @@ TABLE = [
     Cell("ubm_carry4_dyn", "slice", "", ("G0", "P0", "G1", "P1", "G2", "P2", "G3", "P3", "CI", "CLKB"), ("CO",), 1,
          "CLK", note="G1, P1, G3, P3 active low; N, P, N, P stages",
          stages=("ubm_dn_aoi21_x1", "ubm_dp_oai21_x1", "ubm_dn_aoi21_x1", "ubm_dp_oai21_x1")),
-    Cell("ubm_carry4_bi", "slice", "", ("G0", "P0", "G1", "P1", "G2", "P2", "G3", "P3", "CI"), ("CO",), 1, "CLK",
-         planned="4-bit slices land with issue #7"),
+    Cell("ubm_carry4_bi", "slice", "", ("G0", "P0", "G1", "P1", "G2", "P2", "G3", "P3", "CI", "CLKB"), ("CO",), 1,
+         "CLK", planned=_DRAWN_SLICE_HBT, note="G1, P1, G3, P3 active low; BiCMOS N, P, N, P stages",
+         stages=("ubm_bn_aoi21_x1", "ubm_bp_oai21_x1", "ubm_bn_aoi21_x1", "ubm_bp_oai21_x1")),
 ]
 
 
