@@ -1,4 +1,5 @@
-"""BiCMOS layouts (issue #7) that are drawn but not yet in the built set of the cell table.
+"""BiCMOS layouts (issue #7) that are drawn but not yet in the built set of the cell table
+(with the planned MOS cells that are drawn, and the BiCMOS 4-bit slice ubm_carry4_bi).
 
 Each is drawn from its plan (kit npn13G2 PCells in HBT zones + our MOS columns) and must be
 clean in kit DRC alone, beside itself and our other cells (R0/MY) and inside a kit row stack,
@@ -29,8 +30,9 @@ def _drawn(styles=("bi_n", "bi_p")):
 
 
 DRAWN = _drawn()
-# planned MOS cells that are drawn already (the x8 footless pair): kit DRC and LVS here too
-ALL = DRAWN + _drawn(("dyn_n", "dyn_p", "static"))
+# planned MOS cells that are drawn already (the x8 footless pair) and the BiCMOS slice (four
+# stages, eight npn13G2): kit DRC and LVS here too
+ALL = DRAWN + _drawn(("dyn_n", "dyn_p", "static")) + ["ubm_carry4_bi"]
 
 
 @pytest.fixture(scope="module")

@@ -100,13 +100,16 @@ class Strap:
 class Hbt:
     """One npn13G2 in grid column `col` ("Q..."): its nets, and the half ("bottom"/"top")
     from which its terminals are reached. The VDD bypass goes round the other side.
-    mirror=True flips the device up-down (C below E, B above)."""
+    mirror=True flips the device up-down (C below E, B above); pair=True puts it in the zone of
+    the Q column just before it (both reached from the same side), bbox against bbox."""
     col: str
     c: str
     b: str
     e: str
     reach: str = "bottom"
     mirror: bool = False
+    pair: bool = False     # share the previous Q column's zone: the two devices' bboxes abut
+                           # (their p+ rings side by side), one margin at each outer edge, one bypass
 
 
 @dataclass
@@ -287,6 +290,20 @@ class Drawer:
             if h[0] == "Q":
                 if h not in hbts:
                     self.err(f"HBT column {h} has no Hbt entry in the plan")
+                if hbts[h].pair:
+                    # one zone for two devices, bbox against bbox: the first stays where it was
+                    # in its own zone, the zone grows to the next site edge past the second's margin
+                    if prev is None or prev[0][0] != "Q":
+                        self.err(f"Hbt {h}: pair=True needs a Q column just before it")
+                    q0, x0, _ = self.zones[-1]
+                    if (q0.reach, q0.mirror) != (hbts[h].reach, hbts[h].mirror) or q0.pair:
+                        self.err(f"Hbt {h}: a pair shares one bypass, so both devices face the same way")
+                    self.xs[h] = self.xs[prev[0]] + hbt_span()
+                    w = -(-(self.xs[h] + hbt_span() // 2 + hbt_margin() - x0) // site) * site
+                    self.zones[-1] = (q0, x0, x0 + w)
+                    self.zones.append((hbts[h], x0, x0 + w))
+                    prev = (h, ent)
+                    continue
                 # the zone starts on a site edge past the last MOS column, as if a new cell began there
                 if prev is None:
                     x0 = 0
@@ -493,6 +510,7 @@ class Drawer:
         sp = rule("M1_e") if 2 * hw >= rule("M1_e_w") else rule("M1_b")
         fp = npn.footprint()
         self.hbt_places = []       # (Hbt, db.Trans) for the instances
+        looped = set()             # a pair's zone gets one bypass
         for q, x0, x1 in self.zones:
             if q.reach not in ("bottom", "top"):
                 self.err(f"Hbt {q.col}: reach must be 'bottom' or 'top'")
@@ -503,6 +521,9 @@ class Drawer:
             for term, net in (("C", q.c), ("B", q.b), ("E", q.e)):
                 self.m1.append((net, fp["terminals"][term].transformed(tr)))
             m1 = fp["m1"].transformed(tr)
+            if (x0, x1) in looped:
+                continue
+            looped.add((x0, x1))
             # legs inside the zone edges by the wide-metal space less the half space the MOS side keeps
             inset = rule("M1_e") - rule("M1_b") // 2
             xl, xr = x0 + inset, x1 - inset

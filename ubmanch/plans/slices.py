@@ -246,3 +246,70 @@ def ubm_carry4_dyn():
     p.straps.append(Strap("CLK", 0, [(f"t{round(o[0] / SITE) + 1}", YCLK), (s2["clk"][1], YCLK)]))
     p.straps.append(Strap("CLKB", 0, [(s1["clkb"], YCLKB), (f"t{round(o[3] / SITE) + 4}", YCLKB)]))
     return p
+
+
+# -- BiCMOS (NORA) slice ------------------------------------------------------------------
+#
+# ubm_carry4_bi (210 sites): stage 0 bn_aoi21 (52 sites), stage 1 bp_oai21 (52), stage 2
+# bn_aoi21 (54), stage 3 bp_oai21 (52), left to right (CI enters on the left, CO leaves on the
+# right), each stage the device arrangement of its single cell (plans/bicmos.py: two HBT zones
+# between a left MOS group and the right group MR).  Inner nets keep the CDL's names (z0, ck1,
+# ...).  Everything that runs from stage to stage uses the top half, on five levels L1..L5
+# (cell y): over the HBT zones only L2..L5 (L1 would meet the VDD bypass), and each zone carries
+# at most three of them:
+#   * carries: a stage's Y comes up its inverter's gate (G21 / G22) into the top half and runs
+#     right to the next stage's A2 gate, which takes a top-channel pad: c1 on L2, c2 on L1, c3
+#     on L4;
+#   * CLK (stages 0, 2; pin on stage 0 as in the cell): stage 0 brings it up G18 of its Q1 group
+#     to L3, which runs over its zones and MR and straight through stage 1 to a jumper Jk
+#     before stage 2's J0; Jk takes it down to that stage's CLK strap in the bottom channel;
+#   * CLKB (stages 1, 3; pin on stage 3): from stage 1's head pads (L2) right through the
+#     inverter (below) and along L2 to a jumper Jb before stage 2's J0, down to the bottom
+#     PMOS band (YB, under the VDD rail: the band holds no devices in a bn stage's logic),
+#     along it to a jumper Jc after J8 and up to L5, over stage 2's Q1 group, zones and MR to
+#     stage 3, and down to its head pads at L2;
+#   * a bp stage's clock inverter (MPI/MNI on G18) takes ck up D19 from n1 to p1, which would
+#     wall off the top half: ck uses the jumper J20 instead (n1 drain to J20's upper pad at
+#     L4, the corridor level; p1 drain and MPU's G16 on its lower pad at L1), so CLK (L3) and
+#     CLKB (L2) pass between;
+#   * the bn stages' corridors (z, yi) move to free levels: stage 0 yi L4 / z L5 (CLK on L3
+#     leaves G18 under them), stage 2 yi L2 / z L3 (CLKB on L5 above them); the bp stages'
+#     ub/h straps and ck link sit on L1, the head's CLKB on L2, ck on L4, MR's yi on L5;
+#   * stage 2's A1 pin spans two tracks below the CLKB line in the bottom band; only stage 3's
+#     Y (CO) keeps the cell's Y pin, and stage 2 starts two sites later for Jb and Jk.
+SL = (5.68, 6.02, 6.36, 6.70, 7.04)      # L1..L5, cell y: 0.34 apart, L5 the wide-metal space under the VSS rail
+
+
+def ubm_carry4_bi():
+    from . import bicmos as bi
+    L1, L2, L3, L4, L5 = SL
+    sites = (52, 52, 54, 52)
+    o = [sum(sites[:i]) * SITE for i in range(4)]
+    s0 = bi._bn("a", o[0], dict(A1="P0", A2="CI", B1="G0", Y="c1"), "0", zc=L5, yic=L4, y_pin=False,
+                cout=L2, clk_up=L3)
+    s1 = bi._bp("b", o[1], dict(A1="P1", A2="c1", B1="G1", Y="c2"), "1", ubl=L1, ckb_t=L2, ck_t=L1, ckc=L4,
+                yic=L5, cin=L2, y_pin=False, clkb_pin=None, cout=L1, ck_jumper=True)
+    s2 = bi._bn("c", o[2], dict(A1="P2", A2="c2", B1="G2", Y="c3"), "2", zc=L3, yic=L2, a2_pin=False, cin=L1,
+                clk_pin=False, y_pin=False, cout=L4, jumpers=(L2, L3, L5))
+    s3 = bi._bp("d", o[3], dict(A1="P3", A2="c3", B1="G3", Y="CO"), "3", ubl=L1, ckb_t=L2, ck_t=L1, ckc=L4,
+                yic=L5, cin=L4, clkb_pin=(6.445, 5.96), ck_jumper=True)
+    top = bi.top
+    cols, pads, pins, straps, w, x, hbts = [], [], [], [], {}, {}, []
+    for st in (s0, s1, s2, s3):      # each stage ends on a diffusion column, begins on a poly one
+        cols += st["cols"]
+        pads += st["pads"]
+        pins += st["pins"]
+        straps += st["straps"]
+        w.update(st["w"])
+        x.update(st["x"])
+        hbts += st["hbts"]
+    straps += [
+        Strap("c1", 1, [("G21a", top(L2)), ("G2b", top(L2))]),
+        Strap("c2", 1, [("G22b", top(L1)), ("G2c+0.100", top(L1))]),
+        Strap("c3", 1, [("G21c", top(L4)), ("G2d", top(L4))]),
+        Strap("CLK", 1, [("G18a", top(L3)), ("Jkc", top(L3))]),
+        Strap("CLKB", 1, [("G18b", top(L2)), ("Jbc", top(L2))]),
+        Strap("CLKB", 1, [("Jcc", top(L5)), ("G6d", top(L5)), ("G6d", top(L2))]),
+    ]
+    return Plan(name="ubm_carry4_bi", sites=sum(sites), grid=bi._grid(cols), wn=0.74, wp=0.56, w=w, x=x,
+                hbts=hbts, pads=pads, pins=pins, straps=straps)
