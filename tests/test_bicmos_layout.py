@@ -68,7 +68,7 @@ def test_drc_clean(built, gds, tmp_path, maker):
     assert v == [], f"{len(v)} DRC violations: {collections.Counter(r for r, _, _ in v)}, first: {v[:5]}"
 
 
-@pytest.mark.parametrize("name", DRAWN)
+@pytest.mark.parametrize("name", DRAWN + ["ubm_carry4_bi"])
 def test_frame_round_the_devices(gds, name):
     ly = db.Layout()
     ly.read(str(gds[name]))
@@ -91,7 +91,7 @@ def test_frame_round_the_devices(gds, name):
     for lname in ("Metal2", "Via1", "Metal3"):
         assert c.shapes(_L(ly, lname)).is_empty(), f"{lname} drawn by us in {name}"
     devs = [i for i in c.each_inst() if ly.cell(i.cell_index).name.startswith("npn13G2")]
-    assert len(devs) == 2
+    assert len(devs) == len(cells.plan(cells.get(name)).hbts) >= 2
     nw = db.Region(c.shapes(_L(ly, "NWell")))
     act = db.Region(c.shapes(_L(ly, "Activ")))
     for i in devs:

@@ -21,7 +21,7 @@ direction while the clock is in evaluate). From the waveforms:
 Corners: typ = mos_tt + hbt_typ, 1.2 V, 25 C; slow = mos_ss + hbt_wcs, 1.08 V, 125 C.
 
     python -m ubmanch.bicmos                 # table of figures, BiCMOS cells against dn/dp
-    python -m ubmanch.bicmos ubm_carry4_bi   # the 4-bit slice's ripple bench (CI -> CO)
+    python -m ubmanch.bicmos ubm_carry4_bi [ubm_carry4_dyn]   # a slice's ripple bench (CI -> CO)
 """
 import os
 import re
@@ -359,9 +359,10 @@ SLICE_STATIC = {"G0": 0, "P0": 1, "G1": 1, "P1": 0, "G2": 0, "P2": 1, "G3": 1, "
 SLICE_CI = (0, 1, 0)                 # CI in the evaluate of each cycle (cycle 1: a data edge)
 SLICE_T_EVAL = 4.0                   # ns: room for the ripple through four stages at slow
 SLICE_T_DATA = 0.5
-# (carry, its logic level as a function of the true carry, the level it takes in precharge)
-SLICE_CARRIES = (("c1", lambda c: 1 - c, 1), ("c2", lambda c: c, 0), ("c3", lambda c: 1 - c, 1),
-                 ("CO", lambda c: c, 0))
+# (its logic level as a function of the true carry, the level it takes in precharge) of the
+# carries out of stages 0..3; their names in each slice's CDL (ubm_carry4_dyn: the CMOS peer)
+SLICE_CARRIES = ((lambda c: 1 - c, 1), (lambda c: c, 0), (lambda c: 1 - c, 1), (lambda c: c, 0))
+SLICE_NETS = {"ubm_carry4_bi": ("c1", "c2", "c3", "CO"), "ubm_carry4_dyn": ("c1n", "c2", "c3n", "CO")}
 
 
 def slice_bench(corner, folder, cell=SLICE):
@@ -420,7 +421,7 @@ def measure_slice(cell, corner, path, T):
     errors, highs, lows = [], [], []
     for k, ci in enumerate(SLICE_CI):
         t_ev, t_end = k * T + T_PRE, (k + 1) * T
-        for name, logic, pre in SLICE_CARRIES:
+        for name, (logic, pre) in zip(SLICE_NETS[cell], SLICE_CARRIES):
             v = w[f"v({name.lower()})"]
             for phase, when, want in (("precharge", t_ev - 0.01, pre), ("evaluate", t_end - 0.01, logic(ci))):
                 x = _at(t, v, when)
@@ -443,9 +444,10 @@ def measure_slice(cell, corner, path, T):
         vce, vbe = v(c) - v(e), v(b) - v(e)
         res["hbt"][name] = {"vce_max": float(vce.max()), "vce_min": float(vce.min()),
                             "vbe_max": float(vbe.max()), "vbe_min": float(vbe.min())}
-    res["vce_max"] = max(h["vce_max"] for h in res["hbt"].values())
-    res["vbe_max"] = max(h["vbe_max"] for h in res["hbt"].values())
-    res["vbe_rev"] = max(-h["vbe_min"] for h in res["hbt"].values())
+    if res["hbt"]:
+        res["vce_max"] = max(h["vce_max"] for h in res["hbt"].values())
+        res["vbe_max"] = max(h["vbe_max"] for h in res["hbt"].values())
+        res["vbe_rev"] = max(-h["vbe_min"] for h in res["hbt"].values())
     return res
 
 
@@ -473,17 +475,18 @@ def table(res):
 def slice_table(res):
     rows = ["| cell | corner | CO VOH V | CO VOL V | swing V (% VDD) | CI->CO tpd ps | CI->CO t90 ps | "
             "max VCE V | max VBE V | max reverse VBE V |", "|---|---|---|---|---|---|---|---|---|---|"]
-    for k, r in res.items():
-        rows.append(f"| {r['cell']} | {k} | {r['VOH']:.3f} | {r['VOL']:.3f} | {r['swing']:.3f} "
+    for r in res.values():
+        h = lambda key: f"{r[key]:.3f}" if key in r else "-"  # noqa: E731
+        rows.append(f"| {r['cell']} | {r['corner']} | {r['VOH']:.3f} | {r['VOL']:.3f} | {r['swing']:.3f} "
                     f"({100 * r['swing_frac']:.1f}) | {_ps(r['tpd_ci_co'])} | {_ps(r['t90_ci_co'])} | "
-                    f"{r['vce_max']:.3f} | {r['vbe_max']:.3f} | {r['vbe_rev']:.3f} |")
+                    f"{h('vce_max')} | {h('vbe_max')} | {h('vbe_rev')} |")
     return "\n".join(rows)
 
 
 if __name__ == "__main__":
     import sys
-    if sys.argv[1:] == [SLICE]:
-        res = {k: run_slice(k) for k in CORNERS}
+    if sys.argv[1:] and sys.argv[1].startswith("ubm_carry4"):      # slices: the ripple bench
+        res = {(c, k): run_slice(k, cell=c) for c in sys.argv[1:] for k in CORNERS}
         print(slice_table(res))
         for r in res.values():
             for e in r["errors"]:

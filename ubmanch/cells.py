@@ -66,10 +66,11 @@ _X8 = ("drawn (kit DRC 0, kit LVS match: python -m ubmanch.build NAME), not buil
 # every built cell goes into the block and its Metal1 VDD followpin would cross the npn emitters
 _DRAWN_HBT = ("layout drawn, kit DRC 0 and LVS match (tests/test_bicmos_layout.py); not built until "
               "the block's Metal1 followpins stop over HBT zones and the template test knows them (issue #7)")
-# the BiCMOS slice: hand CDL simulated (tests/test_bicmos.py); built only after its stages are
-_DRAWN_SLICE_HBT = ("hand CDL simulated at typ/slow (tests/test_bicmos.py); not built until its stages "
-                    "ubm_bn_aoi21_x1 / ubm_bp_oai21_x1 are built cells (block followpins over HBT zones, "
-                    "template test, extraction of the kit npn13G2: issue #7)")
+# the BiCMOS slice: drawn and clean like its stages, and built only after them
+_DRAWN_SLICE_HBT = ("hand CDL simulated at typ/slow (tests/test_bicmos.py), layout drawn, kit DRC 0 and LVS "
+                    "match (tests/test_bicmos_layout.py); not built until its stages ubm_bn_aoi21_x1 / "
+                    "ubm_bp_oai21_x1 are: the block's Metal1 followpins over HBT zones, the template test "
+                    "and Magic extraction of the kit npn13G2 are open (issue #7)")
 
 TABLE = [
     Cell("ubm_aoi21_x1", "static", "!((A1&A2)|B1)", ("A1", "A2", "B1"), ("Y",), 1, kit_peer="sg13g2_a21oi_1"),

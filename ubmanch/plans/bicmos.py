@@ -99,6 +99,7 @@ X_J0 = (rule("Gat_b") // 2 + rule("Gat_a") // 2) / 1000        # a cell's first 
 JC_PITCH = (rule("Gat_a") + rule("Gat_b")) / 1000                 # poly column pitch
 # a pad beside a poly column: its centre that far from the column (half a pad, a space, half a gate)
 PAD_CLEAR = (rule("Cnt_a") // 2 + rule("Cnt_d") + rule("Gat_b") + rule("Gat_a") // 2) / 1000
+PAD_W = (rule("Cnt_a") + 2 * rule("Cnt_d")) / 1000                 # a gate pad's poly
 YB = round(H / 2 - Template().row.rail_hw - (rule("M1_e") + rule("M1_a") // 2) / 1000, 3)    # highest line under VDD
 
 
@@ -144,12 +145,13 @@ def _bn(s="", off=0.0, io=None, ns=None, zc=6.6, yic=6.0, a2_pin=True, cin=None,
     channel when A2 is an inner carry (no A2 pin); cout: cell y of a top pad on the inverter's
     gate G21 (Y brought up into the top half for the carry out); clk_up: cell y of a top pad on
     G18 (CLK brought up); jumpers: (ycb, yck, ycc) for the slice's third stage:
-    jumper columns Jb (CLKB, top pad ycb) and Jk (CLK, top pad yck) before J0, and Jc (CLKB,
+    jumper columns Jk (CLK, top pad yck) and Jb (CLKB, top pad ycb) before J0, and Jc (CLKB,
     top pad ycc) after J8, with CLKB joining Jb and Jc along the bottom PMOS band (YB) and Jk
-    feeding the CLK strap; the stage then starts two sites later and the A1 pin spans two tracks.
+    feeding the CLK strap; Jk and Jb stand left of off (in the stage before's tail), and the
+    A1 pin spans two tracks.
     pair: Q2 shares Q1's zone (matrix.Hbt.pair).
     """
-    t0 = round(off / SITE) + (2 if jumpers else 0)
+    t0 = round(off / SITE)
     S = _Stage(BN_GRID, s, io, t0, ns)
     c = S.c
     ck, yn, pbp, yp, pbn = 1.72, 1.38, 2.06, 2.42, 1.05     # bottom channel levels, cell y
@@ -228,22 +230,24 @@ def _bn(s="", off=0.0, io=None, ns=None, zc=6.6, yic=6.0, a2_pin=True, cin=None,
     x = {}
     if jumpers:
         ycb, yck, ycc = jumpers
-        x_j0, x_j8 = X_J0, stage_x("bn", "J8")
+        x_j8 = stage_x("bn", "J8")
         wire = lambda net: {"n1": ".", "p1": "=" + net, "p0": "=" + net, "n0": "."}  # noqa: E731
         empty = {r: "." for r in ("n1", "p1", "p0", "n0")}
         cols = S.cols
         i8 = [h for h, _ in cols].index(c("J8")) + 1
-        S.cols = ([(c("Jb"), wire("CLKB")), (c("Dyb"), dict(empty)), (c("Jk"), wire("CLK")), (c("Dyk"), dict(empty))]
+        S.cols = ([(c("Jk"), wire("CLK")), (c("Dyk"), dict(empty)), (c("Jb"), wire("CLKB")), (c("Dyb"), dict(empty))]
                   + cols[:i8] + [(c("Dyc"), dict(empty)), (c("Jc"), wire("CLKB"))] + cols[i8:])
-        pitch = SITE
-        # Jb and Jk one site apart and one before J0; Jc at the poly pitch after J8, its bottom pad
+        # Jk, Jb, J0 a pad's clearance apart (Jk and Jb before the stage's own edge, in the space
+        # the stage before leaves); Jk's top pad, one level above Jb's (the two pads overlap in
+        # height), shifted left (outward) by what they lack of a poly space.  Jc at the poly pitch after J8, its bottom pad
         # (level with J8's poly) shifted right to keep a pad's clearance from it
-        x[c("Jb")] = round(off + x_j0, 3)
-        x[c("Jk")] = round(off + x_j0 + pitch, 3)
-        x[c("J0")] = round(off + x_j0 + 2 * pitch, 3)
-        x[c("Jc")] = round(off + 2 * pitch + x_j8 + JC_PITCH, 3)
+        x[c("Jk")] = round(off + X_J0 - 2 * PAD_CLEAR, 3)
+        x[c("Jb")] = round(off + X_J0 - PAD_CLEAR, 3)
+        x[c("J0")] = round(off + X_J0, 3)
+        x[c("Jc")] = round(off + x_j8 + JC_PITCH, 3)
         pads += [S.pad("CLKB", "Jb", 1, top(ycb)), S.pad("CLKB", "Jb", 0, YB),
-                 S.pad("CLK", "Jk", 1, top(yck)), S.pad("CLK", "Jk", 0, ck),
+                 S.pad("CLK", "Jk", 1, top(yck), dx=round(PAD_CLEAR - PAD_W - rule("Gat_b") / 1000, 3)),
+                 S.pad("CLK", "Jk", 0, ck),
                  S.pad("CLKB", "Jc", 1, top(ycc)), S.pad("CLKB", "Jc", 0, YB, dx=round(PAD_CLEAR - JC_PITCH, 3))]
         straps.append(S.strap("CLKB", 0, [(("Jb",), YB), (("Jc",), YB)]))
     elif off:

@@ -17,7 +17,9 @@ level 1.96 over the neighbour's inner-node jumper to the neighbour's A2 pad
 just right of the boundary, and the neighbour's inner-node pad takes the narrow
 (vertical) landing to leave it room.  Internal carries have no pins.
 """
+from ..geom import nm, rule
 from ..matrix import Pad, Pin, Plan, Strap
+from ..template import Template
 
 SITE = 0.48
 STAGE_SITES = 4
@@ -250,10 +252,12 @@ def ubm_carry4_dyn():
 
 # -- BiCMOS (NORA) slice ------------------------------------------------------------------
 #
-# ubm_carry4_bi (210 sites): stage 0 bn_aoi21 (52 sites), stage 1 bp_oai21 (52), stage 2
-# bn_aoi21 (54), stage 3 bp_oai21 (52), left to right (CI enters on the left, CO leaves on the
-# right), each stage the device arrangement of its single cell (plans/bicmos.py: two HBT zones
-# between a left MOS group and the right group MR).  Inner nets keep the CDL's names (z0, ck1,
+# ubm_carry4_bi (197 sites): stage 0 bn_aoi21 (49 sites), stage 1 bp_oai21 (50, the last one
+# holding stage 2's jumpers Jk/Jb), stage 2 bn_aoi21 (49), stage 3 bp_oai21 (49), left to right
+# (CI enters on the left, CO leaves on the right), each stage the device arrangement of its
+# single cell (plans/bicmos.py: the HBTs between a left MOS group and the right group MR), but
+# with its two npn13G2 in one zone, bbox against bbox (matrix.Hbt.pair: 31 sites for the two
+# instead of 2 x 17), under one VDD bypass.  Inner nets keep the CDL's names (z0, ck1,
 # ...).  Everything that runs from stage to stage uses the top half, on five levels L1..L5
 # (cell y): over the HBT zones only L2..L5 (L1 would meet the VDD bypass), and each zone carries
 # at most three of them:
@@ -262,9 +266,9 @@ def ubm_carry4_dyn():
 #     on L4;
 #   * CLK (stages 0, 2; pin on stage 0 as in the cell): stage 0 brings it up G18 of its Q1 group
 #     to L3, which runs over its zones and MR and straight through stage 1 to a jumper Jk
-#     before stage 2's J0; Jk takes it down to that stage's CLK strap in the bottom channel;
+#     before Jb; Jk takes it down to stage 2's CLK strap in the bottom channel;
 #   * CLKB (stages 1, 3; pin on stage 3): from stage 1's head pads (L2) right through the
-#     inverter (below) and along L2 to a jumper Jb before stage 2's J0, down to the bottom
+#     inverter (below) and along L2 to a jumper Jb just before stage 2's J0, down to the bottom
 #     PMOS band (YB, under the VDD rail: the band holds no devices in a bn stage's logic),
 #     along it to a jumper Jc after J8 and up to L5, over stage 2's Q1 group, zones and MR to
 #     stage 3, and down to its head pads at L2;
@@ -276,23 +280,28 @@ def ubm_carry4_dyn():
 #     leaves G18 under them), stage 2 yi L2 / z L3 (CLKB on L5 above them); the bp stages'
 #     ub/h straps and ck link sit on L1, the head's CLKB on L2, ck on L4, MR's yi on L5;
 #   * stage 2's A1 pin spans two tracks below the CLKB line in the bottom band; only stage 3's
-#     Y (CO) keeps the cell's Y pin, and stage 2 starts two sites later for Jb and Jk.
-SL = (5.68, 6.02, 6.36, 6.70, 7.04)      # L1..L5, cell y: 0.34 apart, L5 the wide-metal space under the VSS rail
+#     Y (CO) keeps the cell's Y pin.
+# kit DRC 0 (alone, in abutment, in a kit row stack) and kit LVS match against
+# cdl/ubm_carry4_bi.cdl: tests/test_bicmos_layout.py.
+# L1..L5 (cell y): a Metal1 pitch (width + space) apart, L5 the wide-metal space (M1.e) under the
+# top VSS rail: 5.68, 6.02, 6.36, 6.70, 7.04
+_L5 = (nm(Template().height) - nm(Template().row.rail_hw) - rule("M1_e") - rule("M1_a") // 2)
+SL = tuple((_L5 - (4 - i) * (rule("M1_a") + rule("M1_b"))) / 1000 for i in range(5))
 
 
 def ubm_carry4_bi():
     from . import bicmos as bi
     L1, L2, L3, L4, L5 = SL
-    sites = (52, 52, 54, 52)
+    sites = (49, 50, 49, 49)     # stage 1 ends with stage 2's jumpers Jb, Jk
     o = [sum(sites[:i]) * SITE for i in range(4)]
     s0 = bi._bn("a", o[0], dict(A1="P0", A2="CI", B1="G0", Y="c1"), "0", zc=L5, yic=L4, y_pin=False,
-                cout=L2, clk_up=L3)
+                cout=L2, clk_up=L3, pair=True)
     s1 = bi._bp("b", o[1], dict(A1="P1", A2="c1", B1="G1", Y="c2"), "1", ubl=L1, ckb_t=L2, ck_t=L1, ckc=L4,
-                yic=L5, cin=L2, y_pin=False, clkb_pin=None, cout=L1, ck_jumper=True)
+                yic=L5, cin=L2, y_pin=False, clkb_pin=None, cout=L1, ck_jumper=True, pair=True)
     s2 = bi._bn("c", o[2], dict(A1="P2", A2="c2", B1="G2", Y="c3"), "2", zc=L3, yic=L2, a2_pin=False, cin=L1,
-                clk_pin=False, y_pin=False, cout=L4, jumpers=(L2, L3, L5))
+                clk_pin=False, y_pin=False, cout=L4, jumpers=(L2, L3, L5), pair=True)
     s3 = bi._bp("d", o[3], dict(A1="P3", A2="c3", B1="G3", Y="CO"), "3", ubl=L1, ckb_t=L2, ck_t=L1, ckc=L4,
-                yic=L5, cin=L4, clkb_pin=(6.445, 5.96), ck_jumper=True)
+                yic=L5, cin=L4, clkb_pin=(6.445, 5.96), ck_jumper=True, pair=True)
     top = bi.top
     cols, pads, pins, straps, w, x, hbts = [], [], [], [], {}, {}, []
     for st in (s0, s1, s2, s3):      # each stage ends on a diffusion column, begins on a poly one

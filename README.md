@@ -99,12 +99,16 @@ Drawn, not built yet (kit DRC 0 alone, in abutment and in a kit row stack; kit L
 | ubm_dn_aoi21f_x8 | N, x8, footless carry (A2 from a P cell only) | 28 | 101.6 | Liberty, droop/hold checks, block use pending; extracted chain 84.5 ps/bit (reports/dyn_speed.md) |
 | ubm_dp_oai21f_x8 | P, x8, headless carry (A2 from an N cell only) | 29 | 105.2 | as above |
 | ubm_bn_aoi21_x1 / ubm_bp_oai21_x1 | BiCMOS N / P | 52 | | block followpins, extraction of the HBT (below) |
+| ubm_carry4_bi | BiCMOS NORA bn, bp, bn, bp 4-bit carry slice (odd-bit G/P active low) | 197 | 714.9 | built after its stages (below) |
 
 BiCMOS cells (issue #7) are listed in the cell table as planned. `ubm_bn_aoi21_x1` and
 `ubm_bp_oai21_x1` are drawn (52 sites each: two kit npn13G2 PCells in HBT zones plus our MOS
 columns) and clean in kit DRC alone, in abutment and in a kit row stack, and match their hand
 CDL in kit LVS (`tests/test_bicmos_layout.py`); they are not built cells yet because the block
 flow's Metal1 followpins would cross the npn emitters. See `reports/bicmos_design.md` section 5.
+The slice `ubm_carry4_bi` composes the four stages in one gate matrix (each stage's two npn13G2
+share one zone); its hand CDL is simulated (CI->CO 844 ps typ, 1361 ps slow, against 306 / 491 ps
+for `ubm_carry4_dyn` on the same bench) and its layout is clean in the same checks; section 6.
 
 ## Choices
 

@@ -1,7 +1,8 @@
 # BiCMOS dynamic cells (issue #7): groundwork
 
 Status: schematics simulated from the hand CDL (sections 2-3); the layouts of `ubm_bn_aoi21_x1`
-and `ubm_bp_oai21_x1` are drawn and clean in kit DRC and LVS (section 5), but not yet built cells. The
+and `ubm_bp_oai21_x1` are drawn and clean in kit DRC and LVS (section 5), but not yet built cells;
+the 4-bit slice `ubm_carry4_bi` likewise: hand CDL simulated, layout clean (section 6). The
 HBT PCell has been placed by code and checked with the kit DRC inside two probe frames.
 Code: `ubmanch/npn.py` (PCell and frame), `ubmanch/bicmos.py` (benches), `tests/test_bicmos.py`.
 
@@ -308,4 +309,67 @@ equivalence runs and post-layout figures cannot cover these cells.
 flow's followpin cut over HBT zones; a template test that states the zone frame for built
 cells; the two-HBT width (52 sites, 3.4x `ubm_dn_aoi21_x1`) is set by the two 17-site zones,
 so sharing one zone margin between neighbouring devices (they are both p-substrate devices
-with the same ring) is the first place to look for area; nand8/nor8 and carry4_bi.
+with the same ring) is the first place to look for area (done for the slice, section 6: 31 sites
+for two devices instead of 34; the single cells are unchanged); nand8/nor8.
+
+## 6. The 4-bit slice `ubm_carry4_bi`
+
+**Schematic.** `cdl/ubm_carry4_bi.cdl`: the four stage schematics flat, bn_aoi21, bp_oai21,
+bn_aoi21, bp_oai21 as `ubm_carry4_dyn`'s dn/dp/dn/dp (stage i: A1 = P<i>, A2 = carry in,
+B1 = G<i>; odd stages take active-low G/P), carries c1 (active low), c2, c3 (active low), CO;
+device names and inner nets carry the stage number (Q10 is stage 0's Q1, z0 its z).
+Pins as `ubm_carry4_dyn`: G0..P3, CI, CLKB in, CLK clock, CO out.
+
+**Ripple bench** (`bicmos.run_slice`, `python -m ubmanch.bicmos ubm_carry4_bi ubm_carry4_dyn`):
+every P active and every G inactive, so CO = CI; three cycles of 1 ns precharge + 4 ns evaluate;
+cycle 0 CI stays low, cycle 1 CI rises 0.5 ns into evaluate (its legal edge into the N stage),
+cycle 2 CI back low. Each carry is checked at the end of every phase; CO carries 10 fF, the
+inner carries only the next stage. Delays from CI's 50 % point. The CMOS dynamic slice's CDL
+on the same bench for comparison:
+
+| cell | corner | CO VOH V | CO VOL V | swing V (% VDD) | CI->CO tpd ps | CI->CO t90 ps | max VCE V | max VBE V | max reverse VBE V |
+|---|---|---|---|---|---|---|---|---|---|
+| ubm_carry4_bi | typ | 1.228 | 0.000 | 1.228 (102.3) | **844** | 1126 | **1.403** | 0.872 | 0.144 |
+| ubm_carry4_bi | slow | 1.104 | 0.000 | 1.103 (102.2) | **1361** | 1797 | 1.256 | 0.773 | 0.123 |
+| ubm_carry4_dyn | typ | 1.206 | 0.000 | 1.206 (100.5) | 306 | 451 | - | - | - |
+| ubm_carry4_dyn | slow | 1.085 | 0.000 | 1.085 (100.5) | 491 | 711 | - | - | - |
+
+All carries are right in every phase; CO swings rail to rail (above 100 % from coupling
+overshoot); the worst VCE of the eight HBTs is 1.40 V against the model's 1.6 V, worst reverse
+VBE 0.14 V. The BiCMOS slice is 2.8 times slower than the CMOS dynamic one: each stage adds the
+z / base node in series (section 3), and the bp stages' emitter follower carries Y only to
+VDD - VBE. `tests/test_bicmos.py` asserts the logic, swing >= 95 % VDD, the HBT limits and that
+a carry cut in the CDL (stage 1's carry-in gate tied off) fails the bench.
+
+**Layout** (`ubmanch/plans/slices.py: ubm_carry4_bi`, stage functions `_bn` / `_bp` in
+`plans/bicmos.py`, which also draw the single cells, unchanged): **197 sites = 94.56 x 7.56 um
+(714.9 um^2)**, the four stages left to right (49, 50, 49, 49 sites), CI on the left, CO on the
+right. What changes against four single cells side by side (4 x 52 = 208 sites):
+- each stage's two npn13G2 share one zone, bbox against bbox (`matrix.Hbt(pair=True)`): the
+  rings sit 0.40 apart, nothing of the frame between them, one VDD bypass over both; 31 sites
+  instead of 2 x 17 (the zone's outer margins stay as in section 5);
+- a stage-to-stage net can only cross a stage in the top half (the bottom half is closed by the
+  HBT terminals and MR's devices), so the carries, CLK and CLKB use five top-half levels L1..L5
+  (a Metal1 pitch apart, L5 the wide-metal space under the VSS rail; only L2..L5 over a zone);
+  a stage's Y comes up its inverter's gate into the top half and runs to the next A2 gate;
+- two walls had to be opened: the bp stage's clock inverter took ck straight from n1 to p1 at
+  D19 (now through the jumper J20, so CLK and CLKB pass between its two pads), and the bn
+  stage's NMOS logic fills its top half (CLKB passes stage 2 underneath: jumpers Jb and Jc
+  take it down to the bottom PMOS band, free in that logic, and back up; CLK comes down a
+  jumper Jk to stage 2's clock strap; Jk and Jb stand in stage 1's tail).
+
+| check | ubm_carry4_bi |
+|---|---|
+| kit DRC, cell alone | **0** |
+| kit DRC, every ordered pair R0/MY with the drawn BiCMOS and x8 cells, `ubm_aoi21_x1`, `ubm_dn_aoi21_x1` | 0 |
+| kit DRC, kit row stack | 0 |
+| kit LVS against `cdl/ubm_carry4_bi.cdl` | **match** |
+| frame (VSS rails whole, VDD one Metal1 piece edge to edge, no NWell / VDD tap over a device, no Metal2 of ours) | pass |
+
+**Still short.** Not a built cell: its stages are not (section 5), so no LEF/Liberty/Verilog,
+no block use, no extracted figures (the table above is schematic). The slice is 7 times the
+area of `ubm_carry4_dyn` (28 sites) and slower on the schematic bench, so at 1.2 V and these
+loads it has no case over the CMOS slice yet; the HBTs would have to drive heavier loads (a
+long carry wire) to pay. Area left on the table: the stages start on site edges, so each
+boundary keeps ~0.4 um more than the rules need (about one site per stage, pins would leave
+their tracks), and the single cells could take the shared zone too (52 -> 49 sites each).
