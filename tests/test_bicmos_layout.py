@@ -1,4 +1,5 @@
-"""BiCMOS layouts (issue #7) that are drawn but not yet in the built set of the cell table.
+"""BiCMOS layouts (issue #7) that are drawn but not yet in the built set of the cell table
+(with the planned MOS cells that are drawn, and the BiCMOS 4-bit slice ubm_carry4_bi).
 
 Each is drawn from its plan (kit npn13G2 PCells in HBT zones + our MOS columns) and must be
 clean in kit DRC alone, beside itself and our other cells (R0/MY) and inside a kit row stack,
@@ -29,8 +30,9 @@ def _drawn(styles=("bi_n", "bi_p")):
 
 
 DRAWN = _drawn()
-# planned MOS cells that are drawn already (the x8 footless pair): kit DRC and LVS here too
-ALL = DRAWN + _drawn(("dyn_n", "dyn_p", "static"))
+# planned MOS cells that are drawn already (the x8 footless pair) and the BiCMOS slice (four
+# stages, eight npn13G2): kit DRC and LVS here too
+ALL = DRAWN + _drawn(("dyn_n", "dyn_p", "static")) + ["ubm_carry4_bi"]
 
 
 @pytest.fixture(scope="module")
@@ -66,7 +68,7 @@ def test_drc_clean(built, gds, tmp_path, maker):
     assert v == [], f"{len(v)} DRC violations: {collections.Counter(r for r, _, _ in v)}, first: {v[:5]}"
 
 
-@pytest.mark.parametrize("name", DRAWN)
+@pytest.mark.parametrize("name", DRAWN + ["ubm_carry4_bi"])
 def test_frame_round_the_devices(gds, name):
     ly = db.Layout()
     ly.read(str(gds[name]))
@@ -89,7 +91,7 @@ def test_frame_round_the_devices(gds, name):
     for lname in ("Metal2", "Via1", "Metal3"):
         assert c.shapes(_L(ly, lname)).is_empty(), f"{lname} drawn by us in {name}"
     devs = [i for i in c.each_inst() if ly.cell(i.cell_index).name.startswith("npn13G2")]
-    assert len(devs) == 2
+    assert len(devs) == len(cells.plan(cells.get(name)).hbts) >= 2
     nw = db.Region(c.shapes(_L(ly, "NWell")))
     act = db.Region(c.shapes(_L(ly, "Activ")))
     for i in devs:

@@ -100,6 +100,7 @@ Drawn, not built yet (kit DRC 0 alone, in abutment and in a kit row stack; kit L
 | ubm_dp_oai21f_x8 | P, x8, headless carry (A2 from an N cell only) | 29 | 105.2 | as above |
 | ubm_bn_aoi21_x1 / ubm_bp_oai21_x1 | BiCMOS N / P | 52 | | block followpins, extraction of the HBT (below) |
 | ubm_bn_nand8_x1 / ubm_bp_nor8_x1 | BiCMOS N / P, 8 inputs | 66 | 239.5 | as above |
+| ubm_carry4_bi | BiCMOS NORA bn, bp, bn, bp 4-bit carry slice (odd-bit G/P active low) | 197 | 714.9 | built after its stages (below) |
 
 BiCMOS cells (issue #7) are listed in the cell table as planned. `ubm_bn_aoi21_x1` and
 `ubm_bp_oai21_x1` are drawn (52 sites each: two kit npn13G2 PCells in HBT zones plus our MOS
@@ -109,6 +110,9 @@ flow's Metal1 followpins would cross the npn emitters. See `reports/bicmos_desig
 `ubm_bn_nand8_x1` and `ubm_bp_nor8_x1` (66 sites each: the mirrored stack block of
 dn_nand8/dp_nor8 driving the same output stages) are drawn and checked the same way, and
 simulated from their hand CDL at typ and slow (`tests/test_bicmos.py`); section 6 there.
+The slice `ubm_carry4_bi` composes the four stages in one gate matrix (each stage's two npn13G2
+share one zone); its hand CDL is simulated (CI->CO 844 ps typ, 1361 ps slow, against 306 / 491 ps
+for `ubm_carry4_dyn` on the same bench) and its layout is clean in the same checks; section 7.
 
 ## Choices
 
