@@ -57,14 +57,15 @@ PLOT = ROOT / "reports" / "carry_length.png"
 LENGTHS = (4, 8, 16, 32, 64)
 CI_LENGTHS = (4, 16)                  # re-simulated by tests/test_carrylen.py
 CORNER_NAMES = ("typ", "slow")
-STYLES = ("static", "dynamic", "kit")
+STYLES = ("static", "dynamic", "bicmos", "kit")
+CLOCKED = ("dynamic", "bicmos")       # NORA chains: timed from the clock and from carry in
 CARRY_LOAD = 10e-15                   # F per carry node
 IN_SLEW = 0.0966e-9                   # s, 20-80 of the driver input and of CK (kit index_1[1])
 PRE_TOL = 0.1                         # precharge done: within 10 % of VDD of the rail
 TSTEP = 2e-12                         # s, maximum tran step (step_check: 4x finer)
 DRIVER = "sg13g2_buf_1"
 KIT_STAGES = ("sg13g2_a21oi_1", "sg13g2_o21ai_1")
-SLICE = {"static": "ubm_carry4_st", "dynamic": "ubm_carry4_dyn"}
+SLICE = {"static": "ubm_carry4_st", "dynamic": "ubm_carry4_dyn", "bicmos": "ubm_carry4_bi"}
 PCKBUF = "ubm_pckbuf_x1"
 TARGET_PS_PER_BIT = 50.0              # the brief's target for the CMOS dynamic chain
 # simulated window per edge: T0 + n * per-bit guess (x SLOW_FACTOR at slow); doubled on a miss
@@ -101,6 +102,32 @@ def _devices(text):
     return out
 
 
+def _hbts(text):
+    """[(c, b, e)] of the npn13G2 lines of an extracted netlist (extract_hbt writes X c b e sub npn13G2)."""
+    return [tuple(f[1:4]) for f in (l.split() for l in extract._lines(text))
+            if len(f) >= 6 and f[0][0] in "Xx" and f[5] == "npn13G2"]
+
+
+def carry_nodes_hbt(text, pins):
+    """[(stage, net, gate sub-node)] of a BiCMOS slice: every stage output is the emitter of the
+    stage's (pre)charging npn (collector on VDD); stage i's carry in (i = 1..3) is the one that
+    gates a device sharing a drain/source net with a device gated by P<i> (the A1/A2 pair)."""
+    devs = _devices(text)
+    # Magic names a net 'a_1_2#' and its R sub-nodes 'a_1_2.t0': compare the part before either
+    outs = sorted({_base(e).rstrip("#") for c, _, e in _hbts(text) if _base(c) == "VDD"} - {"CO"})
+    if len(outs) != 3:
+        raise CarryError(f"expected three inner stage outputs (npn emitters, collector VDD), found {outs}")
+    out = []
+    for i in (1, 2, 3):
+        pnets = {_base(t) for d in devs if _base(d["g"]) == f"P{i}" for t in (d["d"], d["s"])} - {"VDD", "VSS"}
+        hit = [n for n in outs if any(_base(d["g"]) == n and {_base(d["d"]), _base(d["s"])} & pnets for d in devs)]
+        if len(hit) != 1:
+            raise CarryError(f"carry into stage {i} not unique in the extracted netlist: {hit}")
+        subs = sorted(d["g"] for d in devs if _base(d["g"]) == hit[0] and {_base(d["d"]), _base(d["s"])} & pnets)
+        out.append((i - 1, hit[0], subs[0]))
+    return out
+
+
 def carry_nodes(text, pins):
     """[(stage, net, gate sub-node)] of the stage outputs of a 4-bit slice netlist.
 
@@ -108,6 +135,8 @@ def carry_nodes(text, pins):
     gated by G<i> that is also the gate of some device; stage 3's must be CO.
     The load goes on the gate terminal sub-node of the next stage (the first in
     sorted order if it has several)."""
+    if _hbts(text):
+        return carry_nodes_hbt(text, pins)
     devs = _devices(text)
     pins = set(pins)
     gates = {}
@@ -156,7 +185,7 @@ def loaded_slice(name, out_dir=OUT):
 
 def prepare():
     """Extract what is missing; return {key: netlist path} and the internal carry map."""
-    nets = dc.ensure_extracted([SLICE["static"], SLICE["dynamic"], PCKBUF])
+    nets = dc.ensure_extracted([*SLICE.values(), PCKBUF])
     for k in KIT_STAGES + (DRIVER,):
         p = extract.OUT / f"kit_{k}.spice"
         nets[k] = p if p.exists() else extract.extract_kit(k)
@@ -174,12 +203,20 @@ def _lef_sizes(path):
         r"MACRO\s+(\S+).*?SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)", text, re.S)}
 
 
+def _slice_area(name):
+    """um^2 from the plan: a planned slice has no LEF macro yet."""
+    from .template import Template
+    return table.plan(table.get(name)).sites * Template().site_w * Template().height
+
+
 def areas():
     ours = _lef_sizes(ROOT / "views" / "ubmanch.lef")
     kits = _lef_sizes(kit.kit_file(kit.CELL_LEF))
     return {"static": ours[SLICE["static"]] / 4,
             "dynamic": (ours[SLICE["dynamic"]] + ours[PCKBUF]) / 4,
             "dynamic_no_clock": ours[SLICE["dynamic"]] / 4,
+            "bicmos": (_slice_area(SLICE["bicmos"]) + ours[PCKBUF]) / 4,
+            "bicmos_no_clock": _slice_area(SLICE["bicmos"]) / 4,
             "kit": (kits[KIT_STAGES[0]] + kits[KIT_STAGES[1]]) / 2}
 
 
@@ -208,7 +245,7 @@ def _chain(style, n, vdd):
                        CLK=f"clk{s}", CLKB=f"clkb{s}")
             ks = " ".join(f"c{4 * s + i}" for i in (1, 2, 3))
             L.append(f"Xs{s} {' '.join(con[p] for p in c.pins)} {ks} {name}_k")
-            if style == "dynamic":
+            if style in CLOCKED:
                 L.append(f"Xck{s} CK clk{s} clkb{s} VDD VSS {PCKBUF}")
     L += [f"Cc{i} c{i} 0 {CARRY_LOAD:.4e}" for i in range(1, n + 1)]
     return L
@@ -231,7 +268,7 @@ def bench(style, n, corner, kind, nets, scale=1.0, tstep=TSTEP):
         inc += [nets[k] for k in KIT_STAGES]
     else:
         inc.append(nets[f"{SLICE[style]}_k"])
-    if style == "dynamic":
+    if style in CLOCKED:
         inc.append(nets[PCKBUF])
     body.append("Vvddd VDDD 0 {vdd}")
     half, half_v, mid = 0.5 * v, f"{0.5 * v:.6g}", f"{0.5 * v:.6g}"
@@ -327,7 +364,7 @@ def simulate(lengths=LENGTHS, corners=CORNER_NAMES, styles=STYLES, procs=None, t
     run_dir = Path(run_dir or OUT / "runs")
     jobs = []
     for style in styles:
-        kinds = ("clk", "ci") if style == "dynamic" else ("edge",)
+        kinds = ("clk", "ci") if style in CLOCKED else ("edge",)
         for n in lengths:
             for corner in corners:
                 for kind in kinds:
@@ -340,7 +377,7 @@ def simulate(lengths=LENGTHS, corners=CORNER_NAMES, styles=STYLES, procs=None, t
         d = out.setdefault((j[0], j[1], j[2]), {})
         d.update(r)
     for (style, n, corner), d in out.items():
-        if style == "dynamic":
+        if style in CLOCKED:
             d["delay"] = max(d["delay_clk"], d["delay_ci"])
     return out, nodes
 
@@ -372,7 +409,7 @@ def _ps(x):
 def write_report(data, nodes, stats, step=None):
     ar = areas()
     lengths = sorted({k[1] for k in data})
-    L = ["# Carry chain length: static, CMOS dynamic and kit chains, 4 to 64 bits", "",
+    L = ["# Carry chain length: static, CMOS dynamic, BiCMOS dynamic and kit chains, 4 to 64 bits", "",
          "Written by `python -m ubmanch.carrylen` (part of `make report`); every number below is an",
          "ngspice run on Magic C+R extracted netlists (build/extract/), typ = mos_tt 1.20 V 25 C,",
          "slow = mos_ss 1.08 V 125 C. The brief's 0.01 pF per carry node comes from the reference",
@@ -382,6 +419,9 @@ def write_report(data, nodes, stats, step=None):
          "- **dynamic**: `ubm_carry4_dyn` NORA slices (N, P, N, P), each slice with its own extracted",
          "  `ubm_pckbuf_x1` (CK -> CLK, CLKB); all CK inputs on one ideal ramp source (20-80 "
          f"{IN_SLEW*1e12:.1f} ps).",
+         "- **bicmos**: `ubm_carry4_bi` NORA slices (bn, bp, bn, bp; two npn13G2 per stage), clocked",
+         "  like the dynamic chain, one `ubm_pckbuf_x1` per slice. The slice is drawn and extracted",
+         "  (kit DRC 0, LVS match) but not yet a built cell; its area comes from its plan.",
          "- **kit**: `sg13g2_a21oi_1` / `sg13g2_o21ai_1` alternating, one gate per bit, extracted the same",
          "  way from the kit GDS (read only); A1 = P, A2 = carry, B1 = G, as in our slices.",
          f"- Chain input c0: the kit's `{DRIVER}` (extracted) on its own supply, its input a ramp of",
@@ -390,7 +430,8 @@ def write_report(data, nodes, stats, step=None):
          f"- **Carry loads**: {CARRY_LOAD*1e15:.0f} fF on every carry node c1..cn (not on c0). Each slice CO",
          "  is a pin and is loaded directly. The internal carries of a slice are not pins: they are",
          "  found in the extracted netlist by connection (stage i's output = the non-pin net on a",
-         "  device gated by G<i> that is also a gate net; stage 3's must be CO), and a copy of the",
+         "  device gated by G<i> that is also a gate net; stage 3's must be CO; in the BiCMOS slice",
+         "  the emitter of each stage's (pre)charging npn, ordered by the P<i> device it meets), and a copy of the",
          "  extracted subckt lists those sub-nodes as extra ports (nothing else changed): the sub-node",
          "  that is the next stage's gate terminal (Magic splits a net into R-connected sub-nodes); the 10 fF capacitors",
          "  hang on those ports. Nets found:", ""]
@@ -402,7 +443,7 @@ def write_report(data, nodes, stats, step=None):
           "- static, kit: delay c0 50 % -> cn 50 %, for c0 rising and falling; the table gives the larger.",
           "  Energy per operation = VDD energy of the chain over the rise and the fall half-periods / 2",
           "  (one carry change through all n bits, carry loads included).",
-          "- dynamic, **from the clock** (`d_clk`): c0 held high, CK rises; delay from slice 0's CLK 50 %",
+          "- dynamic and bicmos, **from the clock** (`d_clk`): c0 held high, CK rises; delay from slice 0's CLK 50 %",
           "  to cn 50 %. **From carry in** (`d_ci`): CK already in evaluate, c0 rises (the legal N-input",
           "  edge, as from a P cell) 0.3 ns after the CK ramp ends; delay c0 50 % -> cn 50 %. The table's",
           "  delay is the larger. **Precharge**: CK falls; from CLK's falling 50 % to the last carry",
@@ -411,7 +452,8 @@ def write_report(data, nodes, stats, step=None):
           "  clock buffers, plus the energy the clock source puts into the buffers' CK inputs.",
           f"- Area per bit: LEF SIZE / bits. static {ar['static']:.2f} um^2, dynamic {ar['dynamic']:.2f} um^2",
           f"  (slice + one `ubm_pckbuf_x1` per slice; slice alone {ar['dynamic_no_clock']:.2f}), kit "
-          f"{ar['kit']:.2f} um^2 (mean of a21oi_1 and o21ai_1, one per bit).",
+          f"{ar['kit']:.2f} um^2 (mean of a21oi_1 and o21ai_1, one per bit), bicmos {ar['bicmos']:.2f} um^2"
+          f" (slice alone {ar['bicmos_no_clock']:.2f}, from its plan's sites).",
           "- Energies are supply integrals over the whole simulated window, so they include the",
           "  leakage of that window; doubling the window moved them by 0.1 % (dynamic) and 0.5 %",
           "  (static) at 16 bits, slow (checked by hand once, not rerun here).",
@@ -484,6 +526,18 @@ def write_report(data, nodes, stats, step=None):
                  "no stage has an inverter to buffer its 10 fF." if slowest == "dynamic" else "."),
               f"The static slice runs at {k16/s16:.2f}x the kit chain's speed for "
               f"{ar['static']/ar['kit']:.2f}x its area per bit.", ""]
+    if all((s, n, c) in data for s in CLOCKED for n in (16, 64) for c in CORNER_NAMES):
+        L += ["BiCMOS against CMOS dynamic (issue #7), same bench, delay = max(d_clk, d_ci):", "",
+              "| bits | corner | bicmos ps | dynamic ps | bicmos / dynamic | energy pJ bicmos / dynamic |",
+              "|---|---|---|---|---|---|"]
+        for n in (16, 64):
+            for corner in CORNER_NAMES:
+                b, d = data[("bicmos", n, corner)], data[("dynamic", n, corner)]
+                L.append(f"| {n} | {corner} | {_ps(b['delay']):.0f} | {_ps(d['delay']):.0f} | "
+                         f"{b['delay']/d['delay']:.2f} | {b['energy']*1e12:.3f} / {d['energy']*1e12:.3f} |")
+        L += ["", "At 1.2 V an npn can lift a node only to VDD - VBE (~0.8 V at these currents), so every",
+              "BiCMOS stage finishes its swing through MOS devices and adds the npn's base charging to",
+              "the MOS stage's own delay; at 10 fF per carry the npn's current gain does not pay for that.", ""]
     L += ["Brief's target, reported (not a pass/fail check): CMOS dynamic carry per bit vs "
           f"{TARGET_PS_PER_BIT:.0f} ps/bit:", ""]
     for corner in CORNER_NAMES:
@@ -509,7 +563,7 @@ def plot(data):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     fig, ax = plt.subplots(figsize=(7, 4.5))
-    style_col = {"static": "tab:blue", "dynamic": "tab:red", "kit": "tab:gray"}
+    style_col = {"static": "tab:blue", "dynamic": "tab:red", "bicmos": "tab:green", "kit": "tab:gray"}
     for s in STYLES:
         for corner, ls in (("typ", "-"), ("slow", "--")):
             ns = sorted(n for (st, n, c) in data if st == s and c == corner)
@@ -572,7 +626,7 @@ def main(argv):
         print("[carrylen] partial run: report not written")
         return
     step = step_check(procs)
-    njobs = sum(2 if s == "dynamic" else 1 for s in STYLES) * len(LENGTHS) * len(CORNER_NAMES)
+    njobs = sum(2 if s in CLOCKED else 1 for s in STYLES) * len(LENGTHS) * len(CORNER_NAMES)
     write_report(data, nodes, dict(jobs=njobs, procs=procs, seconds=secs), step)
     print(f"[carrylen] {REPORT.relative_to(ROOT)}, {PLOT.relative_to(ROOT)} ({secs:.0f} s)")
 
