@@ -1,6 +1,7 @@
 # OpenROAD flow of block carry16 (issue #5): our double-height cells between kit rows.
 # Run by ubmanch/block.py (make block) as: openroad -exit -no_init block/flow.tcl
 # Environment: UBM_ROOT (repo), UBM_OUT (build/block), PDK_ROOT, UBM_PERIOD (ns).
+# Input in UBM_OUT besides carry16.v: hbt_zones.txt (HBT zone rail bands per master, ubmanch/block.py).
 # Outputs in UBM_OUT: carry16.odb/.def, carry16_routed.v (with power pins),
 # drt.rpt, placement.txt, stages.txt, timing_<corner>.txt, flow_summary.txt.
 
@@ -48,7 +49,9 @@ set_driving_cell -lib_cell sg13g2_buf_1 -pin X [delete_from_list [all_inputs] [g
 # even number of kit rows: with an odd count OpenROAD's detailed placer put double-height
 # cells into the last (single) row, hanging 3.78 um over the core, and check_placement
 # still reported 0 problems (our row check in ubmanch/block.py caught it).
-set util [expr {[info exists ::env(UBM_UTIL)] ? $::env(UBM_UTIL) : 45}]
+# Utilisation 55 % (was 45 % before the BiCMOS chain, whose 16 cells of 189 um^2 made the die at
+# 45 % cost 286 tool CPU-s of the 300 s CI budget, mostly kit DRC over the larger area).
+set util [expr {[info exists ::env(UBM_UTIL)] ? $::env(UBM_UTIL) : 55}]
 set area 0.0
 foreach inst [[ord::get_db_block] getInsts] {
     set m [$inst getMaster]
@@ -84,7 +87,20 @@ dict for {layer d} $tr {
 place_pins -hor_layers Metal3 -ver_layers Metal2 -min_distance 0.96
 stamp floorplan
 
+# ------------------------------------------------------------ placement
+source $::env(FLOW_HOME)/platforms/ihp-sg13g2/setRC.tcl
+global_placement -density [expr {max(0.55, $util / 100.0 + 0.05)}] -skip_io ;# target a little above the utilisation
+detailed_placement
+improve_placement
+optimize_mirroring
+check_placement -verbose
+filler_placement {sg13g2_fill_2 sg13g2_fill_1}
+check_placement -verbose
+stamp place
+
 # ------------------------------------------------------------ power
+# After placement: a Metal1 followpin must not cross the HBT zones of our BiCMOS cells (a kit
+# npn13G2 where the middle rail would run; VDD goes round it on the cell's own bypass).
 add_global_connection -net VDD -pin_pattern {^VDD$} -power
 add_global_connection -net VSS -pin_pattern {^VSS$} -ground
 global_connect
@@ -93,19 +109,77 @@ define_pdn_grid -name grid -voltage_domains CORE -pins TopMetal1
 add_pdn_stripe -grid grid -layer Metal1 -width 0.44 -followpins
 add_pdn_stripe -grid grid -layer TopMetal1 -width 1.8 -pitch 20.0 -offset 5.0
 add_pdn_connect -grid grid -layers {Metal1 TopMetal1}
+# Cut in odb after pdngen (pdngen trims at routing obstructions, but then stops on the short pieces between zones, PDN-0179 "Unable to repair all channels"): each placed zone's rail band (hbt_zones.txt, from the generator) loses its followpin and every via stack touching it.
 pdngen
+set block [ord::get_db_block]
+set zones [dict create]
+set fh [open $out/hbt_zones.txt]
+foreach line [split [read $fh] "\n"] {
+    if {[llength $line] == 5} { dict lappend zones [lindex $line 0] [lrange $line 1 4] }
+}
+close $fh
+proc overlaps {b X0 Y0 X1 Y1} {
+    expr {[$b xMax] > $X0 && [$b xMin] < $X1 && [$b yMax] > $Y0 && [$b yMin] < $Y1}
+}
+# in the zone box: followpins split, via stacks (all levels, by centre) and their DRCFILL patches removed
+proc cut_pdn {block X0 Y0 X1 Y1} {
+    set n 0
+    foreach net [$block getNets] {
+        if {![$net isSpecial]} { continue }
+        foreach sw [$net getSWires] {
+            set centres {}
+            set gone {}
+            foreach b [$sw getWires] {
+                if {[$b isVia] && [overlaps $b $X0 $Y0 $X1 $Y1]} {
+                    lappend centres [list [expr {[$b xMin] + [$b xMax]}] [expr {[$b yMin] + [$b yMax]}]]
+                }
+            }
+            foreach b [$sw getWires] {
+                if {[$b isVia] && [list [expr {[$b xMin] + [$b xMax]}] [expr {[$b yMin] + [$b yMax]}]] in $centres} {
+                    lappend gone [list [$b xMin] [$b yMin] [$b xMax] [$b yMax]]
+                }
+            }
+            foreach b [$sw getWires] {
+                set t [$b getWireShapeType]
+                if {[$b isVia]} {
+                    if {[list [$b xMin] [$b yMin] [$b xMax] [$b yMax]] ni $gone} { continue }
+                } elseif {$t eq "FOLLOWPIN"} {
+                    if {![overlaps $b $X0 $Y0 $X1 $Y1]} { continue }
+                    set l [$b getTechLayer]
+                    if {[$b xMin] < $X0} { odb::dbSBox_create $sw $l [$b xMin] [$b yMin] $X0 [$b yMax] $t }
+                    if {[$b xMax] > $X1} { odb::dbSBox_create $sw $l $X1 [$b yMin] [$b xMax] [$b yMax] $t }
+                } elseif {$t eq "DRCFILL"} {
+                    set hit [overlaps $b $X0 $Y0 $X1 $Y1]
+                    foreach g $gone { if {[overlaps $b {*}$g]} { set hit 1 } }
+                    if {!$hit} { continue }
+                } else {
+                    continue
+                }
+                odb::dbSBox_destroy $b
+                incr n
+            }
+        }
+    }
+    return $n
+}
+set hbt_zones 0
+set hbt_cut 0
+foreach inst [$block getInsts] {
+    set m [[$inst getMaster] getName]
+    if {![dict exists $zones $m]} { continue }
+    set bb [$inst getBBox]
+    set fx [expr {[$inst getOrient] in {MY R180}}]
+    set fy [expr {[$inst getOrient] in {MX R180}}]
+    foreach z [dict get $zones $m] {
+        lassign $z x0 y0 x1 y1
+        set X0 [expr {$fx ? [$bb xMax] - $x1 : [$bb xMin] + $x0}]
+        set Y0 [expr {$fy ? [$bb yMax] - $y1 : [$bb yMin] + $y0}]
+        incr hbt_cut [cut_pdn $block $X0 $Y0 [expr {$X0 + $x1 - $x0}] [expr {$Y0 + $y1 - $y0}]]
+        incr hbt_zones
+    }
+}
+puts "UBM hbt_zones $hbt_zones pdn_shapes_cut $hbt_cut"
 stamp pdn
-
-# ------------------------------------------------------------ placement
-source $::env(FLOW_HOME)/platforms/ihp-sg13g2/setRC.tcl
-global_placement -density 0.55 -skip_io
-detailed_placement
-improve_placement
-optimize_mirroring
-check_placement -verbose
-filler_placement {sg13g2_fill_2 sg13g2_fill_1}
-check_placement -verbose
-stamp place
 
 set fh [open $out/placement.txt w]
 foreach row [[ord::get_db_block] getRows] {

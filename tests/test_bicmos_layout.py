@@ -1,6 +1,6 @@
-"""BiCMOS layouts (issue #7) that are drawn but not yet in the built set of the cell table.
+"""BiCMOS layouts (issue #7), built or only drawn, and the planned MOS cells already drawn.
 
-Each is drawn from its plan (kit npn13G2 PCells in HBT zones + our MOS columns) and must be
+Each BiCMOS cell is drawn from its plan (kit npn13G2 PCells in HBT zones + our MOS columns) and must be
 clean in kit DRC alone, beside itself and our other cells (R0/MY) and inside a kit row stack,
 match its hand CDL in kit LVS, and keep the frame promises the zones change: VSS rails whole,
 the VDD rail at both cell edges and one VDD Metal1 from edge to edge (round the devices),
@@ -16,10 +16,10 @@ from ubmanch import arrays, build, cells, drc, kit, lvs
 from ubmanch.geom import nm
 from ubmanch.template import Template
 
-def _drawn(styles=("bi_n", "bi_p")):
+def _drawn(styles=("bi_n", "bi_p"), built_too=True):
     out = []
     for c in cells.cells(built_only=False):
-        if c.style in styles and not c.built:
+        if c.style in styles and (built_too or not c.built):
             try:
                 cells.plan(c)
             except cells.CellTableError:
@@ -29,8 +29,8 @@ def _drawn(styles=("bi_n", "bi_p")):
 
 
 DRAWN = _drawn()
-# planned MOS cells that are drawn already (the x8 footless pair): kit DRC and LVS here too
-ALL = DRAWN + _drawn(("dyn_n", "dyn_p", "static"))
+# planned (not built) MOS cells that are drawn already (the x8 footless pair): kit DRC and LVS here too
+ALL = DRAWN + _drawn(("dyn_n", "dyn_p", "static"), built_too=False)
 
 
 @pytest.fixture(scope="module")

@@ -49,7 +49,9 @@ def test_netlist_uses_every_built_cell():
     assert block.used_masters(text) == sorted(c.name for c in cells.cells())
     assert len(re.findall(r" u_ss\d+ ", text)) == block.BITS // 4                       # static slices
     assert len(re.findall(r" u_dy\d+ ", text)) + 4 * len(re.findall(r" u_ds\d+ ", text)) == block.BITS   # NORA chain
+    assert len(re.findall(r"^\s*ubm_b[np]_\w+ u_bi\d+ ", text, re.M)) == block.BITS            # BiCMOS chain
     assert re.search(r"^\s*ubm_pckbuf_x1 u_pck0 \(\.CK\(ckn\)", text, re.M)
+    assert re.search(r"^\s*ubm_pckbuf_x1 u_pck2 \(\.CK\(ckn\)", text, re.M)
     assert re.search(r"^\s*sg13g2_inv_1 u_ckinv \(\.A\(clk\), \.Y\(ckn\)\)", text, re.M)
 
 
@@ -66,6 +68,16 @@ def test_npcheck_catches_cascade_in_block(tmp_path):
     assert good in text
     (tmp_path / "bad.v").write_text(text.replace(good, "u_dy2 (.A1(pq2), .A2(n1)"))
     with pytest.raises(npcheck.CascadeError, match="N->N cascade: net n1 from u_dy0"):
+        npcheck.check_file(tmp_path / "bad.v")
+
+
+def test_npcheck_catches_cascade_in_bicmos_chain(tmp_path):
+    # BN stage 2 fed by the falling BN node b1 instead of the rising BP node b2: N->N
+    text = block.netlist()
+    good = "u_bi2 (.A1(pq2), .A2(b2)"
+    assert good in text
+    (tmp_path / "bad.v").write_text(text.replace(good, "u_bi2 (.A1(pq2), .A2(b1)"))
+    with pytest.raises(npcheck.CascadeError, match=r"N->N cascade: net b1 from u_bi0 \(ubm_bn_aoi21_x1\)"):
         npcheck.check_file(tmp_path / "bad.v")
 
 
@@ -100,6 +112,15 @@ def test_simulation_catches_dynamic_polarity(tmp_path):
     assert err["evaluate"] > 0 and err["outputs"] > 0, err
 
 
+def test_simulation_catches_bicmos_polarity(tmp_path):
+    # the BP stage u_bi3 fed with true G instead of !G: wrong BiCMOS carries
+    old = "u_bi3 (.A1(pqn3), .A2(b3), .B1(gqn3)"
+    text = block.netlist()
+    assert old in text
+    n, err, _ = block.simulate(tmp_path, vectors=100, text=text.replace(old, old.replace("gqn3", "gq3")), full=True)
+    assert err["evaluate"] > 0 and err["outputs"] > 0, err
+
+
 def test_simulation_catches_wrong_polarity(tmp_path):
     # the odd stage 3 fed with true G instead of !G must give wrong carries
     old = "u_st3 (.A1(pqn3), .A2(c3), .B1(gqn3)"
@@ -121,10 +142,11 @@ def test_cell_counts(S):
             want[m] = want.get(m, 0) + 1
     assert c["ours_by_master"] == want
     assert sorted(c["ours_by_master"]) == sorted(x.name for x in cells.cells())     # every built cell
-    assert c["ours"] == block.BITS + block.BITS // 4 + 8 + 2 + 6 + 2     # chain, st slices, dyn stages/slices, wide, pckbuf
-    # ci, g, p in; one flop per output: co1-16, cs4-16, cd1-8/12/16, pa/pb 4/6/8
+    # chain, st slices, dyn stages/slices, wide, BiCMOS chain, pckbuf
+    assert c["ours"] == block.BITS + block.BITS // 4 + 8 + 2 + 6 + block.BITS + 3
+    # ci, g, p in; one flop per output: co1-16, cs4-16, cd1-8/12/16, pa/pb 4/6/8, cb1-16
     assert c["kit_by_master"].get(block.KIT_FLOP) == 2 * block.BITS + 1 + len(d.outs)
-    assert len(d.outs) == block.BITS + 4 + 10 + 6
+    assert len(d.outs) == block.BITS + 4 + 10 + 6 + block.BITS
     assert c["kit_by_master"].get(block.KIT_INV) and c["kit_by_master"].get(block.KIT_BUF)
 
 
@@ -148,6 +170,27 @@ def test_row_check_catches_odd_row(S, tmp_path):
             break
     (tmp_path / "placement.txt").write_text("\n".join(lines))
     assert block.rows_problems(block.OUT, tmp_path / "placement.txt")
+
+
+def test_followpins_cut_over_every_hbt_zone(S):
+    # every placed HBT zone got its cut (two zones per BiCMOS cell), checked by rows_problems above
+    _, insts = block._place(block.OUT / "placement.txt")
+    zones = sum(len(block._placed_zones(i)) for i in insts if i["master"].startswith("ubm_"))
+    assert zones == 2 * block.BITS and S["hbt_zones"] == zones, (zones, S["hbt_zones"])
+    assert S["hbt_pdn_shapes_cut"] >= zones
+
+
+def test_row_check_catches_followpin_over_hbt_zone(S, tmp_path):
+    # one uncut VDD followpin straight across a placed BiCMOS cell, as pdngen draws it
+    _, insts = block._place(block.OUT / "placement.txt")
+    i = next(i for i in insts if block._placed_zones(i))
+    y = i["bottom"] + i["h"] // 2
+    text = (block.OUT / f"{block.TOP}.def").read_text()
+    head = re.search(r"^\s*- VDD .*?\n\s*\+ ROUTED [^\n]*\n", text, re.M)
+    extra = f"      NEW Metal1 440 + SHAPE FOLLOWPIN ( {i['left']} {y} ) ( {i['left'] + i['w']} {y} )\n"
+    (tmp_path / f"{block.TOP}.def").write_text(text[:head.end()] + extra + text[head.end():])
+    bad = block.rows_problems(tmp_path, block.OUT / "placement.txt")
+    assert any(f"{i['name']} " in b and "crosses the HBT zone" in b for b in bad), bad
 
 
 def test_detailed_route_no_violations(S):

@@ -35,12 +35,16 @@ each observed by output flops through a kit inv_1 (inverted node) or buf_1 (true
  4. group propagates of 4/6/8 bits (p[3:0], p[9:4], p[15:8]) by ubm_dn_nand4/6/8
     u_wn<n> from the flops' Q (stable in evaluate) and ubm_dp_nor4/6/8 u_wp<n> from
     their Q_N (outputs pa4/pa6/pa8 and pb4/pb6/pb8, both = AND of the group's p).
- 5. clocks: ubm_pckbuf_x1 u_pck0 (chain) and u_pck1 (wide gates), CK = !clk from a
+ 5. clocks: ubm_pckbuf_x1 u_pck0 (chain), u_pck1 (wide gates) and u_pck2 (BiCMOS chain), CK = !clk from a
     kit inv_1. So the dynamic cells precharge while clk is high (right after the
     input flops launch) and evaluate while clk is low; the rising clk edge ends the
     evaluate phase and the (posedge) output flops capture the evaluated nodes then,
     the same edge that starts the next precharge, which reaches the flops' D only
     after the inv_1, the pckbuf, the precharge and the observing inv/buf.
+ 6. BiCMOS chain (issue #7), 16 discrete stages u_bi<i>: ubm_bn_aoi21_x1 on even bits
+    (true G/P), ubm_bp_oai21_x1 on odd bits (G/P from Q_N), N -> P -> N ... as in the
+    NORA chain, clocked by its own ubm_pckbuf_x1 u_pck2 (outputs cb1..cb16). No Liberty
+    for these cells yet: in STA they are black boxes (timing pending, see block_timing.md).
 """
 import json
 import os
@@ -115,6 +119,15 @@ def dyn_stage(kind):
         if c.style == style and c.function == f and c.inputs == ("A1", "A2", "B1"):
             return c
     raise table.CellTableError(f"<{style}>", f"no built cell with function {f} for the dynamic chain")
+
+
+def bi_stage(kind):
+    """The BiCMOS chain stage of `kind` N (bn aoi21) or P (bp oai21), from the table."""
+    style, f = ("bi_n", AOI) if kind == "N" else ("bi_p", OAI)
+    for c in table.cells():
+        if c.style == style and c.function == f and c.inputs == ("A1", "A2", "B1"):
+            return c
+    raise table.CellTableError(f"<{style}>", f"no built cell with function {f} for the BiCMOS chain")
 
 
 def slice_cell(first_style):
@@ -235,6 +248,21 @@ class Design:
                      CLKB="dclkb1", Y=f"wp{n}")
             self.dyn_nodes.append((f"wp{n}", "P", ("and", lo, hi)))
             self.observe(f"wp{n}", False, f"pb{n}", ("and", lo, hi))
+
+        # 6. BiCMOS chain: 16 discrete stages, bn_aoi21 (N) on even bits, bp_oai21 (P) on odd bits,
+        # wired like the NORA stages, on a precharge clock buffer of its own
+        self.add(ck.name, "u_pck2", CK="ckn", CLK="bclk", CLKB="bclkb")
+        prev = "c0"
+        for i in range(bits):
+            kind = "N" if i % 2 == 0 else "P"
+            c = bi_stage(kind)
+            g, p = gp(i)
+            node = f"b{i + 1}"
+            self.add(c.name, f"u_bi{i}", A1=p, A2=prev, B1=g, **{c.clock: "bclk" if c.clock == "CLK" else "bclkb"},
+                     Y=node)
+            self.dyn_nodes.append((node, kind, ("carry", i + 1)))
+            self.observe(node, kind == "N", f"cb{i + 1}", ("carry", i + 1))
+            prev = node
 
     @property
     def inputs(self):
@@ -527,24 +555,65 @@ def _place(path):
         if f[0] == "ROW":
             rows.append(dict(name=f[1], site=f[2], x=int(f[3]), y=int(f[4]), orient=f[5]))
         elif f[0] == "INST":
-            insts.append(dict(name=f[1], master=f[2], x=int(f[3]), y=int(f[4]), orient=f[5],
-                              w=int(f[6]), h=int(f[7])))
+            i = dict(name=f[1], master=f[2], x=int(f[3]), y=int(f[4]), orient=f[5], w=int(f[6]), h=int(f[7]))
+            # x, y is the transform origin: a mirrored axis puts it on the far edge of the cell
+            i["left"] = i["x"] - i["w"] if i["orient"] in ("MY", "R180") else i["x"]
+            i["bottom"] = i["y"] - i["h"] if i["orient"] in ("MX", "R180") else i["y"]
+            insts.append(i)
     return rows, insts
 
 
 def _supply_ys(master, lef_pins, dbu=1000):
-    """{net: [y centre of each rail, relative to the unplaced cell's bottom]} from the LEF."""
+    """{net: [y centre of each rail, relative to the unplaced cell's bottom]} from the LEF: the
+    supply shapes at the cell's left edge (the abutting rails; a VDD bypass round an HBT is not one)."""
     out = {}
     for net in table.SUPPLIES:
         for x0, y0, x1, y1 in lef_pins[master][net]:
-            out.setdefault(net, []).append(int(round((y0 + y1) / 2 * dbu)))
+            if x0 == 0:
+                out.setdefault(net, []).append(int(round((y0 + y1) / 2 * dbu)))
     return out
+
+
+def hbt_zone_lines():
+    """'master x0 y0 x1 y1' (nm, unplaced cell) of the middle-rail band over every HBT zone of
+    our built cells, as the generator places the zones (build.hbt_zones): block/flow.tcl keeps
+    the Metal1 followpins off these."""
+    from .build import hbt_zones
+    from .template import Template
+    t = Template()
+    H, hw = round(t.height * 1000), round(t.row.rail_hw * 1000)
+    return [f"{c.name} {x0} {H // 2 - hw} {x1} {H // 2 + hw}" for c in table.cells() for _, x0, x1 in hbt_zones(c.name)]
+
+
+def write_hbt_zones(out=OUT):
+    p = out / "hbt_zones.txt"
+    p.write_text("".join(l + "\n" for l in hbt_zone_lines()))
+    return p
+
+
+def _placed_zones(i):
+    """[(x0, x1)] of an instance's HBT zones in block coordinates."""
+    from .build import hbt_zones
+    flip, left = i["orient"] in ("MY", "R180"), i["left"]
+    return sorted((left + i["w"] - x1, left + i["w"] - x0) if flip else (left + x0, left + x1)
+                  for _, x0, x1 in hbt_zones(i["master"]))
+
+
+def _covered(segs, a, b):
+    """Is [a, b] inside the union of the [x0, x1] segments?"""
+    x = a
+    for s0, s1 in sorted(segs):
+        if s0 <= x:
+            x = max(x, s1)
+    return x >= b
 
 
 def rows_problems(out=OUT, placement=None):
     """[] when every one of our instances sits on an even kit row (an R0 CoreSite row at its
     bottom) and its rails land on the PDN's Metal1 followpins: VSS rails (both outer edges
-    of the cell after its orientation) on VSS followpins, VDD on a VDD followpin."""
+    of the cell after its orientation) on VSS followpins, VDD on a VDD followpin.
+    A cell with HBT zones: no followpin of any net crosses a zone at the middle rail, and the
+    VDD followpin covers the rest of the cell's middle rail."""
     from . import lef as lefmod
     rows, insts = _place(placement or out / "placement.txt")
     lefpins = lefmod.parse((ROOT / "views" / "ubmanch.lef").read_text())
@@ -558,20 +627,34 @@ def rows_problems(out=OUT, placement=None):
     if not ours:
         bad.append("no instance of ours in the block")
     for i in ours:
-        k, rem = divmod(i["y"] - y0, kit_h)
-        if rem or k % 2 or orient_at.get(i["y"]) != "R0":
-            bad.append(f"{i['name']} ({i['master']}) at y={i['y']}: not on an even (R0) kit row (row {k}, rem {rem})")
+        k, rem = divmod(i["bottom"] - y0, kit_h)
+        if rem or k % 2 or orient_at.get(i["bottom"]) != "R0":
+            bad.append(f"{i['name']} ({i['master']}) at y={i['bottom']}: not on an even (R0) kit row (row {k}, rem {rem})")
             continue
         H = i["h"]
         flipped = i["orient"] in ("MX", "R180")       # upside down
+        left, bottom = i["left"], i["bottom"]
+        zones = _placed_zones(i)
         for net, ys in _supply_ys(i["master"], lefpins).items():
             for y in ys:
-                yy = i["y"] + (H - y if flipped else y)
-                hit = any(ry == yy and rx0 <= i["x"] and i["x"] + i["w"] <= rx1 for ry, rx0, rx1 in rails.get(net, []))
-                if not hit:
+                yy = bottom + (H - y if flipped else y)
+                segs = [(rx0, rx1) for ry, rx0, rx1 in rails.get(net, []) if ry == yy]
+                need, a = [], left
+                for z0, z1 in (zones if y == H // 2 else []):
+                    need.append((a, z0))
+                    a = z1
+                need.append((a, left + i["w"]))
+                if not all(_covered(segs, p, q) for p, q in need if q > p):
                     bad.append(f"{i['name']} ({i['master']} {i['orient']}): {net} rail at y={yy} is not on a {net} followpin")
-        if i["y"] + H not in {y for y, _, _ in rails.get("VSS", [])} or i["y"] not in {y for y, _, _ in rails.get("VSS", [])}:
-            bad.append(f"{i['name']}: outer edges y={i['y']},{i['y'] + H} are not both VSS rails")
+        mid = bottom + H // 2
+        for z0, z1 in zones:
+            for net, segs in rails.items():
+                for ry, rx0, rx1 in segs:
+                    if ry == mid and rx0 < z1 and z0 < rx1:
+                        bad.append(f"{i['name']} ({i['master']} {i['orient']}): {net} followpin {rx0}..{rx1} at "
+                                   f"y={ry} crosses the HBT zone {z0}..{z1}")
+        if bottom + H not in {y for y, _, _ in rails.get("VSS", [])} or bottom not in {y for y, _, _ in rails.get("VSS", [])}:
+            bad.append(f"{i['name']}: outer edges y={bottom},{bottom + H} are not both VSS rails")
     return bad
 
 
@@ -808,9 +891,12 @@ def run(out=OUT, reports=REPORTS, checks=True, lock=True):
     S["sim"] = dict(vectors=n, errors=sum(err.values()), **err)
     S["masters"] = used_masters((out / f"{TOP}.v").read_text())
     S["npcheck"] = npcheck_netlist(out / f"{TOP}.v")
+    write_hbt_zones(out)
     log = step("openroad", flow, out)
     S["drt_violations"] = drt_violations(log)
     S["check_placement"] = [l for l in log.splitlines() if re.search(r"DPL-03(1[1-5])", l)]
+    m = re.search(r"UBM hbt_zones (\d+) pdn_shapes_cut (\d+)", log)
+    S["hbt_zones"], S["hbt_pdn_shapes_cut"] = (int(m.group(1)), int(m.group(2))) if m else (None, None)
     S["stages_s"] = dict(l.split() for l in (out / "stages.txt").read_text().splitlines())
     fs = dict(l.split(None, 1) if len(l.split()) > 1 else (l.strip(), "") for l in (out / "flow_summary.txt").read_text().splitlines())
     S["die_um"] = [float(v) for v in fs["die_um"].split()]

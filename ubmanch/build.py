@@ -5,6 +5,7 @@ a planned cell with a plan is drawn to build/gds/<cell>.gds when named).
 """
 import sys
 import time
+from functools import lru_cache
 from pathlib import Path
 
 import klayout.db as db
@@ -32,6 +33,14 @@ def write(layout, path):
     opt = db.SaveLayoutOptions()
     opt.write_context_info = False
     layout.write(str(path), opt)
+
+
+@lru_cache(None)
+def hbt_zones(name) -> tuple:
+    """((column, x0, x1) nm) of the HBT zones of a cell as its generator places them (matrix.Drawer.zones:
+    the open-frame x ranges where the middle VDD rail is replaced by the bypass); () for MOS-only cells."""
+    _, _, d = draw(table.get(name))
+    return tuple((q.col, x0, x1) for q, x0, x1 in sorted(d.zones, key=lambda z: z[1]))
 
 
 def gds_path(name) -> Path:

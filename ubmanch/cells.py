@@ -62,10 +62,6 @@ _ISSUE = {4: "CMOS dynamic cells land with issue #4", 7: "BiCMOS cells land with
 _X8 = ("drawn (kit DRC 0, kit LVS match: python -m ubmanch.build NAME), not built: Liberty, droop/hold "
        "checks and a place in the block are still to come; extracted 16-bit chain 84.5 ps/bit typ "
        "(reports/dyn_speed.md), short of the 50 ps/bit target")
-# drawn and clean by itself (tests/test_bicmos_layout.py), but not yet a built cell, because
-# every built cell goes into the block and its Metal1 VDD followpin would cross the npn emitters
-_DRAWN_HBT = ("layout drawn, kit DRC 0 and LVS match (tests/test_bicmos_layout.py); not built until "
-              "the block's Metal1 followpins stop over HBT zones and the template test knows them (issue #7)")
 
 TABLE = [
     Cell("ubm_aoi21_x1", "static", "!((A1&A2)|B1)", ("A1", "A2", "B1"), ("Y",), 1, kit_peer="sg13g2_a21oi_1"),
@@ -84,8 +80,8 @@ TABLE = [
     Cell("ubm_dp_nor4_x1", "dyn_p", "!(A|B|C|D)", ("A", "B", "C", "D"), ("Y",), 1, "CLKB", "sg13g2_nor4_1"),
     Cell("ubm_dp_nor6_x1", "dyn_p", "!(A|B|C|D|E|F)", tuple("ABCDEF"), ("Y",), 1, "CLKB", "sg13g2_nor4_1"),
     Cell("ubm_dp_nor8_x1", "dyn_p", "!(A|B|C|D|E|F|G|H)", tuple("ABCDEFGH"), ("Y",), 1, "CLKB", "sg13g2_nor4_1"),
-    Cell("ubm_bn_aoi21_x1", "bi_n", "!((A1&A2)|B1)", ("A1", "A2", "B1"), ("Y",), 1, "CLK", "sg13g2_a21oi_1", _DRAWN_HBT),
-    Cell("ubm_bp_oai21_x1", "bi_p", "!((A1|A2)&B1)", ("A1", "A2", "B1"), ("Y",), 1, "CLKB", "sg13g2_o21ai_1", _DRAWN_HBT),
+    Cell("ubm_bn_aoi21_x1", "bi_n", "!((A1&A2)|B1)", ("A1", "A2", "B1"), ("Y",), 1, "CLK", "sg13g2_a21oi_1"),
+    Cell("ubm_bp_oai21_x1", "bi_p", "!((A1|A2)&B1)", ("A1", "A2", "B1"), ("Y",), 1, "CLKB", "sg13g2_o21ai_1"),
     Cell("ubm_bn_nand8_x1", "bi_n", "!(A&B&C&D&E&F&G&H)", tuple("ABCDEFGH"), ("Y",), 1, "CLK", "sg13g2_nand4_1", _ISSUE[7]),
     Cell("ubm_bp_nor8_x1", "bi_p", "!(A|B|C|D|E|F|G|H)", tuple("ABCDEFGH"), ("Y",), 1, "CLKB", "sg13g2_nor4_1", _ISSUE[7]),
     Cell("ubm_pckbuf_x1", "clock", "CK", ("CK",), ("CLK", "CLKB"), 1, kit_peer="sg13g2_buf_1"),
@@ -195,6 +191,9 @@ def validate(cell: Cell, grid_um: float = 0.005):
 # Views that cannot yet serve every built style, and why (printed, never silent).
 VIEW_PENDING = {
     "liberty": ({"bi_n", "bi_p", "slice_dyn"}, "dynamic slice (issue #4) and BiCMOS (issue #7) characterisation not yet"),
+    # Magic-extracted netlists into ngspice (tests/test_equiv.py): Magic's netlist of a cell with the
+    # kit npn13G2 holds two .subckt and ubmanch/extract.py stops on it (being fixed on another branch)
+    "extraction": ({"bi_n", "bi_p"}, "HBT extraction for ngspice: in progress"),
 }
 
 

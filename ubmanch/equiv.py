@@ -330,7 +330,9 @@ def _job(args):
 
 def main(names=(), corners=ch.DEFAULT_CORNERS, procs=None):
     t0 = time.time()
-    todo = [c.name for c in table.cells() if c.style != "slice" and (not names or c.name in names)]
+    todo = [c.name for c in table.cells(view="extraction") if c.style != "slice" and (not names or c.name in names)]
+    for name, why in table.pending("extraction"):
+        print(f"[equiv] {name:18s} skipped: {why}")
     jobs = [(n, k) for n in todo for k in corners]
     procs = procs or ch.cpus()
     bad = 0

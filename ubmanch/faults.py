@@ -7,7 +7,7 @@ import klayout.db as db
 
 from . import cells as table
 from . import kit
-from .build import draw
+from .build import draw, write
 from .geom import rule
 
 
@@ -69,3 +69,59 @@ def cut_inner_node(name, out):
     cell.shapes(m1).insert(reg)
     ly.write(str(out))
     return f"strap of {net} cut at ({cx/1000:.3f}, {cy/1000:.3f})"
+
+
+def _hbt_cell(name):
+    c = table.get(name)
+    ly, cell, d = draw(c)
+    if not d.zones:
+        raise ValueError(f"{name}: no HBT zone")
+    return ly, cell, d
+
+
+def _cut_metal1(ly, cell, box):
+    m1 = _layer(ly, "Metal1")
+    reg = db.Region(cell.shapes(m1)) - db.Region(box)
+    cell.shapes(m1).clear()
+    cell.shapes(m1).insert(reg)
+
+
+def metal2_outside_pcell(name, out):
+    """A Metal2 box drawn by us (in the cell itself, not the kit PCell) over the first MOS segment."""
+    ly, cell, d = _hbt_cell(name)
+    a, b = d.segments()[0]
+    box = db.Box(a + 500, 1000, a + 1500, 2000)
+    cell.shapes(_layer(ly, "Metal2")).insert(box)
+    write(ly, out)
+    return f"Metal2 {box} drawn outside the npn13G2 PCell"
+
+
+def metal2_in_pcell(name, out):
+    """A Metal2 box added inside the device's cell: no longer the kit PCell as the kit draws it."""
+    ly, cell, d = _hbt_cell(name)
+    dev = next(ly.cell(i.cell_index) for i in cell.each_inst())
+    box = dev.bbox_per_layer(_layer(ly, "Metal2"))
+    dev.shapes(_layer(ly, "Metal2")).insert(db.Box(box.left, box.top, box.right, box.top + 300))
+    write(ly, out)
+    return f"Metal2 grown inside {dev.name}"
+
+
+def rail_gap(name, out):
+    """The middle VDD rail cut 0.2 um wide in the middle of the first MOS segment (outside every zone)."""
+    ly, cell, d = _hbt_cell(name)
+    a, b = d.segments()[0]
+    x, H = (a + b) // 2, d.H
+    _cut_metal1(ly, cell, db.Box(x - 100, H // 2 - 1000, x + 100, H // 2 + 1000))
+    write(ly, out)
+    return f"middle rail cut at x={x/1000:.3f} (zones {[(x0, x1) for _, x0, x1 in d.zones]})"
+
+
+def cut_bypass(name, out):
+    """The VDD bypass of the first HBT zone cut at the zone centre: VDD no longer one Metal1 piece."""
+    ly, cell, d = _hbt_cell(name)
+    _, x0, x1 = d.zones[0]
+    bp = max((b for n, b in d.m1 if n == "VDD" and x0 <= b.left and b.right <= x1), key=lambda b: b.width())
+    x = bp.center().x
+    _cut_metal1(ly, cell, db.Box(x - 100, bp.bottom - 10, x + 100, bp.top + 10))
+    write(ly, out)
+    return f"bypass cut at x={x/1000:.3f}"

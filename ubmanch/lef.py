@@ -1,8 +1,10 @@
 """LEF view: SITE ubm_dh and one MACRO per cell, read back from the built GDS.
 
 Pins are the Metal1 pin shapes (8/2) under each label; VDD/VSS are the rails
-(USE POWER/GROUND, SHAPE ABUTMENT); every other Metal1 is OBS, and Metal2 of a
-kit device (the npn13G2 emitter plate) is OBS on Metal2.
+(USE POWER/GROUND, SHAPE ABUTMENT; in a cell with HBT zones VDD is the rail pieces and
+the bypass round each device, as drawn); every other Metal1 is OBS, the middle-rail band
+over each HBT zone is OBS on Metal1, and Metal2/Via1 of a kit device (the npn13G2
+emitter plate) are OBS on Metal2/Via1.
 `python -m ubmanch.lef` writes views/ubmanch.lef.
 """
 import re
@@ -13,7 +15,8 @@ import klayout.db as db
 
 from . import cells as table
 from . import kit
-from .build import gds_path
+from .build import gds_path, hbt_zones
+from .geom import nm
 from .template import Template
 
 VIEWS = table.ROOT / "views"
@@ -46,14 +49,24 @@ def read_cell(name, gds=None):
     pins = {}
     for s in c.begin_shapes_rec(L("Metal1.text")).each():
         t = s.shape().text.transformed(s.trans())
-        hit = [p for p in pin_reg.each() if p.inside(db.Point(t.x, t.y)) or p.bbox().contains(db.Point(t.x, t.y))]
+        pt = db.Point(t.x, t.y)
+        # the shape the label is on; a bbox only as a fallback (a VDD bypass round an HBT has a bbox
+        # that holds other pins' labels)
+        hit = [p for p in pin_reg.each() if p.inside(pt)] or [p for p in pin_reg.each() if p.bbox().contains(pt)]
         if not hit:
             raise ValueError(f"{name}: label {t.string} is not on a Metal1 pin shape")
         pins.setdefault(t.string, db.Region()).insert(hit[0])
-    obs = {"Metal1": _rects(m1 - pin_reg)}
-    m2 = db.Region(c.begin_shapes_rec(L("Metal2")))
-    if not m2.is_empty():
-        obs["Metal2"] = _rects(m2)
+    # HBT zones (from the generator): the band where the middle rail would run is blocked on
+    # Metal1 over the whole zone, so no tool takes a straight VDD followpin or a wire across the
+    # device (only the bypass, a VDD pin shape, is left open there)
+    H, hw = bnd.height(), nm(Template().row.rail_hw)
+    zones = db.Region([db.Box(x0, H // 2 - hw, x1, H // 2 + hw) for _, x0, x1 in hbt_zones(name)])
+    obs = {"Metal1": _rects((m1 + zones) - pin_reg)}
+    # Metal2 and Via1 come only from the kit npn13G2 PCell (emitter plate): blocked as drawn
+    for layer in ("Via1", "Metal2"):
+        r = db.Region(c.begin_shapes_rec(L(layer)))
+        if not r.is_empty():
+            obs[layer] = _rects(r)
     return {"width": bnd.width(), "height": bnd.height(),
             "pins": {n: _rects(r) for n, r in pins.items()}, "obs": obs}
 

@@ -15,7 +15,9 @@ while an N cell precharges, and the other way round), so a footless input must b
 driven straight by such a cell: no primary input, no static cell in between (even
 an inverting one: N -> inverter -> footless N is rejected, its input is high during
 precharge), no cell of the same type. Mixed CMOS/BiCMOS chains
-follow the same rule: BN and DN are both N, BP and DP both P.
+follow the same rule: BN and DN are both N, BP and DP both P, so BN -> BP/DP and
+BP -> BN/DN are accepted, BN -> BN/DN and BP -> BP/DP rejected (straight or through
+buffers; through an inverter the domino rule above applies).
 
 `python -m ubmanch.npcheck NETLIST [...]` (SPICE/CDL or structural Verilog).
 """

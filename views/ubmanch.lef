@@ -1297,6 +1297,354 @@ MACRO ubm_dp_nor8_x1
   END
 END ubm_dp_nor8_x1
 
+MACRO ubm_bn_aoi21_x1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN ubm_bn_aoi21_x1 0 0 ;
+  SIZE 24.96 BY 7.56 ;
+  SYMMETRY X Y ;
+  SITE ubm_dh ;
+  PIN A1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.335 2.375 1.545 3.085 ;
+    END
+  END A1
+  PIN A2
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.375 4.895 0.585 5.605 ;
+    END
+  END A2
+  PIN B1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.815 4.895 2.505 5.185 ;
+    END
+  END B1
+  PIN CLK
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.375 1.535 0.585 2.245 ;
+    END
+  END CLK
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 6.135 2.36 6.345 3.09 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 6.33 4 ;
+        RECT 5.89 4 6.33 5.025 ;
+        RECT 5.89 5.025 13.79 5.465 ;
+        RECT 13.35 3.56 14.49 4 ;
+        RECT 13.35 4 13.79 5.025 ;
+        RECT 14.05 4 14.49 5.025 ;
+        RECT 14.05 5.025 21.95 5.465 ;
+        RECT 21.51 3.56 24.96 4 ;
+        RECT 21.51 4 21.95 5.025 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 24.96 0.22 ;
+        RECT 0 7.34 24.96 7.78 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.11 1.02 2.59 1.18 ;
+      RECT 0.11 5.98 0.49 6.14 ;
+      RECT 0.33 0.48 0.49 1.02 ;
+      RECT 0.33 6.14 0.49 7.01 ;
+      RECT 0.435 5.605 0.695 5.64 ;
+      RECT 0.585 1.64 5.055 1.8 ;
+      RECT 0.585 5.48 0.695 5.605 ;
+      RECT 0.84 0.22 1 0.795 ;
+      RECT 1.045 2.42 1.335 2.58 ;
+      RECT 1.38 0.22 1.54 0.795 ;
+      RECT 1.38 4.26 1.54 5.64 ;
+      RECT 1.38 5.64 2.78 5.8 ;
+      RECT 1.38 5.8 1.54 7.01 ;
+      RECT 1.725 5.02 1.815 5.18 ;
+      RECT 1.89 0.48 2.05 1.02 ;
+      RECT 1.89 4 2.05 4.54 ;
+      RECT 1.89 5.98 2.3 6.14 ;
+      RECT 1.89 6.14 2.05 7.01 ;
+      RECT 2.43 0.48 2.59 1.02 ;
+      RECT 2.62 5.8 2.78 6.52 ;
+      RECT 2.62 6.52 24.315 6.68 ;
+      RECT 2.685 5.3 3.38 5.46 ;
+      RECT 2.97 0.48 3.13 1.3 ;
+      RECT 2.97 1.3 4.75 1.46 ;
+      RECT 2.97 2.89 3.13 3.56 ;
+      RECT 3.22 5.46 3.38 5.92 ;
+      RECT 3.22 5.92 23.805 6.08 ;
+      RECT 3.48 1.98 6.8 2.14 ;
+      RECT 3.48 2.14 3.64 3.3 ;
+      RECT 4.02 2.34 6.32 2.36 ;
+      RECT 4.02 2.36 6.135 2.5 ;
+      RECT 4.02 2.5 4.18 3.3 ;
+      RECT 4.59 0.48 4.75 1.3 ;
+      RECT 4.59 2.5 4.75 3.3 ;
+      RECT 5.1 0.48 5.26 0.97 ;
+      RECT 5.1 0.97 9.92 1.13 ;
+      RECT 5.1 2.89 5.26 3.56 ;
+      RECT 6.33 3.56 13.35 4 ;
+      RECT 6.345 2.8 16.43 2.96 ;
+      RECT 6.64 2.14 6.8 2.33 ;
+      RECT 6.64 2.33 8.865 2.49 ;
+      RECT 9.49 2.77 10.19 2.8 ;
+      RECT 9.49 2.96 10.19 3.56 ;
+      RECT 9.49 4 10.19 4.325 ;
+      RECT 9.76 1.13 9.92 2.295 ;
+      RECT 9.76 4.805 9.92 5.025 ;
+      RECT 14.49 3.56 21.51 4 ;
+      RECT 16.27 2.96 16.43 3.56 ;
+      RECT 16.27 4 16.43 4.605 ;
+      RECT 16.27 4.605 17.075 4.765 ;
+      RECT 16.67 0.22 16.83 3.22 ;
+      RECT 16.67 3.22 18.35 3.38 ;
+      RECT 17.65 2.77 18.35 3.22 ;
+      RECT 17.65 3.38 18.35 3.56 ;
+      RECT 17.65 4 18.35 4.325 ;
+      RECT 17.92 1.3 24.52 1.46 ;
+      RECT 17.92 1.46 18.08 2.295 ;
+      RECT 18.925 4.605 19.68 4.765 ;
+      RECT 18.975 2.33 19.33 2.49 ;
+      RECT 19.17 1.9 23.5 2.06 ;
+      RECT 19.17 2.06 19.33 2.33 ;
+      RECT 19.52 2.52 22.585 2.68 ;
+      RECT 19.52 2.68 19.68 3.56 ;
+      RECT 19.52 4 19.68 4.605 ;
+      RECT 22.26 0.22 22.42 0.76 ;
+      RECT 22.26 3.02 22.42 3.56 ;
+      RECT 22.77 0.48 22.93 0.96 ;
+      RECT 22.77 0.96 23.145 1.12 ;
+      RECT 22.77 2.24 23.145 2.4 ;
+      RECT 22.77 2.4 22.93 3.3 ;
+      RECT 23.34 0.48 23.5 1.3 ;
+      RECT 23.34 2.06 23.5 3.21 ;
+      RECT 23.85 0.22 24.01 0.76 ;
+      RECT 24.36 0.48 24.52 1.3 ;
+      RECT 24.36 2.27 24.52 3.56 ;
+    LAYER Via1 ;
+      RECT 9.54 2.835 9.73 3.025 ;
+      RECT 9.54 3.245 9.73 3.435 ;
+      RECT 9.54 3.655 9.73 3.845 ;
+      RECT 9.54 4.065 9.73 4.255 ;
+      RECT 9.95 2.835 10.14 3.025 ;
+      RECT 9.95 3.245 10.14 3.435 ;
+      RECT 9.95 3.655 10.14 3.845 ;
+      RECT 9.95 4.065 10.14 4.255 ;
+      RECT 17.7 2.835 17.89 3.025 ;
+      RECT 17.7 3.245 17.89 3.435 ;
+      RECT 17.7 3.655 17.89 3.845 ;
+      RECT 17.7 4.065 17.89 4.255 ;
+      RECT 18.11 2.835 18.3 3.025 ;
+      RECT 18.11 3.245 18.3 3.435 ;
+      RECT 18.11 3.655 18.3 3.845 ;
+      RECT 18.11 4.065 18.3 4.255 ;
+    LAYER Metal2 ;
+      RECT 8.915 2.77 10.765 4.325 ;
+      RECT 17.075 2.77 18.925 4.325 ;
+  END
+END ubm_bn_aoi21_x1
+
+MACRO ubm_bp_oai21_x1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN ubm_bp_oai21_x1 0 0 ;
+  SIZE 24.96 BY 7.56 ;
+  SYMMETRY X Y ;
+  SITE ubm_dh ;
+  PIN A1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.335 2.375 1.545 3.085 ;
+    END
+  END A1
+  PIN A2
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.375 2.375 0.585 3.085 ;
+    END
+  END A2
+  PIN B1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.295 2.375 2.505 3.085 ;
+    END
+  END B1
+  PIN CLKB
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.335 6.155 2.025 6.445 ;
+    END
+  END CLKB
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 6.135 2.36 6.345 3.09 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 6.33 4 ;
+        RECT 5.89 4 6.33 5.025 ;
+        RECT 5.89 5.025 13.79 5.465 ;
+        RECT 13.35 3.56 14.49 4 ;
+        RECT 13.35 4 13.79 5.025 ;
+        RECT 14.05 4 14.49 5.025 ;
+        RECT 14.05 5.025 21.95 5.465 ;
+        RECT 21.51 3.56 24.96 4 ;
+        RECT 21.51 4 21.95 5.025 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 24.96 0.22 ;
+        RECT 0 7.34 24.96 7.78 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.11 1.87 6.8 2.03 ;
+      RECT 0.11 5.58 0.52 5.74 ;
+      RECT 0.36 4.35 0.52 5.58 ;
+      RECT 0.585 2.47 0.725 2.63 ;
+      RECT 0.975 2.47 1.335 2.63 ;
+      RECT 1.18 4.35 1.34 5.53 ;
+      RECT 1.18 5.53 2.42 5.69 ;
+      RECT 1.415 1.12 4.27 1.28 ;
+      RECT 1.72 4 1.88 4.67 ;
+      RECT 2.025 6.22 4.84 6.38 ;
+      RECT 2.26 4.35 2.42 5.53 ;
+      RECT 2.505 2.47 2.725 2.63 ;
+      RECT 2.77 4.35 2.93 5.58 ;
+      RECT 2.77 5.58 3.18 5.74 ;
+      RECT 3.52 1.52 5.63 1.68 ;
+      RECT 3.52 2.22 4.115 2.38 ;
+      RECT 3.955 0.22 4.115 0.795 ;
+      RECT 3.955 2.38 4.115 3.3 ;
+      RECT 4.11 1.07 4.27 1.12 ;
+      RECT 4.11 1.28 4.27 1.33 ;
+      RECT 4.16 5.8 5.195 5.96 ;
+      RECT 4.495 0.48 4.655 1.52 ;
+      RECT 4.495 2.03 4.655 3.21 ;
+      RECT 4.495 4 4.655 4.67 ;
+      RECT 4.495 6.8 4.655 7.34 ;
+      RECT 4.68 6.17 4.84 6.22 ;
+      RECT 4.68 6.38 4.84 6.43 ;
+      RECT 5.035 0.48 5.195 0.87 ;
+      RECT 5.035 0.87 9.92 1.03 ;
+      RECT 5.035 2.22 6.32 2.36 ;
+      RECT 5.035 2.36 6.135 2.38 ;
+      RECT 5.035 2.38 5.195 3.21 ;
+      RECT 5.035 4.26 5.195 5.8 ;
+      RECT 5.035 5.96 5.195 6.52 ;
+      RECT 5.035 6.52 24.315 6.68 ;
+      RECT 5.035 6.68 5.195 7.08 ;
+      RECT 6.33 3.56 13.35 4 ;
+      RECT 6.345 2.8 16.43 2.96 ;
+      RECT 6.64 2.03 6.8 2.33 ;
+      RECT 6.64 2.33 8.865 2.49 ;
+      RECT 9.49 2.77 10.19 2.8 ;
+      RECT 9.49 2.96 10.19 3.56 ;
+      RECT 9.49 4 10.19 4.325 ;
+      RECT 9.76 1.03 9.92 2.295 ;
+      RECT 9.76 4.805 9.92 5.025 ;
+      RECT 14.49 3.56 21.51 4 ;
+      RECT 16.27 2.96 16.43 3.56 ;
+      RECT 16.27 4 16.43 4.605 ;
+      RECT 16.27 4.605 17.075 4.765 ;
+      RECT 16.67 0.22 16.83 3.22 ;
+      RECT 16.67 3.22 18.35 3.38 ;
+      RECT 17.65 2.77 18.35 3.22 ;
+      RECT 17.65 3.38 18.35 3.56 ;
+      RECT 17.65 4 18.35 4.325 ;
+      RECT 17.92 1.3 24.52 1.46 ;
+      RECT 17.92 1.46 18.08 2.295 ;
+      RECT 18.925 4.605 19.68 4.765 ;
+      RECT 18.975 2.33 19.33 2.49 ;
+      RECT 19.17 1.9 23.5 2.06 ;
+      RECT 19.17 2.06 19.33 2.33 ;
+      RECT 19.52 2.52 22.585 2.68 ;
+      RECT 19.52 2.68 19.68 3.56 ;
+      RECT 19.52 4 19.68 4.605 ;
+      RECT 22.26 0.22 22.42 0.76 ;
+      RECT 22.26 3.02 22.42 3.56 ;
+      RECT 22.77 0.48 22.93 0.96 ;
+      RECT 22.77 0.96 23.145 1.12 ;
+      RECT 22.77 2.24 23.145 2.4 ;
+      RECT 22.77 2.4 22.93 3.3 ;
+      RECT 23.005 5.92 23.805 6.08 ;
+      RECT 23.34 0.48 23.5 1.3 ;
+      RECT 23.34 2.06 23.5 3.21 ;
+      RECT 23.85 0.22 24.01 0.76 ;
+      RECT 24.36 0.48 24.52 1.3 ;
+      RECT 24.36 2.27 24.52 3.56 ;
+    LAYER Via1 ;
+      RECT 9.54 2.835 9.73 3.025 ;
+      RECT 9.54 3.245 9.73 3.435 ;
+      RECT 9.54 3.655 9.73 3.845 ;
+      RECT 9.54 4.065 9.73 4.255 ;
+      RECT 9.95 2.835 10.14 3.025 ;
+      RECT 9.95 3.245 10.14 3.435 ;
+      RECT 9.95 3.655 10.14 3.845 ;
+      RECT 9.95 4.065 10.14 4.255 ;
+      RECT 17.7 2.835 17.89 3.025 ;
+      RECT 17.7 3.245 17.89 3.435 ;
+      RECT 17.7 3.655 17.89 3.845 ;
+      RECT 17.7 4.065 17.89 4.255 ;
+      RECT 18.11 2.835 18.3 3.025 ;
+      RECT 18.11 3.245 18.3 3.435 ;
+      RECT 18.11 3.655 18.3 3.845 ;
+      RECT 18.11 4.065 18.3 4.255 ;
+    LAYER Metal2 ;
+      RECT 8.915 2.77 10.765 4.325 ;
+      RECT 17.075 2.77 18.925 4.325 ;
+  END
+END ubm_bp_oai21_x1
+
 MACRO ubm_pckbuf_x1
   CLASS CORE ;
   ORIGIN 0 0 ;

@@ -199,6 +199,28 @@ module ubm_dp_nor8_x1 (A, B, C, D, E, F, G, H, CLKB, Y);
   endspecify
 endmodule
 
+module ubm_bn_aoi21_x1 (A1, A2, B1, CLK, Y);
+  input A1, A2, B1, CLK;
+  output Y;
+  reg Y_r;
+  assign Y = Y_r;
+  // precharge high while CLK=0; in evaluate it may only fall, then holds
+  always @*
+    if (!CLK) Y_r = 1'b1;
+    else if ((!((A1&A2)|B1)) === 1'b0) Y_r = 1'b0;
+endmodule
+
+module ubm_bp_oai21_x1 (A1, A2, B1, CLKB, Y);
+  input A1, A2, B1, CLKB;
+  output Y;
+  reg Y_r;
+  assign Y = Y_r;
+  // predischarged low while CLKB=1; in evaluate it may only rise, then holds
+  always @*
+    if (CLKB) Y_r = 1'b0;
+    else if ((!((A1|A2)&B1)) === 1'b1) Y_r = 1'b1;
+endmodule
+
 module ubm_pckbuf_x1 (CK, CLK, CLKB);
   input CK;
   output CLK, CLKB;

@@ -24,14 +24,16 @@ not rebuilt in CI (see below).
 | `make cells` | draws every built cell of the cell table from its plan | `build/gds/<cell>.gds`, `build/gds/ubmanch.gds` |
 | `make views` | LEF (`views/ubmanch.lef`, SITE `ubm_dh`), Liberty from our ngspice runs on Magic-extracted layouts (`views/ubmanch_typ.lib`, `_slow.lib`), Verilog with specify (`views/ubmanch.v`), datasheets (`datasheets/<cell>.md`, picture in `build/datasheets/`) | `views/`, `datasheets/` |
 | `make check` / `make test` | everything below, ending with pytest's summary line | `build/`, pytest temp dirs |
-| `make block` | 16-bit carry chain placed and routed by OpenROAD between kit rows, pin-access report, merged GDS through kit DRC and LVS, OpenSTA at typ and slow | `build/block/`, `reports/pin_access.md`, `reports/block_timing.md` |
+| `make block` | 16-bit carry chains (static, NORA, BiCMOS) placed and routed by OpenROAD between kit rows, pin-access report, merged GDS through kit DRC and LVS, OpenSTA at typ and slow | `build/block/`, `reports/pin_access.md`, `reports/block_timing.md` |
 | `make report` | our cells against their kit peers on the same extraction and bench (static cells arc by arc; wide dynamic cells against kit nand4/nor4 and kit compositions); carry delay against length (4-64 bits) for static, CMOS dynamic and the kit chain; the dynamic cells' electrical report (noise margins, droop with and without a stack precharge device, leakage hold / minimum clock, cascades, pckbuf fanout) | `reports/compare_kit.md`, `reports/carry_length.md`, `.png`, `reports/dynamic.md` |
 
 What `make test` checks: kit DRC with zero errors (each cell alone, every ordered pair
 abutted in all R0/MY combinations, our double rows inside a kit R0/MX row stack with kit
 cells beside them); kit LVS of every layout against its hand CDL; a KLayout XOR of Activ,
 GatPoly and Metal1 against every kit cell; the template (height, rails, wells, pins on
-Metal1 with two on-grid access points, no Metal2); LEF pins equal to the drawn pins;
+Metal1 with two on-grid access points, no Metal2; in a BiCMOS cell the middle rail open only
+inside a declared HBT zone, VDD one Metal1 piece edge to edge, Metal2/Via1 only the kit
+npn13G2's own); LEF pins equal to the drawn pins;
 committed LEF/Verilog/datasheets and the static cells' Liberty equal to a rebuild; OpenSTA
 reading the Liberty; one arc per static cell, and per dynamic cell its evaluate clock arc,
 one data arc and the pckbuf arcs, re-simulated within 10 % (a full dynamic rebuild, with
@@ -41,7 +43,9 @@ margin) and a nand8 without one stack precharge device past it; Icarus runs of t
 specify delays; the extracted netlists against the Verilog models in ngspice at typ and
 slow; the N/P cascade checker; the block flow. Every check has a planted fault that it
 must catch (spacing cut, removed contact, swapped inputs, cut inner node, moved LEF pin,
-halved Liberty delay, N->N and P->P cascades, swapped ports in an extracted netlist).
+halved Liberty delay, N->N and P->P cascades, swapped ports in an extracted netlist, a rail
+gap outside an HBT zone, a cut VDD bypass, Metal2 outside or added inside the npn PCell, an
+uncut followpin over an HBT zone).
 
 GDS, extraction output and run folders are build products: never committed.
 
@@ -90,6 +94,17 @@ Pins are Metal1 (8/0 + 8/2, text on 8/25), vertical, 0.21 um wide on a Metal2 x 
 | ubm_pckbuf_x1 | CK -> CLK, CLKB | 7 | 25.40 | |
 | ubm_carry4_st | static 4-bit carry slice (odd-bit G/P active low) | 16 | 58.06 | |
 | ubm_carry4_dyn | NORA N,P,N,P 4-bit carry slice | 28 | 101.6 | |
+| ubm_bn_aoi21_x1 / ubm_bp_oai21_x1 | BiCMOS N (CLK) / P (CLKB), two kit npn13G2 each | 52 | 188.7 | a21oi_1 / o21ai_1 (9.07) |
+
+The BiCMOS pair (issue #7) is built: LEF, Verilog model, datasheet, kit DRC/LVS, template and
+the block (16-bit chain). Still pending, named in `cells.VIEW_PENDING`: Liberty (so OpenSTA
+sees them as black boxes) and the extracted-netlist checks in ngspice (`tests/test_equiv.py`;
+Magic's extraction of the HBT is being fixed on another branch). LEF: VDD is the rail pieces
+plus the bypass round each device, as drawn; the middle-rail band over each HBT zone is OBS
+on Metal1; the npn's Metal2 emitter plate and Via1 are OBS. Block flow: after `pdngen` the
+Metal1 followpins are cut in odb over each placed HBT zone and every via stack touching it is
+dropped (`block/flow.tcl`); `ubmanch/block.py` checks that no followpin crosses a zone and the
+rest of each middle rail lies on its VDD followpin.
 
 Drawn, not built yet (kit DRC 0 alone, in abutment and in a kit row stack; kit LVS match;
 `tests/test_bicmos_layout.py`), so not in LEF/Liberty/Verilog or the block:
@@ -98,13 +113,8 @@ Drawn, not built yet (kit DRC 0 alone, in abutment and in a kit row stack; kit L
 |---|---|---|---|---|
 | ubm_dn_aoi21f_x8 | N, x8, footless carry (A2 from a P cell only) | 28 | 101.6 | Liberty, droop/hold checks, block use pending; extracted chain 84.5 ps/bit (reports/dyn_speed.md) |
 | ubm_dp_oai21f_x8 | P, x8, headless carry (A2 from an N cell only) | 29 | 105.2 | as above |
-| ubm_bn_aoi21_x1 / ubm_bp_oai21_x1 | BiCMOS N / P | 52 | | block followpins, extraction of the HBT (below) |
 
-BiCMOS cells (issue #7) are listed in the cell table as planned. `ubm_bn_aoi21_x1` and
-`ubm_bp_oai21_x1` are drawn (52 sites each: two kit npn13G2 PCells in HBT zones plus our MOS
-columns) and clean in kit DRC alone, in abutment and in a kit row stack, and match their hand
-CDL in kit LVS (`tests/test_bicmos_layout.py`); they are not built cells yet because the block
-flow's Metal1 followpins would cross the npn emitters. See `reports/bicmos_design.md` section 5.
+The BiCMOS layouts are described in `reports/bicmos_design.md` section 5 (and 6: into the block).
 
 ## Choices
 

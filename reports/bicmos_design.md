@@ -283,7 +283,7 @@ PCell context (the device's geometry exactly as placed); since then three `-n 3`
 layout tests passed, also faster (50-60 s against 80 s), and the cells are still DRC 0 / LVS
 match. `ubmanch/drc.py` reports such runs as failures to run, never as clean.
 
-**Why they are not built cells yet.** DRC and LVS are clean, but making them built puts them into
+**Why they were not built cells at first** (done since: section 6). DRC and LVS are clean, but making them built puts them into
 every check of `make test`, and three of those cannot pass without work that is not done:
 - the block flow places every built cell (`test_netlist_uses_every_built_cell`,
   `test_cell_counts`), and its pdngen Metal1 followpins along every row edge would short the
@@ -309,3 +309,56 @@ flow's followpin cut over HBT zones; a template test that states the zone frame 
 cells; the two-HBT width (52 sites, 3.4x `ubm_dn_aoi21_x1`) is set by the two 17-site zones,
 so sharing one zone margin between neighbouring devices (they are both p-substrate devices
 with the same ring) is the first place to look for area; nand8/nor8 and carry4_bi.
+
+## 6. Into the block (issues #7 / #5): the two cells built
+
+`ubm_bn_aoi21_x1` and `ubm_bp_oai21_x1` are built cells now. What each of the three obstacles
+of section 5 became:
+
+- **LEF** (`ubmanch/lef.py`). VDD is the Metal1 pin shape as drawn: the rail pieces over the MOS
+  segments, the stubs into each zone, the legs and the bypass round each device, one polygon
+  from edge to edge (9 rectangles). The middle-rail band (rail width, y = 3.56..4.00) over each
+  HBT zone, x from the generator (`build.hbt_zones`, i.e. `matrix.Drawer.zones`), is OBS on
+  Metal1 besides all other Metal1 of ours and of the PCell; the PCell's Metal2 emitter plate and
+  its Via1 are OBS on Metal2/Via1. A pin label now takes the pin shape it lies on; before, a
+  bounding-box fallback gave bn's A2 the VDD bypass (its bbox holds A2's label).
+- **Block flow** (`block/flow.tcl`). The PDN runs after placement. `pdngen` draws the usual
+  followpins; then, for each placed HBT zone (the zone bands written by `ubmanch/block.py` to
+  `hbt_zones.txt`), the followpin is split out of the band in odb and every PDN via stack that
+  touches it is dropped with its DRCFILL patches. `pdngen`'s own trim at routing obstructions was
+  tried first (a temporary Metal1 obstruction per zone band): it cuts the followpin and drops the
+  vias there, but then reports the short followpin pieces between zones as channels it cannot
+  repair (PDN-0179) and stops. The router sees the LEF OBS. `rows_problems` in block.py checks
+  that no followpin crosses a zone and that the rest of each middle rail lies on a VDD followpin
+  (it now also takes the true lower-left corner of MX/MY/R180 instances: before, placement.txt's
+  transform origin was read as the corner, which passed by the rows' periodicity).
+- **Template test** (`tests/test_template.py`). The middle rail may be open only inside a zone the
+  generator declares, each zone holds exactly one npn13G2 and no device stands outside one, VDD
+  is one Metal1 piece from edge to edge carrying the VDD label, and Metal2/Via1/Metal3 of the
+  whole hierarchy must equal, shape for shape, the kit PCell placed afresh at each device: for
+  a MOS-only cell the zones are empty and every check is the old one. Planted faults: a rail gap
+  in a MOS segment, the bypass cut, Metal2 in the cell outside the PCell and Metal2 added inside
+  the device's cell; each is caught.
+
+The block carries a 16-bit BiCMOS chain u_bi0..15 (bn on even bits, bp on odd bits, wired as
+the NORA stages, clocked by its own `ubm_pckbuf_x1`, observed by 16 more output flops). The N/P
+checker's rule covers it unchanged (bn is N, bp is P: BN feeds only BP/DP, BP only BN/DN;
+`tests/cases/np_bicmos_mixed.v`, `np_bn_into_dn.v`, `np_bp_into_dp.v`). Utilisation went from 45 %
+to 55 % to keep the flow inside its CI CPU budget (below).
+
+| | before (main) | with the BiCMOS chain |
+|---|---|---|
+| die | 111.36 x 120.96 um | 132.0 x 143.64 um |
+| our instances / kit / fillers | 38 / 115 / 1816 | 55 / 149 / 2167 |
+| HBT zones cut / PDN shapes removed | | 32 / 128 |
+| detailed route violations | 0 | 0 |
+| check_placement, rows/followpins check | clean | clean |
+| kit DRC (merged GDS) / kit LVS | 0 / match | 0 / match |
+| min on-grid access points, bn/bp pins | | 2 (3 access points each) |
+| tool CPU (budget 300 s) | 158.7 s | 190.0 s alone, 214.5 s under pytest -n 8 |
+
+Timing: there is no Liberty for bn/bp yet, so OpenSTA treats them as black boxes and the
+BiCMOS chain is not timed (reports/block_timing.md names them). The extracted-netlist checks
+(`tests/test_equiv.py`) leave them out with the reason in `cells.VIEW_PENDING["extraction"]`:
+Magic's netlist of the HBT cell has two `.subckt`s and our normaliser stops on it; that is being
+fixed on another branch (`ubmanch/extract.py` not touched here).

@@ -16,6 +16,16 @@ The check fails when any pin has fewer than 2 on-grid points.
 | ubm_aoi21_x2 | A2 | 4 | 4 | 2 |
 | ubm_aoi21_x2 | B1 | 4 | 3 | 2 |
 | ubm_aoi21_x2 | Y | 4 | 3 | 2 |
+| ubm_bn_aoi21_x1 | A1 | 8 | 3 | 2 |
+| ubm_bn_aoi21_x1 | A2 | 8 | 3 | 2 |
+| ubm_bn_aoi21_x1 | B1 | 8 | 3 | 2 |
+| ubm_bn_aoi21_x1 | CLK | 8 | 3 | 2 |
+| ubm_bn_aoi21_x1 | Y | 8 | 3 | 2 |
+| ubm_bp_oai21_x1 | A1 | 8 | 3 | 2 |
+| ubm_bp_oai21_x1 | A2 | 8 | 3 | 2 |
+| ubm_bp_oai21_x1 | B1 | 8 | 3 | 2 |
+| ubm_bp_oai21_x1 | CLKB | 8 | 3 | 2 |
+| ubm_bp_oai21_x1 | Y | 8 | 3 | 2 |
 | ubm_carry4_dyn | CI | 2 | 3 | 2 |
 | ubm_carry4_dyn | CLK | 2 | 4 | 2 |
 | ubm_carry4_dyn | CLKB | 2 | 3 | 2 |
@@ -104,10 +114,10 @@ The check fails when any pin has fewer than 2 on-grid points.
 | ubm_oai21_x2 | A2 | 4 | 3 | 2 |
 | ubm_oai21_x2 | B1 | 4 | 4 | 2 |
 | ubm_oai21_x2 | Y | 4 | 3 | 2 |
-| ubm_pckbuf_x1 | CK | 2 | 3 | 2 |
-| ubm_pckbuf_x1 | CLK | 2 | 3 | 2 |
-| ubm_pckbuf_x1 | CLKB | 2 | 3 | 2 |
+| ubm_pckbuf_x1 | CK | 3 | 3 | 2 |
+| ubm_pckbuf_x1 | CLK | 3 | 3 | 2 |
+| ubm_pckbuf_x1 | CLKB | 3 | 3 | 2 |
 
-Orientations of our instances: {'MX': 9, 'MY': 10, 'R0': 9, 'R180': 10}.
+Orientations of our instances: {'MX': 17, 'MY': 11, 'R0': 21, 'R180': 6}.
 
 Verdict: every pin has at least 2 on-grid access points.
