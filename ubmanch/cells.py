@@ -62,15 +62,14 @@ _ISSUE = {4: "CMOS dynamic cells land with issue #4", 7: "BiCMOS cells land with
 _X8 = ("drawn (kit DRC 0, kit LVS match: python -m ubmanch.build NAME), not built: Liberty, droop/hold "
        "checks and a place in the block are still to come; extracted 16-bit chain 84.5 ps/bit typ "
        "(reports/dyn_speed.md), short of the 50 ps/bit target")
-# drawn and clean by itself (tests/test_bicmos_layout.py), but not yet a built cell, because
-# every built cell goes into the block and its Metal1 VDD followpin would cross the npn emitters
-_DRAWN_HBT = ("layout drawn, kit DRC 0 and LVS match (tests/test_bicmos_layout.py); not built until "
-              "the block's Metal1 followpins stop over HBT zones and the template test knows them (issue #7)")
-# the BiCMOS slice: drawn and clean like its stages, and built only after them
+# drawn, clean and simulated after extraction, but not yet built cells (every built cell has
+# every view and a place in the block)
+_DRAWN_WIDE_HBT = ("layout drawn, kit DRC 0 and LVS match (tests/test_bicmos_layout.py), extracted and "
+                   "simulated at typ/slow (tests/test_hbt_extract.py); not built yet: Liberty and a place "
+                   "in the block are still to come (issue #7)")
 _DRAWN_SLICE_HBT = ("hand CDL simulated at typ/slow (tests/test_bicmos.py), layout drawn, kit DRC 0 and LVS "
-                    "match (tests/test_bicmos_layout.py); not built until its stages ubm_bn_aoi21_x1 / "
-                    "ubm_bp_oai21_x1 are: the block's Metal1 followpins over HBT zones, the template test "
-                    "and Magic extraction of the kit npn13G2 are open (issue #7)")
+                    "match (tests/test_bicmos_layout.py), extracted chain in reports/carry_length.md; not built "
+                    "yet: its two-clock Liberty and a place in the block are still to come (issue #7)")
 
 TABLE = [
     Cell("ubm_aoi21_x1", "static", "!((A1&A2)|B1)", ("A1", "A2", "B1"), ("Y",), 1, kit_peer="sg13g2_a21oi_1"),
@@ -89,10 +88,12 @@ TABLE = [
     Cell("ubm_dp_nor4_x1", "dyn_p", "!(A|B|C|D)", ("A", "B", "C", "D"), ("Y",), 1, "CLKB", "sg13g2_nor4_1"),
     Cell("ubm_dp_nor6_x1", "dyn_p", "!(A|B|C|D|E|F)", tuple("ABCDEF"), ("Y",), 1, "CLKB", "sg13g2_nor4_1"),
     Cell("ubm_dp_nor8_x1", "dyn_p", "!(A|B|C|D|E|F|G|H)", tuple("ABCDEFGH"), ("Y",), 1, "CLKB", "sg13g2_nor4_1"),
-    Cell("ubm_bn_aoi21_x1", "bi_n", "!((A1&A2)|B1)", ("A1", "A2", "B1"), ("Y",), 1, "CLK", "sg13g2_a21oi_1", _DRAWN_HBT),
-    Cell("ubm_bp_oai21_x1", "bi_p", "!((A1|A2)&B1)", ("A1", "A2", "B1"), ("Y",), 1, "CLKB", "sg13g2_o21ai_1", _DRAWN_HBT),
-    Cell("ubm_bn_nand8_x1", "bi_n", "!(A&B&C&D&E&F&G&H)", tuple("ABCDEFGH"), ("Y",), 1, "CLK", "sg13g2_nand4_1", _DRAWN_HBT),
-    Cell("ubm_bp_nor8_x1", "bi_p", "!(A|B|C|D|E|F|G|H)", tuple("ABCDEFGH"), ("Y",), 1, "CLKB", "sg13g2_nor4_1", _DRAWN_HBT),
+    Cell("ubm_bn_aoi21_x1", "bi_n", "!((A1&A2)|B1)", ("A1", "A2", "B1"), ("Y",), 1, "CLK", "sg13g2_a21oi_1"),
+    Cell("ubm_bp_oai21_x1", "bi_p", "!((A1|A2)&B1)", ("A1", "A2", "B1"), ("Y",), 1, "CLKB", "sg13g2_o21ai_1"),
+    Cell("ubm_bn_nand8_x1", "bi_n", "!(A&B&C&D&E&F&G&H)", tuple("ABCDEFGH"), ("Y",), 1, "CLK", "sg13g2_nand4_1",
+         _DRAWN_WIDE_HBT),
+    Cell("ubm_bp_nor8_x1", "bi_p", "!(A|B|C|D|E|F|G|H)", tuple("ABCDEFGH"), ("Y",), 1, "CLKB", "sg13g2_nor4_1",
+         _DRAWN_WIDE_HBT),
     Cell("ubm_pckbuf_x1", "clock", "CK", ("CK",), ("CLK", "CLKB"), 1, kit_peer="sg13g2_buf_1"),
     # slices: stage i takes A1=P<i>, A2=carry in, B1=G<i>; odd stages (oai21) take
     # active-low P/G, so CI and CO are both true polarity and slices chain
