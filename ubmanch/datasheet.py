@@ -260,7 +260,7 @@ def dyn_timing_section(c, src):
 
 def timing_section(c, src):
     why = _pending(c)
-    if not why and c.style in ("dyn_n", "dyn_p", "clock"):
+    if not why and c.style in ("dyn_n", "dyn_p", "bi_n", "bi_p", "clock"):
         return dyn_timing_section(c, src)
     L = ["## Delay and energy", ""]
     if why:

@@ -38,7 +38,11 @@ Liberty model (timed by OpenSTA as a block):
 - leakage: one value per state of the data inputs and the clock. In evaluate with the
   network off, Y is held at its precharge level by a 1 mOhm resistor to that rail
   (the charge Y loses is paid back from VDD at the next precharge); other states are
-  DC operating points as they stand.
+  DC operating points as they stand. A BiCMOS cell's dynamic node is inside (the network
+  node that drives the output stage), so holding Y would fight its npn: its states are
+  reached as in use instead, from a precharge (inputs at rest) into the state (Y held as
+  above where the network is off), and the supply current is averaged over the last tenth
+  of LEAK_SETTLE.
 Pin capacitances: the charge the pin's source delivers over the edge / VDD, at the
 first table point.
 
@@ -487,9 +491,14 @@ def setup_bench(name, corner, conv, extra, pin, static, crit, folder, procs_note
     return [[hi[a * len(ci) + b] * 1e9 for b in range(len(ci))] for a in range(len(ci))]
 
 
+LEAK_SETTLE = 5e-6     # s: BiCMOS leakage benches, from precharge into the state (floating nodes settle)
+
+
 def leak_bench(name, corner, folder):
     """Leakage (pW) per state of data inputs + clock, see the module note."""
     cell = table.get(name)
+    if cell.style in ("bi_n", "bi_p"):
+        return _leak_bench_settled(cell, corner, folder)
     c = ch.CORNERS[corner]
     vdd = c.vdd
     if cell.style == "clock":
@@ -515,6 +524,38 @@ def leak_bench(name, corner, folder):
         params["rh"] = HOLD_OHM_OFF
     text = deck(f"leakage {name} {corner}", corner, [netlist(name)], body, params, points)
     where = [f"cell {name}, leakage, corner {corner}, state {ch.when(s)}" for s in states]
+    vals = run_deck((text, folder, where))
+    out = []
+    for s, v, w in zip(states, vals, where):
+        need(v, ["lk"], w)
+        out.append(dict(when=ch.when(s), value=v["lk"] * vdd * 1e12))
+    return out
+
+
+def _leak_bench_settled(cell, corner, folder):
+    """BiCMOS leakage: each state entered from a precharge, as NORA use reaches it."""
+    vdd = ch.CORNERS[corner].vdd
+    p = pol(cell)
+    pins = list(cell.inputs) + [cell.clock]
+    rest = {q: vdd * (1 - p.act) for q in cell.inputs}            # inputs at rest in precharge
+    rest[cell.clock] = vdd * p.pre
+    t1 = 1e-9
+    body = [f"V{q} {q} 0 PWL(0 {rest[q]:.6g} {t1:.3e} {rest[q]:.6g} {t1 + 50e-12:.3e} {{v_{q}}})" for q in pins]
+    body.append(f"X1 {' '.join(cell.pins)} {cell.name}")
+    body.append(f"Rhold Y {'VDD' if p.ypre else 'VSS'} {{rh}}")      # as leak_bench: Y at its precharge rail
+    points, states = [], []
+    for bits in itertools.product((0, 1), repeat=len(pins)):
+        s = dict(zip(pins, bits))
+        hold = s[cell.clock] == p.ev and not conducting(cell, {q: s[q] for q in cell.inputs})
+        post = [f"meas tran lkm avg i(vvdd) from={0.9 * LEAK_SETTLE:.3e} to={LEAK_SETTLE:.3e}",
+                "let lk = -lkm", "echo @@V lk $&lk"]
+        alter = {f"v_{q}": vdd * b for q, b in s.items()}
+        alter["rh"] = HOLD_OHM_ON if hold else HOLD_OHM_OFF
+        points.append(dict(alter=alter, an=f"tran 10p {LEAK_SETTLE:.3e} 0 {LEAK_SETTLE / 1000:.3e}", post=post))
+        states.append(s)
+    text = deck(f"leakage {cell.name} {corner}", corner, [netlist(cell.name)], body,
+                dict({f"v_{q}": 0.0 for q in pins}, rh=HOLD_OHM_OFF), points)
+    where = [f"cell {cell.name}, leakage, corner {corner}, state {ch.when(s)}" for s in states]
     vals = run_deck((text, folder, where))
     out = []
     for s, v, w in zip(states, vals, where):

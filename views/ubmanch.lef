@@ -1397,11 +1397,11 @@ MACRO ubm_bn_aoi21_x1
       RECT 2.685 5.3 3.38 5.46 ;
       RECT 2.97 0.48 3.13 1.3 ;
       RECT 2.97 1.3 4.75 1.46 ;
-      RECT 2.97 2.89 3.13 3.56 ;
+      RECT 2.97 2.27 3.13 3.56 ;
       RECT 3.22 5.46 3.38 5.92 ;
       RECT 3.22 5.92 23.805 6.08 ;
       RECT 3.48 1.98 6.8 2.14 ;
-      RECT 3.48 2.14 3.64 3.3 ;
+      RECT 3.48 2.14 3.64 3.21 ;
       RECT 4.02 2.34 6.32 2.36 ;
       RECT 4.02 2.36 6.135 2.5 ;
       RECT 4.02 2.5 4.18 3.3 ;

@@ -208,6 +208,12 @@ module ubm_bn_aoi21_x1 (A1, A2, B1, CLK, Y);
   always @*
     if (!CLK) Y_r = 1'b1;
     else if ((!((A1&A2)|B1)) === 1'b0) Y_r = 1'b0;
+  specify
+    (A1 *> Y) = (0.1948, 0.1948);
+    (A2 *> Y) = (0.2042, 0.2042);
+    (B1 *> Y) = (0.1794, 0.1794);
+    (CLK *> Y) = (0.0898, 0.2198);
+  endspecify
 endmodule
 
 module ubm_bp_oai21_x1 (A1, A2, B1, CLKB, Y);
@@ -219,6 +225,12 @@ module ubm_bp_oai21_x1 (A1, A2, B1, CLKB, Y);
   always @*
     if (CLKB) Y_r = 1'b0;
     else if ((!((A1|A2)&B1)) === 1'b1) Y_r = 1'b1;
+  specify
+    (A1 *> Y) = (0.3703, 0.3703);
+    (A2 *> Y) = (0.3585, 0.3585);
+    (B1 *> Y) = (0.2722, 0.2722);
+    (CLKB *> Y) = (0.3854, 0.1287);
+  endspecify
 endmodule
 
 module ubm_pckbuf_x1 (CK, CLK, CLKB);

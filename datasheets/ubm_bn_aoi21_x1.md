@@ -30,19 +30,17 @@ Evaluate value:
 
 ## Pins
 
-Input capacitance: not characterised yet (dynamic slice (issue #4) and BiCMOS (issue #7) characterisation not yet).
+Input capacitance, pF: ours from views/ubmanch_<corner>.lib; the kit peer's from the kit Liberty and from our bench (reports/compare_kit.md, typ), each with the ratio ours typ / kit.
 
-| pin | direction |
-|---|---|
-| A1 | input |
-| A2 | input |
-| B1 | input |
-| CLK | input |
-| Y | output |
-| VDD | power |
-| VSS | ground |
-
-Kit peer `sg13g2_a21oi_1` input capacitance, typ (kit Liberty, pF): A1 0.003014, A2 0.003049, B1 0.002878.
+| pin | direction | C typ | C slow | kit lib C typ | ratio | kit, our bench C typ | ratio |
+|---|---|---|---|---|---|---|---|
+| A1 | input | 0.002437 | 0.002394 | 0.003014 | 0.81 |  |  |
+| A2 | input | 0.001706 | 0.001652 | 0.003049 | 0.56 |  |  |
+| B1 | input | 0.001924 | 0.001887 | 0.002878 | 0.67 |  |  |
+| CLK | input | 0.01082 | 0.01049 |  |  |  |  |
+| Y | output |  |  |  |  |  |  |
+| VDD | power |  |  |  |  |  |  |
+| VSS | ground |  |  |  |  |  |  |
 
 ## Area
 
@@ -52,12 +50,37 @@ Kit peer `sg13g2_a21oi_1`: 9.072 um^2 (one row); ratio ours / kit 20.80.
 
 ## Delay and energy
 
-Not characterised yet (dynamic slice (issue #4) and BiCMOS (issue #7) characterisation not yet).
+Points (input transition ns, load pF): (0.0186, 0.001), (0.3294, 0.0648). Delay 50 % to 50 %, ns, from our Liberty (ngspice on the extracted layout). A data arc times only the legal evaluate edge; the clock arc has the evaluate edge and the precharge edge (see the cell's Liberty comments for the worst side state used).
 
-Kit peer `sg13g2_a21oi_1` (kit Liberty) for reference:
+| arc | edge | point | typ | slow |
+|---|---|---|---|---|
+| CLK->Y | Y rise | (0.0186, 0.001) | 0.08984 | 0.136 |
+| CLK->Y | Y rise | (0.3294, 0.0648) | 0.3829 | 0.4789 |
+| CLK->Y | Y fall | (0.0186, 0.001) | 0.2198 | 0.3539 |
+| CLK->Y | Y fall | (0.3294, 0.0648) | 0.3384 | 0.5075 |
+| A1->Y | Y fall | (0.0186, 0.001) | 0.1948 | 0.3139 |
+| A1->Y | Y fall | (0.3294, 0.0648) | 0.3048 | 0.4531 |
+| A2->Y | Y fall | (0.0186, 0.001) | 0.2042 | 0.3288 |
+| A2->Y | Y fall | (0.3294, 0.0648) | 0.3143 | 0.4687 |
+| B1->Y | Y fall | (0.0186, 0.001) | 0.1794 | 0.288 |
+| B1->Y | Y fall | (0.3294, 0.0648) | 0.2938 | 0.4346 |
+
+| setup: least time from a data edge that is illegal in evaluate to the evaluate clock edge, ns, at the first point of the kit constraint index (fastest slews); negative: the data may move that long after the clock edge | typ | slow |
+|---|---|---|
+| A1 to CLK | -0.08594 | -0.1406 |
+| A2 to CLK | -0.07812 | -0.1328 |
+| B1 to CLK | -0.0625 | -0.1016 |
+
+| leakage, mean of states (pW) | typ | slow |
+|---|---|---|
+| | 149.6 | 1332 |
+
+Kit peer `sg13g2_a21oi_1` (kit Liberty, static) for reference:
 
 | sg13g2_a21oi_1 arc | point | delay rise typ | delay fall typ | delay rise slow | delay fall slow |
 |---|---|---|---|---|---|
 | A1->Y | (0.3294, 0.0648) | 0.5369 | 0.4674 | 0.7867 | 0.6686 |
 | A2->Y | (0.3294, 0.0648) | 0.5463 | 0.4498 | 0.8 | 0.6619 |
 | B1->Y | (0.3294, 0.0648) | 0.5608 | 0.3409 | 0.7998 | 0.465 |
+
+Noise margins, droop and the minimum clock frequency: reports/dynamic.md.

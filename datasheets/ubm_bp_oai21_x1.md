@@ -30,19 +30,17 @@ Evaluate value:
 
 ## Pins
 
-Input capacitance: not characterised yet (dynamic slice (issue #4) and BiCMOS (issue #7) characterisation not yet).
+Input capacitance, pF: ours from views/ubmanch_<corner>.lib; the kit peer's from the kit Liberty and from our bench (reports/compare_kit.md, typ), each with the ratio ours typ / kit.
 
-| pin | direction |
-|---|---|
-| A1 | input |
-| A2 | input |
-| B1 | input |
-| CLKB | input |
-| Y | output |
-| VDD | power |
-| VSS | ground |
-
-Kit peer `sg13g2_o21ai_1` input capacitance, typ (kit Liberty, pF): A1 0.003372, A2 0.003341, B1 0.00321.
+| pin | direction | C typ | C slow | kit lib C typ | ratio | kit, our bench C typ | ratio |
+|---|---|---|---|---|---|---|---|
+| A1 | input | 0.002859 | 0.002886 | 0.003372 | 0.85 |  |  |
+| A2 | input | 0.002838 | 0.002955 | 0.003341 | 0.85 |  |  |
+| B1 | input | 0.00265 | 0.002768 | 0.00321 | 0.83 |  |  |
+| CLKB | input | 0.012 | 0.0116 |  |  |  |  |
+| Y | output |  |  |  |  |  |  |
+| VDD | power |  |  |  |  |  |  |
+| VSS | ground |  |  |  |  |  |  |
 
 ## Area
 
@@ -52,12 +50,37 @@ Kit peer `sg13g2_o21ai_1`: 9.072 um^2 (one row); ratio ours / kit 20.80.
 
 ## Delay and energy
 
-Not characterised yet (dynamic slice (issue #4) and BiCMOS (issue #7) characterisation not yet).
+Points (input transition ns, load pF): (0.0186, 0.001), (0.3294, 0.0648). Delay 50 % to 50 %, ns, from our Liberty (ngspice on the extracted layout). A data arc times only the legal evaluate edge; the clock arc has the evaluate edge and the precharge edge (see the cell's Liberty comments for the worst side state used).
 
-Kit peer `sg13g2_o21ai_1` (kit Liberty) for reference:
+| arc | edge | point | typ | slow |
+|---|---|---|---|---|
+| CLKB->Y | Y rise | (0.0186, 0.001) | 0.3854 | 0.6124 |
+| CLKB->Y | Y rise | (0.3294, 0.0648) | 1.187 | 1.693 |
+| CLKB->Y | Y fall | (0.0186, 0.001) | 0.1287 | 0.2208 |
+| CLKB->Y | Y fall | (0.3294, 0.0648) | 0.2961 | 0.4311 |
+| A1->Y | Y rise | (0.0186, 0.001) | 0.3703 | 0.5934 |
+| A1->Y | Y rise | (0.3294, 0.0648) | 1.181 | 1.673 |
+| A2->Y | Y rise | (0.0186, 0.001) | 0.3585 | 0.577 |
+| A2->Y | Y rise | (0.3294, 0.0648) | 1.177 | 1.658 |
+| B1->Y | Y rise | (0.0186, 0.001) | 0.2722 | 0.4324 |
+| B1->Y | Y rise | (0.3294, 0.0648) | 0.8939 | 1.23 |
+
+| setup: least time from a data edge that is illegal in evaluate to the evaluate clock edge, ns, at the first point of the kit constraint index (fastest slews); negative: the data may move that long after the clock edge | typ | slow |
+|---|---|---|
+| A1 to CLKB | -0.1758 | -0.293 |
+| A2 to CLKB | -0.1875 | -0.3086 |
+| B1 to CLKB | -0.125 | -0.2031 |
+
+| leakage, mean of states (pW) | typ | slow |
+|---|---|---|
+| | 173.9 | 1582 |
+
+Kit peer `sg13g2_o21ai_1` (kit Liberty, static) for reference:
 
 | sg13g2_o21ai_1 arc | point | delay rise typ | delay fall typ | delay rise slow | delay fall slow |
 |---|---|---|---|---|---|
 | A1->Y | (0.3294, 0.0648) | 0.6266 | 0.4446 | 0.9082 | 0.6638 |
 | A2->Y | (0.3294, 0.0648) | 0.646 | 0.4356 | 0.9151 | 0.65 |
 | B1->Y | (0.3294, 0.0648) | 0.4112 | 0.4507 | 0.548 | 0.6517 |
+
+Noise margins, droop and the minimum clock frequency: reports/dynamic.md.
