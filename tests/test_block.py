@@ -224,6 +224,12 @@ def test_timing_both_corners(S):
             assert st and st["our_stages"] == block.BITS, st
             assert dy and dy["our_stages"] == block.DYN_DISCRETE and dy["dyn_arcs"] >= 1, dy
             assert wd and wd["dyn_arcs"] >= 1 and "u_wp8/Y" in (block.OUT / f"timing_wide_{corner}.txt").read_text()
+            # the NORA slices (Liberty since issue #4): the chain runs on through both ubm_carry4_dyn
+            sl = S["timing_slices"][corner]
+            text = (block.OUT / f"timing_slices_{corner}.txt").read_text()
+            assert sl and sl["our_stages"] == block.DYN_DISCRETE and sl["dyn_arcs"] >= 1, sl
+            for k in range((block.BITS - block.DYN_DISCRETE) // block.SLICE):
+                assert f"u_ds{k}/CI (ubm_carry4_dyn)" in text and f"u_ds{k}/CO (ubm_carry4_dyn)" in text, text
     else:
         assert "no Liberty" in text        # the report must say the chain is not timed
 

@@ -10,11 +10,12 @@ from ubmanch import cells, characterize as ch, dynchar, liberty
 
 CORNERS = ch.DEFAULT_CORNERS
 DYN = dynchar.CELLS_N + dynchar.CELLS_P
+SLICES = tuple(c.name for c in cells.cells(view="liberty") if dynchar.is_slice(c))     # ubm_carry4_dyn
 
 
 @pytest.fixture(scope="session")
 def extracted(built):
-    return dynchar.ensure_extracted(DYN + ("ubm_pckbuf_x1",))
+    return dynchar.ensure_extracted(DYN + SLICES + ("ubm_pckbuf_x1",))
 
 
 @pytest.fixture(scope="session")
@@ -72,6 +73,47 @@ def test_liberty_dynamic_cells(corner):
         t = pins[out].group("timing")
         assert t.attrs["related_pin"] == "CK" and t.attrs["timing_sense"] == sense
         assert all(len(t.table(k)) == 7 for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"))
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("name", SLICES)
+def test_liberty_dynamic_slice(name, corner):
+    """The NORA slice: CLK and CLKB both clocks; CLK -> CO positive_unate evaluate only (an N stage
+    launches), CLKB -> CO negative_unate evaluate and predischarge; data arcs evaluate only with the
+    edge CO really makes, each pin's unateness its stage's legal edge (N rises, P falls); setup of each
+    data pin to the evaluate edge of its stage's clock; leakage per state."""
+    lib = liberty.parse((liberty.VIEWS / f"{liberty.LIB_NAME}_{corner}.lib").read_text())
+    c = cells.get(name)
+    cell = lib.group("cell", name)
+    assert cell is not None, f"{name} missing from the {corner} Liberty"
+    pins = {g.name: g for g in cell.groups_of("pin")}
+    assert set(pins) == set(c.inputs) | {c.clock} | set(c.outputs)
+    for ck in ("CLK", "CLKB"):
+        assert pins[ck].attrs.get("clock") == "true", f"{name}: {ck} not a clock"
+        assert 0 < float(pins[ck].attrs["capacitance"]) < 0.1
+    co = pins["CO"]
+    arcs = {t.attrs["related_pin"]: t for t in co.groups_of("timing")}
+    assert set(arcs) == set(c.inputs) | {c.clock}
+    assert arcs["CLK"].attrs["timing_sense"] == "positive_unate"
+    assert arcs["CLKB"].attrs["timing_sense"] == "negative_unate"
+    assert arcs["CLK"].table("cell_rise") and arcs["CLK"].table("cell_fall") is None
+    for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        tab = arcs["CLKB"].table(kind)
+        assert len(tab) == 7 and all(len(r) == 7 and all(v > 0 for v in r) for r in tab), (name, kind)
+    for pin in dynchar.data_pins(c):
+        p = dynchar.pin_pol(c, pin)
+        t = arcs[pin]
+        assert t.attrs["timing_sense"] == ("positive_unate" if p.n else "negative_unate"), pin
+        assert t.table("cell_rise") is not None and t.table("cell_fall") is None, \
+            f"{name} {pin}: a data arc must time only the legal evaluate edge"
+        con = [g for g in pins[pin].groups_of("timing") if g.attrs.get("timing_type", "").startswith("setup")]
+        assert len(con) == 1 and con[0].attrs["related_pin"] == ("CLK" if p.n else "CLKB"), pin
+        assert con[0].attrs["timing_type"] == ("setup_rising" if p.n else "setup_falling"), pin
+        tab = con[0].table("fall_constraint" if p.n else "rise_constraint")
+        assert tab is not None and len(tab) == 4 and all(len(r) == 4 for r in tab)
+    assert len(cell.groups_of("leakage_power")) == 2 * len(dynchar.slice_leak_states(c))
+    # the evaluate path from CLK (the carry through all four stages) is the longest clock arc
+    assert arcs["CLK"].table("cell_rise")[POINT[0]][POINT[1]] >= arcs["G3"].table("cell_rise")[POINT[0]][POINT[1]]
 
 
 def test_failed_point_is_named(extracted, tmp_path, monkeypatch):
@@ -181,10 +223,12 @@ def _lib_text(corner="typ"):
 def dyn_resim(name, corner="typ"):
     """{related pin: evaluate-edge delay (ns) at POINT}, worst over the sensitising states."""
     c = cells.get(name)
-    p = dynchar.pol(c)
     conv = ch.kit_conventions()
-    ev = p.edge(1 - p.ypre)
     run = ROOT / "build" / "dyn" / "resim"
+    if dynchar.is_slice(c):
+        return slice_resim(c, corner, conv, run)
+    p = dynchar.pol(c)
+    ev = p.edge(1 - p.ypre)
     out = {}
     worst = 0.0
     for k, s in enumerate(dynchar.clock_states(c)):
@@ -199,14 +243,30 @@ def dyn_resim(name, corner="typ"):
     return ev, out
 
 
+def slice_resim(c, corner, conv, run):
+    """The slice: CLK -> CO evaluate (worst of the CLK launch states) and CI -> CO (its state)."""
+    po = dynchar.out_pol(c)
+    y, ev = c.outputs[0], po.edge(1 - po.ypre)
+    worst = 0.0
+    for k, s in enumerate(dynchar.slice_clock_states(c)["CLK"]):
+        _, a = dynchar.slice_pulse_args(c, corner, conv, "CLK", s, [POINT], run / f"{c.name}_{corner}_ck{k}")
+        worst = max(worst, dynchar.pulse_bench(*a)[0][(y, 1)]["delay"])
+    out = {"CLK": worst}
+    out["CI"] = max(dynchar.data_bench(c.name, corner, conv, "CI", s, [POINT],
+                                       str(run / f"{c.name}_{corner}_CI{k}"))[0]["delay"]
+                    for k, s in enumerate(dynchar.arc_states(c, "CI")))
+    return ev, out
+
+
 def dyn_mismatches(text, name, ev, sim):
-    y = next(p for p in liberty.parse(text).group("cell", name).groups_of("pin") if p.name == "Y")
+    out = cells.get(name).outputs[0]
+    y = next(p for p in liberty.parse(text).group("cell", name).groups_of("pin") if p.name == out)
     bad = []
     for pin, v in sim.items():
         t = next(t for t in y.groups_of("timing") if t.attrs["related_pin"] == pin)
         got = t.table(f"cell_{ev}")[POINT[0]][POINT[1]]
         if abs(got - v) > TOL * v:
-            bad.append(f"{name} {pin}->Y cell_{ev}{POINT}: table {got} vs simulated {v:.6g}")
+            bad.append(f"{name} {pin}->{out} cell_{ev}{POINT}: table {got} vs simulated {v:.6g}")
     return bad
 
 
@@ -230,18 +290,18 @@ def dsim(name):
     return _DSIM[name]
 
 
-@pytest.mark.parametrize("name", DYN)
+@pytest.mark.parametrize("name", DYN + SLICES)
 def test_dynamic_table_matches_simulation(extracted, name):
     ev, sim = dsim(name)
     assert not dyn_mismatches(_lib_text(), name, ev, sim)
 
 
-@pytest.mark.parametrize("name", DYN)
+@pytest.mark.parametrize("name", DYN + SLICES)
 def test_dynamic_halved_delay_is_caught(extracted, name):
     ev, sim = dsim(name)
     text = _lib_text()
     c = cells.get(name)
-    damaged = liberty.scale_value(text, name, c.clock, f"cell_{ev}", POINT, 0.5, after="pin (Y)")
+    damaged = liberty.scale_value(text, name, c.clock, f"cell_{ev}", POINT, 0.5, after=f"pin ({c.outputs[0]})")
     assert damaged != text
     assert dyn_mismatches(damaged, name, ev, sim), "a halved clock-arc delay went unnoticed"
 

@@ -56,3 +56,60 @@ def test_static_model_and_delays(built, tmp_path, name):
     before = _eval(c.function, {**side, a: 0})
     after = _eval(c.function, {**side, a: 1})
     assert early == str(before) and late == str(after), f"specify delay {d} ns not applied (early {early}, late {late})"
+
+
+DYN_SLICES = [n for n in built_cells() if cells.view_style(cells.get(n)) == "slice_dyn"]
+
+
+@pytest.mark.parametrize("name", DYN_SLICES)
+def test_dynamic_slice_specify_is_its_liberty(built, name):
+    """The slice's specify paths are its Liberty arcs (CLK, CLKB and every data pin -> CO), with
+    their values (cell_rise/cell_fall at the smallest slew and the ~10 fF load)."""
+    import re
+    from ubmanch import liberty
+    c = cells.get(name)
+    lib = verilog.VIEWS / "ubmanch_typ.lib"
+    out = c.outputs[0]
+    co = next(p for p in liberty.parse(lib.read_text()).group("cell", name).groups_of("pin") if p.name == out)
+    arcs = {t.attrs["related_pin"] for t in co.groups_of("timing")}
+    assert arcs == set(c.inputs) | {c.clock}
+    delays = verilog.arc_delays(lib)
+    text = (verilog.VIEWS / "ubmanch.v").read_text()
+    mod = text[text.index(f"module {name} "):]
+    mod = mod[:mod.index("endmodule")]
+    paths = {a: (float(r), float(f)) for a, r, f in re.findall(rf"\((\w+) \*> {out}\) = \(([\d.]+), ([\d.]+)\);", mod)}
+    assert set(paths) == arcs, mod
+    for pin, (r, f) in paths.items():
+        lr, lf = delays[(name, pin, out)]
+        want = (lr if lr is not None else lf, lf if lf is not None else lr)
+        assert (r, f) == tuple(round(x, 4) for x in want), (pin, (r, f), want)
+
+
+@pytest.mark.parametrize("name", DYN_SLICES)
+def test_dynamic_slice_model(built, tmp_path, name):
+    """Icarus: CO is 0 in precharge and the carry at the end of evaluate for every input vector;
+    a carry in arriving late in evaluate reaches CO after the specify CI -> CO delay."""
+    from ubmanch import dynchar
+    c = cells.get(name)
+    ins = dynchar.data_pins(c)
+    f = cells.logic_function(c)
+    d = verilog.arc_delays(verilog.VIEWS / "ubmanch_typ.lib")[(name, "CI", "CO")][0]
+    L = ["`timescale 1ns/1ps", "module tb;", f"  reg CLK, {', '.join(ins)};", "  wire CLKB = ~CLK;", "  wire CO;",
+         f"  {name} dut (" + ", ".join(f".{p}({p})" for p in ins + ["CLK", "CLKB", "CO"]) + ");", "  initial begin"]
+    for vec in itertools.product((0, 1), repeat=len(ins)):
+        L += ["    CLK = 0;"] + [f"    {p} = {v};" for p, v in zip(ins, vec)]
+        L += ["    #5;", '    $display("P %b", CO);', "    CLK = 1; #5;",
+              f'    $display("V {"".join(map(str, vec))} %b", CO);']
+    prop = next(s for q, _, (s,) in dynchar.slice_data_arcs(c) if q == "CI")
+    L += ["    CLK = 0; CI = 0;"] + [f"    {p} = {v};" for p, v in prop.items()]
+    L += ["    #5; CLK = 1; #5; CI = 1;", f"    #{d * 0.5:.4f};", '    $display("EARLY %b", CO);',
+          f"    #{d * 0.5 + 0.02:.4f};", '    $display("LATE %b", CO);', "    $finish;", "  end", "endmodule"]
+    out = _run(tmp_path, "\n".join(L))
+    assert [l for l in out.splitlines() if l.startswith("P ")] == ["P 0"] * 2 ** len(ins), "CO not 0 in precharge"
+    got = dict(l.split()[1:] for l in out.splitlines() if l.startswith("V "))
+    for vec in itertools.product((0, 1), repeat=len(ins)):
+        key = "".join(map(str, vec))
+        assert got[key] == str(_eval(f, zip(ins, vec))), f"{name} {dict(zip(ins, vec))}"
+    early = [l.split()[1] for l in out.splitlines() if l.startswith("EARLY")][0]
+    late = [l.split()[1] for l in out.splitlines() if l.startswith("LATE")][0]
+    assert (early, late) == ("0", "1"), f"specify CI -> CO {d} ns not applied (early {early}, late {late})"

@@ -728,7 +728,8 @@ def _pin_access_md(agg, summary):
 
 DYN_PATHS = {"static": "static chain, worst path through u_st15/Y (all 16 mirror stages)",
              "dyn": "NORA chain, worst path through u_dy7/Y (bit 8 of the discrete N/P stages)",
-             "wide": "wide gate, worst path through u_wp8/Y (dp_nor8 group propagate)"}
+             "wide": "wide gate, worst path through u_wp8/Y (dp_nor8 group propagate)",
+             "slices": "NORA slices, worst path through u_ds1/CO (bit 16: the discrete stages, then two ubm_carry4_dyn)"}
 
 
 def _timing_md(tim, clk, summary, dyn=None):

@@ -194,7 +194,7 @@ def validate(cell: Cell, grid_um: float = 0.005):
 
 # Views that cannot yet serve every built style, and why (printed, never silent).
 VIEW_PENDING = {
-    "liberty": ({"bi_n", "bi_p", "slice_dyn"}, "dynamic slice (issue #4) and BiCMOS (issue #7) characterisation not yet"),
+    "liberty": ({"bi_n", "bi_p"}, "BiCMOS (issue #7) characterisation not yet"),
 }
 
 

@@ -42,6 +42,26 @@ Liberty model (timed by OpenSTA as a block):
 Pin capacitances: the charge the pin's source delivers over the edge / VDD, at the
 first table point.
 
+The NORA slice ubm_carry4_dyn (stages N, P, N, P; CO is the last P stage's output): CLK and
+CLKB are both clock pins; convention CLKB = !CLK (ubm_pckbuf_x1), so every slice bench drives
+both, complementary, with the same slew. Arcs as the cell behaves:
+- CLK -> CO positive_unate, evaluate only (CLK rise -> CO rise): the carry launched by an N stage
+  (stage 0 from G0 or P0&CI, stage 2 from G2) and propagated to CO; CLKB -> CO negative_unate:
+  evaluate (CLKB fall -> CO rise) launched by a P stage (G1, G3), and the predischarge (CLKB
+  rise -> CO fall, the last stage's own device). The launch states are slice_clock_states(): per
+  stage its least own-pin sets, the bits above propagating, those below inactive (5 states); the
+  worst at the probe points is used, as for a single cell;
+- data -> CO: evaluate only, CO rise; N-stage pins (CI, G0, P0, G2, P2) rise (positive_unate),
+  P-stage pins (G1, P1, G3, P3, active low) fall (negative_unate); one side state per pin, the
+  first sensitising one of CO's function (as the static slice, characterize.ours());
+- setup of each data pin to the evaluate edge of its stage's clock (N: setup_rising CLK, P:
+  setup_falling CLKB), the droop measured on that stage's output (the internal carries brought
+  out as ports by carrylen.loaded_slice), worst of every sensitising state of the stage's own
+  network (slice_setup_states());
+- leakage: slice_leak_states() (every pin inactive, every pin active, the 5 launch states), each
+  in precharge and in evaluate; in evaluate every stage output whose network is off is held;
+- the clock pins share the energy of a CLK/CLKB edge pair with no stage switching, half each.
+
 pckbuf: CK -> CLK positive_unate, CK -> CLKB negative_unate, 7x7 NLDM. Both outputs
 carry the same load index in the bench (they switch together), and the internal
 energy of each CK edge is split equally between the two outputs' rise/fall power.
@@ -171,6 +191,158 @@ def data_arcs(c):
 def clock_states(c):
     return [dict(zip(c.inputs, b)) for b in itertools.product((0, 1), repeat=len(c.inputs))
             if conducting(c, dict(zip(c.inputs, b)))]
+
+
+# ---------------------------------------------------------------- the NORA slice (ubm_carry4_dyn)
+# Stages N, P, N, P (the table's `stages`); stage k: A1 = P<k>, A2 = its carry in (CI at k = 0),
+# B1 = G<k>. Convention: CLKB = !CLK, as ubm_pckbuf_x1 gives them: every slice bench drives both,
+# complementary, with the same slew, so the two clock edges cross 50 % together.
+
+def is_slice(c):
+    return table.view_style(c) == "slice_dyn"
+
+
+def clock_pins(c):
+    """[(pin, Pol)]: the clock pins a bench drives and the phase polarity each one sets."""
+    return [("CLK", Pol(True)), ("CLKB", Pol(False))] if is_slice(c) else [(c.clock, pol(c))]
+
+
+def data_pins(c):
+    return [q for q in c.inputs if q not in dict(clock_pins(c))]
+
+
+def _stage(c, k):
+    return table.get(c.stages[k])
+
+
+def stage_of(c, pin):
+    """Index of the slice stage a data pin feeds (CI: stage 0)."""
+    return 0 if pin == "CI" else int(pin[1:])
+
+
+def pin_pol(c, pin):
+    """Polarity of the stage the data pin feeds: its legal evaluate edge is pin_pol(...).act."""
+    return pol(_stage(c, stage_of(c, pin))) if is_slice(c) else pol(c)
+
+
+def out_pol(c):
+    return pol(_stage(c, -1)) if is_slice(c) else pol(c)
+
+
+def stage_node(c, pin):
+    """The net a late (illegal) edge of `pin` droops: its stage's output (K1..K3, the internal
+    carries brought out as ports by carrylen.loaded_slice; CO for the last stage)."""
+    if not is_slice(c):
+        return "Y"
+    k = stage_of(c, pin)
+    return c.outputs[0] if k == len(c.stages) - 1 else f"K{k + 1}"
+
+
+def _stage_out(c, k, s, cin):
+    return ch.logic(_stage(c, k).function, {"A1": s[f"P{k}"], "A2": cin, "B1": s[f"G{k}"]})
+
+
+def slice_eval(c, s):
+    """[(stage output after evaluate, switched, switched on its own)] of data state s. A stage
+    switches on its own when it would with its carry in still at the precharge level of the
+    stage below (stage 0: CI is a pin, always its own)."""
+    out, cin = [], s["CI"]
+    for k in range(len(c.stages)):
+        y = _stage_out(c, k, s, cin)
+        sw = y != pol(_stage(c, k)).ypre
+        own = sw and (k == 0 or _stage_out(c, k, s, pol(_stage(c, k - 1)).ypre) != pol(_stage(c, k)).ypre)
+        out.append((y, sw, own))
+        cin = y
+    return out
+
+
+def slice_launch(c, s):
+    """The stage whose clock edge launches CO's evaluate edge in state s: the last stage that
+    switches on its own below an unbroken run of switching stages up to CO (None: CO stays)."""
+    launch = None
+    for k, (_, sw, own) in enumerate(slice_eval(c, s)):
+        launch = (k if own else launch) if sw else None
+    return launch
+
+
+def _inactive(c):
+    return {q: 1 - pin_pol(c, q).act for q in data_pins(c)}
+
+
+def slice_clock_states(c):
+    """{clock pin: [data states]}: for each stage and each least set of its own pins (stage 0:
+    with CI) that makes it switch on its own, that stage launches and the carry propagates to CO
+    (P active, G inactive above it), every pin below it inactive: the longest evaluate path from
+    each clock. An N stage's launch times CLK -> CO, a P stage's CLKB -> CO."""
+    out = {q: [] for q, _ in clock_pins(c)}
+    ck = {True: "CLK", False: "CLKB"}
+    for j in range(len(c.stages)):
+        own = [f"P{j}", f"G{j}"] + (["CI"] if j == 0 else [])
+        sets = []
+        for n in range(1, len(own) + 1):
+            for sub in itertools.combinations(own, n):
+                s = _inactive(c)
+                for k in range(j + 1, len(c.stages)):
+                    s[f"P{k}"] = pin_pol(c, f"P{k}").act
+                s.update({q: pin_pol(c, q).act for q in sub})
+                if slice_launch(c, s) == j and not any(set(x) <= set(sub) for x in sets):
+                    sets.append(sub)
+                    out[ck[pol(_stage(c, j)).n]].append(s)
+    for q, sts in out.items():
+        for s in sts:
+            if ch.logic(table.logic_function(c), s) != 1 - out_pol(c).ypre:
+                raise DynError(f"cell {c.name}: clock state {ch.when(s)} does not evaluate CO")
+        if not sts:
+            raise DynError(f"cell {c.name}: no state launches CO from {q}")
+    return out
+
+
+def slice_data_arcs(c):
+    """[(pin, sense, [state])]: each data pin's legal evaluate edge (N stage: rise, P stage: fall)
+    to CO's evaluate edge, in its first sensitising state of CO's function (one state per pin, as
+    the static slice, characterize.ours(): the lower bits only set the carry into the pin's bit)."""
+    f = table.logic_function(c)
+    out = []
+    for pin, sense, states in ch.arcs(data_pins(c), f, 1):
+        want = "positive_unate" if pin_pol(c, pin).act == 1 - out_pol(c).ypre else "negative_unate"
+        if sense != want:
+            raise DynError(f"cell {c.name}: {pin} -> CO is {sense}; its stage's legal edge needs {want}")
+        out.append((pin, sense, states))
+    return out
+
+
+def slice_setup_states(c, pin):
+    """Side states of the setup of `pin`: every sensitising state of its stage's own network
+    (data_arcs of the stage cell), the stage's carry in made by the stage below (it generates when
+    the state wants the carry in off its precharge level; CI itself at stage 0); the rest inactive."""
+    k = stage_of(c, pin)
+    local = {"A1": f"P{k}", "B1": f"G{k}", "A2": "CI" if k == 0 else None}
+    lpin = next(a for a, q in local.items() if q == pin)
+    out = []
+    for ls in dict(data_arcs(_stage(c, k)))[lpin]:
+        s = _inactive(c)
+        for a, v in ls.items():
+            if local[a]:
+                s[local[a]] = v
+            elif v != pol(_stage(c, k - 1)).ypre:
+                s[f"G{k - 1}"] = pin_pol(c, f"G{k - 1}").act
+        del s[pin]
+        out.append(s)
+    return out
+
+
+def slice_leak_states(c):
+    """Data states of the slice's leakage (each in precharge and in evaluate): every pin
+    inactive, every pin active, and the clock-arc states (a launch from each stage)."""
+    act = {q: pin_pol(c, q).act for q in data_pins(c)}
+    return [_inactive(c), act] + [s for sts in slice_clock_states(c).values() for s in sts]
+
+
+def loaded_netlist(c, folder):
+    """(netlist, X line tail) of the slice with its internal carries as ports K1..K3."""
+    from .carrylen import loaded_slice
+    path, nodes = loaded_slice(c.name, Path(folder))
+    return path, " ".join(f"K{i + 1}" for i, _, _ in nodes) + f" {c.name}_k"
 
 
 def netlist(name):
@@ -305,8 +477,9 @@ def _pulse_points(conv, pts, outs_rise, pin):
     return res
 
 
-def pulse_bench(name, corner, conv, pin, start, outs, static, pts, folder, label):
-    """Related `pin` starts at logic `start`, toggles at t0 and back at t0+th.
+def pulse_bench(name, corner, conv, pin, start, outs, static, pts, folder, label, comp=None):
+    """Related `pin` starts at logic `start`, toggles at t0 and back at t0+th (and `comp`, if
+    given, the other clock of a slice, with it, complementary).
     outs: {out: (edge in half 1, edge in half 2)} (None: no edge), each loaded by {cl}.
     Returns per point: delays/slews per out and half, energy per half, pin cap per half."""
     c = ch.CORNERS[corner]
@@ -314,6 +487,8 @@ def pulse_bench(name, corner, conv, pin, start, outs, static, pts, folder, label
     cell = table.get(name)
     a, b = _v(start, vdd), _v(1 - start, vdd)
     body = [f"V{pin} {pin} 0 PWL(0 {a} {{t0}} {a} {{t0+ramp}} {b} {{t0+th}} {b} {{t0+th+ramp}} {a})"]
+    if comp:
+        body.append(f"V{comp} {comp} 0 PWL(0 {b} {{t0}} {b} {{t0+ramp}} {a} {{t0+th}} {a} {{t0+th+ramp}} {b})")
     body += [f"V{p} {p} 0 {_v(v, vdd)}" for p, v in static.items()]
     body.append(f"X1 {' '.join(cell.pins)} {name}")
     body += [f"CL{o} {o} 0 {{cl}}" for o in outs]
@@ -368,23 +543,28 @@ def pulse_bench(name, corner, conv, pin, start, outs, static, pts, folder, label
     return res
 
 
+def _clock_src(c, vdd, pwl):
+    """V lines of every clock pin of c; `pwl` is written in phase levels PRE and EV."""
+    return [f"V{q} {q} 0 PWL({pwl.replace('PRE', _v(p.pre, vdd)).replace('EV', _v(p.ev, vdd))})"
+            for q, p in clock_pins(c)]
+
+
 def data_bench(name, corner, conv, pin, static, pts, folder):
     """Clock already in evaluate, Y precharged; `pin` makes its legal edge at t0 (slew index i),
     Y evaluates; then the clock precharges and the pin goes back (in precharge)."""
     cell = table.get(name)
-    p = pol(cell)
+    p, po = pin_pol(cell, pin), out_pol(cell)        # the pin's stage, the output's (one cell: the same)
     c = ch.CORNERS[corner]
     vdd = c.vdd
-    ck = cell.clock
+    y = cell.outputs[0]
     cr = _ramp_full(DATA_CLK_SLEW, conv)
-    pre, ev = _v(p.pre, vdd), _v(p.ev, vdd)
     ia, aa = _v(1 - p.act, vdd), _v(p.act, vdd)
-    body = [f"V{ck} {ck} 0 PWL(0 {pre} 0.1n {pre} {{0.1n+{cr:.6e}}} {ev} {{t0+th}} {ev} {{t0+th+{cr:.6e}}} {pre})",
-            f"V{pin} {pin} 0 PWL(0 {ia} {{t0}} {ia} {{t0+ramp}} {aa} {{t0+th+tp}} {aa} {{t0+th+tp+ramp}} {ia})"]
+    body = _clock_src(cell, vdd, f"0 PRE 0.1n PRE {{0.1n+{cr:.6e}}} EV {{t0+th}} EV {{t0+th+{cr:.6e}}} PRE")
+    body += [f"V{pin} {pin} 0 PWL(0 {ia} {{t0}} {ia} {{t0+ramp}} {aa} {{t0+th+tp}} {aa} {{t0+th+tp+ramp}} {ia})"]
     body += [f"V{q} {q} 0 {_v(v, vdd)}" for q, v in static.items()]
-    body += [f"X1 {' '.join(cell.pins)} {name}", "CLY Y 0 {cl}"]
+    body += [f"X1 {' '.join(cell.pins)} {name}", f"CL{y} {y} 0 {{cl}}"]
     vm, lo, hi = conv["delay_in"] * vdd, conv["slew_lo"] * vdd, conv["slew_hi"] * vdd
-    ein, eout = p.edge(p.act), p.edge(1 - p.ypre)
+    ein, eout = p.edge(p.act), po.edge(1 - po.ypre)
     f1, f2 = (hi, lo) if eout == "fall" else (lo, hi)
     points, meta = [], []
     for i, j in pts:
@@ -394,28 +574,28 @@ def data_bench(name, corner, conv, pin, static, pts, folder):
         tp = 0.3e-9 + SETTLE_NS_PER_PF * load * 1e-9
         stop = t0 + th + tp + ramp + 0.3e-9
         meta.append(dict(i=i, j=j, t0=t0, th=th, tp=tp, ramp=ramp, load=load))
-        post = [f"meas tran d trig v({pin}) val={vm:.6g} {ein}=1 targ v(Y) val={vm:.6g} {eout}=1",
-                f"meas tran s trig v(Y) val={f1:.6g} {eout}=1 targ v(Y) val={f2:.6g} {eout}=1",
+        post = [f"meas tran d trig v({pin}) val={vm:.6g} {ein}=1 targ v({y}) val={vm:.6g} {eout}=1",
+                f"meas tran s trig v({y}) val={f1:.6g} {eout}=1 targ v({y}) val={f2:.6g} {eout}=1",
                 f"meas tran q integ i(vvdd) from={t0:.6e} to={t0 + th:.6e}",
                 f"meas tran c1 integ i(v{pin}) from={t0:.6e} to={t0 + th:.6e}",
                 f"meas tran c2 integ i(v{pin}) from={t0 + th + tp:.6e} to={stop:.6e}",
                 f"meas tran i0 find i(vvdd) at={t0 - 1e-12:.6e}",
-                f"meas tran y0 find v(Y) at={t0 - 1e-12:.6e}",
-                f"meas tran y1 find v(Y) at={t0 + th - 2e-12:.6e}"]
+                f"meas tran y0 find v({y}) at={t0 - 1e-12:.6e}",
+                f"meas tran y1 find v({y}) at={t0 + th - 2e-12:.6e}"]
         points.append(dict(alter=dict(ramp=ramp, cl=load * 1e-12, t0=t0, th=th, tp=tp),
                            an=f"tran {ch._step(slew, load, conv, 1.0):.4e} {stop:.6e}", post=post))
-    text = deck(f"{name} {pin}->Y data {corner}", corner, [netlist(name)], body,
+    text = deck(f"{name} {pin}->{y} data {corner}", corner, [netlist(name)], body,
                 dict(ramp=1e-9, cl=1e-12, t0=1e-9, th=2e-9, tp=1e-9), points)
-    where = [f"cell {name}, arc {pin}->Y ({ein}) when {ch.when(static) or '-'}, corner {corner}, "
+    where = [f"cell {name}, arc {pin}->{y} ({ein}) when {ch.when(static) or '-'}, corner {corner}, "
              f"point slew={conv['index_1'][m['i']]} ns load={conv['index_2'][m['j']]} pF" for m in meta]
     vals = run_deck((text, folder, where))
     res = []
     for m, v, w in zip(meta, vals, where):
         need(v, ["d", "s", "q", "c1", "c2", "i0", "y0", "y1"], w, Path(folder) / "ngspice.log")
-        rail = vdd * (1 - p.ypre)
+        rail = vdd * (1 - po.ypre)
         # before the edge Y must hold its precharge level (clock feedthrough may lift an N output
         # above VDD, or push a P output below 0: that is not a lost precharge)
-        lost = (vdd - v["y0"]) if p.n else v["y0"]
+        lost = (vdd - v["y0"]) if po.n else v["y0"]
         if abs(v["y1"] - rail) > ch.SETTLED * vdd or lost > ch.SETTLED * vdd:
             raise DynError(f"{w}: Y not precharged before the edge or not settled after it "
                            f"(V={v['y0']:.4g} -> {v['y1']:.4g})")
@@ -427,24 +607,27 @@ def data_bench(name, corner, conv, pin, static, pts, folder):
     return res
 
 
-def setup_bench(name, corner, conv, extra, pin, static, crit, folder, procs_note=""):
+def setup_bench(name, corner, conv, extra, pin, static, crit, folder, procs_note="", loaded=None):
     """Least data-to-clock time (s) per (data slew, clock slew) of the kit 4x4 constraint index.
     Y precharged with `pin` active (network conducting); the pin makes its illegal-in-evaluate
     edge (N: fall) so its 50 % point is tau before the clock's 50 % evaluate edge. Pass: Y moves
-    from its precharge level by no more than `crit` volts. Bisection, all 16 points per run."""
+    from its precharge level by no more than `crit` volts. Bisection, all 16 points per run.
+    A slice (`loaded`: (netlist, X line tail) of loaded_netlist()): Y is the output of the pin's
+    stage, the clock the one of that stage (both clocks move, complementary)."""
     cell = table.get(name)
-    p = pol(cell)
+    p = pin_pol(cell, pin)
     c = ch.CORNERS[corner]
     vdd = c.vdd
-    ck = cell.clock
+    ck = next(q for q, cp in clock_pins(cell) if cp == p)
+    y, node = cell.outputs[0], stage_node(cell, pin)
+    net, inst = loaded or (netlist(name), name)
     ci = extra["cindex"]
     grid = [(a, b) for a in range(len(ci)) for b in range(len(ci))]
-    pre, ev = _v(p.pre, vdd), _v(p.ev, vdd)
     ia, aa = _v(1 - p.act, vdd), _v(p.act, vdd)
-    body = [f"V{ck} {ck} 0 PWL(0 {pre} {{tc-cr/2}} {pre} {{tc+cr/2}} {ev})",
-            f"V{pin} {pin} 0 PWL(0 {aa} {{tc-tau-dr/2}} {aa} {{tc-tau+dr/2}} {ia})"]
+    body = _clock_src(cell, vdd, "0 PRE {tc-cr/2} PRE {tc+cr/2} EV")
+    body += [f"V{pin} {pin} 0 PWL(0 {aa} {{tc-tau-dr/2}} {aa} {{tc-tau+dr/2}} {ia})"]
     body += [f"V{q} {q} 0 {_v(v, vdd)}" for q, v in static.items()]
-    body += [f"X1 {' '.join(cell.pins)} {name}", f"CLY Y 0 {conv['index_2'][0] * 1e-12:.6e}"]
+    body += [f"X1 {' '.join(cell.pins)} {inst}", f"CL{y} {y} 0 {conv['index_2'][0] * 1e-12:.6e}"]
     meas = "min" if p.n else "max"
 
     def run(taus, tag):
@@ -455,8 +638,8 @@ def setup_bench(name, corner, conv, extra, pin, static, crit, folder, procs_note
             stop = tc + max(cr / 2, -tau + dr / 2) + 0.5e-9
             step = min(max((0.05 * (dr + cr) + 20e-12) * ch.STEP_FRACTION, ch.STEP_MIN), ch.STEP_MAX)
             points.append(dict(alter=dict(tau=tau, dr=dr, cr=cr, tc=tc), an=f"tran {step:.4e} {stop:.6e}",
-                               post=[f"meas tran yx {meas} v(Y) from={tc - cr / 2:.6e} to={stop:.6e}"]))
-        text = deck(f"{name} setup {pin} {corner}", corner, [netlist(name)], body,
+                               post=[f"meas tran yx {meas} v({node}) from={tc - cr / 2:.6e} to={stop:.6e}"]))
+        text = deck(f"{name} setup {pin} {corner}", corner, [net], body,
                     dict(tc=1e-9, tau=0.0, dr=1e-9, cr=1e-9), points)
         where = [f"cell {name}, setup {pin}->{ck} when {ch.when(static) or '-'}, corner {corner}, point data slew="
                  f"{ci[a]} ns clock slew={ci[b]} ns, tau={t*1e9:.4g} ns" for (a, b), t in zip(grid, taus)]
@@ -518,6 +701,37 @@ def leak_bench(name, corner, folder):
     vals = run_deck((text, folder, where))
     out = []
     for s, v, w in zip(states, vals, where):
+        need(v, ["lk"], w)
+        out.append(dict(when=ch.when(s), value=v["lk"] * vdd * 1e12))
+    return out
+
+
+def slice_leak_bench(name, corner, folder, loaded):
+    """Leakage (pW) of a slice in every state of slice_leak_states(), in precharge and in
+    evaluate. In evaluate a stage whose network is off has its output held at its precharge
+    level by HOLD_OHM_ON, as Y of a single cell (on K1..K3 and CO)."""
+    cell = table.get(name)
+    vdd = ch.CORNERS[corner].vdd
+    net, inst = loaded
+    clocks = clock_pins(cell)
+    pins = data_pins(cell) + [q for q, _ in clocks]
+    nodes = [f"K{k + 1}" for k in range(len(cell.stages) - 1)] + [cell.outputs[0]]
+    body = [f"V{q} {q} 0 {{v_{q}}}" for q in pins] + [f"X1 {' '.join(cell.pins)} {inst}"]
+    body += [f"Rhold{k} {n} {'VDD' if pol(_stage(cell, k)).ypre else 'VSS'} {{rh{k}}}" for k, n in enumerate(nodes)]
+    points, states = [], []
+    for s in slice_leak_states(cell):
+        for phase in ("pre", "ev"):
+            st = dict(s, **{q: getattr(p, phase) for q, p in clocks})
+            alter = {f"v_{q}": vdd * st[q] for q in pins}
+            for k, (_, sw, _) in enumerate(slice_eval(cell, s)):
+                alter[f"rh{k}"] = HOLD_OHM_ON if phase == "ev" and not sw else HOLD_OHM_OFF
+            points.append(dict(alter=alter, an="op", post=["let lk = -vvdd#branch", "echo @@V lk $&lk"]))
+            states.append(st)
+    params = {**{f"v_{q}": 0.0 for q in pins}, **{f"rh{k}": HOLD_OHM_OFF for k in range(len(nodes))}}
+    text = deck(f"leakage {name} {corner}", corner, [net], body, params, points)
+    where = [f"cell {name}, leakage, corner {corner}, state {ch.when(s)}" for s in states]
+    out = []
+    for s, v, w in zip(states, run_deck((text, folder, where)), where):
         need(v, ["lk"], w)
         out.append(dict(when=ch.when(s), value=v["lk"] * vdd * 1e12))
     return out
@@ -601,7 +815,102 @@ def _job(args):
         return setup_bench(*a)
     if kind == "leak":
         return leak_bench(*a)
+    if kind == "slice_leak":
+        return slice_leak_bench(*a)
     raise ValueError(kind)
+
+
+def arc_states(c, pin):
+    """The side states an arc of `pin` is probed in (clock pins: the conducting / launching states)."""
+    if pin in dict(clock_pins(c)):
+        return slice_clock_states(c)[pin] if is_slice(c) else clock_states(c)
+    return next(st for q, _, st in slice_data_arcs(c) if q == pin) if is_slice(c) else dict(data_arcs(c))[pin]
+
+
+def halves(c, q):
+    """Halves of a clock pulse of `q` whose output edge q's arc carries: 1 (evaluate) always; 2
+    (precharge) only for the clock of the output's own stage, whose device restores it."""
+    return (1, 2) if dict(clock_pins(c))[q] == out_pol(c) else (1,)
+
+
+def slice_pulse_args(c, corner, conv, q, st, pts, folder):
+    """A pulse of clock `q` of a slice, the other clock complementary, CO loaded."""
+    other = next(x for x, _ in clock_pins(c) if x != q)
+    y, po = c.outputs[0], out_pol(c)
+    return ("pulse", (c.name, corner, conv, q, dict(clock_pins(c))[q].pre, {y: (po.edge(1 - po.ypre), po.edge(po.ypre))},
+                      st, pts, str(folder), f"{c.name} {q}->{y} {corner}", other))
+
+
+def slice_liberty_data(c, corner, d, by, chosen, nm, conv, grid):
+    """Fill `d` (a cell of characterize()'s data) for the slice from the finished runs `by`."""
+    n1, n2 = len(conv["index_1"]), len(conv["index_2"])
+    mat = lambda rows, f: [[f(rows[(i, j)]) for j in range(n2)] for i in range(n1)]  # noqa: E731
+    y, po = c.outputs[0], out_pol(c)
+    ev_e, re_e = po.edge(1 - po.ypre), po.edge(po.ypre)          # CO edge in evaluate / predischarge
+    d["outputs"] = {y: f"CLK&!CLKB&({table.logic_function(c)})"}
+    d["noise_margin"] = {k: nm[corner][k]["margin"] for k in ("N", "P")}
+    d["note"] = (f"NORA slice, stages {', '.join(c.stages)} (N: CLK, P: CLKB); convention CLKB = !CLK as "
+                 f"ubm_pckbuf_x1 drives them (benches: complementary clocks of equal slew). {y} is a P-stage "
+                 f"output: predischarged low while CLKB=1, it can only rise in evaluate. Clock arcs: the "
+                 f"evaluate edge from the clock of the stage that launches the carry (CLK: an N stage, CLKB: "
+                 f"a P stage), the predischarge edge from CLKB. Data arcs: evaluate only, N-stage pins rise, "
+                 f"P-stage pins fall. Noise margins N {num3(d['noise_margin']['N'])} V, P "
+                 f"{num3(d['noise_margin']['P'])} V (ubmanch/dynchar.py)")
+    ck_only = {x["i"]: x for x in by[(c.name, corner, "ckonly", None)][0]}
+    for q, qp in clock_pins(c):
+        tabs, notes = {}, []
+        for h in halves(c, q):
+            s = chosen(c, corner, q, h)
+            rows = {(x["i"], x["j"]): x for r in by[(c.name, corner, "ck", (q, ch.when(s)))] for x in r}
+            e = ev_e if h == 1 else re_e
+            tabs[f"cell_{e}"] = mat(rows, lambda x: x[(y, h)]["delay"])
+            tabs[f"{e}_transition"] = mat(rows, lambda x: x[(y, h)]["slew"])
+            tabs[f"{e}_power"] = [[rows[(i, j)][("E", h)] - ck_only[i][("E", h)] for j in range(n2)]
+                                  for i in range(n1)]
+            edge = qp.edge(qp.ev if h == 1 else qp.pre)
+            notes.append(f"{'evaluate' if h == 1 else 'predischarge'}: {q} {edge} -> {y} {e}, worst of "
+                         f"{', '.join(ch.when(x) for x in arc_states(c, q)) if h == 1 else 'the ' + q + ' states'}"
+                         f"; used: {ch.when(s)}")
+            if h == 1:
+                first = rows[grid[0]]
+        sense = "positive_unate" if qp.edge(qp.ev) == ev_e else "negative_unate"
+        d["arcs"].append(dict(pin=q, out=y, sense=sense, note="; ".join(notes), **tabs))
+        h_rise = 1 if qp.ev else 2                                # half in which q rises
+        e_ev, e_pre = [ck_only[i][("E", 1)] / 2 for i in range(n1)], [ck_only[i][("E", 2)] / 2 for i in range(n1)]
+        d["pins"][q] = dict(cap_rise=first[("C", h_rise)], cap_fall=first[("C", 3 - h_rise)], clock=True,
+                            power=dict(rise=e_ev if qp.ev else e_pre, fall=e_pre if qp.ev else e_ev),
+                            power_note="half the energy of a CLK/CLKB edge pair with every data pin inactive "
+                                       "(no stage switches); the other half is on the other clock pin")
+    for pin, sense, (s,) in slice_data_arcs(c):
+        pp = pin_pol(c, pin)
+        rows = {(x["i"], x["j"]): x for r in by[(c.name, corner, "data", pin)] for x in r}
+        d["arcs"].append({"pin": pin, "out": y, "sense": sense,
+                          "note": f"evaluate only: {pin} {pp.edge(pp.act)} -> {y} {ev_e} (stage {stage_of(c, pin)}); "
+                                  f"side state {ch.when(s)} (the first sensitising one)",
+                          f"cell_{ev_e}": mat(rows, lambda x: x["delay"]),
+                          f"{ev_e}_transition": mat(rows, lambda x: x["slew"]),
+                          f"{ev_e}_power": mat(rows, lambda x: x["energy"])})
+        f0 = rows[grid[0]]
+        d["pins"][pin] = dict(cap_rise=f0["cap_act"] if pp.n else f0["cap_back"],
+                              cap_fall=f0["cap_back"] if pp.n else f0["cap_act"])
+        ck = next(q for q, cp in clock_pins(c) if cp == pp)
+        setups = by[(c.name, corner, "setup", pin)]
+        nc = len(d["cindex"])
+        states = slice_setup_states(c, pin)
+        margin = d["noise_margin"]["N" if pp.n else "P"]
+        d["constraints"].append(dict(
+            pin=pin, related=ck, type="setup_rising" if pp.n else "setup_falling",
+            table="fall_constraint" if pp.n else "rise_constraint",
+            values=[[max(t[a][b] for t in setups) for b in range(nc)] for a in range(nc)],
+            note=f"{pin} must not {'fall' if pp.n else 'rise'} in evaluate: least time from its "
+                 f"{'falling' if pp.n else 'rising'} 50 % point to the {ck} {'rising' if pp.n else 'falling'} "
+                 f"50 % point for a droop of its stage's output ({stage_node(c, pin)}, stage {stage_of(c, pin)}) "
+                 f"<= {SETUP_MARGIN_PART:g} x noise margin ({num3(SETUP_MARGIN_PART * margin)} V), load "
+                 f"{conv['index_2'][0]} pF on {y}, worst of side states {', '.join(ch.when(x) for x in states)}"))
+
+
+def num3(x):
+    return f"{x:.3g}"
 
 
 def characterize(names, corners=ch.DEFAULT_CORNERS, conv=None, procs=None, out_dir=OUT, quiet=False):
@@ -615,8 +924,10 @@ def characterize(names, corners=ch.DEFAULT_CORNERS, conv=None, procs=None, out_d
     grid = [(i, j) for i in range(n1) for j in range(n2)]
     probe = sorted({(0, 0), (n1 // 2, n2 // 2), (n1 - 1, n2 - 1)})
     cl = [table.get(n) for n in names]
-    ensure_extracted(list(names) + ([*CELLS_N, *CELLS_P] if any(c.style in DYN_STYLES for c in cl) else []))
-    nm = noise_margins(corners, procs, run_dir / "nm") if any(c.style in DYN_STYLES for c in cl) else {}
+    nora = any(c.style in DYN_STYLES or is_slice(c) for c in cl)
+    ensure_extracted(list(names) + ([*CELLS_N, *CELLS_P] if nora else []))
+    nm = noise_margins(corners, procs, run_dir / "nm") if nora else {}
+    loaded = {c.name: loaded_netlist(c, run_dir) for c in cl if is_slice(c)}
     nsim = 0
 
     def pulse_args(c, corner, st, pts, tag):
@@ -627,6 +938,13 @@ def characterize(names, corners=ch.DEFAULT_CORNERS, conv=None, procs=None, out_d
     # phase 1: probe states (clock arcs with several conducting states, data arcs with several states)
     jobs, keys = [], []
     for c in cl:
+        if is_slice(c):
+            for corner in corners:
+                for q, sts in slice_clock_states(c).items():
+                    for k, s in enumerate(sts if len(sts) > 1 else []):
+                        keys.append((c.name, corner, q, ch.when(s), s))
+                        jobs.append(slice_pulse_args(c, corner, conv, q, s, probe,
+                                                     run_dir / f"{c.name}_{corner}_probe_{q}{k}"))
         if c.style not in DYN_STYLES:
             continue
         for corner in corners:
@@ -647,9 +965,9 @@ def characterize(names, corners=ch.DEFAULT_CORNERS, conv=None, procs=None, out_d
     for key, r in zip(keys, pres):
         name, corner, pin, w, s = key
         c = table.get(name)
-        if pin == c.clock:
+        if pin in dict(clock_pins(c)):
             for h in (1, 2):
-                score = sum(x[("Y", h)]["delay"] for x in r)
+                score = sum(x[(c.outputs[0], h)]["delay"] for x in r)
                 k = (name, corner, pin, h)
                 if k not in best or score > best[k][0]:
                     best[k] = (score, s)
@@ -660,10 +978,7 @@ def characterize(names, corners=ch.DEFAULT_CORNERS, conv=None, procs=None, out_d
                 best[k] = (score, s)
 
     def chosen(c, corner, pin, h):
-        if pin == c.clock:
-            sts = clock_states(c)
-        else:
-            sts = dict(data_arcs(c))[pin]
+        sts = arc_states(c, pin)
         return sts[0] if len(sts) == 1 else best[(c.name, corner, pin, h)][1]
 
     # phase 2: full tables, clock-only energy, leakage, pckbuf; then the setup bisections
@@ -677,6 +992,25 @@ def characterize(names, corners=ch.DEFAULT_CORNERS, conv=None, procs=None, out_d
                                  "CLKB": ("fall", "rise")}, {}, pts, str(run_dir / f"{c.name}_{corner}_{i}"),
                                  f"{c.name} CK {corner}")))
                     tags.append((c.name, corner, "ck", None))
+            elif is_slice(c):
+                for q, _ in clock_pins(c):
+                    sts = {ch.when(s): s for s in (chosen(c, corner, q, h) for h in halves(c, q))}
+                    for w, s in sts.items():
+                        for i in range(n1):
+                            jobs.append(slice_pulse_args(c, corner, conv, q, s, [(i, j) for j in range(n2)],
+                                                         run_dir / f"{c.name}_{corner}_{q}_{len(jobs)}"))
+                            tags.append((c.name, corner, "ck", (q, w)))
+                jobs.append(("pulse", (c.name, corner, conv, "CLK", 0, {}, _inactive(c), [(i, 0) for i in range(n1)],
+                                       str(run_dir / f"{c.name}_{corner}_ckonly"), f"{c.name} clock only", "CLKB")))
+                tags.append((c.name, corner, "ckonly", None))
+                for pin, _, (s,) in slice_data_arcs(c):
+                    for i in range(n1):
+                        jobs.append(("data", (c.name, corner, conv, pin, s, [(i, j) for j in range(n2)],
+                                              str(run_dir / f"{c.name}_{corner}_{pin}_{i}"))))
+                        tags.append((c.name, corner, "data", pin))
+                jobs.append(("slice_leak", (c.name, corner, str(run_dir / f"{c.name}_{corner}_leak"), loaded[c.name])))
+                tags.append((c.name, corner, "leak", None))
+                continue
             else:
                 p = pol(c)
                 sts = {}
@@ -702,6 +1036,13 @@ def characterize(names, corners=ch.DEFAULT_CORNERS, conv=None, procs=None, out_d
             tags.append((c.name, corner, "leak", None))
     # setup: every sensitising state of every pin (the worst per point is kept)
     for c in cl:
+        for corner in corners if is_slice(c) else ():
+            for pin in data_pins(c):
+                crit = SETUP_MARGIN_PART * nm[corner]["N" if pin_pol(c, pin).n else "P"]["margin"]
+                for k, s in enumerate(slice_setup_states(c, pin)):
+                    jobs.append(("setup", (c.name, corner, conv, extra, pin, s, crit,
+                                           str(run_dir / f"{c.name}_{corner}_setup_{pin}{k}"), "", loaded[c.name])))
+                    tags.append((c.name, corner, "setup", pin))
         if c.style not in DYN_STYLES:
             continue
         for corner in corners:
@@ -726,7 +1067,10 @@ def characterize(names, corners=ch.DEFAULT_CORNERS, conv=None, procs=None, out_d
                      pindex=extra["pindex"], clock=c.clock, pins={}, arcs=[], constraints=[])
             d["leakage"] = by[(c.name, corner, "leak", None)][0]
             mat = lambda rows, f: [[f(rows[(i, j)]) for j in range(n2)] for i in range(n1)]  # noqa: E731
-            if c.style == "clock":
+            if is_slice(c):
+                d["kind"] = table.view_style(c)
+                slice_liberty_data(c, corner, d, by, chosen, nm, conv, grid)
+            elif c.style == "clock":
                 rows = {(x["i"], x["j"]): x for r in by[(c.name, corner, "ck", None)] for x in r}
                 d["outputs"] = {"CLK": "CK", "CLKB": "!CK"}
                 for o, sense, (hr, hf) in (("CLK", "positive_unate", (1, 2)), ("CLKB", "negative_unate", (2, 1))):

@@ -310,7 +310,9 @@ def dyn_cell_text(d, area):
     modelling is stated in that module's docstring and in comments written here)."""
     c = d["cell"]
     L = [f"  cell ({c}) {{", f"    area : {num(area)};"] + _leak_pg(d)
-    if d["kind"] != "clock":
+    if d["kind"] == "slice_dyn":
+        L.append(f"    /* {d['note']} */")
+    elif d["kind"] != "clock":
         L.append(f"    /* NORA {'N: precharge while CLK=0, evaluate while CLK=1, inputs may only rise in evaluate'
                  if d['kind'] == 'dyn_n' else 'P: predischarge while CLKB=1, evaluate while CLKB=0, inputs may only fall in evaluate'};"
                  f" noise margin of this output {num(d['noise_margin'])} V (ubmanch/dynchar.py) */")
@@ -332,11 +334,13 @@ def dyn_cell_text(d, area):
             L += _table("        ", k["table"], "constraint_template", ind2, k["values"])
             L.append("      }")
         if caps.get("clock"):
-            L += ["      internal_power () {", "        /* a clock edge with the network off (no output edge) */"]
+            note = caps.get("power_note", "a clock edge with the network off (no output edge)")
+            L += ["      internal_power () {", f"        /* {note} */"]
+            power = caps.get("power") or d["clock_power"]     # a slice: per clock pin
             for e in ("rise", "fall"):
                 L += [f"        {e}_power (passive_template) {{",
                       f'          index_1 ("{_row(d["pindex"])}");',
-                      f'          values ("{_row(d["clock_power"][e])}");', "        }"]
+                      f'          values ("{_row(power[e])}");', "        }"]
             L.append("      }")
         L.append("    }")
     for out, func in d["outputs"].items():

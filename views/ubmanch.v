@@ -239,4 +239,17 @@ module ubm_carry4_dyn (G0, P0, G1, P1, G2, P2, G3, P3, CI, CLKB, CLK, CO);
   ubm_dp_oai21_x1 s1 (.A1(P1), .A2(c1), .B1(G1), .CLKB(CLKB), .Y(c2));
   ubm_dn_aoi21_x1 s2 (.A1(P2), .A2(c2), .B1(G2), .CLK(CLK), .Y(c3));
   ubm_dp_oai21_x1 s3 (.A1(P3), .A2(c3), .B1(G3), .CLKB(CLKB), .Y(CO));
+  specify
+    (G0 *> CO) = (0.2713, 0.2713);
+    (P0 *> CO) = (0.2870, 0.2870);
+    (G1 *> CO) = (0.2003, 0.2003);
+    (P1 *> CO) = (0.2743, 0.2743);
+    (G2 *> CO) = (0.1079, 0.1079);
+    (P2 *> CO) = (0.1241, 0.1241);
+    (G3 *> CO) = (0.0481, 0.0481);
+    (P3 *> CO) = (0.1125, 0.1125);
+    (CI *> CO) = (0.3046, 0.3046);
+    (CLKB *> CO) = (0.2190, 0.0564);
+    (CLK *> CO) = (0.3250, 0.3250);
+  endspecify
 endmodule

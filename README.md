@@ -34,9 +34,10 @@ GatPoly and Metal1 against every kit cell; the template (height, rails, wells, p
 Metal1 with two on-grid access points, no Metal2); LEF pins equal to the drawn pins;
 committed LEF/Verilog/datasheets and the static cells' Liberty equal to a rebuild; OpenSTA
 reading the Liberty; one arc per static cell, and per dynamic cell its evaluate clock arc,
-one data arc and the pckbuf arcs, re-simulated within 10 % (a full dynamic rebuild, with
-its bisected setup constraints, costs ~170 CPU-minutes: 10064 CPU-s measured, so it runs in
-`make views`, not in CI); the dynamic cells' droop inside its budget (half the noise
+one data arc and the pckbuf arcs (the NORA slice `ubm_carry4_dyn`: CLK -> CO evaluate and
+CI -> CO), re-simulated within 10 % (a full dynamic rebuild, with its bisected setup
+constraints, costs ~170 CPU-minutes: 10064 CPU-s measured, plus 6414 CPU-s for the slice
+alone, `python -m ubmanch.liberty --merge ubm_carry4_dyn`, so it runs in `make views`, not in CI); the dynamic cells' droop inside its budget (half the noise
 margin) and a nand8 without one stack precharge device past it; Icarus runs of the Verilog models with live
 specify delays; the extracted netlists against the Verilog models in ngspice at typ and
 slow; the N/P cascade checker; the block flow. Every check has a planted fault that it
