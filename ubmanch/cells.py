@@ -201,7 +201,6 @@ def validate(cell: Cell, grid_um: float = 0.005):
 
 # Views that cannot yet serve every built style, and why (printed, never silent).
 VIEW_PENDING = {
-    "liberty": ({"slice_dyn"}, "dynamic slice characterisation (two clocks) not yet (issue #4)"),
 }
 
 
