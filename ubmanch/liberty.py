@@ -1,7 +1,7 @@
 """The Liberty view: views/ubmanch_<corner>.lib, and a small Liberty reader.
 
     python -m ubmanch.liberty [cell ...]            extraction + characterisation + Liberty
-    python -m ubmanch.liberty --no-sim [cell ...]   Liberty again from build/char/*.json
+    python -m ubmanch.liberty --merge cell ...      characterise those cells into views/
 
 Numbers are printed with SIG significant digits, so a rebuild is byte-equal when
 the simulation is deterministic.  parse() reads any Liberty file (the kit's, ours)
@@ -468,9 +468,7 @@ def main(names=(), corners=None, out_dir=None, into_views=False):
 
 if __name__ == "__main__":
     args = [a for a in sys.argv[1:] if not a.startswith("--")]
-    if "--no-sim" in sys.argv:
-        rewrite(args)
-    elif "--merge" in sys.argv:       # python -m ubmanch.liberty --merge CELL...
+    if "--merge" in sys.argv:       # python -m ubmanch.liberty --merge CELL...
         if not args:
             sys.exit("liberty --merge: name the cells to characterise")
         main(args, into_views=True)
