@@ -138,12 +138,14 @@ def slice_cell(first_style):
     raise table.CellTableError("<slice>", f"no built slice starting with a {first_style} stage")
 
 
-def wide_cell(style, n):
-    """The built dyn_n NAND / dyn_p NOR of n inputs."""
-    op = "&" if style == "dyn_n" else "|"
+def wide_cell(style, n, required=True):
+    """The built N-cell NAND (dyn_n, bi_n) / P-cell NOR (dyn_p, bi_p) of n inputs."""
+    op = "&" if style.endswith("_n") else "|"
     for c in table.cells():
         if c.style == style and len(c.inputs) == n and c.function == f"!({op.join(c.inputs)})":
             return c
+    if not required:
+        return None
     raise table.CellTableError(f"<{style}>", f"no built {n}-input wide gate")
 
 
@@ -263,6 +265,20 @@ class Design:
             self.dyn_nodes.append((node, kind, ("carry", i + 1)))
             self.observe(node, kind == "N", f"cb{i + 1}", ("carry", i + 1))
             prev = node
+
+        # 7. BiCMOS wide gates, where built: the same group terms on the BiCMOS chain's clocks
+        for n, (lo, hi) in WIDE_GROUPS.items():
+            cn, cp = wide_cell("bi_n", n, required=False), wide_cell("bi_p", n, required=False)
+            if cn:
+                self.add(cn.name, f"u_bwn{n}", **{a: f"pq{lo + j}" for j, a in enumerate(cn.inputs)},
+                         CLK="bclk", Y=f"bwn{n}")
+                self.dyn_nodes.append((f"bwn{n}", "N", ("and", lo, hi)))
+                self.observe(f"bwn{n}", True, f"pba{n}", ("and", lo, hi))
+            if cp:
+                self.add(cp.name, f"u_bwp{n}", **{a: f"pqn{lo + j}" for j, a in enumerate(cp.inputs)},
+                         CLKB="bclkb", Y=f"bwp{n}")
+                self.dyn_nodes.append((f"bwp{n}", "P", ("and", lo, hi)))
+                self.observe(f"bwp{n}", False, f"pbb{n}", ("and", lo, hi))
 
     @property
     def inputs(self):

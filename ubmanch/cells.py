@@ -65,8 +65,9 @@ _X8 = ("drawn (kit DRC 0, kit LVS match: python -m ubmanch.build NAME), not buil
 # drawn, clean and simulated after extraction, but not yet built cells (every built cell has
 # every view and a place in the block)
 _DRAWN_WIDE_HBT = ("layout drawn, kit DRC 0 and LVS match (tests/test_bicmos_layout.py), extracted and "
-                   "simulated at typ/slow (tests/test_hbt_extract.py); not built yet: Liberty and a place "
-                   "in the block are still to come (issue #7)")
+                   "simulated at typ/slow (tests/test_hbt_extract.py); not built yet: its Liberty run stopped "
+                   "on an ngspice convergence failure (bn_nand8 F->Y at slew 1.263 ns, load 0.18 pF, typ), "
+                   "so no Liberty and no place in the block yet (issue #7)")
 _DRAWN_SLICE_HBT = ("hand CDL simulated at typ/slow (tests/test_bicmos.py), layout drawn, kit DRC 0 and LVS "
                     "match (tests/test_bicmos_layout.py), extracted chain in reports/carry_length.md; not built "
                     "yet: its two-clock Liberty and a place in the block are still to come (issue #7)")
