@@ -25,7 +25,7 @@ not rebuilt in CI (see below).
 | `make views` | LEF (`views/ubmanch.lef`, SITE `ubm_dh`), Liberty from our ngspice runs on Magic-extracted layouts (`views/ubmanch_typ.lib`, `_slow.lib`), Verilog with specify (`views/ubmanch.v`), datasheets (`datasheets/<cell>.md`, picture in `build/datasheets/`) | `views/`, `datasheets/` |
 | `make check` / `make test` | everything below, ending with pytest's summary line | `build/`, pytest temp dirs |
 | `make block` | 16-bit carry chains (static, NORA, BiCMOS) placed and routed by OpenROAD between kit rows, pin-access report, merged GDS through kit DRC and LVS, OpenSTA at typ and slow | `build/block/`, `reports/pin_access.md`, `reports/block_timing.md` |
-| `make report` | our cells against their kit peers on the same extraction and bench (static cells arc by arc; wide dynamic cells against kit nand4/nor4 and kit compositions); carry delay against length (4-64 bits) for static, CMOS dynamic and the kit chain; the dynamic cells' electrical report (noise margins, droop with and without a stack precharge device, leakage hold / minimum clock, cascades, pckbuf fanout) | `reports/compare_kit.md`, `reports/carry_length.md`, `.png`, `reports/dynamic.md` |
+| `make report` | our cells against their kit peers on the same extraction and bench (static cells arc by arc; wide dynamic cells against kit nand4/nor4 and kit compositions); carry delay against length (4-64 bits) for static, CMOS dynamic, BiCMOS dynamic and the kit chain; the dynamic cells' electrical report (noise margins, droop with and without a stack precharge device, leakage hold / minimum clock, cascades, pckbuf fanout) | `reports/compare_kit.md`, `reports/carry_length.md`, `.png`, `reports/dynamic.md` |
 
 What `make test` checks: kit DRC with zero errors (each cell alone, every ordered pair
 abutted in all R0/MY combinations, our double rows inside a kit R0/MX row stack with kit
@@ -46,7 +46,10 @@ slow; the N/P cascade checker; the block flow. Every check has a planted fault t
 must catch (spacing cut, removed contact, swapped inputs, cut inner node, moved LEF pin,
 halved Liberty delay, N->N and P->P cascades, swapped ports in an extracted netlist, a rail
 gap outside an HBT zone, a cut VDD bypass, Metal2 outside or added inside the npn PCell, an
-uncut followpin over an HBT zone).
+uncut followpin over an HBT zone, an npn emitter cut off or floating in the extraction, a
+BiCMOS base feed tied off, a BiCMOS slice carry cut). BiCMOS cells are also simulated from
+their hand CDL and from their extraction at typ and slow: logic in every phase, swing >= 95 %
+VDD, t90 within the stated figure, VCE and VBE within the kit model's limits.
 
 GDS, extraction output and run folders are build products: never committed.
 
@@ -97,10 +100,12 @@ Pins are Metal1 (8/0 + 8/2, text on 8/25), vertical, 0.21 um wide on a Metal2 x 
 | ubm_carry4_dyn | NORA N,P,N,P 4-bit carry slice | 28 | 101.6 | |
 | ubm_bn_aoi21_x1 / ubm_bp_oai21_x1 | BiCMOS N (CLK) / P (CLKB), two kit npn13G2 each | 52 | 188.7 | a21oi_1 / o21ai_1 (9.07) |
 
-The BiCMOS pair (issue #7) is built: LEF, Verilog model, datasheet, kit DRC/LVS, template and
-the block (16-bit chain). Still pending, named in `cells.VIEW_PENDING`: Liberty (so OpenSTA
-sees them as black boxes) and the extracted-netlist checks in ngspice (`tests/test_equiv.py`;
-Magic's extraction of the HBT is being fixed on another branch). LEF: VDD is the rail pieces
+The BiCMOS pair (issue #7) is built: LEF, Liberty (typ/slow from ngspice on the extraction),
+Verilog model, datasheet, kit DRC/LVS, template, the extracted-netlist checks and the block
+(16-bit chain, timed through its clock arcs). Swing is rail to rail (>= 99.6 % VDD after
+extraction) and every HBT stays below 1.32 V VCE (model limit 1.6 V); the stated time to 90 %
+of the swing is `bicmos.STATED_T90` (bp_oai21 needs a 1.45 ns evaluate phase at slow: it
+completes Y through four PMOS in series). LEF: VDD is the rail pieces
 plus the bypass round each device, as drawn; the middle-rail band over each HBT zone is OBS
 on Metal1; the npn's Metal2 emitter plate and Via1 are OBS. Block flow: after `pdngen` the
 Metal1 followpins are cut in odb over each placed HBT zone and every via stack touching it is
@@ -126,6 +131,11 @@ their way into the block are in sections 5 (the HBT zone) and 8 (followpins cut 
 
 ## Choices
 
+- HBT extraction: Magic as for every cell, with three fixes in `ubmanch/extract_hbt.py` (the
+  kit's Magic tech leaves the npn13G2 emitter window `gec` out of its contacts, so it is
+  repainted as `nec`; the cell is flattened; Magic's device line becomes the kit subcircuit
+  `X c b e VSS npn13G2 Nx=1`). klayout-pex was not used (it writes `Q` lines where the kit
+  model is a subcircuit, and needs its own venv).
 - Extraction reference: Magic (the kit's magicrc, C + R through extresist, `ext2spice
   cthresh 0`): it runs on this machine without a separate venv and extracts a cell in a
   fraction of a second. Magic writes its parasitics in a run-dependent order; we sort them
