@@ -457,8 +457,14 @@ def measure(cell, corner, path, cyc, T, netlist=None):
         for key in ("t90", "tpd"):
             vals = [x[key] for x in lst]
             res[f"{key}_{kind}"] = None if not vals or None in vals else max(vals)
-    res["hbt"] = {}
-    for name, c, b, e in hbts(cell, netlist) if cell.startswith("ubm_b") else []:
+    res.update(hbt_figures(hbts(cell, netlist) if cell.startswith("ubm_b") else [], t, w))
+    return res
+
+
+def hbt_figures(devices, t, w):
+    """{'hbt': {name: VCE/VBE extremes}, and the worst of them} over a run's waveforms."""
+    res = {"hbt": {}}
+    for name, c, b, e in devices:
         v = lambda n: 0.0 * t if n.upper() == "VSS" else w[f"v({n.lower()})"]  # noqa: E731
         vce, vbe = v(c) - v(e), v(b) - v(e)
         res["hbt"][name] = {"vce_max": float(vce.max()), "vce_min": float(vce.min()),
@@ -561,17 +567,8 @@ def measure_slice(cell, corner, path, T):
     voh, vol = min(highs), max(lows)
     res = {"cell": cell, "corner": corner, "vdd": vdd, "VOH": voh, "VOL": vol, "swing": voh - vol,
            "swing_frac": (voh - vol) / vdd, "errors": errors,
-           "tpd_ci_co": None if t50 is None else t50 - t_ci, "t90_ci_co": None if t90 is None else t90 - t_ci,
-           "hbt": {}}
-    for name, c, b, e in hbts(cell):
-        v = lambda n: 0.0 * t if n.upper() == "VSS" else w[f"v({n.lower()})"]  # noqa: E731
-        vce, vbe = v(c) - v(e), v(b) - v(e)
-        res["hbt"][name] = {"vce_max": float(vce.max()), "vce_min": float(vce.min()),
-                            "vbe_max": float(vbe.max()), "vbe_min": float(vbe.min())}
-    if res["hbt"]:
-        res["vce_max"] = max(h["vce_max"] for h in res["hbt"].values())
-        res["vbe_max"] = max(h["vbe_max"] for h in res["hbt"].values())
-        res["vbe_rev"] = max(-h["vbe_min"] for h in res["hbt"].values())
+           "tpd_ci_co": None if t50 is None else t50 - t_ci, "t90_ci_co": None if t90 is None else t90 - t_ci}
+    res.update(hbt_figures(hbts(cell), t, w))
     return res
 
 

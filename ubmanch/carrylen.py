@@ -70,6 +70,7 @@ PCKBUF = "ubm_pckbuf_x1"
 TARGET_PS_PER_BIT = 50.0              # the brief's target for the CMOS dynamic chain
 # simulated window per edge: T0 + n * per-bit guess (x SLOW_FACTOR at slow); doubled on a miss
 WIN_T0, WIN_PER_BIT, SLOW_FACTOR = 0.6e-9, 0.25e-9, 1.8
+WIN_PER_BIT_STYLE = {"bicmos": 0.6e-9}   # BiCMOS stages are ~2x slower: a first window that fits
 
 
 class CarryError(ch.CharError):
@@ -251,8 +252,9 @@ def _chain(style, n, vdd):
     return L
 
 
-def _window(n, corner, scale):
-    return (WIN_T0 + n * WIN_PER_BIT) * (SLOW_FACTOR if corner == "slow" else 1.0) * scale
+def _window(n, corner, scale, style=""):
+    per_bit = WIN_PER_BIT_STYLE.get(style, WIN_PER_BIT)
+    return (WIN_T0 + n * per_bit) * (SLOW_FACTOR if corner == "slow" else 1.0) * scale
 
 
 def bench(style, n, corner, kind, nets, scale=1.0, tstep=TSTEP):
@@ -260,7 +262,7 @@ def bench(style, n, corner, kind, nets, scale=1.0, tstep=TSTEP):
     c = ch.CORNERS[corner]
     v = c.vdd
     r = _ramp_full()
-    w = _window(n, corner, scale)
+    w = _window(n, corner, scale, style)
     t0 = 0.2e-9
     body = _chain(style, n, v)
     inc = [nets[DRIVER]]

@@ -706,13 +706,7 @@ def leak_bench(name, corner, folder):
     if p:
         params["rh"] = HOLD_OHM_OFF
     text = deck(f"leakage {name} {corner}", corner, [netlist(name)], body, params, points)
-    where = [f"cell {name}, leakage, corner {corner}, state {ch.when(s)}" for s in states]
-    vals = run_deck((text, folder, where))
-    out = []
-    for s, v, w in zip(states, vals, where):
-        need(v, ["lk"], w)
-        out.append(dict(when=ch.when(s), value=v["lk"] * vdd * 1e12))
-    return out
+    return _leak_values(text, folder, name, corner, states, vdd)
 
 
 def _leak_bench_settled(cell, corner, folder):
@@ -738,10 +732,14 @@ def _leak_bench_settled(cell, corner, folder):
         states.append(s)
     text = deck(f"leakage {cell.name} {corner}", corner, [netlist(cell.name)], body,
                 dict({f"v_{q}": 0.0 for q in pins}, rh=HOLD_OHM_OFF), points)
-    where = [f"cell {cell.name}, leakage, corner {corner}, state {ch.when(s)}" for s in states]
-    vals = run_deck((text, folder, where))
+    return _leak_values(text, folder, cell.name, corner, states, vdd)
+
+
+def _leak_values(text, folder, name, corner, states, vdd):
+    """Run a leakage deck; [{when, value pW}] per state, each point's 'lk' (A) required."""
+    where = [f"cell {name}, leakage, corner {corner}, state {ch.when(s)}" for s in states]
     out = []
-    for s, v, w in zip(states, vals, where):
+    for s, v, w in zip(states, run_deck((text, folder, where)), where):
         need(v, ["lk"], w)
         out.append(dict(when=ch.when(s), value=v["lk"] * vdd * 1e12))
     return out
@@ -770,12 +768,7 @@ def slice_leak_bench(name, corner, folder, loaded):
             states.append(st)
     params = {**{f"v_{q}": 0.0 for q in pins}, **{f"rh{k}": HOLD_OHM_OFF for k in range(len(nodes))}}
     text = deck(f"leakage {name} {corner}", corner, [net], body, params, points)
-    where = [f"cell {name}, leakage, corner {corner}, state {ch.when(s)}" for s in states]
-    out = []
-    for s, v, w in zip(states, run_deck((text, folder, where)), where):
-        need(v, ["lk"], w)
-        out.append(dict(when=ch.when(s), value=v["lk"] * vdd * 1e12))
-    return out
+    return _leak_values(text, folder, name, corner, states, vdd)
 
 
 # ---------------------------------------------------------------- noise margin
