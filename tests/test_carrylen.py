@@ -13,19 +13,19 @@ from ubmanch import carrylen as cl
 
 TOL = 0.10
 QUANTITIES = ("delay", "delay_clk", "delay_ci", "precharge", "cycle", "energy")
-POINTS = [(s, n, c) for s in cl.STYLES for n in cl.CI_LENGTHS for c in cl.CORNER_NAMES]
+POINTS = cl.ci_points()
 
 
 @pytest.fixture(scope="session")
 def resim(built):
-    """The CI_LENGTHS points of every style and corner, simulated once per run."""
+    """The ci_points() of every style and corner, simulated once per run."""
     lock = ROOT / "build" / ".carrylen.lock"
     lock.parent.mkdir(parents=True, exist_ok=True)
     out = ROOT / "build" / "carrylen_check" / f"results.{os.getppid()}.json"
     with open(lock, "w") as fh:
         fcntl.flock(fh, fcntl.LOCK_EX)        # one xdist worker simulates, the others wait
         if not out.exists():
-            data, _ = cl.simulate(cl.CI_LENGTHS, run_dir=out.parent / "runs")
+            data = cl.simulate_ci(out.parent / "runs")
             out.write_text(json.dumps({"|".join(map(str, k)): v for k, v in data.items()}))
     raw = json.loads(out.read_text())
     return {(s, int(n), c): v for k, v in raw.items() for s, n, c in [k.split("|")]}
@@ -50,7 +50,7 @@ def test_report_matches_simulation(resim, committed, point):
 
 
 def test_report_has_every_point(committed):
-    want = {(s, n, c) for s in cl.STYLES for n in cl.LENGTHS for c in cl.CORNER_NAMES}
+    want = {(s, n, c) for s in cl.STYLES for n in cl.lengths_of(s) for c in cl.CORNER_NAMES}
     missing = sorted(want - set(committed))
     assert not missing, f"{cl.REPORT.name} lacks {missing}: run make report"
     assert cl.PLOT.exists(), f"{cl.PLOT} missing: run make report"
@@ -66,7 +66,7 @@ def test_brief_targets_reported(resim, committed):
         line = next((l for l in text.splitlines() if l.startswith(f"- {corner}, 16 bits:")), None)
         assert line is not None, f"{cl.REPORT.name}: no 50 ps/bit line for {corner}, 16 bits"
         assert verdict in line, f"{cl.REPORT.name}: '{line}' but a fresh run gives {pb:.1f} ps/bit ({verdict})"
-        for s in cl.STYLES:
+        for s in (s for s in cl.STYLES if (s, 16, corner) in resim):
             ratio = resim[("kit", 16, corner)]["delay"] / resim[(s, 16, corner)]["delay"]
             row = f"| {s} | {corner} | "
             hit = [l for l in text.split("Per-bit delay at 16 bits")[1].split("Per-bit delay at 64")[0]

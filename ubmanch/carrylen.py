@@ -55,7 +55,18 @@ OUT = ROOT / "build" / "carrylen"
 REPORT = ROOT / "reports" / "carry_length.md"
 PLOT = ROOT / "reports" / "carry_length.png"
 LENGTHS = (4, 8, 16, 32, 64)
+# the BiCMOS chain stops at 16 bits: one 32- or 64-bit point took more than 45 min of ngspice
+# (eight VBIC npn and their RC per slice); longer chains are given by the fit, marked as such
+LENGTHS_STYLE = {"bicmos": (4, 8, 16)}
+
+
+def lengths_of(style):
+    return LENGTHS_STYLE.get(style, LENGTHS)
 CI_LENGTHS = (4, 16)                  # re-simulated by tests/test_carrylen.py
+# a 16-bit BiCMOS chain is ~10x the ngspice time of the CMOS ones (eight VBIC npn per slice):
+# CI re-simulates its 4-bit points, make report all of them
+CI_LENGTHS_STYLE = {"bicmos": (4,)}
+STEP_STYLES = ("static", "dynamic", "kit")   # the time-step check (4x finer step) runs on these
 CORNER_NAMES = ("typ", "slow")
 STYLES = ("static", "dynamic", "bicmos", "kit")
 CLOCKED = ("dynamic", "bicmos")       # NORA chains: timed from the clock and from carry in
@@ -359,6 +370,22 @@ def _result(kind, vals, v, n):
     return dict(delay_ci=vals["d_ci"])
 
 
+def ci_points():
+    """[(style, bits, corner)] that tests/test_carrylen.py re-simulates."""
+    return [(s, n, c) for s in STYLES for n in CI_LENGTHS_STYLE.get(s, CI_LENGTHS) for c in CORNER_NAMES]
+
+
+def simulate_ci(run_dir):
+    """The ci_points(), each style at its own CI lengths: {(style, n, corner): {...}}."""
+    groups = {}
+    for s in STYLES:
+        groups.setdefault(CI_LENGTHS_STYLE.get(s, CI_LENGTHS), []).append(s)
+    data = {}
+    for lengths, styles in groups.items():
+        data.update(simulate(lengths, styles=tuple(styles), run_dir=run_dir)[0])
+    return data
+
+
 def simulate(lengths=LENGTHS, corners=CORNER_NAMES, styles=STYLES, procs=None, tstep=TSTEP, run_dir=None):
     """{(style, n, corner): {quantity: value (s, J)}}"""
     nets, nodes = prepare()
@@ -367,7 +394,7 @@ def simulate(lengths=LENGTHS, corners=CORNER_NAMES, styles=STYLES, procs=None, t
     jobs = []
     for style in styles:
         kinds = ("clk", "ci") if style in CLOCKED else ("edge",)
-        for n in lengths:
+        for n in (n for n in lengths if n in lengths_of(style)):
             for corner in corners:
                 for kind in kinds:
                     jobs.append((style, n, corner, kind, nets,
@@ -467,7 +494,7 @@ def write_report(data, nodes, stats, step=None):
              + "." if any(v for d in data.values() for q, v in d.items() if q.startswith("window_"))
              else " None was."),
           f"- Time step: tran maximum step {TSTEP*1e12:.0f} ps."
-          + (f" Step check (16 bits, typ, vs {TSTEP/4*1e12:.1f} ps): largest delay difference "
+          + (f" Step check ({', '.join(STEP_STYLES)}; 16 bits, typ, vs {TSTEP/4*1e12:.1f} ps): largest delay difference "
              f"{step*100:.2f} %." if step is not None else ""), ""]
     L += ["## Results", "",
           "| style | bits | corner | delay ps | ps/bit | d_clk ps | d_ci ps | precharge ps | min cycle ps "
@@ -500,7 +527,7 @@ def write_report(data, nodes, stats, step=None):
                      f"{ft['lin_err']*100:.1f} % | {'a+bn+cn^2' if ft['quad'] else 'a+bn'} |")
     L += ["", "## Figures asked for", ""]
     for n in (16, 64):
-        if not all((s, n, c) in data for s in STYLES for c in CORNER_NAMES):
+        if not all(("kit", n, c) in data for c in CORNER_NAMES):
             continue
         L.append(f"Per-bit delay at {n} bits (ratio = kit chain delay / this chain's delay, > 1 is faster "
                  "than the kit):")
@@ -509,7 +536,7 @@ def write_report(data, nodes, stats, step=None):
         L.append("|---|---|---|---|")
         for corner in CORNER_NAMES:
             kd = data[("kit", n, corner)]["delay"]
-            for s in STYLES:
+            for s in (s for s in STYLES if (s, n, corner) in data):
                 d = data[(s, n, corner)]["delay"]
                 L.append(f"| {s} | {corner} | {_ps(d)/n:.2f} | {kd/d:.2f} |")
         L.append("")
@@ -528,15 +555,20 @@ def write_report(data, nodes, stats, step=None):
                  "no stage has an inverter to buffer its 10 fF." if slowest == "dynamic" else "."),
               f"The static slice runs at {k16/s16:.2f}x the kit chain's speed for "
               f"{ar['static']/ar['kit']:.2f}x its area per bit.", ""]
-    if all((s, n, c) in data for s in CLOCKED for n in (16, 64) for c in CORNER_NAMES):
-        L += ["BiCMOS against CMOS dynamic (issue #7), same bench, delay = max(d_clk, d_ci):", "",
+    if all((s, n, c) in data for s in CLOCKED for n in (16,) for c in CORNER_NAMES):
+        L += ["BiCMOS against CMOS dynamic (issue #7), same bench, delay = max(d_clk, d_ci). At 64 bits",
+              "the BiCMOS delay is the fit above (a + b*n), not a simulation (see LENGTHS_STYLE):", "",
               "| bits | corner | bicmos ps | dynamic ps | bicmos / dynamic | energy pJ bicmos / dynamic |",
               "|---|---|---|---|---|---|"]
         for n in (16, 64):
             for corner in CORNER_NAMES:
-                b, d = data[("bicmos", n, corner)], data[("dynamic", n, corner)]
-                L.append(f"| {n} | {corner} | {_ps(b['delay']):.0f} | {_ps(d['delay']):.0f} | "
-                         f"{b['delay']/d['delay']:.2f} | {b['energy']*1e12:.3f} / {d['energy']*1e12:.3f} |")
+                d = data[("dynamic", n, corner)]
+                b = data.get(("bicmos", n, corner))
+                ft = fits[("bicmos", corner)]
+                bd = b["delay"] if b else (ft["a"] + ft["b"] * n + ft["c"] * n * n) * 1e-12
+                be = f"{b['energy']*1e12:.3f}" if b else "-"
+                L.append(f"| {n} | {corner} | {_ps(bd):.0f}{'' if b else ' (fit)'} | {_ps(d['delay']):.0f} | "
+                         f"{bd/d['delay']:.2f} | {be} / {d['energy']*1e12:.3f} |")
         L += ["", "At 1.2 V an npn can lift a node only to VDD - VBE (~0.8 V at these currents), so every",
               "BiCMOS stage finishes its swing through MOS devices and adds the npn's base charging to",
               "the MOS stage's own delay; at 10 fF per carry the npn's current gain does not pay for that.", ""]
@@ -552,8 +584,8 @@ def write_report(data, nodes, stats, step=None):
           f"`python -m ubmanch.carrylen` runs all {stats['jobs']} benches in parallel "
           f"({stats['procs']} processes, {stats['seconds']:.0f} s on this machine).",
           "tests/test_carrylen.py re-simulates the 4- and 16-bit points of every style at typ and",
-          "slow and checks them against the table above within 10 %; the 8-, 32- and 64-bit points run",
-          "only in `make report`.", "",
+          "slow (BiCMOS: the 4-bit points) and checks them against the table above within 10 %; the",
+          "other points run only in `make report`.", "",
           "![delay vs bits](carry_length.png)", ""]
     REPORT.write_text("\n".join(L))
     plot(data)
@@ -599,9 +631,9 @@ def parse_report(path=REPORT):
 
 
 def step_check(procs=None):
-    """Largest relative delay difference at 16 bits, typ: TSTEP vs TSTEP/4."""
-    a, _ = simulate((16,), ("typ",), procs=procs, run_dir=OUT / "step1")
-    b, _ = simulate((16,), ("typ",), procs=procs, tstep=TSTEP / 4, run_dir=OUT / "step4")
+    """Largest relative delay difference at 16 bits, typ: TSTEP vs TSTEP/4 (STEP_STYLES)."""
+    a, _ = simulate((16,), ("typ",), STEP_STYLES, procs=procs, run_dir=OUT / "step1")
+    b, _ = simulate((16,), ("typ",), STEP_STYLES, procs=procs, tstep=TSTEP / 4, run_dir=OUT / "step4")
     worst = 0.0
     for k in a:
         for q in ("delay", "delay_clk", "delay_ci", "precharge"):
@@ -611,11 +643,20 @@ def step_check(procs=None):
 
 
 def main(argv):
-    lengths = tuple(int(x) for x in argv) or LENGTHS
+    lengths = tuple(int(x) for x in argv if x.isdigit()) or LENGTHS
     t0 = time.time()
     procs = ch.cpus()
-    data, nodes = simulate(lengths, procs=procs)
-    secs = time.time() - t0
+    if "--from-results" in argv:     # the report again from the last full run's results.json
+        raw = json.loads((OUT / "results.json").read_text())
+        data = {(k.split("|")[0], int(k.split("|")[1]), k.split("|")[2]): v for k, v in raw.items()}
+        _, nodes = prepare()
+        secs = json.loads((OUT / "run_seconds.json").read_text())["seconds"]
+        lengths = LENGTHS
+    else:
+        data, nodes = simulate(lengths, procs=procs)
+        secs = time.time() - t0
+        OUT.mkdir(parents=True, exist_ok=True)
+        (OUT / "run_seconds.json").write_text(json.dumps({"seconds": secs, "procs": procs}))
     for k in sorted(data):
         d = data[k]
         print(f"[carrylen] {k[0]:8s} {k[1]:3d} {k[2]:5s} delay {_ps(d['delay']):8.1f} ps "
@@ -628,7 +669,7 @@ def main(argv):
         print("[carrylen] partial run: report not written")
         return
     step = step_check(procs)
-    njobs = sum(2 if s in CLOCKED else 1 for s in STYLES) * len(LENGTHS) * len(CORNER_NAMES)
+    njobs = sum((2 if s in CLOCKED else 1) * len(lengths_of(s)) for s in STYLES) * len(CORNER_NAMES)
     write_report(data, nodes, dict(jobs=njobs, procs=procs, seconds=secs), step)
     print(f"[carrylen] {REPORT.relative_to(ROOT)}, {PLOT.relative_to(ROOT)} ({secs:.0f} s)")
 
