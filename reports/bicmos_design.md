@@ -335,8 +335,7 @@ emitter plate), ub in bp ~7 fF.
   needs an evaluate phase of at least 1.45 ns at slow. That is a design limit of this topology
   at 1.2 V, stated and not hidden.
 
-**Still short.** The block flow's followpin cut over HBT zones; a template test that states
-the zone frame for built cells; the two-HBT width (52 sites, 3.4x `ubm_dn_aoi21_x1`) is set by
+**Still short.** (The followpin cut and the template test are done: section 8.) The two-HBT width (52 sites, 3.4x `ubm_dn_aoi21_x1`) is set by
 the two 17-site zones; sharing one zone between the two devices (done for the slice, section 7:
 31 sites for two devices instead of 34) would take the single cells to 49 sites.
 
@@ -423,8 +422,10 @@ and the stack's node get from their precharge rail.
   and `ubm_dn_aoi21_x1`) and in the kit row stack. Kit LVS matches the hand CDL. The frame
   checks pass. All of these run in `tests/test_bicmos_layout.py`.
 
-**Still short.** Same as section 5 for the aoi21 pair: no post-layout figures (HBT
-extraction), no Liberty/LEF/block use.
+**Still short.** Extracted and simulated now (section 5's table method; figures in
+`bicmos.STATED_T90`, tests/test_hbt_extract.py), but not built: the Liberty run
+(`ubmanch/dynchar.py`) stopped on an ngspice convergence failure, bn_nand8 F->Y at slew
+1.263 ns / load 0.18 pF at typ, after 74 min; so no Liberty, LEF or block use yet.
 - The Q1 group's clock devices could go under the stack block's clock columns in the bottom
   half, for about 4 sites in bn_nand8. This was tried on paper only: the pb/Y crossings there
   need jumper columns.
@@ -483,8 +484,10 @@ right. What changes against four single cells side by side (4 x 52 = 208 sites):
 | kit LVS against `cdl/ubm_carry4_bi.cdl` | **match** |
 | frame (VSS rails whole, VDD one Metal1 piece edge to edge, no NWell / VDD tap over a device, no Metal2 of ours) | pass |
 
-**Still short.** Not a built cell: its stages are not (section 5), so no LEF/Liberty/Verilog,
-no block use, no extracted figures (the table above is schematic). The slice is 7 times the
+**Still short.** Not a built cell: no two-clock Liberty for a BiCMOS slice yet (the CMOS
+slice's took 6414 CPU-s), so no LEF/Liberty/Verilog and no block use. Extracted, it is in the
+carry-length study (reports/carry_length.md: 16 bits 7.10 ns typ / 11.38 ns slow, 2.2x the
+CMOS dynamic chain). The slice is 7 times the
 area of `ubm_carry4_dyn` (28 sites) and slower on the schematic bench, so at 1.2 V and these
 loads it has no case over the CMOS slice yet; the HBTs would have to drive heavier loads (a
 long carry wire) to pay. Area left on the table: the stages start on site edges, so each
@@ -538,6 +541,6 @@ to 55 % to keep the flow inside its CI CPU budget (below).
 | min on-grid access points, bn/bp pins | | 2 (3 access points each) |
 | tool CPU (budget 300 s) | 158.7 s | 190.0 s alone, 214.5 s under pytest -n 8 |
 
-Timing: there is no Liberty for bn/bp yet, so OpenSTA treats them as black boxes and the
-BiCMOS chain is not timed (reports/block_timing.md names them). Their Magic extraction
+Timing: bn/bp now have Liberty (section 5), so the BiCMOS chain is timed through its clock
+arcs; it is the block's worst path (reports/block_timing.md). Their Magic extraction
 (section 5) now feeds the extracted-netlist checks (`tests/test_equiv.py`) like every other cell.
