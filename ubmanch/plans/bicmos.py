@@ -112,15 +112,6 @@ def stage_x(kind, col):
     return d.xs[col] / 1000
 
 
-def _grid(cols):
-    """Grid text from [(column name, {row: entry})]."""
-    w = max(max(len(h), *(len(e[r]) for r in e)) for h, e in cols) + 2
-    out = "     " + "".join(f"{h:{w}s}" for h, _ in cols) + "\n"
-    for r in ("n1", "p1", "p0", "n0"):
-        out += f"{r}:  " + "".join(f"{e[r]:{w}s}" for _, e in cols) + "\n"
-    return out
-
-
 def _plan(name, st, sites, wn, wp):
     return Plan(name=name, sites=sites, grid=_grid(st["cols"]), wn=wn, wp=wp, w=st["w"], x=st["x"],
                 hbts=st["hbts"], pads=st["pads"], pins=st["pins"], straps=st["straps"])
@@ -441,6 +432,8 @@ def _stack_block(name, kind, node, drop_svc=False):
 
 
 def _grid(cols):
+    """Grid text from [(column name, {row: entry})] (one definition for the file: the stage
+    cells, the slice and the wide cells all use it)."""
     rows = ("n1", "p1", "p0", "n0")
     out = "  " + "  ".join(f"{h:6s}" for h, _ in cols) + "\n"
     for r in rows:
