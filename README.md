@@ -11,12 +11,11 @@ in three styles: static CMOS, CMOS dynamic (NORA N/P) and BiCMOS dynamic (`npn13
 
 `.ci/run` runs `make test` on a clean clone (CI=true) and ends with pytest's `N passed` line.
 
-Measured on this machine (16 Dec 2026): a clean clone's whole `.ci/run` on 2 cores
-(`taskset -c 6,7`, so `nproc` = 2) took 44 min 46 s wall, 75 CPU-min, 361 tests, while an
-8-process ngspice job shared the machine; that run still re-simulated the 16-bit BiCMOS carry
-chain, which CI no longer does (it re-simulates the BiCMOS chain at 4 bits). `make test` runs
-the block flow alone first (its CPU budget, 300 s, is checked on that run: 211-223 CPU-s here),
-then pytest. The full Liberty is not rebuilt in CI (see below).
+Measured on this machine (16 Dec 2026), a clean clone's whole `.ci/run`, 359 tests: on 2
+cores (`taskset -c 6,7`, so `nproc` = 2, nothing else running) 29 min 24 s wall, 53 CPU-min;
+on 8 cores 12 min 39 s. `make test` runs the block flow alone first (its CPU budget, 300 s, is
+checked on that run: 197-223 CPU-s here), then pytest. The full Liberty is not rebuilt in CI
+(see below).
 
 ## Make targets
 
