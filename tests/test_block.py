@@ -105,18 +105,10 @@ def test_simulation_catches_wrong_clock_on_wide_gate(tmp_path):
     assert err["precharge"] > 0 and err["outputs"] > 0, err
 
 
-def test_simulation_catches_dynamic_polarity(tmp_path):
-    # the P stage u_dy3 fed with true G instead of !G: wrong dynamic carries
-    old = "u_dy3 (.A1(pqn3), .A2(n3), .B1(gqn3)"
-    text = block.netlist()
-    assert old in text
-    n, err, _ = block.simulate(tmp_path, vectors=100, text=text.replace(old, old.replace("gqn3", "gq3")), full=True)
-    assert err["evaluate"] > 0 and err["outputs"] > 0, err
-
-
-def test_simulation_catches_bicmos_polarity(tmp_path):
-    # the BP stage u_bi3 fed with true G instead of !G: wrong BiCMOS carries
-    old = "u_bi3 (.A1(pqn3), .A2(b3), .B1(gqn3)"
+@pytest.mark.parametrize("old", ["u_dy3 (.A1(pqn3), .A2(n3), .B1(gqn3)", "u_bi3 (.A1(pqn3), .A2(b3), .B1(gqn3)"],
+                         ids=["dynamic", "bicmos"])
+def test_simulation_catches_clocked_chain_polarity(tmp_path, old):
+    # the P stage (u_dy3 / u_bi3) fed with true G instead of !G: wrong clocked carries
     text = block.netlist()
     assert old in text
     n, err, _ = block.simulate(tmp_path, vectors=100, text=text.replace(old, old.replace("gqn3", "gq3")), full=True)

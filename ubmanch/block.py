@@ -112,22 +112,14 @@ def stages(style="static", bits=BITS):
     return out
 
 
-def dyn_stage(kind):
-    """The dynamic chain stage of `kind` N (dn aoi21) or P (dp oai21), from the table."""
-    style, f = ("dyn_n", AOI) if kind == "N" else ("dyn_p", OAI)
+def chain_stage(family, kind):
+    """The carry stage of a clocked chain from the table: `family` 'dyn' or 'bi', `kind`
+    N (aoi21) or P (oai21)."""
+    style, f = (f"{family}_n", AOI) if kind == "N" else (f"{family}_p", OAI)
     for c in table.cells():
         if c.style == style and c.function == f and c.inputs == ("A1", "A2", "B1"):
             return c
-    raise table.CellTableError(f"<{style}>", f"no built cell with function {f} for the dynamic chain")
-
-
-def bi_stage(kind):
-    """The BiCMOS chain stage of `kind` N (bn aoi21) or P (bp oai21), from the table."""
-    style, f = ("bi_n", AOI) if kind == "N" else ("bi_p", OAI)
-    for c in table.cells():
-        if c.style == style and c.function == f and c.inputs == ("A1", "A2", "B1"):
-            return c
-    raise table.CellTableError(f"<{style}>", f"no built cell with function {f} for the BiCMOS chain")
+    raise table.CellTableError(f"<{style}>", f"no built cell with function {f} for the {family} chain")
 
 
 def slice_cell(first_style):
@@ -219,7 +211,7 @@ class Design:
         prev = "c0"
         for i in range(DYN_DISCRETE):
             kind = "N" if i % 2 == 0 else "P"
-            c = dyn_stage(kind)
+            c = chain_stage("dyn", kind)
             g, p = gp(i)
             clk = {c.clock: "dclk0" if c.clock == "CLK" else "dclkb0"}
             node = f"n{i + 1}"
@@ -257,7 +249,7 @@ class Design:
         prev = "c0"
         for i in range(bits):
             kind = "N" if i % 2 == 0 else "P"
-            c = bi_stage(kind)
+            c = chain_stage("bi", kind)
             g, p = gp(i)
             node = f"b{i + 1}"
             self.add(c.name, f"u_bi{i}", A1=p, A2=prev, B1=g, **{c.clock: "bclk" if c.clock == "CLK" else "bclkb"},
