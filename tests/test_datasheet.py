@@ -4,7 +4,7 @@ import pytest
 from conftest import built_cells
 from ubmanch import cells, datasheet
 
-CELLS = [n for n in built_cells() if cells.get(n).style != "slice"]
+CELLS = built_cells()
 
 
 @pytest.fixture(scope="module")

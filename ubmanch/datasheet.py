@@ -5,7 +5,9 @@
 - build/datasheets/<cell>.png: a KLayout render of the built layout (kit layer colours);
 - datasheets/<cell>.md (committed): function, truth table (dynamic cells: the phase
   behaviour), pins with direction and input capacitance, area and sites, delays and
-  energy at typ and slow at two table points, and the kit peer's figures with ratios.
+  energy at typ and slow at two table points, and the kit peer's figures with ratios;
+  a carry slice: the composed carry, its P/G polarities, its stage cells in order, the
+  clock convention of a dynamic slice, and its carry and clock arcs and setup constraints.
 
 Every number comes from a committed or built file, never from a new simulation:
 our views/ubmanch_<corner>.lib, the kit's Liberty of the same corner, reports/compare_kit.md
@@ -147,9 +149,95 @@ def function_section(c):
               "inverter, delay matched to CLK).", "",
               "| CK | CLK | CLKB | phase of N cells / P cells |", "|---|---|---|---|",
               "| 0 | 0 | 1 | precharge / predischarge |", "| 1 | 1 | 0 | evaluate / evaluate |"]
+    elif c.style == "slice":
+        L += _slice_function(c)
     else:
         raise ValueError(f"{c.name}: no datasheet for style {c.style}")
     return L + [""]
+
+
+# ---------------------------------------------------------------- slices
+
+def _carries(c):
+    """[(carry net, active low)] into stage 0..n (CI first, CO last): each stage inverts,
+    so the carry and the stage's P/G pins are active low after an odd number of stages."""
+    out = [("CI", False)]
+    for i, st in enumerate(c.stages):
+        if not table.get(st).function.startswith("!"):
+            raise ValueError(f"{c.name}: stage {st} does not invert the carry")
+        low = not out[-1][1]
+        out.append((c.outputs[0] if i == len(c.stages) - 1 else f"c{i + 1}", low))
+    if out[-1][1]:
+        raise ValueError(f"{c.name}: carry out {c.outputs[0]} is inverted")
+    return out
+
+
+def _polarity(c):
+    """{data pin: active low} of a slice: stage i's P<i>, G<i> take the polarity of its carry in."""
+    car = _carries(c)
+    return {"CI": False, **{f"{x}{i}": car[i][1] for i in range(len(c.stages)) for x in "GP"}}
+
+
+def _slice_clocks(c):
+    """{clock pin: [stage indices]} of a dynamic slice, in first-use order."""
+    out = {}
+    for i, st in enumerate(c.stages):
+        if table.get(st).clock:
+            out.setdefault(table.get(st).clock, []).append(i)
+    return out
+
+
+def _slice_function(c):
+    y, f = c.outputs[0], table.logic_function(c)
+    car, pol = _carries(c), _polarity(c)
+    pin = lambda n: ("!" if pol[n] else "") + n
+    net = lambda k: ("!" if car[k][1] else "") + car[k][0]
+    gp = "CI"
+    for i in range(len(c.stages)):
+        gp = f"{pin(f'G{i}')}|{pin(f'P{i}')}&" + (f"({gp})" if i else gp)
+    ins = [p for p in c.inputs if p in pol]           # data pins (a second clock is listed in inputs)
+    if any(ch.logic(f, dict(zip(ins, bits))) != ch.logic(gp, dict(zip(ins, bits)))
+           for bits in itertools.product((0, 1), repeat=len(ins))):
+        raise ValueError(f"{c.name}: stage composition is not the carry {gp}")
+    low = [n for n in ins if pol[n]]
+    if low and f"{', '.join(low)} active low" not in c.note:
+        raise ValueError(f"{c.name}: the cell table's note does not say {', '.join(low)} active low")
+    L = [f"`{y} = {f}` (the stage functions composed along the carry, `cells.logic_function`).", "",
+         f"That is the carry of {len(c.stages)} bits, `{y} = {gp}`, with {', '.join(low)} active low "
+         f"(as the cell table's note says); {car[0][0]} and {y} are true polarity, so slices chain "
+         f"{y} -> {car[0][0]}. Checked on all {2 ** len(ins)} input combinations when the page is written.", ""]
+    clocks = _slice_clocks(c)
+    head = "| stage | cell |" + (" clock |" if clocks else "") + " A1 | A2 (carry in) | B1 | Y (carry out) |"
+    L += ["Stages, carry in to carry out:", "", head, "|" + "---|" * (head.count("|") - 1)]
+    for i, st in enumerate(c.stages):
+        s = table.get(st)
+        L.append(f"| {i} | `{st}` |" + (f" {s.clock} |" if clocks else "")
+                 + f" P{i} | {net(i)} | G{i} | {net(i + 1)} |")
+    L += ["", "c<i>: the carry into bit i; `!c<i>`: an internal net that carries it inverted (no pins). "
+          "A stage whose carry in is inverted takes its P and G active low.", ""]
+    if not clocks:
+        return L + ["Combinational: no clock."]
+    last = table.get(c.stages[-1]).style
+    pre, edge = ("1", "fall") if last.endswith("_n") else ("0", "rise")
+    buf = next((b for b in table.cells() if b.style == "clock" and set(clocks) <= set(b.outputs)), None)
+    kinds = {k: "N" if table.get(c.stages[v[0]]).style.endswith("_n") else "P" for k, v in clocks.items()}
+    n_clk, p_clk = ([k for k in clocks if kinds[k] == x] for x in "NP")
+    L += ["NORA slice, clocks " + ", ".join(f"`{k}` ({kinds[k]} stages {', '.join(map(str, v))})"
+                                            for k, v in clocks.items()) + "; no keepers."
+          + (f" Convention: `{p_clk[0]} = !{n_clk[0]}`." if n_clk and p_clk else "")
+          + (f" Driven by one `{buf.name}` (outputs {', '.join(buf.outputs)})." if buf else ""), "",
+          "| phase | " + " | ".join(clocks) + f" | {y} |", "|" + "---|" * (len(clocks) + 2),
+          "| precharge | " + " | ".join("0" if kinds[k] == "N" else "1" for k in clocks)
+          + f" | {pre}, whatever the inputs |",
+          "| evaluate | " + " | ".join("1" if kinds[k] == "N" else "0" for k in clocks)
+          + f" | the function above: may only {edge}, and then holds until the next precharge |", ""]
+    stage_of = {"CI": 0, **{f"{x}{i}": i for i in range(len(c.stages)) for x in "GP"}}
+    for kind, move in (("N", "rise"), ("P", "fall")):
+        pins = [p for p in ins if table.get(c.stages[stage_of[p]]).style.endswith("_" + kind.lower())]
+        if pins:
+            L.append(f"Legal use of the {kind}-stage inputs {', '.join(pins)}: change only during precharge, "
+                     f"or {move} only during evaluate.")
+    return L
 
 
 def _pending(c):
@@ -159,6 +247,15 @@ def _pending(c):
 def _direction(c, p):
     return ("input" if p in c.inputs or p == c.clock else "output" if p in c.outputs else
             "power" if p == "VDD" else "ground")
+
+
+def _slice_direction(c, p):
+    d = _direction(c, p)
+    clocks = _slice_clocks(c)
+    if p in clocks:
+        return f"clock input (stages {', '.join(map(str, clocks[p]))})"
+    pol = _polarity(c)
+    return f"{d}, active {'low' if pol[p] else 'high'}" if p in pol else d
 
 
 def pins_section(c, src):
@@ -175,18 +272,20 @@ def pins_section(c, src):
         return L + [""]
     ours = {k: _our_cell(src, k, c.name)[0] for k in CORNERS}
     bench = src.bench.get(c.name, {})
-    L += ["Input capacitance, pF: ours from views/ubmanch_<corner>.lib; the kit peer's from the kit "
-          "Liberty and from our bench (reports/compare_kit.md, typ), each with the ratio ours typ / kit.", ""]
+    L += ["Input capacitance, pF: ours from views/ubmanch_<corner>.lib" + ("; the kit peer's from the kit "
+          "Liberty and from our bench (reports/compare_kit.md, typ), each with the ratio ours typ / kit." if peer else
+          "."), ""]
     head = "| pin | direction | C typ | C slow |"
     if peer:
         head += " kit lib C typ | ratio | kit, our bench C typ | ratio |"
     L += [head, "|" + "---|" * (head.count("|") - 1)]
+    direction = _slice_direction if c.style == "slice" else _direction
     for p in c.pins:
         cap = {}
         for k in CORNERS:
             g = ours[k].group("pin", p)
             cap[k] = float(g.attrs["capacitance"]) if g is not None and "capacitance" in g.attrs else None
-        row = f"| {p} | {_direction(c, p)} | {_g(cap['typ'])} | {_g(cap['slow'])} |"
+        row = f"| {p} | {direction(c, p)} | {_g(cap['typ'])} | {_g(cap['slow'])} |"
         if peer:
             kc = peer["cap"].get(p)
             kb = bench.get(f"C({p}) rise/fall avg", (None, None, None))[1]
@@ -223,38 +322,85 @@ def dyn_timing_section(c, src):
     L += ["Points (input transition ns, load pF): " + ", ".join(f"({a:g}, {b:g})" for a, b in pts)
           + ". Delay 50 % to 50 %, ns, from our Liberty (ngspice on the extracted layout). A data arc "
           "times only the legal evaluate edge; the clock arc has the evaluate edge and the "
-          "precharge edge (see the cell's Liberty comments for the worst side state used).", "",
-          "| arc | edge | point | typ | slow |", "|---|---|---|---|---|"]
-    for out in c.outputs:
-        for t in cells["typ"].group("pin", out).groups_of("timing"):
-            pin = t.attrs["related_pin"].strip('"')
-            for edge in ("rise", "fall"):
-                if t.table(f"cell_{edge}") is None:
-                    continue
-                for (i, j), (a, b) in zip(POINTS, pts):
-                    v = {k: next(x for x in cells[k].group("pin", out).groups_of("timing")
-                                 if x.attrs["related_pin"].strip('"') == pin).table(f"cell_{edge}")[i][j]
-                         for k in CORNERS}
-                    L.append(f"| {pin}->{out} | {out} {edge} | ({a:g}, {b:g}) | {_g(v['typ'])} | {_g(v['slow'])} |")
-    L.append("")
-    if c.clock:
-        L += ["| setup: least time from a data edge that is illegal in evaluate to the evaluate clock "
-              "edge, ns, at the first point of the kit constraint index (fastest slews); negative: "
-              "the data may move that long after the clock edge | typ | slow |", "|---|---|---|"]
-        for pin in c.inputs:
-            v = {}
-            for k in CORNERS:
-                g = next(x for x in cells[k].group("pin", pin).groups_of("timing")
-                         if x.attrs["related_pin"].strip('"') == c.clock)
-                tab = g.table("fall_constraint") or g.table("rise_constraint")
-                v[k] = tab[0][0]
-            L.append(f"| {pin} to {c.clock} | {_g(v['typ'])} | {_g(v['slow'])} |")
-        L.append("")
-    L += ["| leakage, mean of states (pW) | typ | slow |", "|---|---|---|",
-          "| | " + " | ".join(_g(float(cells[k].attrs["cell_leakage_power"])) for k in CORNERS) + " |", ""]
+          "precharge edge (see the cell's Liberty comments for the worst side state used).", ""]
+    L += _arc_rows(c, cells, pts) + _setup_rows(c, cells) + _leak_rows(cells)
     if c.kit_peer:
         L += [f"Kit peer `{c.kit_peer}` (kit Liberty, static) for reference:", ""] + _kit_only(c, src)
     L += ["Noise margins, droop and the minimum clock frequency: reports/dynamic.md.", ""]
+    return L
+
+
+def _timing(cell, pin, related, setup=False):
+    """The timing group of `pin` (an output, or with setup=True an input's constraint) for `related`."""
+    return next(t for t in cell.group("pin", pin).groups_of("timing")
+                if t.attrs["related_pin"].strip('"') == related
+                and t.attrs.get("timing_type", "").startswith("setup") == setup)
+
+
+def _arc_rows(c, cells, pts, keep=None, states=None):
+    """Delay table of the output arcs (those from `keep` pins only, if given) at the two points;
+    with `states`, the side-input state of each edge as in the Liberty comments."""
+    L = ["| arc | edge | point | typ | slow |", "|---|---|---|---|---|"]
+    for out in c.outputs:
+        for t in cells["typ"].group("pin", out).groups_of("timing"):
+            pin = t.attrs["related_pin"].strip('"')
+            if keep is not None and pin not in keep:
+                continue
+            for edge in ("rise", "fall"):
+                if t.table(f"cell_{edge}") is None:
+                    continue
+                st = (states or {}).get((c.name, pin), {}).get(edge)
+                for (i, j), (a, b) in zip(POINTS, pts):
+                    v = {k: _timing(cells[k], out, pin).table(f"cell_{edge}")[i][j] for k in CORNERS}
+                    L.append(f"| {pin}->{out}" + (f" [{st}]" if st else "") + f" | {out} {edge} | ({a:g}, {b:g}) | "
+                             f"{_g(v['typ'])} | {_g(v['slow'])} |")
+    return L + [""]
+
+
+def _setup_rows(c, cells):
+    """Setup constraints of every data pin that has one (first point of the constraint table)."""
+    rows = []
+    for pin in c.inputs:
+        for t in cells["typ"].group("pin", pin).groups_of("timing"):
+            if not t.attrs.get("timing_type", "").startswith("setup"):
+                continue
+            clk = t.attrs["related_pin"].strip('"')
+            v = {}
+            for k in CORNERS:
+                g = _timing(cells[k], pin, clk, setup=True)
+                v[k] = (g.table("fall_constraint") or g.table("rise_constraint"))[0][0]
+            rows.append(f"| {pin} to {clk} | {_g(v['typ'])} | {_g(v['slow'])} |")
+    if not rows:
+        return []
+    return ["| setup: least time from a data edge that is illegal in evaluate to the evaluate clock "
+            "edge, ns, at the first point of the kit constraint index (fastest slews); negative: "
+            "the data may move that long after the clock edge | typ | slow |", "|---|---|---|"] + rows + [""]
+
+
+def _leak_rows(cells):
+    return ["| leakage, mean of states (pW) | typ | slow |", "|---|---|---|",
+            "| | " + " | ".join(_g(float(cells[k].attrs["cell_leakage_power"])) for k in CORNERS) + " |", ""]
+
+
+def slice_timing_section(c, src):
+    """A slice: the carry arc CI->CO and the clock arcs, setup constraints, leakage."""
+    cells = {k: _our_cell(src, k, c.name)[0] for k in CORNERS}
+    states = _our_cell(src, "typ", c.name)[1]
+    idx = src.conv
+    pts = [(idx["index_1"][i], idx["index_2"][j]) for i, j in POINTS]
+    clocks = _slice_clocks(c)
+    L = ["## Delay", "",
+         "Points (input transition ns, load pF): " + ", ".join(f"({a:g}, {b:g})" for a, b in pts)
+         + ". Delay 50 % to 50 %, ns, from our Liberty (ngspice on the extracted layout): the carry arc "
+         + ("and the clock arcs; a data arc times only the legal evaluate edge, a clock arc the evaluate "
+            "edge and, from the clock of the last stage, the precharge edge" if clocks else
+            "in the side-input state shown")
+         + ". The G/P arcs and the energies are in views/ubmanch_<corner>.lib (each arc timed in its first "
+         "sensitising state only, see its comments).", ""]
+    L += _arc_rows(c, cells, pts, keep=("CI", *clocks), states=states) + _setup_rows(c, cells) + _leak_rows(cells)
+    L += ["Carry delay against chain length (slices chained CO -> CI): reports/carry_length.md."
+          + (" Noise margins, droop and minimum clock frequency of the stage cells, and the 4-bit N, P, N, P "
+             "chain: reports/dynamic.md." if clocks else ""), ""]
     return L
 
 
@@ -262,6 +408,8 @@ def timing_section(c, src):
     why = _pending(c)
     if not why and c.style in ("dyn_n", "dyn_p", "bi_n", "bi_p", "clock"):
         return dyn_timing_section(c, src)
+    if not why and c.style == "slice":
+        return slice_timing_section(c, src)
     L = ["## Delay and energy", ""]
     if why:
         L += [f"Not characterised yet ({why}).", ""]
@@ -382,7 +530,7 @@ def write(names=()):
     t0 = time.time()
     src = Sources()
     SHEETS.mkdir(exist_ok=True)
-    todo = [c for c in table.cells() if c.style != "slice" and (not names or c.name in names)]
+    todo = [c for c in table.cells() if not names or c.name in names]
     for c in todo:
         t1 = time.time()
         if not gds_path(c.name).exists():
