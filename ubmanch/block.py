@@ -122,11 +122,13 @@ def chain_stage(family, kind):
     raise table.CellTableError(f"<{style}>", f"no built cell with function {f} for the {family} chain")
 
 
-def slice_cell(first_style):
+def slice_cell(first_style, required=True):
     """The built 4-bit slice whose first stage has style `first_style`."""
     for c in table.cells():
         if c.style == "slice" and table.get(c.stages[0]).style == first_style:
             return c
+    if not required:
+        return None
     raise table.CellTableError("<slice>", f"no built slice starting with a {first_style} stage")
 
 
@@ -208,69 +210,58 @@ class Design:
         self.add(ck.name, "u_pck1", CK="ckn", CLK="dclk1", CLKB="dclkb1")
 
         # 3. NORA chain: discrete N/P stages, then dynamic slices
-        prev = "c0"
-        for i in range(DYN_DISCRETE):
-            kind = "N" if i % 2 == 0 else "P"
-            c = chain_stage("dyn", kind)
-            g, p = gp(i)
-            clk = {c.clock: "dclk0" if c.clock == "CLK" else "dclkb0"}
-            node = f"n{i + 1}"
-            self.add(c.name, f"u_dy{i}", A1=p, A2=prev, B1=g, **clk, Y=node)
-            self.dyn_nodes.append((node, kind, ("carry", i + 1)))
-            self.observe(node, kind == "N", f"cd{i + 1}", ("carry", i + 1))
-            prev = node
-        dy = slice_cell("dyn_n")
-        for k, lo in enumerate(range(DYN_DISCRETE, bits, SLICE)):
-            pins = {}
-            for j in range(SLICE):
-                g, p = gp(lo + j)
-                pins[f"G{j}"], pins[f"P{j}"] = g, p
-            node = f"n{lo + SLICE}"
-            self.add(dy.name, f"u_ds{k}", **pins, CI=prev, CLK="dclk0", CLKB="dclkb0", CO=node)
-            self.dyn_nodes.append((node, "P", ("carry", lo + SLICE)))
-            self.observe(node, False, f"cd{lo + SLICE}", ("carry", lo + SLICE))
-            prev = node
-
+        self.clocked_chain("dyn", "dclk0", "dclkb0", "n", ("u_dy", "u_ds"), "cd")
         # 4. wide gates: group propagate of p[lo:hi], N from Q (stable), P from Q_N (stable)
-        for n, (lo, hi) in WIDE_GROUPS.items():
-            cn, cp = wide_cell("dyn_n", n), wide_cell("dyn_p", n)
-            self.add(cn.name, f"u_wn{n}", **{a: f"pq{lo + j}" for j, a in enumerate(cn.inputs)},
-                     CLK="dclk1", Y=f"wn{n}")
-            self.dyn_nodes.append((f"wn{n}", "N", ("and", lo, hi)))
-            self.observe(f"wn{n}", True, f"pa{n}", ("and", lo, hi))
-            self.add(cp.name, f"u_wp{n}", **{a: f"pqn{lo + j}" for j, a in enumerate(cp.inputs)},
-                     CLKB="dclkb1", Y=f"wp{n}")
-            self.dyn_nodes.append((f"wp{n}", "P", ("and", lo, hi)))
-            self.observe(f"wp{n}", False, f"pb{n}", ("and", lo, hi))
+        self.group_terms("dyn", "dclk1", "dclkb1", "w", "p")
 
-        # 6. BiCMOS chain: 16 discrete stages, bn_aoi21 (N) on even bits, bp_oai21 (P) on odd bits,
-        # wired like the NORA stages, on a precharge clock buffer of its own
+        # 6. BiCMOS chain, wired like the NORA chain, on a precharge clock buffer of its own
         self.add(ck.name, "u_pck2", CK="ckn", CLK="bclk", CLKB="bclkb")
-        prev = "c0"
-        for i in range(bits):
-            kind = "N" if i % 2 == 0 else "P"
-            c = chain_stage("bi", kind)
-            g, p = gp(i)
-            node = f"b{i + 1}"
-            self.add(c.name, f"u_bi{i}", A1=p, A2=prev, B1=g, **{c.clock: "bclk" if c.clock == "CLK" else "bclkb"},
-                     Y=node)
-            self.dyn_nodes.append((node, kind, ("carry", i + 1)))
-            self.observe(node, kind == "N", f"cb{i + 1}", ("carry", i + 1))
-            prev = node
+        self.clocked_chain("bi", "bclk", "bclkb", "b", ("u_bi", "u_bs"), "cb")
 
         # 7. BiCMOS wide gates, where built: the same group terms on the BiCMOS chain's clocks
+        self.group_terms("bi", "bclk", "bclkb", "bw", "pb")
+
+    def group_terms(self, family, clk, clkb, node, port):
+        """Group propagates AND(p[lo:hi]) of WIDE_GROUPS: the family's N NAND from Q (stable in
+        evaluate) and P NOR from Q_N, nodes <node>n<n> / <node>p<n>, ports <port>a<n> / <port>b<n>
+        (BiCMOS: only the widths that are built)."""
         for n, (lo, hi) in WIDE_GROUPS.items():
-            cn, cp = wide_cell("bi_n", n, required=False), wide_cell("bi_p", n, required=False)
-            if cn:
-                self.add(cn.name, f"u_bwn{n}", **{a: f"pq{lo + j}" for j, a in enumerate(cn.inputs)},
-                         CLK="bclk", Y=f"bwn{n}")
-                self.dyn_nodes.append((f"bwn{n}", "N", ("and", lo, hi)))
-                self.observe(f"bwn{n}", True, f"pba{n}", ("and", lo, hi))
-            if cp:
-                self.add(cp.name, f"u_bwp{n}", **{a: f"pqn{lo + j}" for j, a in enumerate(cp.inputs)},
-                         CLKB="bclkb", Y=f"bwp{n}")
-                self.dyn_nodes.append((f"bwp{n}", "P", ("and", lo, hi)))
-                self.observe(f"bwp{n}", False, f"pbb{n}", ("and", lo, hi))
+            for kind, q, ck in (("n", "pq", clk), ("p", "pqn", clkb)):
+                c = wide_cell(f"{family}_{kind}", n, required=family == "dyn")
+                if not c:
+                    continue
+                y = f"{node}{kind}{n}"
+                self.add(c.name, f"u_{node}{kind}{n}", **{a: f"{q}{lo + j}" for j, a in enumerate(c.inputs)},
+                         **{c.clock: ck}, Y=y)
+                self.dyn_nodes.append((y, kind.upper(), ("and", lo, hi)))
+                self.observe(y, kind == "n", f"{port}{'a' if kind == 'n' else 'b'}{n}", ("and", lo, hi))
+
+    def clocked_chain(self, family, clk, clkb, node, inst, port):
+        """A NORA carry chain of `family` ('dyn' or 'bi'): N (aoi21) on even bits, P (oai21) on
+        odd bits with G/P from Q_N; bits below DYN_DISCRETE as discrete stages, the rest as the
+        family's 4-bit slices where one is built (else discrete too). Nodes <node><k>."""
+        gp = lambda i: (f"gqn{i}", f"pqn{i}") if i % 2 else (f"gq{i}", f"pq{i}")
+        sl = slice_cell(f"{family}_n", required=family == "dyn")
+        discrete = DYN_DISCRETE if sl else self.bits
+        prev = "c0"
+        for i in range(discrete):
+            kind = "N" if i % 2 == 0 else "P"
+            c = chain_stage(family, kind)
+            g, p = gp(i)
+            self.add(c.name, f"{inst[0]}{i}", A1=p, A2=prev, B1=g,
+                     **{c.clock: clk if c.clock == "CLK" else clkb}, Y=f"{node}{i + 1}")
+            self.dyn_nodes.append((f"{node}{i + 1}", kind, ("carry", i + 1)))
+            self.observe(f"{node}{i + 1}", kind == "N", f"{port}{i + 1}", ("carry", i + 1))
+            prev = f"{node}{i + 1}"
+        for k, lo in enumerate(range(discrete, self.bits, SLICE)):
+            pins = {}
+            for j in range(SLICE):
+                pins[f"G{j}"], pins[f"P{j}"] = gp(lo + j)
+            out = f"{node}{lo + SLICE}"
+            self.add(sl.name, f"{inst[1]}{k}", **pins, CI=prev, CLK=clk, CLKB=clkb, CO=out)
+            self.dyn_nodes.append((out, "P", ("carry", lo + SLICE)))
+            self.observe(out, False, f"{port}{lo + SLICE}", ("carry", lo + SLICE))
+            prev = out
 
     @property
     def inputs(self):
