@@ -6,9 +6,10 @@ from conftest import built_cells
 from ubmanch import cells, equiv, extract
 
 # built cells whose Magic extraction ngspice can run today (cells.VIEW_PENDING["extraction"] names the rest)
-CELLS = [c.name for c in cells.cells(view="extraction") if c.style != "slice"]
-# longest transients first (2^inputs vectors), so parallel workers finish together
-RUNS = sorted(((n, k) for n in CELLS for k in ("typ", "slow")), key=lambda r: -len(cells.get(r[0]).inputs))
+CELLS = [c.name for c in cells.cells(view="extraction")]
+SLICES = [n for n in CELLS if cells.get(n).style == "slice"]
+# longest transients first, so parallel workers finish together
+RUNS = sorted(((n, k) for n in CELLS for k in ("typ", "slow")), key=lambda r: -equiv.stimulus(cells.get(r[0])).stop)
 
 
 @pytest.mark.parametrize("name,corner", RUNS)
@@ -27,8 +28,41 @@ def test_swapped_inputs_are_caught(built, tmp_path):
     assert all(m.startswith("ubm_aoi21_x1 typ: Y at t=") and "vector" in m for m in r.mismatches)
 
 
+@pytest.mark.parametrize("name,a,b", [(n, a, b) for n in SLICES for a, b in (("G0", "P0"), ("G1", "P1"))])
+def test_swapped_slice_ports_are_caught(built, tmp_path, name, a, b):
+    c = cells.get(name)
+    net = extract.extract_ours(c, out_dir=tmp_path / "extract")
+    bad = equiv.swap_ports(net, a, b, tmp_path / "swapped.spice")
+    r = equiv.check(c.name, "typ", netlist=bad, folder=tmp_path / "run")
+    assert not r.ok, f"{a}<->{b} swapped in the extracted {name} netlist, yet every sample matched"
+    assert all(m.startswith(f"{name} typ: CO at t=") for m in r.mismatches)
+
+
+def test_slice_vectors_exercise_every_stage():
+    """Every stage of every slice sees all 8 rows of its AOI/OAI table (its G, P and carry
+    in) with the stages above propagating, and CO follows the carry rippled from CI both ways."""
+    for n in SLICES:
+        c = cells.get(n)
+        data, act = equiv.data_pins(c), equiv.active(c)
+        seen = {k: set() for k in range(len(c.stages))}
+        ripple, prev = set(), None
+        for v, _ in equiv.slice_vectors(c):
+            s = {p: int(b == act[p]) for p, b in equiv._bits(v, data).items()}   # logical 1 = active
+            carry = s["CI"]
+            for k in range(len(c.stages)):
+                if all(s[f"P{j}"] and not s[f"G{j}"] for j in range(k + 1, len(c.stages))):
+                    seen[k].add((s[f"G{k}"], s[f"P{k}"], carry))
+                carry = s[f"G{k}"] | (s[f"P{k}"] & carry)
+            prop = all(s[f"P{j}"] and not s[f"G{j}"] for j in range(len(c.stages)))
+            if prop and prev is not None and prev != s["CI"]:
+                ripple.add(s["CI"])          # CI changed, every stage propagating before and after
+            prev = s["CI"] if prop else None
+        assert all(len(rows) == 8 for rows in seen.values()), (n, seen)
+        assert ripple == {0, 1}, (n, ripple)
+
+
 def test_cells_left_out_are_named():
-    """Every built cell but the slices is either checked here or listed, with its reason, as pending."""
-    left = {n for n in built_cells() if cells.get(n).style != "slice"} - set(CELLS)
+    """Every built cell is either checked here or listed, with its reason, as pending."""
+    left = set(built_cells()) - set(CELLS)
     assert left == {n for n, _ in cells.pending("extraction")}
     assert all(why for _, why in cells.pending("extraction"))

@@ -21,9 +21,19 @@ Stimulus (all inputs through EDGE linear ramps, outputs loaded with LOAD_PF):
   is held off through precharge (N cells 0, P cells 1), as the opposite-type
   dynamic cell that must drive it holds it, and takes its vector value
   DATA_AFTER into evaluate (a monotonic edge, as that driver's evaluate edge);
-- the precharge clock buffer: CK is its clock (CK 0 then 1 per cycle), no data.
+- the precharge clock buffer: CK is its clock (CK 0 then 1 per cycle), no data;
+- 4-bit carry slices (style "slice", 9 data inputs): slice_vectors() instead of
+  every combination (see there). A static slice is driven as a static cell; a
+  dynamic slice (clock CLK, and CLKB among its inputs) as a dynamic cell with both
+  clock pins driven, complementary (CLKB = !CLK, as ubm_pckbuf_x1 gives them):
+  N-stage pins (positive unate in CO) and P-stage pins (negative unate) change
+  DATA_AFTER into precharge, and a pin a vector marks late is held inactive
+  through precharge and takes its value DATA_AFTER into evaluate, so in
+  evaluate an N-stage pin only rises and a P-stage pin only falls (NORA).
 """
+import functools
 import os
+import random
 import shutil
 import subprocess
 import sys
@@ -50,6 +60,8 @@ LOAD_PF = 0.01         # output load (the study's carry load, as views/ubmanch.v
 HI, LO = 0.8, 0.2      # logic thresholds, fraction of VDD
 TMAX = 50e-12          # ngspice maximum time step: samples within 1.3 mV of a 5 ps step (nor8, slow)
 CLOCK_CYCLES = 4       # cycles for the clock buffer
+SLICE_RANDOM = 24      # seeded random vectors per slice (slice_vectors)
+SLICE_SEED = 4         # their seed: the same vectors on every run
 
 
 class EquivError(RuntimeError):
@@ -91,13 +103,107 @@ def gray(n):
     return [i ^ (i >> 1) for i in range(1 << n)]
 
 
-def vectors(n):
-    """Every combination (Gray walk), then multi-bit changes: all bits rise, all
-    fall, alternating patterns and their complements (every bit changes)."""
+def multibit(n):
+    """Multi-bit changes: all bits rise, all fall, alternating patterns and their
+    complements (every bit changes)."""
     full = (1 << n) - 1
     alt = sum(1 << k for k in range(0, n, 2))
-    extra = [full, 0, alt, full ^ alt, full, alt, 0, full ^ alt]
-    return gray(n) + extra
+    return [full, 0, alt, full ^ alt, full, alt, 0, full ^ alt]
+
+
+def vectors(n):
+    """Every combination (Gray walk), then multibit(n)."""
+    return gray(n) + multibit(n)
+
+
+def clock_pins(c):
+    """{clock pin: (precharge level, evaluate level)} of a dynamic cell or slice; {} if static.
+    A dynamic slice has two, CLK (c.clock) and CLKB (among its inputs), CLKB = !CLK."""
+    if c.style == "slice":
+        if not c.clock:
+            return {}
+        from . import dynchar
+        return {q: (pl.pre, pl.ev) for q, pl in dynchar.clock_pins(c)}
+    if c.style == "clock":
+        return {c.inputs[0]: (0, 1)}       # CK: 0 then 1 per cycle
+    if c.style in ("dyn_n", "bi_n"):
+        return {c.clock: (0, 1)}
+    if c.style in ("dyn_p", "bi_p"):
+        return {c.clock: (1, 0)}
+    return {}
+
+
+def data_pins(c):
+    return tuple(p for p in c.inputs if p not in clock_pins(c))
+
+
+def active(c):
+    return dict(_active(c))
+
+
+@functools.lru_cache(maxsize=None)      # a slice's unateness walk costs ~0.6 s
+def _active(c):
+    """{data pin: its active level}: for a slice the level that can only raise CO (1 for a
+    pin CO is positive unate in, 0 for a negative unate one: the odd stages' active-low G/P;
+    in a dynamic slice the N stages' and the P stages' pins, whose legal evaluate edge goes to
+    that level); for an N cell 1, for a P cell 0."""
+    if c.style != "slice":
+        return {p: 0 if c.style in ("dyn_p", "bi_p") else 1 for p in data_pins(c)}
+    out = {p: int(sense == "positive_unate")
+           for p, sense, _ in ch.arcs(data_pins(c), table.logic_function(c), 1)}
+    if c.clock:
+        from . import dynchar
+        for p, a in out.items():
+            if dynchar.pin_pol(c, p).act != a:
+                raise EquivError(f"{c.name}: {p} is {'positive' if a else 'negative'} unate in CO, "
+                                 f"but its stage's legal evaluate edge goes to {dynchar.pin_pol(c, p).act}")
+    return out
+
+
+def slice_vectors(c, seed=SLICE_SEED, n_random=SLICE_RANDOM):
+    """[(vector over data_pins(c), late pins)] for a carry slice (not all 2^9 vectors). In
+    logical terms (stage k: generate g_k, propagate p_k, carry c_k into it, c_0 = CI; a pin is
+    1 at its active() level):
+    - each stage k, each (g_k, p_k) of kill 00, propagate 01, generate 10 and 11, with carry
+      in 0 and 1: for k = 0 from CI, for k > 0 made by stage k-1 (generate / kill: g, p =
+      c_k, 0; the stages and CI below it off); the stages above k propagate, so CO shows stage
+      k's carry out: all 8 rows of every stage's AOI/OAI truth table, and its carry in and
+      out through the neighbours (4 x 4 x 2 = 32 vectors);
+    - a full ripple from CI through all four stages propagating, both ways: CI 0, 1, 0, 1
+      (CO falls and rises twice); in the first rise CI is late (a dynamic slice: CI rises in
+      evaluate and the carry ripples from the pin; in the second the clock launches it);
+    - multibit() over the pins (every pin rises / falls at once, alternating patterns);
+    - SLICE_RANDOM vectors from random.Random(seed), each pin late with probability 1/2.
+    Late pins matter only in a dynamic slice (see stimulus())."""
+    data, act = data_pins(c), active(c)
+    n = len(c.stages)
+    f = table.logic_function(c)
+
+    def vec(logical, late=(), want=None):
+        v = sum(((logical.get(p, 0) if act[p] else 1 - logical.get(p, 0)) << i) for i, p in enumerate(data))
+        if want is not None and ch.logic(f, _bits(v, data)) != want:
+            raise EquivError(f"{c.name}: slice vector {logical} gives CO != {want}")
+        return v, frozenset(late)
+
+    out = []
+    for k in range(n):
+        for g, pp in ((0, 0), (0, 1), (1, 0), (1, 1)):
+            for cin in (0, 1):
+                s = {f"G{k}": g, f"P{k}": pp}
+                s.update({f"P{j}": 1 for j in range(k + 1, n)})
+                if k == 0:
+                    s["CI"] = cin
+                else:
+                    s[f"G{k - 1}"] = cin
+                out.append(vec(s, want=int(g or (pp and cin))))
+    ripple = {f"P{j}": 1 for j in range(n)}
+    for cin, late in ((0, ()), (1, ("CI",)), (0, ()), (1, ())):
+        out.append(vec({**ripple, "CI": cin}, late, want=cin))
+    out += [(v, frozenset()) for v in multibit(len(data))]
+    rnd = random.Random(seed)
+    for _ in range(n_random):
+        out.append((rnd.getrandbits(len(data)), frozenset(p for p in data if rnd.random() < 0.5)))
+    return out
 
 
 def _bits(v, pins):
@@ -109,42 +215,47 @@ def _desc(vals):
 
 
 def stimulus(c):
-    ins = tuple(c.inputs)
-    if c.style == "static":
-        waves = {p: [] for p in ins}
+    clocks, data = clock_pins(c), data_pins(c)
+    seq = slice_vectors(c) if c.style == "slice" else [(v, frozenset()) for v in vectors(len(data))]
+    if not clocks:
+        waves = {p: [] for p in data}
         samples = []
-        for k, v in enumerate(vectors(len(ins))):
-            vals = _bits(v, ins)
-            for p in ins:
+        for k, (v, _) in enumerate(seq):
+            vals = _bits(v, data)
+            for p in data:
                 waves[p].append((k * PERIOD, vals[p]))
             samples.append(Sample((k + 1) * PERIOD - SAMPLE_BEFORE, f"vector {k} ({_desc(vals)})"))
-        return Stimulus(ins, waves, samples, len(samples) * PERIOD)
+        return Stimulus(data, waves, samples, len(samples) * PERIOD)
     if c.style == "clock":
-        clk, data, seq = ins[0], (), [0] * CLOCK_CYCLES
-        pre, ev = 0, 1
-    elif c.style in ("dyn_n", "bi_n"):
-        clk, data, seq = c.clock, ins, vectors(len(ins))
-        pre, ev = 0, 1
-    elif c.style in ("dyn_p", "bi_p"):
-        clk, data, seq = c.clock, ins, vectors(len(ins))
-        pre, ev = 1, 0
-    else:
+        seq = [(0, frozenset())] * CLOCK_CYCLES
+    if c.style not in ("clock", "slice", "dyn_n", "dyn_p", "bi_n", "bi_p"):
         raise EquivError(f"{c.name}: no stimulus for style {c.style}")
-    waves = {p: [] for p in (clk,) + tuple(data)}
+    act = active(c)
+    waves = {p: [] for p in (*clocks, *data)}
     samples = []
-    for k, v in enumerate(seq):
+    ck = " ".join(f"{q}={{}}" for q in clocks)
+    for k, (v, late) in enumerate(seq):
         t = 2 * k * PERIOD
         vals = _bits(v, data)
-        waves[clk] += [(t, pre), (t + PERIOD, ev)]
+        for q, (pre, ev) in clocks.items():
+            waves[q] += [(t, pre), (t + PERIOD, ev)]
         for p in data:
-            if p in c.footless:
-                waves[p] += [(t + DATA_AFTER if k else 0.0, pre if c.style in ("dyn_p", "bi_p") else 0),
-                             (t + PERIOD + DATA_AFTER, vals[p])]
+            if p in c.footless or p in late:
+                # held off through precharge (inactive), its value DATA_AFTER into evaluate
+                waves[p] += [(t + DATA_AFTER if k else 0.0, 1 - act[p]), (t + PERIOD + DATA_AFTER, vals[p])]
             else:
                 waves[p].append((t + DATA_AFTER if k else 0.0, vals[p]))
         d = f"cycle {k} ({_desc(vals)})" if data else f"cycle {k}"
-        samples.append(Sample(t + PERIOD - SAMPLE_BEFORE, f"{d}, precharge {clk}={pre}"))
-        samples.append(Sample(t + 2 * PERIOD - SAMPLE_BEFORE, f"{d}, evaluate {clk}={ev}"))
+        if late & set(data):
+            d += f" late {','.join(p for p in data if p in late)}"
+        samples.append(Sample(t + PERIOD - SAMPLE_BEFORE,
+                              f"{d}, precharge {ck.format(*(pe[0] for pe in clocks.values()))}"))
+        samples.append(Sample(t + 2 * PERIOD - SAMPLE_BEFORE,
+                              f"{d}, evaluate {ck.format(*(pe[1] for pe in clocks.values()))}"))
+    for p in data:     # NORA: an edge inside evaluate only goes to the pin's active level
+        for t, val in _changes(waves[p]):
+            if t % (2 * PERIOD) >= PERIOD and val != act[p]:
+                raise EquivError(f"{c.name}: {p} goes to {val} in evaluate at t={t * 1e9:.3f} ns")
     return Stimulus(tuple(waves), waves, samples, len(seq) * 2 * PERIOD)
 
 
@@ -330,7 +441,7 @@ def _job(args):
 
 def main(names=(), corners=ch.DEFAULT_CORNERS, procs=None):
     t0 = time.time()
-    todo = [c.name for c in table.cells(view="extraction") if c.style != "slice" and (not names or c.name in names)]
+    todo = [c.name for c in table.cells(view="extraction") if (not names or c.name in names)]
     for name, why in table.pending("extraction"):
         print(f"[equiv] {name:18s} skipped: {why}")
     jobs = [(n, k) for n in todo for k in corners]
