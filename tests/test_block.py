@@ -51,7 +51,8 @@ def test_netlist_uses_every_built_cell():
     assert block.used_masters(text) == sorted(c.name for c in cells.cells())
     assert len(re.findall(r" u_ss\d+ ", text)) == block.BITS // 4                       # static slices
     assert len(re.findall(r" u_dy\d+ ", text)) + 4 * len(re.findall(r" u_ds\d+ ", text)) == block.BITS   # NORA chain
-    assert len(re.findall(r"^\s*ubm_b[np]_\w+ u_bi\d+ ", text, re.M)) == block.BITS            # BiCMOS chain
+    assert (len(re.findall(r"^\s*ubm_b[np]_\w+ u_bi\d+ ", text, re.M))                       # BiCMOS chain
+            + 4 * len(re.findall(r"^\s*ubm_carry4_bi u_bs\d+ ", text, re.M))) == block.BITS
     assert re.search(r"^\s*ubm_pckbuf_x1 u_pck0 \(\.CK\(ckn\)", text, re.M)
     assert re.search(r"^\s*ubm_pckbuf_x1 u_pck2 \(\.CK\(ckn\)", text, re.M)
     assert re.search(r"^\s*sg13g2_inv_1 u_ckinv \(\.A\(clk\), \.Y\(ckn\)\)", text, re.M)

@@ -392,7 +392,9 @@ def deck(title, corner, includes, body, params, points):
     for k, pt in enumerate(points):
         L.append(f"echo @@PT {k}")
         L += [f"alterparam {a}={v:.6e}" for a, v in pt.get("alter", {}).items()]
-        L += ["reset", f"option temp={c.temp}", pt["an"]] + pt.get("post", []) + ["destroy all"]
+        # the time the run reached: below the stop time, the point stalled (run_deck retries it)
+        tend = ["let tend_ = time[length(time) - 1]", "echo @@V tend_ $&tend_"] if pt["an"].startswith("tran") else []
+        L += ["reset", f"option temp={c.temp}", pt["an"], *tend] + pt.get("post", []) + ["destroy all"]
     L += ["echo @@END", "quit", ".endc", ".end"]
     return "\n".join(L) + "\n"
 
@@ -410,10 +412,39 @@ class _Vals(dict):
         return dict.get(self, k.lower(), default)
 
 
+# Integration settings tried, in order, on the points of a deck that stop short of their stop
+# time ('timestep too small'): the VBIC npn13G2 now and then stalls a run (ubm_carry4_bi
+# CLK->CO, slow, 2.5 ns clock edge into 0.3 pF, under a full machine) that passes when run
+# again; where the settings all finish they agree within 0.3 % in delay. The measurements and
+# their limits are the same for every setting.
+FALLBACKS = (".option gmin=1e-11", ".option method=gear", ".option rshunt=1e9")
+
+
+def _stalled(vals, stop):
+    return stop is not None and vals.get("tend_", 0.0) < stop * (1 - 1e-9)
+
+
 def run_deck(args):
-    """(text, folder, where) -> [ {name: value} per point ]; raises with `where` on a stop."""
+    """(text, folder, where) -> [ {name: value} per point ]; raises with `where` on a stop.
+    Points that stall are run again under FALLBACKS, one setting after the other."""
     text, folder, where = args
-    folder = Path(folder) / f"p{os.getpid()}"      # concurrent test workers never share a folder
+    out = _run_once(text, Path(folder), where)
+    stops = [float(m.group(1)) if m else None for m in
+             (re.search(r"^tran \S+ (\S+)", b, re.M) for b in text.split("echo @@PT ")[1:])]
+    for k, opt in enumerate(FALLBACKS):
+        bad = [i for i, (v, t) in enumerate(zip(out, stops)) if _stalled(v, t)]
+        if not bad:
+            break
+        alt = _run_once(text.replace(".option noinit\n", f".option noinit\n{opt}\n", 1),
+                        Path(folder) / f"fallback{k}", where)
+        for i in bad:
+            if not _stalled(alt[i], stops[i]):
+                out[i] = alt[i]
+    return out
+
+
+def _run_once(text, folder, where):
+    folder = folder / f"p{os.getpid()}"      # concurrent test workers never share a folder
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(kit.kit_file(ch.SPICEINIT), folder / ".spiceinit")
     (folder / "bench.sp").write_text(text)
