@@ -214,8 +214,10 @@ estimate_parasitics -global_routing
 foreach corner {typ slow} {
     report_checks -corner $corner -path_delay max -format full_clock_expanded \
         -fields {slew cap input_pins fanout} -digits 3 -group_path_count 1 > $out/timing_$corner.txt
-    # the static chain, the NORA chain, a wide gate and the NORA slices (the last three through clock and data arcs)
-    foreach {tag pin} {static u_st15/Y dyn u_dy7/Y wide u_wp8/Y slices u_ds1/CO} {
+    # the static chain, then the NORA and the BiCMOS parts (discrete stages, a wide gate, the slices),
+    # those through clock and data arcs
+    foreach {tag pin} {static u_st15/Y dyn u_dy7/Y wide u_wp8/Y slices u_ds1/CO
+                       bi u_bi7/Y biwide u_bwp8/Y bislices u_bs1/CO} {
         if {[get_pins -quiet $pin] ne ""} {
             report_checks -corner $corner -path_delay max -through [get_pins $pin] -format full_clock_expanded \
                 -fields {slew cap input_pins fanout} -digits 3 > $out/timing_${tag}_$corner.txt

@@ -268,6 +268,14 @@ def test_timing_both_corners(S):
             assert sl and sl["our_stages"] == block.DYN_DISCRETE and sl["dyn_arcs"] >= 1, sl
             for k in range((block.BITS - block.DYN_DISCRETE) // block.SLICE):
                 assert f"u_ds{k}/CI (ubm_carry4_dyn)" in text and f"u_ds{k}/CO (ubm_carry4_dyn)" in text, text
+            # the BiCMOS part (issue #7): discrete bn/bp stages, the nor8 group term, the slices
+            bi, bw, bs = (S[f"timing_{t}"][corner] for t in ("bi", "biwide", "bislices"))
+            assert bi and bi["our_stages"] == block.DYN_DISCRETE and bi["dyn_arcs"] >= 1, bi
+            assert bw and bw["dyn_arcs"] >= 1 and "u_bwp8/Y" in (block.OUT / f"timing_biwide_{corner}.txt").read_text()
+            text = (block.OUT / f"timing_bislices_{corner}.txt").read_text()
+            assert bs and bs["our_stages"] == block.DYN_DISCRETE and bs["dyn_arcs"] >= 1, bs
+            for k in range((block.BITS - block.DYN_DISCRETE) // block.SLICE):
+                assert f"u_bs{k}/CI (ubm_carry4_bi)" in text and f"u_bs{k}/CO (ubm_carry4_bi)" in text, text
     else:
         assert "no Liberty" in text        # the report must say the chain is not timed
 

@@ -193,3 +193,21 @@ def test_halved_delay_is_caught(views, name):
 def halve_delay(text, name, pin):
     """The Liberty text with cell_fall[POINT] of name/pin halved."""
     return liberty.scale_value(text, name, pin, "cell_fall", POINT, 0.5)
+
+
+def test_stalled_point_is_rerun_or_named(built, tmp_path, monkeypatch):
+    """bn_nand8 F->Y at typ, slew 1.263 ns / load 0.18 pF stalls in ngspice ('timestep too small'
+    in an npn13G2) under trapezoidal integration and under a higher gmin. dynchar runs it again
+    under its FALLBACKS and finishes; without them the run stops with the cell, arc, point and
+    cause named, never a silent partial table."""
+    from ubmanch import dynchar
+    conv = ch.kit_conventions()
+    c = cells.get("ubm_bn_nand8_x1")
+    state = {q: 1 for q in c.inputs if q != "F"}
+    r = dynchar.data_bench(c.name, "typ", conv, "F", state, [(5, 5)], tmp_path / "with")
+    assert (tmp_path / "with" / "fallback0").exists()       # it did stall first
+    assert 0.5 < r[0]["delay"] < 2.0, r
+    monkeypatch.setattr(dynchar, "FALLBACKS", ())
+    with pytest.raises(dynchar.DynError, match=r"cell ubm_bn_nand8_x1, arc F->Y .*corner typ, "
+                                               r"point slew=1.263 ns load=0.18 pF: no convergence"):
+        dynchar.data_bench(c.name, "typ", conv, "F", state, [(5, 5)], tmp_path / "without")

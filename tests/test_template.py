@@ -79,12 +79,16 @@ def frame_problems(ly, c, name):
         bad.append("the VDD label is not on the edge-to-edge VDD piece")
     nw = _reg(ly, c, "NWell")
     assert nw.bbox().bottom == nm(r.nw_lo) and nw.bbox().top == H - nm(r.nw_lo)
-    # each declared zone holds one kit npn13G2, and no device stands outside a zone
+    # each declared zone holds one kit npn13G2 per Q column that declares it (a pair of columns
+    # shares one zone), and no device stands outside a zone
     devs = [i for i in c.each_inst() if ly.cell(i.cell_index).name.startswith(npn.PCELL)]
-    for _, x0, x1 in build.hbt_zones(name):
+    cols = {}
+    for q, x0, x1 in build.hbt_zones(name):
+        cols.setdefault((x0, x1), []).append(q)
+    for (x0, x1), qs in cols.items():
         inside = [i for i in devs if x0 <= i.bbox().left and i.bbox().right <= x1]
-        if len(inside) != 1:
-            bad.append(f"HBT zone {x0}..{x1}: {len(inside)} npn13G2 devices")
+        if len(inside) != len(qs):
+            bad.append(f"HBT zone {x0}..{x1} ({', '.join(qs)}): {len(inside)} npn13G2 devices")
     for i in devs:
         if not any(x0 <= i.bbox().left and i.bbox().right <= x1 for _, x0, x1 in build.hbt_zones(name)):
             bad.append(f"npn13G2 at {i.bbox()} outside every declared HBT zone")

@@ -41,10 +41,11 @@ each observed by output flops through a kit inv_1 (inverted node) or buf_1 (true
     evaluate phase and the (posedge) output flops capture the evaluated nodes then,
     the same edge that starts the next precharge, which reaches the flops' D only
     after the inv_1, the pckbuf, the precharge and the observing inv/buf.
- 6. BiCMOS chain (issue #7), 16 discrete stages u_bi<i>: ubm_bn_aoi21_x1 on even bits
-    (true G/P), ubm_bp_oai21_x1 on odd bits (G/P from Q_N), N -> P -> N ... as in the
-    NORA chain, clocked by its own ubm_pckbuf_x1 u_pck2 (outputs cb1..cb16). No Liberty
-    for these cells yet: in STA they are black boxes (timing pending, see block_timing.md).
+ 6. BiCMOS chain (issue #7), bits 0-7 as discrete stages u_bi<i> (ubm_bn_aoi21_x1 on even
+    bits, true G/P; ubm_bp_oai21_x1 on odd bits, G/P from Q_N), bits 8-15 as two
+    ubm_carry4_bi slices u_bs<k>, N -> P -> N ... as in the NORA chain, clocked by its own
+    ubm_pckbuf_x1 u_pck2 (outputs cb1..cb8, cb12, cb16); and the BiCMOS group propagate of
+    8 bits (ubm_bn_nand8_x1 u_bwn8, ubm_bp_nor8_x1 u_bwp8; outputs pba8, pbb8).
 """
 import json
 import os
@@ -811,7 +812,11 @@ def _pin_access_md(agg, summary):
 DYN_PATHS = {"static": "static chain, worst path through u_st15/Y (all 16 mirror stages)",
              "dyn": "NORA chain, worst path through u_dy7/Y (bit 8 of the discrete N/P stages)",
              "wide": "wide gate, worst path through u_wp8/Y (dp_nor8 group propagate)",
-             "slices": "NORA slices, worst path through u_ds1/CO (bit 16: the discrete stages, then two ubm_carry4_dyn)"}
+             "slices": "NORA slices, worst path through u_ds1/CO (bit 16: the discrete stages, then two ubm_carry4_dyn)",
+             "bi": "BiCMOS chain, worst path through u_bi7/Y (bit 8 of the discrete bn/bp stages)",
+             "biwide": "BiCMOS wide gate, worst path through u_bwp8/Y (bp_nor8 group propagate)",
+             "bislices": "BiCMOS slices, worst path through u_bs1/CO (bit 16: the discrete stages, then two "
+                         "ubm_carry4_bi)"}
 
 
 def _timing_md(tim, clk, summary, dyn=None):

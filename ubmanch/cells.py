@@ -91,10 +91,8 @@ TABLE = [
     Cell("ubm_dp_nor8_x1", "dyn_p", "!(A|B|C|D|E|F|G|H)", tuple("ABCDEFGH"), ("Y",), 1, "CLKB", "sg13g2_nor4_1"),
     Cell("ubm_bn_aoi21_x1", "bi_n", "!((A1&A2)|B1)", ("A1", "A2", "B1"), ("Y",), 1, "CLK", "sg13g2_a21oi_1"),
     Cell("ubm_bp_oai21_x1", "bi_p", "!((A1|A2)&B1)", ("A1", "A2", "B1"), ("Y",), 1, "CLKB", "sg13g2_o21ai_1"),
-    Cell("ubm_bn_nand8_x1", "bi_n", "!(A&B&C&D&E&F&G&H)", tuple("ABCDEFGH"), ("Y",), 1, "CLK", "sg13g2_nand4_1",
-         _DRAWN_WIDE_HBT),
-    Cell("ubm_bp_nor8_x1", "bi_p", "!(A|B|C|D|E|F|G|H)", tuple("ABCDEFGH"), ("Y",), 1, "CLKB", "sg13g2_nor4_1",
-         _DRAWN_WIDE_HBT),
+    Cell("ubm_bn_nand8_x1", "bi_n", "!(A&B&C&D&E&F&G&H)", tuple("ABCDEFGH"), ("Y",), 1, "CLK", "sg13g2_nand4_1"),
+    Cell("ubm_bp_nor8_x1", "bi_p", "!(A|B|C|D|E|F|G|H)", tuple("ABCDEFGH"), ("Y",), 1, "CLKB", "sg13g2_nor4_1"),
     Cell("ubm_pckbuf_x1", "clock", "CK", ("CK",), ("CLK", "CLKB"), 1, kit_peer="sg13g2_buf_1"),
     # slices: stage i takes A1=P<i>, A2=carry in, B1=G<i>; odd stages (oai21) take
     # active-low P/G, so CI and CO are both true polarity and slices chain
@@ -105,7 +103,7 @@ TABLE = [
          "CLK", note="G1, P1, G3, P3 active low; N, P, N, P stages",
          stages=("ubm_dn_aoi21_x1", "ubm_dp_oai21_x1", "ubm_dn_aoi21_x1", "ubm_dp_oai21_x1")),
     Cell("ubm_carry4_bi", "slice", "", ("G0", "P0", "G1", "P1", "G2", "P2", "G3", "P3", "CI", "CLKB"), ("CO",), 1,
-         "CLK", planned=_DRAWN_SLICE_HBT, note="G1, P1, G3, P3 active low; BiCMOS N, P, N, P stages",
+         "CLK", note="G1, P1, G3, P3 active low; BiCMOS N, P, N, P stages",
          stages=("ubm_bn_aoi21_x1", "ubm_bp_oai21_x1", "ubm_bn_aoi21_x1", "ubm_bp_oai21_x1")),
 ]
 
