@@ -270,8 +270,12 @@ def test_timing_both_corners(S):
                 assert f"u_ds{k}/CI (ubm_carry4_dyn)" in text and f"u_ds{k}/CO (ubm_carry4_dyn)" in text, text
             # the BiCMOS part (issue #7): discrete bn/bp stages, the nor8 group term, the slices
             bi, bw, bs = (S[f"timing_{t}"][corner] for t in ("bi", "biwide", "bislices"))
-            assert bi and bi["our_stages"] == block.DYN_DISCRETE and bi["dyn_arcs"] >= 1, bi
+            bi_slices = block.slice_cell("bi_n", required=False)       # discrete stages up to bit 8, or all 16
+            assert bi and bi["our_stages"] == (block.DYN_DISCRETE if bi_slices else block.BITS), bi
+            assert bi["dyn_arcs"] >= 1, bi
             assert bw and bw["dyn_arcs"] >= 1 and "u_bwp8/Y" in (block.OUT / f"timing_biwide_{corner}.txt").read_text()
+            if not bi_slices:
+                continue
             text = (block.OUT / f"timing_bislices_{corner}.txt").read_text()
             assert bs and bs["our_stages"] == block.DYN_DISCRETE and bs["dyn_arcs"] >= 1, bs
             for k in range((block.BITS - block.DYN_DISCRETE) // block.SLICE):

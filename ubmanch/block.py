@@ -773,7 +773,7 @@ def timing(out=OUT, group=None, tag=""):
                 best = dict(slack=s, status=m.group(2), group=re.search(r"Path Group: (\S+)", blk).group(1),
                             arrival=float(arr.group(1)) if arr else None,
                             our_stages=len(re.findall(r"/Y \(ubm_\w+\)", blk)),
-                            dyn_arcs=len(re.findall(r"/(?:CLK|CLKB) \(ubm_d[np]_\w+\)", blk)),
+                            dyn_arcs=len(re.findall(r"/(?:CLK|CLKB) \(ubm_(?:[db][np]_|carry4_)\w+\)", blk)),
                             start=re.search(r"Startpoint: ([^\n]*)", blk).group(1).strip(),
                             end=re.search(r"Endpoint: ([^\n]*)", blk).group(1).strip(), path=blk.strip())
         res[corner] = best

@@ -233,6 +233,50 @@ module ubm_bp_oai21_x1 (A1, A2, B1, CLKB, Y);
   endspecify
 endmodule
 
+module ubm_bn_nand8_x1 (A, B, C, D, E, F, G, H, CLK, Y);
+  input A, B, C, D, E, F, G, H, CLK;
+  output Y;
+  reg Y_r;
+  assign Y = Y_r;
+  // precharge high while CLK=0; in evaluate it may only fall, then holds
+  always @*
+    if (!CLK) Y_r = 1'b1;
+    else if ((!(A&B&C&D&E&F&G&H)) === 1'b0) Y_r = 1'b0;
+  specify
+    (A *> Y) = (0.3144, 0.3144);
+    (B *> Y) = (0.3586, 0.3586);
+    (C *> Y) = (0.4231, 0.4231);
+    (D *> Y) = (0.4812, 0.4812);
+    (E *> Y) = (0.5334, 0.5334);
+    (F *> Y) = (0.5810, 0.5810);
+    (G *> Y) = (0.6163, 0.6163);
+    (H *> Y) = (0.6344, 0.6344);
+    (CLK *> Y) = (0.0849, 0.6482);
+  endspecify
+endmodule
+
+module ubm_bp_nor8_x1 (A, B, C, D, E, F, G, H, CLKB, Y);
+  input A, B, C, D, E, F, G, H, CLKB;
+  output Y;
+  reg Y_r;
+  assign Y = Y_r;
+  // predischarged low while CLKB=1; in evaluate it may only rise, then holds
+  always @*
+    if (CLKB) Y_r = 1'b0;
+    else if ((!(A|B|C|D|E|F|G|H)) === 1'b1) Y_r = 1'b1;
+  specify
+    (A *> Y) = (1.2386, 1.2386);
+    (B *> Y) = (1.2065, 1.2065);
+    (C *> Y) = (1.1456, 1.1456);
+    (D *> Y) = (1.0649, 1.0649);
+    (E *> Y) = (0.9898, 0.9898);
+    (F *> Y) = (0.9351, 0.9351);
+    (G *> Y) = (0.9185, 0.9185);
+    (H *> Y) = (0.9239, 0.9239);
+    (CLKB *> Y) = (1.2644, 0.1621);
+  endspecify
+endmodule
+
 module ubm_pckbuf_x1 (CK, CLK, CLKB);
   input CK;
   output CLK, CLKB;

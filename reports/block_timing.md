@@ -7,8 +7,8 @@ Our cells: views/ubmanch_typ.lib and views/ubmanch_slow.lib.
 
 | corner | worst slack (ns) | path group | from | to | worst clk-group slack (ns) | its arrival (ns) | ubm stages on it |
 |---|---:|---|---|---|---:|---:|---:|
-| typ | -5.453 (VIOLATED) | clk | clk (clock source 'clk') | u_f_cb16 (rising edge-triggered flip-flop clocked by clk) | -5.453 | 9.333 | 16 |
-| slow | -9.900 (VIOLATED) | clk | clk (clock source 'clk') | u_f_cb16 (rising edge-triggered flip-flop clocked by clk) | -9.900 | 13.695 | 16 |
+| typ | -5.449 (VIOLATED) | clk | clk (clock source 'clk') | u_f_cb16 (rising edge-triggered flip-flop clocked by clk) | -5.449 | 9.329 | 16 |
+| slow | -9.921 (VIOLATED) | clk | clk (clock source 'clk') | u_f_cb16 (rising edge-triggered flip-flop clocked by clk) | -9.921 | 13.714 | 16 |
 
 ## typ
 
@@ -24,59 +24,59 @@ Corner: typ
 Fanout      Cap     Slew    Delay     Time   Description
 ---------------------------------------------------------------------------------
                    0.000    2.000    2.000   clock clk (fall edge)
-    86    0.430    0.000    0.000    2.000 v clk (in)
-                   0.094    0.047    2.047 v u_ckinv/A (sg13g2_inv_1)
-     3    0.034    0.147    0.156    2.202 ^ u_ckinv/Y (sg13g2_inv_1)
-                   0.147    0.001    2.203 ^ u_pck2/CK (ubm_pckbuf_x1)
-     8    0.143    0.584    0.495    2.698 ^ u_pck2/CLK (ubm_pckbuf_x1)
-                   0.584    0.006    2.705 ^ u_bi0/CLK (ubm_bn_aoi21_x1)
-     2    0.011    0.025    0.374    3.079 v u_bi0/Y (ubm_bn_aoi21_x1)
-                   0.025    0.000    3.079 v u_bi1/A2 (ubm_bp_oai21_x1)
-     2    0.008    0.418    0.447    3.527 ^ u_bi1/Y (ubm_bp_oai21_x1)
-                   0.418    0.000    3.527 ^ u_bi2/A2 (ubm_bn_aoi21_x1)
-     2    0.009    0.025    0.315    3.842 v u_bi2/Y (ubm_bn_aoi21_x1)
-                   0.025    0.002    3.843 v u_bi3/A2 (ubm_bp_oai21_x1)
-     2    0.008    0.410    0.441    4.284 ^ u_bi3/Y (ubm_bp_oai21_x1)
-                   0.410    0.001    4.285 ^ u_bi4/A2 (ubm_bn_aoi21_x1)
-     2    0.015    0.026    0.315    4.600 v u_bi4/Y (ubm_bn_aoi21_x1)
-                   0.026    0.000    4.601 v u_bi5/A2 (ubm_bp_oai21_x1)
-     2    0.016    0.522    0.529    5.129 ^ u_bi5/Y (ubm_bp_oai21_x1)
-                   0.522    0.003    5.132 ^ u_bi6/A2 (ubm_bn_aoi21_x1)
-     2    0.011    0.025    0.333    5.465 v u_bi6/Y (ubm_bn_aoi21_x1)
-                   0.025    0.001    5.466 v u_bi7/A2 (ubm_bp_oai21_x1)
-     2    0.014    0.503    0.514    5.980 ^ u_bi7/Y (ubm_bp_oai21_x1)
-                   0.503    0.001    5.981 ^ u_bi8/A2 (ubm_bn_aoi21_x1)
-     2    0.012    0.026    0.330    6.310 v u_bi8/Y (ubm_bn_aoi21_x1)
-                   0.026    0.001    6.312 v u_bi9/A2 (ubm_bp_oai21_x1)
-     2    0.010    0.437    0.463    6.774 ^ u_bi9/Y (ubm_bp_oai21_x1)
-                   0.437    0.001    6.775 ^ u_bi10/A2 (ubm_bn_aoi21_x1)
-     2    0.010    0.025    0.318    7.093 v u_bi10/Y (ubm_bn_aoi21_x1)
-                   0.025    0.001    7.094 v u_bi11/A2 (ubm_bp_oai21_x1)
-     2    0.014    0.496    0.508    7.603 ^ u_bi11/Y (ubm_bp_oai21_x1)
-                   0.496    0.001    7.603 ^ u_bi12/A2 (ubm_bn_aoi21_x1)
-     2    0.012    0.026    0.329    7.932 v u_bi12/Y (ubm_bn_aoi21_x1)
-                   0.026    0.001    7.933 v u_bi13/A2 (ubm_bp_oai21_x1)
-     2    0.015    0.509    0.519    8.452 ^ u_bi13/Y (ubm_bp_oai21_x1)
-                   0.509    0.001    8.453 ^ u_bi14/A2 (ubm_bn_aoi21_x1)
-     2    0.012    0.026    0.331    8.784 v u_bi14/Y (ubm_bn_aoi21_x1)
-                   0.026    0.000    8.784 v u_bi15/A2 (ubm_bp_oai21_x1)
-     1    0.005    0.369    0.409    9.193 ^ u_bi15/Y (ubm_bp_oai21_x1)
-                   0.369    0.000    9.194 ^ u_o_cb16/A (sg13g2_buf_1)
-     1    0.002    0.031    0.140    9.333 ^ u_o_cb16/X (sg13g2_buf_1)
-                   0.031    0.000    9.333 ^ u_f_cb16/D (sg13g2_dfrbp_1)
-                                     9.333   data arrival time
+    88    0.435    0.000    0.000    2.000 v clk (in)
+                   0.066    0.033    2.033 v u_ckinv/A (sg13g2_inv_1)
+     3    0.035    0.148    0.143    2.176 ^ u_ckinv/Y (sg13g2_inv_1)
+                   0.148    0.001    2.176 ^ u_pck2/CK (ubm_pckbuf_x1)
+     9    0.164    0.666    0.561    2.737 ^ u_pck2/CLK (ubm_pckbuf_x1)
+                   0.666    0.005    2.743 ^ u_bi0/CLK (ubm_bn_aoi21_x1)
+     2    0.012    0.026    0.389    3.132 v u_bi0/Y (ubm_bn_aoi21_x1)
+                   0.026    0.000    3.132 v u_bi1/A2 (ubm_bp_oai21_x1)
+     2    0.008    0.404    0.437    3.569 ^ u_bi1/Y (ubm_bp_oai21_x1)
+                   0.404    0.000    3.569 ^ u_bi2/A2 (ubm_bn_aoi21_x1)
+     2    0.010    0.025    0.313    3.882 v u_bi2/Y (ubm_bn_aoi21_x1)
+                   0.025    0.001    3.883 v u_bi3/A2 (ubm_bp_oai21_x1)
+     2    0.015    0.509    0.519    4.402 ^ u_bi3/Y (ubm_bp_oai21_x1)
+                   0.509    0.001    4.402 ^ u_bi4/A2 (ubm_bn_aoi21_x1)
+     2    0.011    0.026    0.331    4.733 v u_bi4/Y (ubm_bn_aoi21_x1)
+                   0.026    0.000    4.733 v u_bi5/A2 (ubm_bp_oai21_x1)
+     2    0.013    0.482    0.497    5.230 ^ u_bi5/Y (ubm_bp_oai21_x1)
+                   0.482    0.002    5.233 ^ u_bi6/A2 (ubm_bn_aoi21_x1)
+     2    0.013    0.026    0.327    5.559 v u_bi6/Y (ubm_bn_aoi21_x1)
+                   0.026    0.000    5.560 v u_bi7/A2 (ubm_bp_oai21_x1)
+     2    0.010    0.448    0.471    6.031 ^ u_bi7/Y (ubm_bp_oai21_x1)
+                   0.448    0.001    6.032 ^ u_bi8/A2 (ubm_bn_aoi21_x1)
+     2    0.015    0.026    0.321    6.354 v u_bi8/Y (ubm_bn_aoi21_x1)
+                   0.026    0.001    6.355 v u_bi9/A2 (ubm_bp_oai21_x1)
+     2    0.009    0.427    0.454    6.809 ^ u_bi9/Y (ubm_bp_oai21_x1)
+                   0.427    0.001    6.810 ^ u_bi10/A2 (ubm_bn_aoi21_x1)
+     2    0.016    0.027    0.318    7.128 v u_bi10/Y (ubm_bn_aoi21_x1)
+                   0.027    0.002    7.130 v u_bi11/A2 (ubm_bp_oai21_x1)
+     2    0.015    0.507    0.518    7.648 ^ u_bi11/Y (ubm_bp_oai21_x1)
+                   0.507    0.001    7.649 ^ u_bi12/A2 (ubm_bn_aoi21_x1)
+     2    0.007    0.025    0.329    7.978 v u_bi12/Y (ubm_bn_aoi21_x1)
+                   0.025    0.002    7.980 v u_bi13/A2 (ubm_bp_oai21_x1)
+     2    0.011    0.462    0.481    8.461 ^ u_bi13/Y (ubm_bp_oai21_x1)
+                   0.462    0.000    8.461 ^ u_bi14/A2 (ubm_bn_aoi21_x1)
+     2    0.018    0.027    0.325    8.786 v u_bi14/Y (ubm_bn_aoi21_x1)
+                   0.027    0.001    8.787 v u_bi15/A2 (ubm_bp_oai21_x1)
+     1    0.004    0.355    0.399    9.186 ^ u_bi15/Y (ubm_bp_oai21_x1)
+                   0.355    0.000    9.186 ^ u_o_cb16/A (sg13g2_buf_1)
+     1    0.003    0.035    0.142    9.329 ^ u_o_cb16/X (sg13g2_buf_1)
+                   0.035    0.000    9.329 ^ u_f_cb16/D (sg13g2_dfrbp_1)
+                                     9.329   data arrival time
 
                    0.000    4.000    4.000   clock clk (rise edge)
                             0.000    4.000   clock network delay (ideal)
                             0.000    4.000   clock reconvergence pessimism
                                      4.000 ^ u_f_cb16/CLK (sg13g2_dfrbp_1)
-                           -0.119    3.881   library setup time
-                                     3.881   data required time
+                           -0.121    3.879   library setup time
+                                     3.879   data required time
 ---------------------------------------------------------------------------------
-                                     3.881   data required time
-                                    -9.333   data arrival time
+                                     3.879   data required time
+                                    -9.329   data arrival time
 ---------------------------------------------------------------------------------
-                                    -5.453   slack (VIOLATED)
+                                    -5.449   slack (VIOLATED)
 ```
 
 Static chain, worst path through u_st15/Y (all 16 mirror stages).
@@ -93,55 +93,55 @@ Fanout      Cap     Slew    Delay     Time   Description
                    0.000    0.000    0.000   clock clk (rise edge)
                             0.000    0.000   clock network delay (ideal)
                    0.000    0.000    0.000 ^ u_fp0/CLK (sg13g2_dfrbp_1)
-     5    0.030    0.129    0.258    0.258 ^ u_fp0/Q (sg13g2_dfrbp_1)
-                   0.129    0.002    0.260 ^ u_st0/A1 (ubm_aoi21_x1)
-     2    0.010    0.095    0.128    0.388 v u_st0/Y (ubm_aoi21_x1)
-                   0.095    0.000    0.388 v u_st1/A2 (ubm_oai21_x1)
-     2    0.015    0.171    0.177    0.565 ^ u_st1/Y (ubm_oai21_x1)
-                   0.171    0.000    0.565 ^ u_st2/A2 (ubm_aoi21_x2)
-     2    0.013    0.080    0.124    0.689 v u_st2/Y (ubm_aoi21_x2)
-                   0.080    0.004    0.693 v u_st3/A2 (ubm_oai21_x2)
-     2    0.015    0.107    0.118    0.811 ^ u_st3/Y (ubm_oai21_x2)
-                   0.107    0.001    0.812 ^ u_st4/A2 (ubm_aoi21_x1)
-     2    0.012    0.103    0.130    0.942 v u_st4/Y (ubm_aoi21_x1)
-                   0.103    0.000    0.942 v u_st5/A2 (ubm_oai21_x1)
-     2    0.021    0.215    0.212    1.154 ^ u_st5/Y (ubm_oai21_x1)
-                   0.215    0.001    1.155 ^ u_st6/A2 (ubm_aoi21_x2)
-     2    0.016    0.093    0.145    1.301 v u_st6/Y (ubm_aoi21_x2)
-                   0.093    0.001    1.301 v u_st7/A2 (ubm_oai21_x2)
-     2    0.012    0.097    0.114    1.415 ^ u_st7/Y (ubm_oai21_x2)
-                   0.097    0.001    1.416 ^ u_st8/A2 (ubm_aoi21_x1)
-     2    0.011    0.101    0.123    1.539 v u_st8/Y (ubm_aoi21_x1)
-                   0.101    0.000    1.539 v u_st9/A2 (ubm_oai21_x1)
-     2    0.016    0.180    0.183    1.722 ^ u_st9/Y (ubm_oai21_x1)
-                   0.180    0.003    1.725 ^ u_st10/A2 (ubm_aoi21_x2)
-     2    0.015    0.084    0.132    1.856 v u_st10/Y (ubm_aoi21_x2)
-                   0.084    0.000    1.857 v u_st11/A2 (ubm_oai21_x2)
-     2    0.012    0.097    0.110    1.967 ^ u_st11/Y (ubm_oai21_x2)
-                   0.097    0.001    1.968 ^ u_st12/A2 (ubm_aoi21_x1)
-     2    0.014    0.115    0.136    2.104 v u_st12/Y (ubm_aoi21_x1)
-                   0.115    0.001    2.105 v u_st13/A2 (ubm_oai21_x1)
-     2    0.021    0.214    0.214    2.319 ^ u_st13/Y (ubm_oai21_x1)
-                   0.214    0.004    2.322 ^ u_st14/A2 (ubm_aoi21_x2)
-     2    0.016    0.093    0.145    2.467 v u_st14/Y (ubm_aoi21_x2)
-                   0.093    0.002    2.469 v u_st15/A2 (ubm_oai21_x2)
-     1    0.006    0.078    0.098    2.567 ^ u_st15/Y (ubm_oai21_x2)
-                   0.078    0.000    2.567 ^ u_o_co16/A (sg13g2_buf_1)
-     1    0.007    0.040    0.093    2.661 ^ u_o_co16/X (sg13g2_buf_1)
-                   0.040    0.000    2.661 ^ u_f_co16/D (sg13g2_dfrbp_1)
-                                     2.661   data arrival time
+     5    0.026    0.113    0.247    0.247 ^ u_fp0/Q (sg13g2_dfrbp_1)
+                   0.113    0.000    0.248 ^ u_st0/A1 (ubm_aoi21_x1)
+     2    0.014    0.111    0.139    0.387 v u_st0/Y (ubm_aoi21_x1)
+                   0.111    0.000    0.387 v u_st1/A2 (ubm_oai21_x1)
+     2    0.015    0.166    0.177    0.564 ^ u_st1/Y (ubm_oai21_x1)
+                   0.166    0.002    0.566 ^ u_st2/A2 (ubm_aoi21_x2)
+     2    0.021    0.094    0.142    0.708 v u_st2/Y (ubm_aoi21_x2)
+                   0.094    0.001    0.709 v u_st3/A2 (ubm_oai21_x2)
+     2    0.011    0.094    0.113    0.822 ^ u_st3/Y (ubm_oai21_x2)
+                   0.094    0.000    0.822 ^ u_st4/A2 (ubm_aoi21_x1)
+     2    0.009    0.091    0.113    0.935 v u_st4/Y (ubm_aoi21_x1)
+                   0.091    0.001    0.936 v u_st5/A2 (ubm_oai21_x1)
+     2    0.017    0.187    0.186    1.122 ^ u_st5/Y (ubm_oai21_x1)
+                   0.187    0.001    1.123 ^ u_st6/A2 (ubm_aoi21_x2)
+     2    0.015    0.087    0.136    1.259 v u_st6/Y (ubm_aoi21_x2)
+                   0.087    0.001    1.259 v u_st7/A2 (ubm_oai21_x2)
+     2    0.018    0.119    0.131    1.391 ^ u_st7/Y (ubm_oai21_x2)
+                   0.119    0.001    1.392 ^ u_st8/A2 (ubm_aoi21_x1)
+     2    0.011    0.109    0.128    1.520 v u_st8/Y (ubm_aoi21_x1)
+                   0.109    0.000    1.521 v u_st9/A2 (ubm_oai21_x1)
+     2    0.015    0.177    0.180    1.701 ^ u_st9/Y (ubm_oai21_x1)
+                   0.177    0.003    1.704 ^ u_st10/A2 (ubm_aoi21_x2)
+     2    0.014    0.083    0.130    1.835 v u_st10/Y (ubm_aoi21_x2)
+                   0.083    0.000    1.835 v u_st11/A2 (ubm_oai21_x2)
+     2    0.010    0.095    0.106    1.941 ^ u_st11/Y (ubm_oai21_x2)
+                   0.095    0.002    1.942 ^ u_st12/A2 (ubm_aoi21_x1)
+     2    0.014    0.117    0.132    2.075 v u_st12/Y (ubm_aoi21_x1)
+                   0.117    0.002    2.077 v u_st13/A2 (ubm_oai21_x1)
+     2    0.017    0.189    0.195    2.272 ^ u_st13/Y (ubm_oai21_x1)
+                   0.189    0.002    2.273 ^ u_st14/A2 (ubm_aoi21_x2)
+     2    0.017    0.091    0.141    2.415 v u_st14/Y (ubm_aoi21_x2)
+                   0.091    0.000    2.415 v u_st15/A2 (ubm_oai21_x2)
+     1    0.005    0.077    0.095    2.510 ^ u_st15/Y (ubm_oai21_x2)
+                   0.077    0.000    2.510 ^ u_o_co16/A (sg13g2_buf_1)
+     1    0.004    0.028    0.084    2.594 ^ u_o_co16/X (sg13g2_buf_1)
+                   0.028    0.000    2.594 ^ u_f_co16/D (sg13g2_dfrbp_1)
+                                     2.594   data arrival time
 
                    0.000    4.000    4.000   clock clk (rise edge)
                             0.000    4.000   clock network delay (ideal)
                             0.000    4.000   clock reconvergence pessimism
                                      4.000 ^ u_f_co16/CLK (sg13g2_dfrbp_1)
-                           -0.122    3.878   library setup time
-                                     3.878   data required time
+                           -0.118    3.882   library setup time
+                                     3.882   data required time
 ---------------------------------------------------------------------------------
-                                     3.878   data required time
-                                    -2.661   data arrival time
+                                     3.882   data required time
+                                    -2.594   data arrival time
 ---------------------------------------------------------------------------------
-                                     1.217   slack (MET)
+                                     1.288   slack (MET)
 ```
 
 NORA chain, worst path through u_dy7/Y (bit 8 of the discrete N/P stages): the precharge clock (clk -> u_ckinv -> pckbuf -> CLK/CLKB pins) reaches Y through the clock arcs, the data through the evaluate-only data arcs.
@@ -156,47 +156,47 @@ Corner: typ
 Fanout      Cap     Slew    Delay     Time   Description
 ---------------------------------------------------------------------------------
                    0.000    2.000    2.000   clock clk (fall edge)
-    86    0.430    0.000    0.000    2.000 v clk (in)
-                   0.094    0.047    2.047 v u_ckinv/A (sg13g2_inv_1)
-     3    0.034    0.147    0.156    2.202 ^ u_ckinv/Y (sg13g2_inv_1)
-                   0.147    0.001    2.203 ^ u_pck0/CK (ubm_pckbuf_x1)
-     6    0.085    0.350    0.338    2.541 ^ u_pck0/CLK (ubm_pckbuf_x1)
-                   0.350    0.010    2.551 ^ u_dy0/CLK (ubm_dn_aoi21_x1)
-     2    0.009    0.109    0.219    2.770 v u_dy0/Y (ubm_dn_aoi21_x1)
-                   0.109    0.000    2.770 v u_dy1/A2 (ubm_dp_oai21_x1)
-     2    0.012    0.217    0.201    2.971 ^ u_dy1/Y (ubm_dp_oai21_x1)
-                   0.217    0.000    2.972 ^ u_dy2/A2 (ubm_dn_aoi21_x1)
-     2    0.016    0.160    0.208    3.179 v u_dy2/Y (ubm_dn_aoi21_x1)
-                   0.160    0.001    3.180 v u_dy3/A2 (ubm_dp_oai21_x1)
-     2    0.008    0.171    0.180    3.360 ^ u_dy3/Y (ubm_dp_oai21_x1)
-                   0.171    0.001    3.361 ^ u_dy4/A2 (ubm_dn_aoi21_x1)
-     2    0.014    0.148    0.185    3.545 v u_dy4/Y (ubm_dn_aoi21_x1)
-                   0.148    0.001    3.546 v u_dy5/A2 (ubm_dp_oai21_x1)
-     2    0.009    0.181    0.184    3.730 ^ u_dy5/Y (ubm_dp_oai21_x1)
-                   0.181    0.000    3.731 ^ u_dy6/A2 (ubm_dn_aoi21_x1)
-     2    0.012    0.130    0.173    3.903 v u_dy6/Y (ubm_dn_aoi21_x1)
-                   0.130    0.000    3.904 v u_dy7/A2 (ubm_dp_oai21_x1)
-     2    0.012    0.207    0.200    4.103 ^ u_dy7/Y (ubm_dp_oai21_x1)
-                   0.207    0.001    4.104 ^ u_ds0/CI (ubm_carry4_dyn)
-     2    0.012    0.211    0.464    4.568 ^ u_ds0/CO (ubm_carry4_dyn)
-                   0.211    0.002    4.569 ^ u_ds1/CI (ubm_carry4_dyn)
-     1    0.004    0.124    0.397    4.966 ^ u_ds1/CO (ubm_carry4_dyn)
-                   0.124    0.000    4.967 ^ u_o_cd16/A (sg13g2_buf_1)
-     1    0.003    0.028    0.098    5.064 ^ u_o_cd16/X (sg13g2_buf_1)
-                   0.028    0.000    5.065 ^ u_f_cd16/D (sg13g2_dfrbp_1)
-                                     5.065   data arrival time
+    88    0.435    0.000    0.000    2.000 v clk (in)
+                   0.066    0.033    2.033 v u_ckinv/A (sg13g2_inv_1)
+     3    0.035    0.148    0.143    2.176 ^ u_ckinv/Y (sg13g2_inv_1)
+                   0.148    0.001    2.177 ^ u_pck0/CK (ubm_pckbuf_x1)
+     6    0.088    0.362    0.354    2.531 ^ u_pck0/CLK (ubm_pckbuf_x1)
+                   0.362    0.002    2.533 ^ u_dy0/CLK (ubm_dn_aoi21_x1)
+     2    0.019    0.193    0.293    2.826 v u_dy0/Y (ubm_dn_aoi21_x1)
+                   0.193    0.001    2.827 v u_dy1/A2 (ubm_dp_oai21_x1)
+     2    0.011    0.204    0.213    3.040 ^ u_dy1/Y (ubm_dp_oai21_x1)
+                   0.204    0.000    3.040 ^ u_dy2/A2 (ubm_dn_aoi21_x1)
+     2    0.021    0.207    0.241    3.281 v u_dy2/Y (ubm_dn_aoi21_x1)
+                   0.207    0.001    3.282 v u_dy3/A2 (ubm_dp_oai21_x1)
+     2    0.013    0.223    0.232    3.513 ^ u_dy3/Y (ubm_dp_oai21_x1)
+                   0.223    0.001    3.514 ^ u_dy4/A2 (ubm_dn_aoi21_x1)
+     2    0.014    0.146    0.196    3.710 v u_dy4/Y (ubm_dn_aoi21_x1)
+                   0.146    0.001    3.711 v u_dy5/A2 (ubm_dp_oai21_x1)
+     2    0.011    0.202    0.200    3.912 ^ u_dy5/Y (ubm_dp_oai21_x1)
+                   0.202    0.000    3.912 ^ u_dy6/A2 (ubm_dn_aoi21_x1)
+     2    0.014    0.146    0.191    4.103 v u_dy6/Y (ubm_dn_aoi21_x1)
+                   0.146    0.001    4.103 v u_dy7/A2 (ubm_dp_oai21_x1)
+     2    0.011    0.208    0.205    4.308 ^ u_dy7/Y (ubm_dp_oai21_x1)
+                   0.208    0.001    4.309 ^ u_ds0/CI (ubm_carry4_dyn)
+     2    0.017    0.262    0.502    4.811 ^ u_ds0/CO (ubm_carry4_dyn)
+                   0.262    0.001    4.812 ^ u_ds1/CI (ubm_carry4_dyn)
+     1    0.011    0.193    0.463    5.276 ^ u_ds1/CO (ubm_carry4_dyn)
+                   0.193    0.001    5.277 ^ u_o_cd16/A (sg13g2_buf_1)
+     1    0.006    0.039    0.122    5.398 ^ u_o_cd16/X (sg13g2_buf_1)
+                   0.039    0.000    5.398 ^ u_f_cd16/D (sg13g2_dfrbp_1)
+                                     5.398   data arrival time
 
                    0.000    4.000    4.000   clock clk (rise edge)
                             0.000    4.000   clock network delay (ideal)
                             0.000    4.000   clock reconvergence pessimism
                                      4.000 ^ u_f_cd16/CLK (sg13g2_dfrbp_1)
-                           -0.118    3.882   library setup time
-                                     3.882   data required time
+                           -0.122    3.878   library setup time
+                                     3.878   data required time
 ---------------------------------------------------------------------------------
-                                     3.882   data required time
-                                    -5.065   data arrival time
+                                     3.878   data required time
+                                    -5.398   data arrival time
 ---------------------------------------------------------------------------------
-                                    -1.183   slack (VIOLATED)
+                                    -1.520   slack (VIOLATED)
 ```
 
 Wide gate, worst path through u_wp8/Y (dp_nor8 group propagate): the precharge clock (clk -> u_ckinv -> pckbuf -> CLK/CLKB pins) reaches Y through the clock arcs, the data through the evaluate-only data arcs.
@@ -211,29 +211,29 @@ Corner: typ
 Fanout      Cap     Slew    Delay     Time   Description
 ---------------------------------------------------------------------------------
                    0.000    2.000    2.000   clock clk (fall edge)
-    86    0.430    0.000    0.000    2.000 v clk (in)
-                   0.094    0.047    2.047 v u_ckinv/A (sg13g2_inv_1)
-     3    0.034    0.147    0.156    2.202 ^ u_ckinv/Y (sg13g2_inv_1)
-                   0.147    0.000    2.203 ^ u_pck1/CK (ubm_pckbuf_x1)
-     3    0.053    0.169    0.227    2.430 v u_pck1/CLKB (ubm_pckbuf_x1)
-                   0.169    0.004    2.433 v u_wp8/CLKB (ubm_dp_nor8_x1)
-     1    0.005    0.382    0.803    3.236 ^ u_wp8/Y (ubm_dp_nor8_x1)
-                   0.382    0.000    3.236 ^ u_o_pb8/A (sg13g2_buf_1)
-     1    0.007    0.049    0.158    3.394 ^ u_o_pb8/X (sg13g2_buf_1)
-                   0.049    0.000    3.395 ^ u_f_pb8/D (sg13g2_dfrbp_1)
-                                     3.395   data arrival time
+    88    0.435    0.000    0.000    2.000 v clk (in)
+                   0.066    0.033    2.033 v u_ckinv/A (sg13g2_inv_1)
+     3    0.035    0.148    0.143    2.176 ^ u_ckinv/Y (sg13g2_inv_1)
+                   0.148    0.001    2.177 ^ u_pck1/CK (ubm_pckbuf_x1)
+     3    0.060    0.193    0.244    2.421 v u_pck1/CLKB (ubm_pckbuf_x1)
+                   0.193    0.004    2.426 v u_wp8/CLKB (ubm_dp_nor8_x1)
+     1    0.005    0.400    0.822    3.248 ^ u_wp8/Y (ubm_dp_nor8_x1)
+                   0.400    0.000    3.248 ^ u_o_pb8/A (sg13g2_buf_1)
+     1    0.006    0.046    0.158    3.406 ^ u_o_pb8/X (sg13g2_buf_1)
+                   0.046    0.000    3.406 ^ u_f_pb8/D (sg13g2_dfrbp_1)
+                                     3.406   data arrival time
 
                    0.000    4.000    4.000   clock clk (rise edge)
                             0.000    4.000   clock network delay (ideal)
                             0.000    4.000   clock reconvergence pessimism
                                      4.000 ^ u_f_pb8/CLK (sg13g2_dfrbp_1)
-                           -0.125    3.875   library setup time
-                                     3.875   data required time
+                           -0.124    3.876   library setup time
+                                     3.876   data required time
 ---------------------------------------------------------------------------------
-                                     3.875   data required time
-                                    -3.395   data arrival time
+                                     3.876   data required time
+                                    -3.406   data arrival time
 ---------------------------------------------------------------------------------
-                                     0.481   slack (MET)
+                                     0.470   slack (MET)
 ```
 
 NORA slices, worst path through u_ds1/CO (bit 16: the discrete stages, then two ubm_carry4_dyn): the precharge clock (clk -> u_ckinv -> pckbuf -> CLK/CLKB pins) reaches Y through the clock arcs, the data through the evaluate-only data arcs.
@@ -248,48 +248,156 @@ Corner: typ
 Fanout      Cap     Slew    Delay     Time   Description
 ---------------------------------------------------------------------------------
                    0.000    2.000    2.000   clock clk (fall edge)
-    86    0.430    0.000    0.000    2.000 v clk (in)
-                   0.094    0.047    2.047 v u_ckinv/A (sg13g2_inv_1)
-     3    0.034    0.147    0.156    2.202 ^ u_ckinv/Y (sg13g2_inv_1)
-                   0.147    0.001    2.203 ^ u_pck0/CK (ubm_pckbuf_x1)
-     6    0.085    0.350    0.338    2.541 ^ u_pck0/CLK (ubm_pckbuf_x1)
-                   0.350    0.010    2.551 ^ u_dy0/CLK (ubm_dn_aoi21_x1)
-     2    0.009    0.109    0.219    2.770 v u_dy0/Y (ubm_dn_aoi21_x1)
-                   0.109    0.000    2.770 v u_dy1/A2 (ubm_dp_oai21_x1)
-     2    0.012    0.217    0.201    2.971 ^ u_dy1/Y (ubm_dp_oai21_x1)
-                   0.217    0.000    2.972 ^ u_dy2/A2 (ubm_dn_aoi21_x1)
-     2    0.016    0.160    0.208    3.179 v u_dy2/Y (ubm_dn_aoi21_x1)
-                   0.160    0.001    3.180 v u_dy3/A2 (ubm_dp_oai21_x1)
-     2    0.008    0.171    0.180    3.360 ^ u_dy3/Y (ubm_dp_oai21_x1)
-                   0.171    0.001    3.361 ^ u_dy4/A2 (ubm_dn_aoi21_x1)
-     2    0.014    0.148    0.185    3.545 v u_dy4/Y (ubm_dn_aoi21_x1)
-                   0.148    0.001    3.546 v u_dy5/A2 (ubm_dp_oai21_x1)
-     2    0.009    0.181    0.184    3.730 ^ u_dy5/Y (ubm_dp_oai21_x1)
-                   0.181    0.000    3.731 ^ u_dy6/A2 (ubm_dn_aoi21_x1)
-     2    0.012    0.130    0.173    3.903 v u_dy6/Y (ubm_dn_aoi21_x1)
-                   0.130    0.000    3.904 v u_dy7/A2 (ubm_dp_oai21_x1)
-     2    0.012    0.207    0.200    4.103 ^ u_dy7/Y (ubm_dp_oai21_x1)
-                   0.207    0.001    4.104 ^ u_ds0/CI (ubm_carry4_dyn)
-     2    0.012    0.211    0.464    4.568 ^ u_ds0/CO (ubm_carry4_dyn)
-                   0.211    0.002    4.569 ^ u_ds1/CI (ubm_carry4_dyn)
-     1    0.004    0.124    0.397    4.966 ^ u_ds1/CO (ubm_carry4_dyn)
-                   0.124    0.000    4.967 ^ u_o_cd16/A (sg13g2_buf_1)
-     1    0.003    0.028    0.098    5.064 ^ u_o_cd16/X (sg13g2_buf_1)
-                   0.028    0.000    5.065 ^ u_f_cd16/D (sg13g2_dfrbp_1)
-                                     5.065   data arrival time
+    88    0.435    0.000    0.000    2.000 v clk (in)
+                   0.066    0.033    2.033 v u_ckinv/A (sg13g2_inv_1)
+     3    0.035    0.148    0.143    2.176 ^ u_ckinv/Y (sg13g2_inv_1)
+                   0.148    0.001    2.177 ^ u_pck0/CK (ubm_pckbuf_x1)
+     6    0.088    0.362    0.354    2.531 ^ u_pck0/CLK (ubm_pckbuf_x1)
+                   0.362    0.002    2.533 ^ u_dy0/CLK (ubm_dn_aoi21_x1)
+     2    0.019    0.193    0.293    2.826 v u_dy0/Y (ubm_dn_aoi21_x1)
+                   0.193    0.001    2.827 v u_dy1/A2 (ubm_dp_oai21_x1)
+     2    0.011    0.204    0.213    3.040 ^ u_dy1/Y (ubm_dp_oai21_x1)
+                   0.204    0.000    3.040 ^ u_dy2/A2 (ubm_dn_aoi21_x1)
+     2    0.021    0.207    0.241    3.281 v u_dy2/Y (ubm_dn_aoi21_x1)
+                   0.207    0.001    3.282 v u_dy3/A2 (ubm_dp_oai21_x1)
+     2    0.013    0.223    0.232    3.513 ^ u_dy3/Y (ubm_dp_oai21_x1)
+                   0.223    0.001    3.514 ^ u_dy4/A2 (ubm_dn_aoi21_x1)
+     2    0.014    0.146    0.196    3.710 v u_dy4/Y (ubm_dn_aoi21_x1)
+                   0.146    0.001    3.711 v u_dy5/A2 (ubm_dp_oai21_x1)
+     2    0.011    0.202    0.200    3.912 ^ u_dy5/Y (ubm_dp_oai21_x1)
+                   0.202    0.000    3.912 ^ u_dy6/A2 (ubm_dn_aoi21_x1)
+     2    0.014    0.146    0.191    4.103 v u_dy6/Y (ubm_dn_aoi21_x1)
+                   0.146    0.001    4.103 v u_dy7/A2 (ubm_dp_oai21_x1)
+     2    0.011    0.208    0.205    4.308 ^ u_dy7/Y (ubm_dp_oai21_x1)
+                   0.208    0.001    4.309 ^ u_ds0/CI (ubm_carry4_dyn)
+     2    0.017    0.262    0.502    4.811 ^ u_ds0/CO (ubm_carry4_dyn)
+                   0.262    0.001    4.812 ^ u_ds1/CI (ubm_carry4_dyn)
+     1    0.011    0.193    0.463    5.276 ^ u_ds1/CO (ubm_carry4_dyn)
+                   0.193    0.001    5.277 ^ u_o_cd16/A (sg13g2_buf_1)
+     1    0.006    0.039    0.122    5.398 ^ u_o_cd16/X (sg13g2_buf_1)
+                   0.039    0.000    5.398 ^ u_f_cd16/D (sg13g2_dfrbp_1)
+                                     5.398   data arrival time
 
                    0.000    4.000    4.000   clock clk (rise edge)
                             0.000    4.000   clock network delay (ideal)
                             0.000    4.000   clock reconvergence pessimism
                                      4.000 ^ u_f_cd16/CLK (sg13g2_dfrbp_1)
-                           -0.118    3.882   library setup time
-                                     3.882   data required time
+                           -0.122    3.878   library setup time
+                                     3.878   data required time
 ---------------------------------------------------------------------------------
-                                     3.882   data required time
-                                    -5.065   data arrival time
+                                     3.878   data required time
+                                    -5.398   data arrival time
 ---------------------------------------------------------------------------------
-                                    -1.183   slack (VIOLATED)
+                                    -1.520   slack (VIOLATED)
 ```
+
+BiCMOS chain, worst path through u_bi7/Y (bit 8 of the discrete bn/bp stages): the precharge clock (clk -> u_ckinv -> pckbuf -> CLK/CLKB pins) reaches Y through the clock arcs, the data through the evaluate-only data arcs.
+
+```
+Startpoint: clk (clock source 'clk')
+Endpoint: u_f_cb16 (rising edge-triggered flip-flop clocked by clk)
+Path Group: clk
+Path Type: max
+Corner: typ
+
+Fanout      Cap     Slew    Delay     Time   Description
+---------------------------------------------------------------------------------
+                   0.000    2.000    2.000   clock clk (fall edge)
+    88    0.435    0.000    0.000    2.000 v clk (in)
+                   0.066    0.033    2.033 v u_ckinv/A (sg13g2_inv_1)
+     3    0.035    0.148    0.143    2.176 ^ u_ckinv/Y (sg13g2_inv_1)
+                   0.148    0.001    2.176 ^ u_pck2/CK (ubm_pckbuf_x1)
+     9    0.164    0.666    0.561    2.737 ^ u_pck2/CLK (ubm_pckbuf_x1)
+                   0.666    0.005    2.743 ^ u_bi0/CLK (ubm_bn_aoi21_x1)
+     2    0.012    0.026    0.389    3.132 v u_bi0/Y (ubm_bn_aoi21_x1)
+                   0.026    0.000    3.132 v u_bi1/A2 (ubm_bp_oai21_x1)
+     2    0.008    0.404    0.437    3.569 ^ u_bi1/Y (ubm_bp_oai21_x1)
+                   0.404    0.000    3.569 ^ u_bi2/A2 (ubm_bn_aoi21_x1)
+     2    0.010    0.025    0.313    3.882 v u_bi2/Y (ubm_bn_aoi21_x1)
+                   0.025    0.001    3.883 v u_bi3/A2 (ubm_bp_oai21_x1)
+     2    0.015    0.509    0.519    4.402 ^ u_bi3/Y (ubm_bp_oai21_x1)
+                   0.509    0.001    4.402 ^ u_bi4/A2 (ubm_bn_aoi21_x1)
+     2    0.011    0.026    0.331    4.733 v u_bi4/Y (ubm_bn_aoi21_x1)
+                   0.026    0.000    4.733 v u_bi5/A2 (ubm_bp_oai21_x1)
+     2    0.013    0.482    0.497    5.230 ^ u_bi5/Y (ubm_bp_oai21_x1)
+                   0.482    0.002    5.233 ^ u_bi6/A2 (ubm_bn_aoi21_x1)
+     2    0.013    0.026    0.327    5.559 v u_bi6/Y (ubm_bn_aoi21_x1)
+                   0.026    0.000    5.560 v u_bi7/A2 (ubm_bp_oai21_x1)
+     2    0.010    0.448    0.471    6.031 ^ u_bi7/Y (ubm_bp_oai21_x1)
+                   0.448    0.001    6.032 ^ u_bi8/A2 (ubm_bn_aoi21_x1)
+     2    0.015    0.026    0.321    6.354 v u_bi8/Y (ubm_bn_aoi21_x1)
+                   0.026    0.001    6.355 v u_bi9/A2 (ubm_bp_oai21_x1)
+     2    0.009    0.427    0.454    6.809 ^ u_bi9/Y (ubm_bp_oai21_x1)
+                   0.427    0.001    6.810 ^ u_bi10/A2 (ubm_bn_aoi21_x1)
+     2    0.016    0.027    0.318    7.128 v u_bi10/Y (ubm_bn_aoi21_x1)
+                   0.027    0.002    7.130 v u_bi11/A2 (ubm_bp_oai21_x1)
+     2    0.015    0.507    0.518    7.648 ^ u_bi11/Y (ubm_bp_oai21_x1)
+                   0.507    0.001    7.649 ^ u_bi12/A2 (ubm_bn_aoi21_x1)
+     2    0.007    0.025    0.329    7.978 v u_bi12/Y (ubm_bn_aoi21_x1)
+                   0.025    0.002    7.980 v u_bi13/A2 (ubm_bp_oai21_x1)
+     2    0.011    0.462    0.481    8.461 ^ u_bi13/Y (ubm_bp_oai21_x1)
+                   0.462    0.000    8.461 ^ u_bi14/A2 (ubm_bn_aoi21_x1)
+     2    0.018    0.027    0.325    8.786 v u_bi14/Y (ubm_bn_aoi21_x1)
+                   0.027    0.001    8.787 v u_bi15/A2 (ubm_bp_oai21_x1)
+     1    0.004    0.355    0.399    9.186 ^ u_bi15/Y (ubm_bp_oai21_x1)
+                   0.355    0.000    9.186 ^ u_o_cb16/A (sg13g2_buf_1)
+     1    0.003    0.035    0.142    9.329 ^ u_o_cb16/X (sg13g2_buf_1)
+                   0.035    0.000    9.329 ^ u_f_cb16/D (sg13g2_dfrbp_1)
+                                     9.329   data arrival time
+
+                   0.000    4.000    4.000   clock clk (rise edge)
+                            0.000    4.000   clock network delay (ideal)
+                            0.000    4.000   clock reconvergence pessimism
+                                     4.000 ^ u_f_cb16/CLK (sg13g2_dfrbp_1)
+                           -0.121    3.879   library setup time
+                                     3.879   data required time
+---------------------------------------------------------------------------------
+                                     3.879   data required time
+                                    -9.329   data arrival time
+---------------------------------------------------------------------------------
+                                    -5.449   slack (VIOLATED)
+```
+
+BiCMOS wide gate, worst path through u_bwp8/Y (bp_nor8 group propagate): the precharge clock (clk -> u_ckinv -> pckbuf -> CLK/CLKB pins) reaches Y through the clock arcs, the data through the evaluate-only data arcs.
+
+```
+Startpoint: clk (clock source 'clk')
+Endpoint: u_f_pbb8 (rising edge-triggered flip-flop clocked by clk)
+Path Group: clk
+Path Type: max
+Corner: typ
+
+Fanout      Cap     Slew    Delay     Time   Description
+---------------------------------------------------------------------------------
+                   0.000    2.000    2.000   clock clk (fall edge)
+    88    0.435    0.000    0.000    2.000 v clk (in)
+                   0.066    0.033    2.033 v u_ckinv/A (sg13g2_inv_1)
+     3    0.035    0.148    0.143    2.176 ^ u_ckinv/Y (sg13g2_inv_1)
+                   0.148    0.001    2.176 ^ u_pck2/CK (ubm_pckbuf_x1)
+     9    0.166    0.516    0.456    2.633 v u_pck2/CLKB (ubm_pckbuf_x1)
+                   0.516    0.006    2.639 v u_bwp8/CLKB (ubm_bp_nor8_x1)
+     1    0.008    0.217    1.386    4.025 ^ u_bwp8/Y (ubm_bp_nor8_x1)
+                   0.217    0.000    4.026 ^ u_o_pbb8/A (sg13g2_buf_1)
+     1    0.003    0.032    0.119    4.145 ^ u_o_pbb8/X (sg13g2_buf_1)
+                   0.032    0.000    4.145 ^ u_f_pbb8/D (sg13g2_dfrbp_1)
+                                     4.145   data arrival time
+
+                   0.000    4.000    4.000   clock clk (rise edge)
+                            0.000    4.000   clock network delay (ideal)
+                            0.000    4.000   clock reconvergence pessimism
+                                     4.000 ^ u_f_pbb8/CLK (sg13g2_dfrbp_1)
+                           -0.119    3.881   library setup time
+                                     3.881   data required time
+---------------------------------------------------------------------------------
+                                     3.881   data required time
+                                    -4.145   data arrival time
+---------------------------------------------------------------------------------
+                                    -0.265   slack (VIOLATED)
+```
+
+BiCMOS slices, worst path through u_bs1/CO (bit 16: the discrete stages, then two ubm_carry4_bi): the precharge clock (clk -> u_ckinv -> pckbuf -> CLK/CLKB pins) reaches Y through the clock arcs, the data through the evaluate-only data arcs.
+
+no path reported
 
 ## slow
 
@@ -305,59 +413,59 @@ Corner: slow
 Fanout      Cap     Slew    Delay     Time   Description
 ---------------------------------------------------------------------------------
                    0.000    2.000    2.000   clock clk (fall edge)
-    86    0.410    0.000    0.000    2.000 v clk (in)
-                   0.090    0.045    2.045 v u_ckinv/A (sg13g2_inv_1)
-     3    0.033    0.214    0.210    2.254 ^ u_ckinv/Y (sg13g2_inv_1)
-                   0.214    0.001    2.255 ^ u_pck2/CK (ubm_pckbuf_x1)
-     8    0.141    0.883    0.775    3.030 ^ u_pck2/CLK (ubm_pckbuf_x1)
-                   0.883    0.006    3.036 ^ u_bi0/CLK (ubm_bn_aoi21_x1)
-     2    0.011    0.043    0.631    3.667 v u_bi0/Y (ubm_bn_aoi21_x1)
-                   0.043    0.000    3.668 v u_bi1/A2 (ubm_bp_oai21_x1)
-     2    0.008    0.653    0.701    4.369 ^ u_bi1/Y (ubm_bp_oai21_x1)
-                   0.653    0.000    4.369 ^ u_bi2/A2 (ubm_bn_aoi21_x1)
-     2    0.009    0.043    0.530    4.899 v u_bi2/Y (ubm_bn_aoi21_x1)
-                   0.043    0.002    4.901 v u_bi3/A2 (ubm_bp_oai21_x1)
-     2    0.008    0.640    0.692    5.592 ^ u_bi3/Y (ubm_bp_oai21_x1)
-                   0.640    0.001    5.593 ^ u_bi4/A2 (ubm_bn_aoi21_x1)
-     2    0.015    0.045    0.531    6.124 v u_bi4/Y (ubm_bn_aoi21_x1)
-                   0.045    0.000    6.125 v u_bi5/A2 (ubm_bp_oai21_x1)
-     2    0.015    0.815    0.814    6.938 ^ u_bi5/Y (ubm_bp_oai21_x1)
-                   0.815    0.003    6.941 ^ u_bi6/A2 (ubm_bn_aoi21_x1)
-     2    0.011    0.043    0.559    7.500 v u_bi6/Y (ubm_bn_aoi21_x1)
-                   0.043    0.001    7.501 v u_bi7/A2 (ubm_bp_oai21_x1)
-     2    0.014    0.785    0.793    8.294 ^ u_bi7/Y (ubm_bp_oai21_x1)
-                   0.785    0.001    8.294 ^ u_bi8/A2 (ubm_bn_aoi21_x1)
-     2    0.012    0.044    0.554    8.849 v u_bi8/Y (ubm_bn_aoi21_x1)
-                   0.044    0.001    8.850 v u_bi9/A2 (ubm_bp_oai21_x1)
-     2    0.010    0.683    0.722    9.572 ^ u_bi9/Y (ubm_bp_oai21_x1)
-                   0.683    0.001    9.573 ^ u_bi10/A2 (ubm_bn_aoi21_x1)
-     2    0.010    0.043    0.536   10.109 v u_bi10/Y (ubm_bn_aoi21_x1)
-                   0.043    0.001   10.109 v u_bi11/A2 (ubm_bp_oai21_x1)
-     2    0.013    0.774    0.785   10.894 ^ u_bi11/Y (ubm_bp_oai21_x1)
-                   0.774    0.001   10.895 ^ u_bi12/A2 (ubm_bn_aoi21_x1)
-     2    0.012    0.044    0.552   11.447 v u_bi12/Y (ubm_bn_aoi21_x1)
-                   0.044    0.001   11.448 v u_bi13/A2 (ubm_bp_oai21_x1)
-     2    0.014    0.795    0.800   12.248 ^ u_bi13/Y (ubm_bp_oai21_x1)
-                   0.795    0.001   12.249 ^ u_bi14/A2 (ubm_bn_aoi21_x1)
-     2    0.012    0.044    0.556   12.805 v u_bi14/Y (ubm_bn_aoi21_x1)
-                   0.044    0.000   12.806 v u_bi15/A2 (ubm_bp_oai21_x1)
-     1    0.005    0.578    0.650   13.455 ^ u_bi15/Y (ubm_bp_oai21_x1)
-                   0.578    0.000   13.455 ^ u_o_cb16/A (sg13g2_buf_1)
-     1    0.001    0.049    0.240   13.695 ^ u_o_cb16/X (sg13g2_buf_1)
-                   0.049    0.000   13.695 ^ u_f_cb16/D (sg13g2_dfrbp_1)
-                                    13.695   data arrival time
+    88    0.415    0.000    0.000    2.000 v clk (in)
+                   0.063    0.032    2.032 v u_ckinv/A (sg13g2_inv_1)
+     3    0.034    0.220    0.198    2.230 ^ u_ckinv/Y (sg13g2_inv_1)
+                   0.220    0.001    2.231 ^ u_pck2/CK (ubm_pckbuf_x1)
+     9    0.161    1.011    0.872    3.103 ^ u_pck2/CLK (ubm_pckbuf_x1)
+                   1.011    0.005    3.108 ^ u_bi0/CLK (ubm_bn_aoi21_x1)
+     2    0.012    0.044    0.660    3.768 v u_bi0/Y (ubm_bn_aoi21_x1)
+                   0.044    0.000    3.768 v u_bi1/A2 (ubm_bp_oai21_x1)
+     2    0.007    0.633    0.686    4.454 ^ u_bi1/Y (ubm_bp_oai21_x1)
+                   0.633    0.000    4.454 ^ u_bi2/A2 (ubm_bn_aoi21_x1)
+     2    0.009    0.043    0.526    4.981 v u_bi2/Y (ubm_bn_aoi21_x1)
+                   0.043    0.001    4.981 v u_bi3/A2 (ubm_bp_oai21_x1)
+     2    0.014    0.796    0.800    5.781 ^ u_bi3/Y (ubm_bp_oai21_x1)
+                   0.796    0.001    5.782 ^ u_bi4/A2 (ubm_bn_aoi21_x1)
+     2    0.011    0.044    0.556    6.338 v u_bi4/Y (ubm_bn_aoi21_x1)
+                   0.044    0.000    6.338 v u_bi5/A2 (ubm_bp_oai21_x1)
+     2    0.013    0.754    0.770    7.108 ^ u_bi5/Y (ubm_bp_oai21_x1)
+                   0.754    0.002    7.110 ^ u_bi6/A2 (ubm_bn_aoi21_x1)
+     2    0.013    0.044    0.549    7.659 v u_bi6/Y (ubm_bn_aoi21_x1)
+                   0.044    0.000    7.660 v u_bi7/A2 (ubm_bp_oai21_x1)
+     2    0.010    0.701    0.733    8.393 ^ u_bi7/Y (ubm_bp_oai21_x1)
+                   0.701    0.001    8.395 ^ u_bi8/A2 (ubm_bn_aoi21_x1)
+     2    0.014    0.045    0.541    8.936 v u_bi8/Y (ubm_bn_aoi21_x1)
+                   0.045    0.001    8.937 v u_bi9/A2 (ubm_bp_oai21_x1)
+     2    0.009    0.668    0.710    9.647 ^ u_bi9/Y (ubm_bp_oai21_x1)
+                   0.668    0.001    9.648 ^ u_bi10/A2 (ubm_bn_aoi21_x1)
+     2    0.015    0.045    0.536   10.184 v u_bi10/Y (ubm_bn_aoi21_x1)
+                   0.045    0.002   10.186 v u_bi11/A2 (ubm_bp_oai21_x1)
+     2    0.014    0.794    0.798   10.985 ^ u_bi11/Y (ubm_bp_oai21_x1)
+                   0.794    0.001   10.985 ^ u_bi12/A2 (ubm_bn_aoi21_x1)
+     2    0.006    0.042    0.553   11.538 v u_bi12/Y (ubm_bn_aoi21_x1)
+                   0.042    0.002   11.540 v u_bi13/A2 (ubm_bp_oai21_x1)
+     2    0.011    0.722    0.748   12.288 ^ u_bi13/Y (ubm_bp_oai21_x1)
+                   0.722    0.000   12.288 ^ u_bi14/A2 (ubm_bn_aoi21_x1)
+     2    0.018    0.046    0.547   12.835 v u_bi14/Y (ubm_bn_aoi21_x1)
+                   0.046    0.001   12.836 v u_bi15/A2 (ubm_bp_oai21_x1)
+     1    0.004    0.558    0.635   13.471 ^ u_bi15/Y (ubm_bp_oai21_x1)
+                   0.558    0.000   13.471 ^ u_o_cb16/A (sg13g2_buf_1)
+     1    0.003    0.055    0.243   13.714 ^ u_o_cb16/X (sg13g2_buf_1)
+                   0.055    0.000   13.714 ^ u_f_cb16/D (sg13g2_dfrbp_1)
+                                    13.714   data arrival time
 
                    0.000    4.000    4.000   clock clk (rise edge)
                             0.000    4.000   clock network delay (ideal)
                             0.000    4.000   clock reconvergence pessimism
                                      4.000 ^ u_f_cb16/CLK (sg13g2_dfrbp_1)
-                           -0.204    3.796   library setup time
-                                     3.796   data required time
+                           -0.207    3.793   library setup time
+                                     3.793   data required time
 ---------------------------------------------------------------------------------
-                                     3.796   data required time
-                                   -13.695   data arrival time
+                                     3.793   data required time
+                                   -13.714   data arrival time
 ---------------------------------------------------------------------------------
-                                    -9.900   slack (VIOLATED)
+                                    -9.921   slack (VIOLATED)
 ```
 
 Static chain, worst path through u_st15/Y (all 16 mirror stages).
@@ -374,55 +482,55 @@ Fanout      Cap     Slew    Delay     Time   Description
                    0.000    0.000    0.000   clock clk (rise edge)
                             0.000    0.000   clock network delay (ideal)
                    0.000    0.000    0.000 ^ u_fp0/CLK (sg13g2_dfrbp_1)
-     5    0.030    0.195    0.401    0.401 ^ u_fp0/Q (sg13g2_dfrbp_1)
-                   0.195    0.002    0.403 ^ u_st0/A1 (ubm_aoi21_x1)
-     2    0.010    0.149    0.205    0.608 v u_st0/Y (ubm_aoi21_x1)
-                   0.149    0.000    0.608 v u_st1/A2 (ubm_oai21_x1)
-     2    0.015    0.257    0.276    0.884 ^ u_st1/Y (ubm_oai21_x1)
-                   0.257    0.000    0.884 ^ u_st2/A2 (ubm_aoi21_x2)
-     2    0.012    0.125    0.197    1.081 v u_st2/Y (ubm_aoi21_x2)
-                   0.125    0.003    1.085 v u_st3/A2 (ubm_oai21_x2)
-     2    0.014    0.163    0.185    1.270 ^ u_st3/Y (ubm_oai21_x2)
-                   0.163    0.001    1.271 ^ u_st4/A2 (ubm_aoi21_x1)
-     2    0.011    0.163    0.210    1.481 v u_st4/Y (ubm_aoi21_x1)
-                   0.163    0.000    1.481 v u_st5/A2 (ubm_oai21_x1)
-     2    0.020    0.325    0.332    1.814 ^ u_st5/Y (ubm_oai21_x1)
-                   0.325    0.001    1.815 ^ u_st6/A2 (ubm_aoi21_x2)
-     2    0.015    0.144    0.234    2.049 v u_st6/Y (ubm_aoi21_x2)
-                   0.144    0.000    2.049 v u_st7/A2 (ubm_oai21_x2)
-     2    0.011    0.147    0.179    2.228 ^ u_st7/Y (ubm_oai21_x2)
-                   0.147    0.001    2.229 ^ u_st8/A2 (ubm_aoi21_x1)
-     2    0.010    0.160    0.198    2.427 v u_st8/Y (ubm_aoi21_x1)
-                   0.160    0.000    2.427 v u_st9/A2 (ubm_oai21_x1)
-     2    0.016    0.271    0.287    2.714 ^ u_st9/Y (ubm_oai21_x1)
-                   0.271    0.002    2.717 ^ u_st10/A2 (ubm_aoi21_x2)
-     2    0.014    0.132    0.209    2.926 v u_st10/Y (ubm_aoi21_x2)
-                   0.132    0.000    2.926 v u_st11/A2 (ubm_oai21_x2)
-     2    0.011    0.147    0.173    3.100 ^ u_st11/Y (ubm_oai21_x2)
-                   0.147    0.001    3.101 ^ u_st12/A2 (ubm_aoi21_x1)
-     2    0.014    0.182    0.220    3.321 v u_st12/Y (ubm_aoi21_x1)
-                   0.182    0.000    3.321 v u_st13/A2 (ubm_oai21_x1)
-     2    0.020    0.324    0.337    3.658 ^ u_st13/Y (ubm_oai21_x1)
-                   0.324    0.004    3.662 ^ u_st14/A2 (ubm_aoi21_x2)
-     2    0.015    0.144    0.234    3.896 v u_st14/Y (ubm_aoi21_x2)
-                   0.144    0.002    3.898 v u_st15/A2 (ubm_oai21_x2)
-     1    0.006    0.119    0.154    4.052 ^ u_st15/Y (ubm_oai21_x2)
-                   0.119    0.000    4.052 ^ u_o_co16/A (sg13g2_buf_1)
-     1    0.007    0.061    0.152    4.204 ^ u_o_co16/X (sg13g2_buf_1)
-                   0.061    0.000    4.204 ^ u_f_co16/D (sg13g2_dfrbp_1)
-                                     4.204   data arrival time
+     5    0.026    0.170    0.385    0.385 ^ u_fp0/Q (sg13g2_dfrbp_1)
+                   0.170    0.000    0.385 ^ u_st0/A1 (ubm_aoi21_x1)
+     2    0.014    0.176    0.222    0.607 v u_st0/Y (ubm_aoi21_x1)
+                   0.176    0.000    0.608 v u_st1/A2 (ubm_oai21_x1)
+     2    0.014    0.249    0.279    0.886 ^ u_st1/Y (ubm_oai21_x1)
+                   0.249    0.002    0.888 ^ u_st2/A2 (ubm_aoi21_x2)
+     2    0.020    0.149    0.225    1.113 v u_st2/Y (ubm_aoi21_x2)
+                   0.149    0.001    1.114 v u_st3/A2 (ubm_oai21_x2)
+     2    0.011    0.142    0.178    1.292 ^ u_st3/Y (ubm_oai21_x2)
+                   0.142    0.000    1.292 ^ u_st4/A2 (ubm_aoi21_x1)
+     2    0.008    0.142    0.182    1.474 v u_st4/Y (ubm_aoi21_x1)
+                   0.142    0.001    1.474 v u_st5/A2 (ubm_oai21_x1)
+     2    0.017    0.281    0.291    1.765 ^ u_st5/Y (ubm_oai21_x1)
+                   0.281    0.001    1.767 ^ u_st6/A2 (ubm_aoi21_x2)
+     2    0.015    0.136    0.216    1.983 v u_st6/Y (ubm_aoi21_x2)
+                   0.136    0.001    1.983 v u_st7/A2 (ubm_oai21_x2)
+     2    0.018    0.182    0.207    2.190 ^ u_st7/Y (ubm_oai21_x2)
+                   0.182    0.001    2.191 ^ u_st8/A2 (ubm_aoi21_x1)
+     2    0.010    0.171    0.208    2.399 v u_st8/Y (ubm_aoi21_x1)
+                   0.171    0.000    2.400 v u_st9/A2 (ubm_oai21_x1)
+     2    0.015    0.268    0.283    2.683 ^ u_st9/Y (ubm_oai21_x1)
+                   0.268    0.003    2.686 ^ u_st10/A2 (ubm_aoi21_x2)
+     2    0.014    0.130    0.207    2.893 v u_st10/Y (ubm_aoi21_x2)
+                   0.130    0.000    2.893 v u_st11/A2 (ubm_oai21_x2)
+     2    0.010    0.144    0.166    3.059 ^ u_st11/Y (ubm_oai21_x2)
+                   0.144    0.002    3.061 ^ u_st12/A2 (ubm_aoi21_x1)
+     2    0.013    0.185    0.214    3.275 v u_st12/Y (ubm_aoi21_x1)
+                   0.185    0.002    3.277 v u_st13/A2 (ubm_oai21_x1)
+     2    0.017    0.286    0.306    3.583 ^ u_st13/Y (ubm_oai21_x1)
+                   0.286    0.002    3.585 ^ u_st14/A2 (ubm_aoi21_x2)
+     2    0.017    0.143    0.226    3.811 v u_st14/Y (ubm_aoi21_x2)
+                   0.143    0.000    3.811 v u_st15/A2 (ubm_oai21_x2)
+     1    0.005    0.117    0.150    3.961 ^ u_st15/Y (ubm_oai21_x2)
+                   0.117    0.000    3.961 ^ u_o_co16/A (sg13g2_buf_1)
+     1    0.004    0.043    0.137    4.098 ^ u_o_co16/X (sg13g2_buf_1)
+                   0.043    0.000    4.098 ^ u_f_co16/D (sg13g2_dfrbp_1)
+                                     4.098   data arrival time
 
                    0.000    4.000    4.000   clock clk (rise edge)
                             0.000    4.000   clock network delay (ideal)
                             0.000    4.000   clock reconvergence pessimism
                                      4.000 ^ u_f_co16/CLK (sg13g2_dfrbp_1)
-                           -0.209    3.791   library setup time
-                                     3.791   data required time
+                           -0.202    3.798   library setup time
+                                     3.798   data required time
 ---------------------------------------------------------------------------------
-                                     3.791   data required time
-                                    -4.204   data arrival time
+                                     3.798   data required time
+                                    -4.098   data arrival time
 ---------------------------------------------------------------------------------
-                                    -0.414   slack (VIOLATED)
+                                    -0.300   slack (VIOLATED)
 ```
 
 NORA chain, worst path through u_dy7/Y (bit 8 of the discrete N/P stages): the precharge clock (clk -> u_ckinv -> pckbuf -> CLK/CLKB pins) reaches Y through the clock arcs, the data through the evaluate-only data arcs.
@@ -437,47 +545,47 @@ Corner: slow
 Fanout      Cap     Slew    Delay     Time   Description
 ---------------------------------------------------------------------------------
                    0.000    2.000    2.000   clock clk (fall edge)
-    86    0.410    0.000    0.000    2.000 v clk (in)
-                   0.090    0.045    2.045 v u_ckinv/A (sg13g2_inv_1)
-     3    0.033    0.214    0.210    2.254 ^ u_ckinv/Y (sg13g2_inv_1)
-                   0.214    0.001    2.255 ^ u_pck0/CK (ubm_pckbuf_x1)
-     6    0.084    0.533    0.532    2.787 ^ u_pck0/CLK (ubm_pckbuf_x1)
-                   0.533    0.010    2.797 ^ u_dy0/CLK (ubm_dn_aoi21_x1)
-     2    0.009    0.172    0.367    3.163 v u_dy0/Y (ubm_dn_aoi21_x1)
-                   0.172    0.000    3.164 v u_dy1/A2 (ubm_dp_oai21_x1)
-     2    0.012    0.333    0.318    3.482 ^ u_dy1/Y (ubm_dp_oai21_x1)
-                   0.333    0.000    3.482 ^ u_dy2/A2 (ubm_dn_aoi21_x1)
-     2    0.015    0.255    0.341    3.823 v u_dy2/Y (ubm_dn_aoi21_x1)
-                   0.255    0.001    3.824 v u_dy3/A2 (ubm_dp_oai21_x1)
-     2    0.008    0.262    0.286    4.110 ^ u_dy3/Y (ubm_dp_oai21_x1)
-                   0.262    0.001    4.110 ^ u_dy4/A2 (ubm_dn_aoi21_x1)
-     2    0.014    0.235    0.301    4.411 v u_dy4/Y (ubm_dn_aoi21_x1)
-                   0.235    0.001    4.412 v u_dy5/A2 (ubm_dp_oai21_x1)
-     2    0.009    0.275    0.292    4.704 ^ u_dy5/Y (ubm_dp_oai21_x1)
-                   0.275    0.000    4.705 ^ u_dy6/A2 (ubm_dn_aoi21_x1)
-     2    0.011    0.205    0.281    4.986 v u_dy6/Y (ubm_dn_aoi21_x1)
-                   0.205    0.000    4.986 v u_dy7/A2 (ubm_dp_oai21_x1)
-     2    0.011    0.317    0.316    5.303 ^ u_dy7/Y (ubm_dp_oai21_x1)
-                   0.317    0.001    5.303 ^ u_ds0/CI (ubm_carry4_dyn)
-     2    0.012    0.323    0.750    6.053 ^ u_ds0/CO (ubm_carry4_dyn)
-                   0.323    0.002    6.055 ^ u_ds1/CI (ubm_carry4_dyn)
-     1    0.004    0.189    0.646    6.701 ^ u_ds1/CO (ubm_carry4_dyn)
-                   0.189    0.000    6.702 ^ u_o_cd16/A (sg13g2_buf_1)
-     1    0.003    0.043    0.160    6.861 ^ u_o_cd16/X (sg13g2_buf_1)
-                   0.043    0.000    6.862 ^ u_f_cd16/D (sg13g2_dfrbp_1)
-                                     6.862   data arrival time
+    88    0.415    0.000    0.000    2.000 v clk (in)
+                   0.063    0.032    2.032 v u_ckinv/A (sg13g2_inv_1)
+     3    0.034    0.220    0.198    2.230 ^ u_ckinv/Y (sg13g2_inv_1)
+                   0.220    0.001    2.231 ^ u_pck0/CK (ubm_pckbuf_x1)
+     6    0.087    0.552    0.554    2.785 ^ u_pck0/CLK (ubm_pckbuf_x1)
+                   0.552    0.002    2.788 ^ u_dy0/CLK (ubm_dn_aoi21_x1)
+     2    0.019    0.308    0.490    3.277 v u_dy0/Y (ubm_dn_aoi21_x1)
+                   0.308    0.001    3.278 v u_dy1/A2 (ubm_dp_oai21_x1)
+     2    0.011    0.311    0.341    3.618 ^ u_dy1/Y (ubm_dp_oai21_x1)
+                   0.311    0.000    3.619 ^ u_dy2/A2 (ubm_dn_aoi21_x1)
+     2    0.021    0.331    0.394    4.013 v u_dy2/Y (ubm_dn_aoi21_x1)
+                   0.331    0.001    4.014 v u_dy3/A2 (ubm_dp_oai21_x1)
+     2    0.012    0.342    0.372    4.386 ^ u_dy3/Y (ubm_dp_oai21_x1)
+                   0.342    0.001    4.386 ^ u_dy4/A2 (ubm_dn_aoi21_x1)
+     2    0.013    0.231    0.323    4.709 v u_dy4/Y (ubm_dn_aoi21_x1)
+                   0.231    0.001    4.710 v u_dy5/A2 (ubm_dp_oai21_x1)
+     2    0.011    0.309    0.318    5.028 ^ u_dy5/Y (ubm_dp_oai21_x1)
+                   0.309    0.000    5.028 ^ u_dy6/A2 (ubm_dn_aoi21_x1)
+     2    0.013    0.231    0.313    5.341 v u_dy6/Y (ubm_dn_aoi21_x1)
+                   0.231    0.001    5.341 v u_dy7/A2 (ubm_dp_oai21_x1)
+     2    0.011    0.318    0.325    5.666 ^ u_dy7/Y (ubm_dp_oai21_x1)
+                   0.318    0.001    5.667 ^ u_ds0/CI (ubm_carry4_dyn)
+     2    0.016    0.402    0.811    6.478 ^ u_ds0/CO (ubm_carry4_dyn)
+                   0.402    0.001    6.479 ^ u_ds1/CI (ubm_carry4_dyn)
+     1    0.010    0.297    0.752    7.230 ^ u_ds1/CO (ubm_carry4_dyn)
+                   0.297    0.001    7.231 ^ u_o_cd16/A (sg13g2_buf_1)
+     1    0.006    0.060    0.202    7.433 ^ u_o_cd16/X (sg13g2_buf_1)
+                   0.060    0.000    7.433 ^ u_f_cd16/D (sg13g2_dfrbp_1)
+                                     7.433   data arrival time
 
                    0.000    4.000    4.000   clock clk (rise edge)
                             0.000    4.000   clock network delay (ideal)
                             0.000    4.000   clock reconvergence pessimism
                                      4.000 ^ u_f_cd16/CLK (sg13g2_dfrbp_1)
-                           -0.202    3.798   library setup time
-                                     3.798   data required time
+                           -0.209    3.791   library setup time
+                                     3.791   data required time
 ---------------------------------------------------------------------------------
-                                     3.798   data required time
-                                    -6.862   data arrival time
+                                     3.791   data required time
+                                    -7.433   data arrival time
 ---------------------------------------------------------------------------------
-                                    -3.064   slack (VIOLATED)
+                                    -3.642   slack (VIOLATED)
 ```
 
 Wide gate, worst path through u_wp8/Y (dp_nor8 group propagate): the precharge clock (clk -> u_ckinv -> pckbuf -> CLK/CLKB pins) reaches Y through the clock arcs, the data through the evaluate-only data arcs.
@@ -492,29 +600,29 @@ Corner: slow
 Fanout      Cap     Slew    Delay     Time   Description
 ---------------------------------------------------------------------------------
                    0.000    2.000    2.000   clock clk (fall edge)
-    86    0.410    0.000    0.000    2.000 v clk (in)
-                   0.090    0.045    2.045 v u_ckinv/A (sg13g2_inv_1)
-     3    0.033    0.214    0.210    2.254 ^ u_ckinv/Y (sg13g2_inv_1)
-                   0.214    0.000    2.255 ^ u_pck1/CK (ubm_pckbuf_x1)
-     3    0.052    0.275    0.362    2.616 v u_pck1/CLKB (ubm_pckbuf_x1)
-                   0.275    0.003    2.620 v u_wp8/CLKB (ubm_dp_nor8_x1)
-     1    0.005    0.561    1.276    3.896 ^ u_wp8/Y (ubm_dp_nor8_x1)
-                   0.561    0.000    3.896 ^ u_o_pb8/A (sg13g2_buf_1)
-     1    0.007    0.074    0.262    4.158 ^ u_o_pb8/X (sg13g2_buf_1)
-                   0.074    0.000    4.158 ^ u_f_pb8/D (sg13g2_dfrbp_1)
-                                     4.158   data arrival time
+    88    0.415    0.000    0.000    2.000 v clk (in)
+                   0.063    0.032    2.032 v u_ckinv/A (sg13g2_inv_1)
+     3    0.034    0.220    0.198    2.230 ^ u_ckinv/Y (sg13g2_inv_1)
+                   0.220    0.001    2.231 ^ u_pck1/CK (ubm_pckbuf_x1)
+     3    0.059    0.313    0.392    2.624 v u_pck1/CLKB (ubm_pckbuf_x1)
+                   0.313    0.004    2.628 v u_wp8/CLKB (ubm_dp_nor8_x1)
+     1    0.005    0.588    1.309    3.936 ^ u_wp8/Y (ubm_dp_nor8_x1)
+                   0.588    0.000    3.937 ^ u_o_pb8/A (sg13g2_buf_1)
+     1    0.006    0.071    0.264    4.200 ^ u_o_pb8/X (sg13g2_buf_1)
+                   0.071    0.000    4.200 ^ u_f_pb8/D (sg13g2_dfrbp_1)
+                                     4.200   data arrival time
 
                    0.000    4.000    4.000   clock clk (rise edge)
                             0.000    4.000   clock network delay (ideal)
                             0.000    4.000   clock reconvergence pessimism
                                      4.000 ^ u_f_pb8/CLK (sg13g2_dfrbp_1)
-                           -0.215    3.785   library setup time
-                                     3.785   data required time
+                           -0.214    3.786   library setup time
+                                     3.786   data required time
 ---------------------------------------------------------------------------------
-                                     3.785   data required time
-                                    -4.158   data arrival time
+                                     3.786   data required time
+                                    -4.200   data arrival time
 ---------------------------------------------------------------------------------
-                                    -0.373   slack (VIOLATED)
+                                    -0.414   slack (VIOLATED)
 ```
 
 NORA slices, worst path through u_ds1/CO (bit 16: the discrete stages, then two ubm_carry4_dyn): the precharge clock (clk -> u_ckinv -> pckbuf -> CLK/CLKB pins) reaches Y through the clock arcs, the data through the evaluate-only data arcs.
@@ -529,45 +637,153 @@ Corner: slow
 Fanout      Cap     Slew    Delay     Time   Description
 ---------------------------------------------------------------------------------
                    0.000    2.000    2.000   clock clk (fall edge)
-    86    0.410    0.000    0.000    2.000 v clk (in)
-                   0.090    0.045    2.045 v u_ckinv/A (sg13g2_inv_1)
-     3    0.033    0.214    0.210    2.254 ^ u_ckinv/Y (sg13g2_inv_1)
-                   0.214    0.001    2.255 ^ u_pck0/CK (ubm_pckbuf_x1)
-     6    0.084    0.533    0.532    2.787 ^ u_pck0/CLK (ubm_pckbuf_x1)
-                   0.533    0.010    2.797 ^ u_dy0/CLK (ubm_dn_aoi21_x1)
-     2    0.009    0.172    0.367    3.163 v u_dy0/Y (ubm_dn_aoi21_x1)
-                   0.172    0.000    3.164 v u_dy1/A2 (ubm_dp_oai21_x1)
-     2    0.012    0.333    0.318    3.482 ^ u_dy1/Y (ubm_dp_oai21_x1)
-                   0.333    0.000    3.482 ^ u_dy2/A2 (ubm_dn_aoi21_x1)
-     2    0.015    0.255    0.341    3.823 v u_dy2/Y (ubm_dn_aoi21_x1)
-                   0.255    0.001    3.824 v u_dy3/A2 (ubm_dp_oai21_x1)
-     2    0.008    0.262    0.286    4.110 ^ u_dy3/Y (ubm_dp_oai21_x1)
-                   0.262    0.001    4.110 ^ u_dy4/A2 (ubm_dn_aoi21_x1)
-     2    0.014    0.235    0.301    4.411 v u_dy4/Y (ubm_dn_aoi21_x1)
-                   0.235    0.001    4.412 v u_dy5/A2 (ubm_dp_oai21_x1)
-     2    0.009    0.275    0.292    4.704 ^ u_dy5/Y (ubm_dp_oai21_x1)
-                   0.275    0.000    4.705 ^ u_dy6/A2 (ubm_dn_aoi21_x1)
-     2    0.011    0.205    0.281    4.986 v u_dy6/Y (ubm_dn_aoi21_x1)
-                   0.205    0.000    4.986 v u_dy7/A2 (ubm_dp_oai21_x1)
-     2    0.011    0.317    0.316    5.303 ^ u_dy7/Y (ubm_dp_oai21_x1)
-                   0.317    0.001    5.303 ^ u_ds0/CI (ubm_carry4_dyn)
-     2    0.012    0.323    0.750    6.053 ^ u_ds0/CO (ubm_carry4_dyn)
-                   0.323    0.002    6.055 ^ u_ds1/CI (ubm_carry4_dyn)
-     1    0.004    0.189    0.646    6.701 ^ u_ds1/CO (ubm_carry4_dyn)
-                   0.189    0.000    6.702 ^ u_o_cd16/A (sg13g2_buf_1)
-     1    0.003    0.043    0.160    6.861 ^ u_o_cd16/X (sg13g2_buf_1)
-                   0.043    0.000    6.862 ^ u_f_cd16/D (sg13g2_dfrbp_1)
-                                     6.862   data arrival time
+    88    0.415    0.000    0.000    2.000 v clk (in)
+                   0.063    0.032    2.032 v u_ckinv/A (sg13g2_inv_1)
+     3    0.034    0.220    0.198    2.230 ^ u_ckinv/Y (sg13g2_inv_1)
+                   0.220    0.001    2.231 ^ u_pck0/CK (ubm_pckbuf_x1)
+     6    0.087    0.552    0.554    2.785 ^ u_pck0/CLK (ubm_pckbuf_x1)
+                   0.552    0.002    2.788 ^ u_dy0/CLK (ubm_dn_aoi21_x1)
+     2    0.019    0.308    0.490    3.277 v u_dy0/Y (ubm_dn_aoi21_x1)
+                   0.308    0.001    3.278 v u_dy1/A2 (ubm_dp_oai21_x1)
+     2    0.011    0.311    0.341    3.618 ^ u_dy1/Y (ubm_dp_oai21_x1)
+                   0.311    0.000    3.619 ^ u_dy2/A2 (ubm_dn_aoi21_x1)
+     2    0.021    0.331    0.394    4.013 v u_dy2/Y (ubm_dn_aoi21_x1)
+                   0.331    0.001    4.014 v u_dy3/A2 (ubm_dp_oai21_x1)
+     2    0.012    0.342    0.372    4.386 ^ u_dy3/Y (ubm_dp_oai21_x1)
+                   0.342    0.001    4.386 ^ u_dy4/A2 (ubm_dn_aoi21_x1)
+     2    0.013    0.231    0.323    4.709 v u_dy4/Y (ubm_dn_aoi21_x1)
+                   0.231    0.001    4.710 v u_dy5/A2 (ubm_dp_oai21_x1)
+     2    0.011    0.309    0.318    5.028 ^ u_dy5/Y (ubm_dp_oai21_x1)
+                   0.309    0.000    5.028 ^ u_dy6/A2 (ubm_dn_aoi21_x1)
+     2    0.013    0.231    0.313    5.341 v u_dy6/Y (ubm_dn_aoi21_x1)
+                   0.231    0.001    5.341 v u_dy7/A2 (ubm_dp_oai21_x1)
+     2    0.011    0.318    0.325    5.666 ^ u_dy7/Y (ubm_dp_oai21_x1)
+                   0.318    0.001    5.667 ^ u_ds0/CI (ubm_carry4_dyn)
+     2    0.016    0.402    0.811    6.478 ^ u_ds0/CO (ubm_carry4_dyn)
+                   0.402    0.001    6.479 ^ u_ds1/CI (ubm_carry4_dyn)
+     1    0.010    0.297    0.752    7.230 ^ u_ds1/CO (ubm_carry4_dyn)
+                   0.297    0.001    7.231 ^ u_o_cd16/A (sg13g2_buf_1)
+     1    0.006    0.060    0.202    7.433 ^ u_o_cd16/X (sg13g2_buf_1)
+                   0.060    0.000    7.433 ^ u_f_cd16/D (sg13g2_dfrbp_1)
+                                     7.433   data arrival time
 
                    0.000    4.000    4.000   clock clk (rise edge)
                             0.000    4.000   clock network delay (ideal)
                             0.000    4.000   clock reconvergence pessimism
                                      4.000 ^ u_f_cd16/CLK (sg13g2_dfrbp_1)
-                           -0.202    3.798   library setup time
-                                     3.798   data required time
+                           -0.209    3.791   library setup time
+                                     3.791   data required time
 ---------------------------------------------------------------------------------
-                                     3.798   data required time
-                                    -6.862   data arrival time
+                                     3.791   data required time
+                                    -7.433   data arrival time
 ---------------------------------------------------------------------------------
-                                    -3.064   slack (VIOLATED)
+                                    -3.642   slack (VIOLATED)
 ```
+
+BiCMOS chain, worst path through u_bi7/Y (bit 8 of the discrete bn/bp stages): the precharge clock (clk -> u_ckinv -> pckbuf -> CLK/CLKB pins) reaches Y through the clock arcs, the data through the evaluate-only data arcs.
+
+```
+Startpoint: clk (clock source 'clk')
+Endpoint: u_f_cb16 (rising edge-triggered flip-flop clocked by clk)
+Path Group: clk
+Path Type: max
+Corner: slow
+
+Fanout      Cap     Slew    Delay     Time   Description
+---------------------------------------------------------------------------------
+                   0.000    2.000    2.000   clock clk (fall edge)
+    88    0.415    0.000    0.000    2.000 v clk (in)
+                   0.063    0.032    2.032 v u_ckinv/A (sg13g2_inv_1)
+     3    0.034    0.220    0.198    2.230 ^ u_ckinv/Y (sg13g2_inv_1)
+                   0.220    0.001    2.231 ^ u_pck2/CK (ubm_pckbuf_x1)
+     9    0.161    1.011    0.872    3.103 ^ u_pck2/CLK (ubm_pckbuf_x1)
+                   1.011    0.005    3.108 ^ u_bi0/CLK (ubm_bn_aoi21_x1)
+     2    0.012    0.044    0.660    3.768 v u_bi0/Y (ubm_bn_aoi21_x1)
+                   0.044    0.000    3.768 v u_bi1/A2 (ubm_bp_oai21_x1)
+     2    0.007    0.633    0.686    4.454 ^ u_bi1/Y (ubm_bp_oai21_x1)
+                   0.633    0.000    4.454 ^ u_bi2/A2 (ubm_bn_aoi21_x1)
+     2    0.009    0.043    0.526    4.981 v u_bi2/Y (ubm_bn_aoi21_x1)
+                   0.043    0.001    4.981 v u_bi3/A2 (ubm_bp_oai21_x1)
+     2    0.014    0.796    0.800    5.781 ^ u_bi3/Y (ubm_bp_oai21_x1)
+                   0.796    0.001    5.782 ^ u_bi4/A2 (ubm_bn_aoi21_x1)
+     2    0.011    0.044    0.556    6.338 v u_bi4/Y (ubm_bn_aoi21_x1)
+                   0.044    0.000    6.338 v u_bi5/A2 (ubm_bp_oai21_x1)
+     2    0.013    0.754    0.770    7.108 ^ u_bi5/Y (ubm_bp_oai21_x1)
+                   0.754    0.002    7.110 ^ u_bi6/A2 (ubm_bn_aoi21_x1)
+     2    0.013    0.044    0.549    7.659 v u_bi6/Y (ubm_bn_aoi21_x1)
+                   0.044    0.000    7.660 v u_bi7/A2 (ubm_bp_oai21_x1)
+     2    0.010    0.701    0.733    8.393 ^ u_bi7/Y (ubm_bp_oai21_x1)
+                   0.701    0.001    8.395 ^ u_bi8/A2 (ubm_bn_aoi21_x1)
+     2    0.014    0.045    0.541    8.936 v u_bi8/Y (ubm_bn_aoi21_x1)
+                   0.045    0.001    8.937 v u_bi9/A2 (ubm_bp_oai21_x1)
+     2    0.009    0.668    0.710    9.647 ^ u_bi9/Y (ubm_bp_oai21_x1)
+                   0.668    0.001    9.648 ^ u_bi10/A2 (ubm_bn_aoi21_x1)
+     2    0.015    0.045    0.536   10.184 v u_bi10/Y (ubm_bn_aoi21_x1)
+                   0.045    0.002   10.186 v u_bi11/A2 (ubm_bp_oai21_x1)
+     2    0.014    0.794    0.798   10.985 ^ u_bi11/Y (ubm_bp_oai21_x1)
+                   0.794    0.001   10.985 ^ u_bi12/A2 (ubm_bn_aoi21_x1)
+     2    0.006    0.042    0.553   11.538 v u_bi12/Y (ubm_bn_aoi21_x1)
+                   0.042    0.002   11.540 v u_bi13/A2 (ubm_bp_oai21_x1)
+     2    0.011    0.722    0.748   12.288 ^ u_bi13/Y (ubm_bp_oai21_x1)
+                   0.722    0.000   12.288 ^ u_bi14/A2 (ubm_bn_aoi21_x1)
+     2    0.018    0.046    0.547   12.835 v u_bi14/Y (ubm_bn_aoi21_x1)
+                   0.046    0.001   12.836 v u_bi15/A2 (ubm_bp_oai21_x1)
+     1    0.004    0.558    0.635   13.471 ^ u_bi15/Y (ubm_bp_oai21_x1)
+                   0.558    0.000   13.471 ^ u_o_cb16/A (sg13g2_buf_1)
+     1    0.003    0.055    0.243   13.714 ^ u_o_cb16/X (sg13g2_buf_1)
+                   0.055    0.000   13.714 ^ u_f_cb16/D (sg13g2_dfrbp_1)
+                                    13.714   data arrival time
+
+                   0.000    4.000    4.000   clock clk (rise edge)
+                            0.000    4.000   clock network delay (ideal)
+                            0.000    4.000   clock reconvergence pessimism
+                                     4.000 ^ u_f_cb16/CLK (sg13g2_dfrbp_1)
+                           -0.207    3.793   library setup time
+                                     3.793   data required time
+---------------------------------------------------------------------------------
+                                     3.793   data required time
+                                   -13.714   data arrival time
+---------------------------------------------------------------------------------
+                                    -9.921   slack (VIOLATED)
+```
+
+BiCMOS wide gate, worst path through u_bwp8/Y (bp_nor8 group propagate): the precharge clock (clk -> u_ckinv -> pckbuf -> CLK/CLKB pins) reaches Y through the clock arcs, the data through the evaluate-only data arcs.
+
+```
+Startpoint: clk (clock source 'clk')
+Endpoint: u_f_pbb8 (rising edge-triggered flip-flop clocked by clk)
+Path Group: clk
+Path Type: max
+Corner: slow
+
+Fanout      Cap     Slew    Delay     Time   Description
+---------------------------------------------------------------------------------
+                   0.000    2.000    2.000   clock clk (fall edge)
+    88    0.415    0.000    0.000    2.000 v clk (in)
+                   0.063    0.032    2.032 v u_ckinv/A (sg13g2_inv_1)
+     3    0.034    0.220    0.198    2.230 ^ u_ckinv/Y (sg13g2_inv_1)
+                   0.220    0.001    2.231 ^ u_pck2/CK (ubm_pckbuf_x1)
+     9    0.162    0.832    0.750    2.981 v u_pck2/CLKB (ubm_pckbuf_x1)
+                   0.832    0.006    2.987 v u_bwp8/CLKB (ubm_bp_nor8_x1)
+     1    0.007    0.348    2.277    5.264 ^ u_bwp8/Y (ubm_bp_nor8_x1)
+                   0.348    0.000    5.264 ^ u_o_pbb8/A (sg13g2_buf_1)
+     1    0.003    0.050    0.204    5.469 ^ u_o_pbb8/X (sg13g2_buf_1)
+                   0.050    0.000    5.469 ^ u_f_pbb8/D (sg13g2_dfrbp_1)
+                                     5.469   data arrival time
+
+                   0.000    4.000    4.000   clock clk (rise edge)
+                            0.000    4.000   clock network delay (ideal)
+                            0.000    4.000   clock reconvergence pessimism
+                                     4.000 ^ u_f_pbb8/CLK (sg13g2_dfrbp_1)
+                           -0.205    3.795   library setup time
+                                     3.795   data required time
+---------------------------------------------------------------------------------
+                                     3.795   data required time
+                                    -5.469   data arrival time
+---------------------------------------------------------------------------------
+                                    -1.674   slack (VIOLATED)
+```
+
+BiCMOS slices, worst path through u_bs1/CO (bit 16: the discrete stages, then two ubm_carry4_bi): the precharge clock (clk -> u_ckinv -> pckbuf -> CLK/CLKB pins) reaches Y through the clock arcs, the data through the evaluate-only data arcs.
+
+no path reported

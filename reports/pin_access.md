@@ -21,6 +21,26 @@ The check fails when any pin has fewer than 2 on-grid points.
 | ubm_bn_aoi21_x1 | B1 | 8 | 3 | 2 |
 | ubm_bn_aoi21_x1 | CLK | 8 | 3 | 2 |
 | ubm_bn_aoi21_x1 | Y | 8 | 3 | 2 |
+| ubm_bn_nand8_x1 | A | 1 | 3 | 2 |
+| ubm_bn_nand8_x1 | B | 1 | 3 | 2 |
+| ubm_bn_nand8_x1 | C | 1 | 3 | 2 |
+| ubm_bn_nand8_x1 | CLK | 1 | 3 | 2 |
+| ubm_bn_nand8_x1 | D | 1 | 3 | 2 |
+| ubm_bn_nand8_x1 | E | 1 | 3 | 2 |
+| ubm_bn_nand8_x1 | F | 1 | 3 | 2 |
+| ubm_bn_nand8_x1 | G | 1 | 3 | 2 |
+| ubm_bn_nand8_x1 | H | 1 | 3 | 2 |
+| ubm_bn_nand8_x1 | Y | 1 | 3 | 2 |
+| ubm_bp_nor8_x1 | A | 1 | 3 | 2 |
+| ubm_bp_nor8_x1 | B | 1 | 3 | 2 |
+| ubm_bp_nor8_x1 | C | 1 | 3 | 2 |
+| ubm_bp_nor8_x1 | CLKB | 1 | 3 | 2 |
+| ubm_bp_nor8_x1 | D | 1 | 3 | 2 |
+| ubm_bp_nor8_x1 | E | 1 | 3 | 2 |
+| ubm_bp_nor8_x1 | F | 1 | 3 | 2 |
+| ubm_bp_nor8_x1 | G | 1 | 3 | 2 |
+| ubm_bp_nor8_x1 | H | 1 | 3 | 2 |
+| ubm_bp_nor8_x1 | Y | 1 | 3 | 2 |
 | ubm_bp_oai21_x1 | A1 | 8 | 3 | 2 |
 | ubm_bp_oai21_x1 | A2 | 8 | 3 | 2 |
 | ubm_bp_oai21_x1 | B1 | 8 | 3 | 2 |
@@ -118,6 +138,6 @@ The check fails when any pin has fewer than 2 on-grid points.
 | ubm_pckbuf_x1 | CLK | 3 | 3 | 2 |
 | ubm_pckbuf_x1 | CLKB | 3 | 3 | 2 |
 
-Orientations of our instances: {'MX': 17, 'MY': 11, 'R0': 21, 'R180': 6}.
+Orientations of our instances: {'MX': 18, 'MY': 13, 'R0': 19, 'R180': 7}.
 
 Verdict: every pin has at least 2 on-grid access points.
