@@ -9,7 +9,7 @@ import uuid
 
 import pytest
 
-from ubmanch import block, cells, lvs, npcheck
+from ubmanch import block, build, cells, lvs, npcheck
 
 # `make test` runs the flow before pytest (python -m ubmanch.block --for-tests) and passes its
 # stamp in UBM_BLOCK_RUN; a bare pytest run makes its own run inside the session
@@ -137,11 +137,14 @@ def test_cell_counts(S):
             want[m] = want.get(m, 0) + 1
     assert c["ours_by_master"] == want
     assert sorted(c["ours_by_master"]) == sorted(x.name for x in cells.cells())     # every built cell
-    # chain, st slices, dyn stages/slices, wide, BiCMOS chain, pckbuf
-    assert c["ours"] == block.BITS + block.BITS // 4 + 8 + 2 + 6 + block.BITS + 3
-    # ci, g, p in; one flop per output: co1-16, cs4-16, cd1-8/12/16, pa/pb 4/6/8, cb1-16
+    # chain, st slices, dyn stages/slices, wide, BiCMOS chain (stages/slices once carry4_bi is
+    # built), BiCMOS wide (nand8, nor8), pckbuf
+    bi = (8 + 2) if block.slice_cell("bi_n", required=False) else block.BITS
+    assert c["ours"] == block.BITS + block.BITS // 4 + 8 + 2 + 6 + bi + 2 + 3
+    # ci, g, p in; one flop per output: co1-16, cs4-16, cd1-8/12/16, pa/pb 4/6/8, cb1-16 (or
+    # cb1-8/12/16), pba8/pbb8
     assert c["kit_by_master"].get(block.KIT_FLOP) == 2 * block.BITS + 1 + len(d.outs)
-    assert len(d.outs) == block.BITS + 4 + 10 + 6 + block.BITS
+    assert len(d.outs) == block.BITS + 4 + 10 + 6 + bi + 2
     assert c["kit_by_master"].get(block.KIT_INV) and c["kit_by_master"].get(block.KIT_BUF)
 
 
@@ -171,7 +174,9 @@ def test_followpins_cut_over_every_hbt_zone(S):
     # every placed HBT zone got its cut (two zones per BiCMOS cell), checked by rows_problems above
     _, insts = block._place(block.OUT / "placement.txt")
     zones = sum(len(block._placed_zones(i)) for i in insts if i["master"].startswith("ubm_"))
-    assert zones == 2 * block.BITS and S["hbt_zones"] == zones, (zones, S["hbt_zones"])
+    # as many as the generator declares in the BiCMOS instances of the netlist
+    want = sum(len(build.hbt_zones(m)) for m, _, _ in block.Design().insts if m.startswith("ubm_"))
+    assert want >= 2 * block.DYN_DISCRETE and zones == want and S["hbt_zones"] == zones, (want, zones, S["hbt_zones"])
     assert S["hbt_pdn_shapes_cut"] >= zones
 
 

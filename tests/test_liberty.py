@@ -203,6 +203,7 @@ def test_stalled_point_is_rerun_or_named(built, tmp_path, monkeypatch):
     from ubmanch import dynchar
     conv = ch.kit_conventions()
     c = cells.get("ubm_bn_nand8_x1")
+    dynchar.ensure_extracted([c.name])
     state = {q: 1 for q in c.inputs if q != "F"}
     r = dynchar.data_bench(c.name, "typ", conv, "F", state, [(5, 5)], tmp_path / "with")
     assert (tmp_path / "with" / "fallback0").exists()       # it did stall first

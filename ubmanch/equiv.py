@@ -295,10 +295,23 @@ def deck(c, st, netlist, corner):
 
 
 def spice(c, st, netlist, corner, folder):
-    """{(k, out): volts} from one ngspice transient."""
+    """{(k, out): volts} from one ngspice transient; a run that stalls ('timestep too small', the
+    VBIC npn13G2 now and then) is run again under dynchar.FALLBACKS, one setting after the other."""
+    from .dynchar import FALLBACKS
+    text = deck(c, st, Path(netlist).resolve(), corner)
+    got, stalled = _spice_once(c, st, text, corner, folder)
+    for k, opt in enumerate(FALLBACKS):
+        if not stalled:
+            break
+        got, stalled = _spice_once(c, st, text.replace(".option noinit\n", f".option noinit\n{opt}\n", 1),
+                                   corner, folder / f"fallback{k}")
+    return got
+
+
+def _spice_once(c, st, text, corner, folder):
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(kit.kit_file(ch.SPICEINIT), folder / ".spiceinit")
-    (folder / "equiv.sp").write_text(deck(c, st, Path(netlist).resolve(), corner))
+    (folder / "equiv.sp").write_text(text)
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     env.setdefault("PDK_ROOT", str(kit.pdk_root()))
     p = subprocess.run(["ngspice", "-b", "equiv.sp"], cwd=folder, env=env,
@@ -316,7 +329,7 @@ def spice(c, st, netlist, corner, folder):
     if not got:
         raise EquivError(f"{c.name} {corner}: ngspice gave no samples (exit {p.returncode}); "
                          f"log {folder / 'ngspice.log'}")
-    return got
+    return got, len(got) < len(names) and "timestep too small" in (p.stdout + p.stderr).lower()
 
 
 def level(volts, vdd):

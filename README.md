@@ -100,10 +100,11 @@ Pins are Metal1 (8/0 + 8/2, text on 8/25), vertical, 0.21 um wide on a Metal2 x 
 | ubm_carry4_st | static 4-bit carry slice (odd-bit G/P active low) | 16 | 58.06 | |
 | ubm_carry4_dyn | NORA N,P,N,P 4-bit carry slice | 28 | 101.6 | |
 | ubm_bn_aoi21_x1 / ubm_bp_oai21_x1 | BiCMOS N (CLK) / P (CLKB), two kit npn13G2 each | 52 | 188.7 | a21oi_1 / o21ai_1 (9.07) |
+| ubm_bn_nand8_x1 / ubm_bp_nor8_x1 | BiCMOS N / P, 8 inputs, precharge on every stack node | 66 | 239.5 | nand4_1 / nor4_1 (10.89) |
 
-The BiCMOS pair (issue #7) is built: LEF, Liberty (typ/slow from ngspice on the extraction),
+The BiCMOS cells aoi21/oai21 and nand8/nor8 (issue #7) are built: LEF, Liberty (typ/slow from ngspice on the extraction),
 Verilog model, datasheet, kit DRC/LVS, template, the extracted-netlist checks and the block
-(16-bit chain, timed through its clock arcs). Swing is rail to rail (>= 99.6 % VDD after
+(16-bit chain and the 8-bit BiCMOS group term, timed through their clock arcs). Swing is rail to rail (>= 99.6 % VDD after
 extraction) and every HBT stays below 1.32 V VCE (model limit 1.6 V); the stated time to 90 %
 of the swing is `bicmos.STATED_T90` (bp_oai21 needs a 1.45 ns evaluate phase at slow: it
 completes Y through four PMOS in series). LEF: VDD is the rail pieces
@@ -120,17 +121,22 @@ Drawn, not built yet (kit DRC 0 alone, in abutment and in a kit row stack; kit L
 |---|---|---|---|---|
 | ubm_dn_aoi21f_x8 | N, x8, footless carry (A2 from a P cell only) | 28 | 101.6 | Liberty, droop/hold checks, block use pending; extracted chain 84.5 ps/bit (reports/dyn_speed.md) |
 | ubm_dp_oai21f_x8 | P, x8, headless carry (A2 from an N cell only) | 29 | 105.2 | as above |
-| ubm_bn_nand8_x1 / ubm_bp_nor8_x1 | BiCMOS N / P, 8 inputs | 66 | 239.5 | Liberty and block use pending (extracted and simulated: tests/test_hbt_extract.py) |
-| ubm_carry4_bi | BiCMOS NORA bn, bp, bn, bp 4-bit carry slice (odd-bit G/P active low) | 197 | 714.9 | two-clock Liberty and block use pending; extracted chain in reports/carry_length.md |
+| ubm_carry4_bi | BiCMOS NORA bn, bp, bn, bp 4-bit carry slice (odd-bit G/P active low) | 197 | 714.9 | two-clock Liberty run not finished yet (the block code takes it for bits 8-15 of the BiCMOS chain once built; a trial block with it was DRC 0 / LVS match); extracted chain in reports/carry_length.md |
 
-`ubm_bn_nand8_x1` and `ubm_bp_nor8_x1` (the mirrored stack block of dn_nand8/dp_nor8 driving
-the BiCMOS output stages) are drawn, kit DRC 0 alone, in abutment and in a kit row stack, kit
-LVS match, and simulated from their hand CDL and from their extraction at typ and slow
-(`reports/bicmos_design.md` section 6). The slice `ubm_carry4_bi` composes the four stages in
+`ubm_bn_nand8_x1` and `ubm_bp_nor8_x1` are the mirrored stack block of dn_nand8/dp_nor8 driving
+the BiCMOS output stages (`reports/bicmos_design.md` section 6). The slice `ubm_carry4_bi` composes the four stages in
 one gate matrix (each stage's two npn13G2 share one zone); section 7. The BiCMOS layouts and
 their way into the block are in sections 5 (the HBT zone) and 8 (followpins cut over it).
 
 ## Choices
+
+- Stalled simulations: the VBIC npn13G2 sometimes stops an ngspice transient with 'timestep
+  too small' (bn_nand8 F->Y at typ, 1.263 ns / 0.18 pF, every time; carry4_bi CLK->CO at slow
+  once in a loaded run, not again). Every dynamic-cell deck prints the time each point reached;
+  a point that stops short is run again with `gmin=1e-11`, then `method=gear`, then
+  `rshunt=1e9` (`dynchar.FALLBACKS`); where several settings finish, their delays agree within
+  0.3 %. A point that stalls under all of them stops the run with the cell, arc, point and
+  cause named (tested).
 
 - HBT extraction: Magic as for every cell, with three fixes in `ubmanch/extract_hbt.py` (the
   kit's Magic tech leaves the npn13G2 emitter window `gec` out of its contacts, so it is
