@@ -212,3 +212,15 @@ def test_stalled_point_is_rerun_or_named(built, tmp_path, monkeypatch):
     with pytest.raises(dynchar.DynError, match=r"cell ubm_bn_nand8_x1, arc F->Y .*corner typ, "
                                                r"point slew=1.263 ns load=0.18 pF: no convergence"):
         dynchar.data_bench(c.name, "typ", conv, "F", state, [(5, 5)], tmp_path / "without")
+
+
+def test_half_step_fallback_only_tightens_the_grid():
+    """The last fallback halves tstep and tmax of every transient (the slice's slow CLK probe
+    finished only so); it never adds an option or coarsens anything."""
+    from ubmanch import dynchar
+    deck = ".option noinit\ntran 8.7000e-13 7.062000e-09\n  tran 5p 3.0e-08 0 2.0000e-11\n"
+    got = dynchar.with_fallback(deck, "half step")
+    assert got.splitlines() == [".option noinit", "tran 4.3500e-13 7.062000e-09",
+                                "  tran 2.5000e-12 3.0e-08 0 1.0000e-11"]
+    assert dynchar.FALLBACKS[-1] == "half step"
+    assert ".option gmin=1e-11\n" in dynchar.with_fallback(deck, dynchar.FALLBACKS[0])

@@ -415,9 +415,34 @@ class _Vals(dict):
 # Integration settings tried, in order, on the points of a deck that stop short of their stop
 # time ('timestep too small'): the VBIC npn13G2 now and then stalls a run (ubm_carry4_bi
 # CLK->CO, slow, 2.5 ns clock edge into 0.3 pF, under a full machine) that passes when run
-# again; where the settings all finish they agree within 0.3 % in delay. The measurements and
-# their limits are the same for every setting.
-FALLBACKS = (".option gmin=1e-11", ".option method=gear", ".option rshunt=1e9")
+# again; where the settings all finish they agree within 0.3 % in delay. The last one halves
+# the transient's maximum step (a finer, never a coarser grid): the slice's slow CLK probe
+# (4.2 ns edge, 0.3 pF) stalls at the same instant under the three options and finishes with
+# half the step. The measurements and their limits are the same for every setting.
+FALLBACKS = (".option gmin=1e-11", ".option method=gear", ".option rshunt=1e9", "half step")
+
+
+def with_fallback(text, opt):
+    """The deck `text` under one FALLBACKS setting: an option line after `.option noinit`,
+    or every `tran` line's step and maximum step (where given) halved."""
+    if opt == "half step":
+        def half(m):
+            f = m.group(2).split()
+            for i in (0, 3):        # tstep, tmax ('tran tstep tstop [tstart [tmax]]')
+                if i < len(f):
+                    f[i] = f"{_si(f[i]) / 2:.4e}"
+            return m.group(1) + " ".join(f)
+        return re.sub(r"^(\s*tran\s+)(.*)$", half, text, flags=re.M | re.I)
+    return text.replace(".option noinit\n", f".option noinit\n{opt}\n", 1)
+
+
+_SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def _si(v):
+    """A SPICE number ('5p', '8.7e-13')."""
+    v = v.lower()
+    return float(v[:-1]) * _SI[v[-1]] if v[-1] in _SI else float(v)
 
 
 def _stalled(vals, stop):
@@ -435,8 +460,7 @@ def run_deck(args):
         bad = [i for i, (v, t) in enumerate(zip(out, stops)) if _stalled(v, t)]
         if not bad:
             break
-        alt = _run_once(text.replace(".option noinit\n", f".option noinit\n{opt}\n", 1),
-                        Path(folder) / f"fallback{k}", where)
+        alt = _run_once(with_fallback(text, opt), Path(folder) / f"fallback{k}", where)
         for i in bad:
             if not _stalled(alt[i], stops[i]):
                 out[i] = alt[i]

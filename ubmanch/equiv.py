@@ -297,14 +297,13 @@ def deck(c, st, netlist, corner):
 def spice(c, st, netlist, corner, folder):
     """{(k, out): volts} from one ngspice transient; a run that stalls ('timestep too small', the
     VBIC npn13G2 now and then) is run again under dynchar.FALLBACKS, one setting after the other."""
-    from .dynchar import FALLBACKS
+    from .dynchar import FALLBACKS, with_fallback
     text = deck(c, st, Path(netlist).resolve(), corner)
     got, stalled = _spice_once(c, st, text, corner, folder)
     for k, opt in enumerate(FALLBACKS):
         if not stalled:
             break
-        got, stalled = _spice_once(c, st, text.replace(".option noinit\n", f".option noinit\n{opt}\n", 1),
-                                   corner, folder / f"fallback{k}")
+        got, stalled = _spice_once(c, st, with_fallback(text, opt), corner, folder / f"fallback{k}")
     return got
 
 

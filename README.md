@@ -134,8 +134,9 @@ their way into the block are in sections 5 (the HBT zone) and 8 (followpins cut 
   too small' (bn_nand8 F->Y at typ, 1.263 ns / 0.18 pF, every time; carry4_bi CLK->CO at slow
   once in a loaded run, not again). Every dynamic-cell deck prints the time each point reached;
   a point that stops short is run again with `gmin=1e-11`, then `method=gear`, then
-  `rshunt=1e9` (`dynchar.FALLBACKS`); where several settings finish, their delays agree within
-  0.3 %. A point that stalls under all of them stops the run with the cell, arc, point and
+  `rshunt=1e9`, then with the transient's step halved (`dynchar.FALLBACKS`; the carry4_bi slow
+  CLK probe, 4.2 ns edge into 0.3 pF, stalls at the same instant under the three options);
+  where several settings finish, their delays agree within 0.3 %. A point that stalls under all of them stops the run with the cell, arc, point and
   cause named (tested).
 
 - HBT extraction: Magic as for every cell, with three fixes in `ubmanch/extract_hbt.py` (the
