@@ -216,7 +216,7 @@ def test_stalled_point_is_rerun_or_named(built, tmp_path, monkeypatch):
 
 def test_half_step_fallback_only_tightens_the_grid():
     """The last fallback halves tstep and tmax of every transient (the slice's slow CLK probe
-    finished only so); it never adds an option or coarsens anything."""
+    finishes so where gmin and gear stall); it never adds an option or coarsens anything."""
     from ubmanch import dynchar
     deck = ".option noinit\ntran 8.7000e-13 7.062000e-09\n  tran 5p 3.0e-08 0 2.0000e-11\n"
     got = dynchar.with_fallback(deck, "half step")

@@ -417,8 +417,9 @@ class _Vals(dict):
 # CLK->CO, slow, 2.5 ns clock edge into 0.3 pF, under a full machine) that passes when run
 # again; where the settings all finish they agree within 0.3 % in delay. The last one halves
 # the transient's maximum step (a finer, never a coarser grid): the slice's slow CLK probe
-# (4.2 ns edge, 0.3 pF) stalls at the same instant under the three options and finishes with
-# half the step. The measurements and their limits are the same for every setting.
+# (4.2 ns edge, 0.3 pF) stalls at one instant under plain trap, gmin, gear, trtol=1,
+# reltol=1e-4 and itl4=200, and finishes under rshunt or with half the step. The measurements
+# and their limits are the same for every setting.
 FALLBACKS = (".option gmin=1e-11", ".option method=gear", ".option rshunt=1e9", "half step")
 
 

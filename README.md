@@ -135,7 +135,8 @@ their way into the block are in sections 5 (the HBT zone) and 8 (followpins cut 
   once in a loaded run, not again). Every dynamic-cell deck prints the time each point reached;
   a point that stops short is run again with `gmin=1e-11`, then `method=gear`, then
   `rshunt=1e9`, then with the transient's step halved (`dynchar.FALLBACKS`; the carry4_bi slow
-  CLK probe, 4.2 ns edge into 0.3 pF, stalls at the same instant under the three options);
+  CLK probe, 4.2 ns edge into 0.3 pF, stalls at one instant under gmin and gear and finishes
+  under rshunt, or with the step halved);
   where several settings finish, their delays agree within 0.3 %. A point that stalls under all of them stops the run with the cell, arc, point and
   cause named (tested).
 
