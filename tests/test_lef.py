@@ -32,3 +32,8 @@ def test_moved_lef_pin_is_caught(lef_text):
     x = pin_block.group(1)
     moved = lef_text[:pin_block.start(1)] + f"{float(x) + 0.5:.3f}" + lef_text[pin_block.end(1):]
     assert lef.pin_mismatches(moved, name), "a LEF pin moved 0.5 um was not noticed"
+
+
+def test_missing_layout_is_named(tmp_path):
+    with pytest.raises(FileNotFoundError, match=r"ubm_aoi21_x1: no layout at .*make cells"):
+        lef.read_cell("ubm_aoi21_x1", tmp_path / "absent.gds")

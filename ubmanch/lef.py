@@ -37,8 +37,11 @@ def _rects(region):
 
 def read_cell(name, gds=None):
     """{'width','height','pins': {net: [rect]}, 'obs': {layer: [rect]}} from a built cell."""
+    path = Path(gds or gds_path(name))
+    if not path.exists():       # views read the drawn cell: name it and the step that draws it
+        raise FileNotFoundError(f"{name}: no layout at {path} (run `make cells` first)")
     ly = db.Layout()
-    ly.read(str(gds or gds_path(name)))
+    ly.read(str(path))
     c = ly.cell(name)
     if c is None:
         raise ValueError(f"{name}: not in {gds or gds_path(name)}")
