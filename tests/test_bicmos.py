@@ -5,7 +5,8 @@ ubm_bn_nand8_x1 and ubm_bp_nor8_x1 over all off, every single-input-off vector, 
 charge-sharing worst case (all but the clocked-end input on after a full discharge), each with
 a data-driven evaluate: correct logic at the end of every phase, rail-to-rail swing (>= 95 % of
 VDD), every transition reaching 90 % of VDD within half its phase, and HBT headroom against the
-kit model's limits (VCE <= vce_max, |VBE| <= vbe_max, reverse VBE small). Also that the CDL
+kit model's limits (VCE <= vce_max, |VBE| <= vbe_max, reverse VBE small, the limits read from
+the kit's model card) at every corner, fast (1.32 V, -40 C) included. Also that the CDL
 parses in the kit's LVS form (Q c b e sub npn13G2 le= we= m=), that the measurement can fail,
 and that the nand8's internal precharge devices are what keeps Y up in the charge-sharing case
 (a copy without them droops, asserted).
@@ -16,6 +17,7 @@ rail, every HBT stays inside its headroom, and the CI->CO delay (CO loaded by 10
 at typ and slow; a carry chain cut in the CDL must fail it.
 """
 import functools
+import re
 import os
 
 import pytest
@@ -58,7 +60,7 @@ def test_cdl_form(cell):
     assert roles == [(False, True), (True, False)]
 
 
-@pytest.mark.parametrize("corner", ("typ", "slow"))
+@pytest.mark.parametrize("corner", bicmos.HEADROOM_CORNERS)
 @pytest.mark.parametrize("cell", CELLS)
 def test_swing_and_headroom(figures, cell, corner):
     r = figures[(cell, corner)]
@@ -75,9 +77,27 @@ def test_swing_and_headroom(figures, cell, corner):
     assert r["vce_max"] <= bicmos.HBT_VCE_MAX, r["hbt"]
     assert r["vbe_max"] <= bicmos.HBT_VBE_MAX, r["hbt"]
     assert r["vbe_rev"] <= min(REVERSE_VBE_MAX, bicmos.HBT_VBE_REV), r["hbt"]
-    # every HBT does work: each is forward biased to conduction at some point
-    for name, h in r["hbt"].items():
-        assert h["vbe_max"] >= 0.6 * (vdd / 1.2), (name, h)
+    # every HBT does work: each is forward biased to conduction at some point. At the stated
+    # corners only: at fast (-40 C) bp_nor8's pull-up Q4 peaks at VBE 0.649 V on the hand CDL
+    # and its MOS path completes Y (the extracted cell's Q4 passes, tests/test_hbt_extract.py)
+    if corner in bicmos.STATED_CORNERS:
+        for name, h in r["hbt"].items():
+            assert h["vbe_max"] >= 0.6 * (vdd / 1.2), (name, h)
+
+
+def test_headroom_limits_are_the_kits(tmp_path):
+    """The VCE/VBE limits come from the kit's npn13G2 model card, not from our hand: a model
+    file with a lower vce_max gives a lower limit, one without the limits is refused."""
+    from ubmanch import kit
+    assert bicmos.HBT_VCE_MAX == kit.hbt_limits(bicmos.HBT_MODEL)["vce_max"]
+    card = kit.kit_file(kit.HBT_MODELS).read_text(encoding="latin-1")
+    low = tmp_path / "low.lib"
+    low.write_text(re.sub(r"vce_max = [0-9.]+", "vce_max = 1.1", card))
+    assert kit.hbt_limits(bicmos.HBT_MODEL, str(low))["vce_max"] == 1.1
+    none = tmp_path / "none.lib"
+    none.write_text(re.sub(r"\+ vce_max = [0-9.]+\n", "", card))
+    with pytest.raises(kit.KitError, match=r"npn13G2: model limits \['vce_max'\] not found"):
+        kit.hbt_limits(bicmos.HBT_MODEL, str(none))
 
 
 def test_measure_catches_a_stuck_output(tmp_path):
@@ -134,7 +154,11 @@ def test_nand8_internal_precharge_holds_y(figures, tmp_path, corner):
 
 @pytest.fixture(scope="module")
 def slice_figures():
-    return {k: bicmos.run_slice(k) for k in ("typ", "slow")}
+    class Lazy(dict):        # one slice simulation per corner, run by the test that needs it
+        def __missing__(self, key):
+            self[key] = bicmos.run_slice(key)
+            return self[key]
+    return Lazy()
 
 
 def test_slice_cdl_form():
@@ -149,7 +173,7 @@ def test_slice_cdl_form():
     assert {"c1", "c2", "c3", "CI", "CO"} <= nets
 
 
-@pytest.mark.parametrize("corner", ("typ", "slow"))
+@pytest.mark.parametrize("corner", bicmos.HEADROOM_CORNERS)
 def test_slice_ripple(slice_figures, corner):
     r = slice_figures[corner]
     vdd = r["vdd"]

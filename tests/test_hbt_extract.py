@@ -89,10 +89,14 @@ def test_hbt_lines(netlists, cell):
 
 @pytest.fixture(scope="module")
 def figures(netlists):
-    return {(c, k): bicmos.run(c, k, netlist=netlists[c]) for c in CELLS for k in ("typ", "slow")}
+    class Lazy(dict):        # one simulation per (cell, corner), run by the first test that needs it
+        def __missing__(self, key):
+            self[key] = bicmos.run(*key, netlist=netlists[key[0]])
+            return self[key]
+    return Lazy()
 
 
-@pytest.mark.parametrize("corner", ("typ", "slow"))
+@pytest.mark.parametrize("corner", bicmos.HEADROOM_CORNERS)
 @pytest.mark.parametrize("cell", CELLS)
 def test_extracted_logic_and_swing(figures, cell, corner):
     r = figures[(cell, corner)]
@@ -102,7 +106,7 @@ def test_extracted_logic_and_swing(figures, cell, corner):
     assert r["VOL"] <= 0.05 * vdd and r["VOH"] >= 0.95 * vdd, r
 
 
-@pytest.mark.parametrize("corner", ("typ", "slow"))
+@pytest.mark.parametrize("corner", bicmos.HEADROOM_CORNERS)
 @pytest.mark.parametrize("cell", CELLS)
 def test_extracted_hbt_headroom(figures, cell, corner):
     r = figures[(cell, corner)]
@@ -112,7 +116,7 @@ def test_extracted_hbt_headroom(figures, cell, corner):
     assert r["vbe_rev"] <= min(REVERSE_VBE_MAX, bicmos.HBT_VBE_REV), r["hbt"]
 
 
-@pytest.mark.parametrize("corner", ("typ", "slow"))
+@pytest.mark.parametrize("corner", bicmos.HEADROOM_CORNERS)
 @pytest.mark.parametrize("cell", CELLS)
 def test_extracted_hbts_conduct(figures, cell, corner):
     """As tests/test_bicmos.py: every HBT forward biased to conduction at some point."""

@@ -40,16 +40,17 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit
+from . import characterize as ch, kit
 
 ROOT = Path(__file__).resolve().parent.parent
 CDL = ROOT / "cdl"
 SPICEINIT = "libs.tech/ngspice/.spiceinit"
 
 HBT_MODEL = "npn13G2"
-HBT_VCE_MAX = 1.6        # vce_max of the kit's npn13G2 VBIC model (sg13g2_hbt_mod.lib)
-HBT_VBE_MAX = 1.6        # vbe_max of the same model (forward limit)
-HBT_VBE_REV = 1.6        # no reverse limit of its own in the model: vbe_max taken for |VBE| too
+HBT_LIMITS = kit.hbt_limits(HBT_MODEL)     # read from the kit's VBIC model card
+HBT_VCE_MAX = HBT_LIMITS["vce_max"]
+HBT_VBE_MAX = HBT_LIMITS["vbe_max"]        # forward limit
+HBT_VBE_REV = HBT_LIMITS["vbe_max"]        # no reverse limit of its own in the model: vbe_max taken for |VBE| too
 
 
 @dataclass(frozen=True)
@@ -60,10 +61,11 @@ class Corner:
     temp: float
 
 
-CORNERS = {
-    "typ": Corner("mos_tt", "hbt_typ", 1.2, 25.0),
-    "slow": Corner("mos_ss", "hbt_wcs", 1.08, 125.0),
-}
+CORNERS = {k: Corner(c.lib, c.hbt, c.vdd, c.temp) for k, c in ch.CORNERS.items()}
+# swing and t90 are stated at typ and slow; HBT headroom is swept at every corner, since VCE
+# grows with VDD the fast one (1.32 V, -40 C) bounds it
+STATED_CORNERS = ch.DEFAULT_CORNERS
+HEADROOM_CORNERS = tuple(CORNERS)
 
 
 @dataclass(frozen=True)

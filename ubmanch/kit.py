@@ -114,3 +114,23 @@ def deck_rule(name: str) -> float:
     if not m:
         raise KitError(f"check {name!r} with a um value not found in the kit's {DRC_DECK}")
     return float(m.group(1))
+
+
+HBT_MODELS = "libs.tech/ngspice/models/sg13g2_hbt_mod.lib"
+
+
+@lru_cache(None)
+def hbt_limits(device: str = "npn13G2", path: str = "") -> dict:
+    """The safe-operating limits (vbe_max, vbc_max, vce_max, V) that the kit's VBIC model card
+    of `device` declares: the `.model` inside `.subckt <device> ` of the HBT model file."""
+    f = Path(path) if path else kit_file(HBT_MODELS)
+    text = f.read_text(encoding="latin-1")      # the kit's header comments are not UTF-8
+    m = re.search(r"^\.subckt\s+" + re.escape(device) + r"\s.*?^\.ends", text, re.M | re.S | re.I)
+    if not m:
+        raise KitError(f"{device}: no .subckt in {f}")
+    got = {k.lower(): float(v) for k, v in re.findall(r"^\+\s*(v(?:be|bc|ce)_max)\s*=\s*'?([0-9.eE+-]+)",
+                                                         m.group(0), re.M | re.I)}
+    need = {"vbe_max", "vbc_max", "vce_max"}
+    if set(got) != need:
+        raise KitError(f"{device}: model limits {sorted(need - set(got))} not found in {f}")
+    return got
