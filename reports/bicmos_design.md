@@ -544,3 +544,31 @@ to 55 % to keep the flow inside its CI CPU budget (below).
 Timing: bn/bp now have Liberty (section 5), so the BiCMOS chain is timed through its clock
 arcs; it is the block's worst path (reports/block_timing.md). Their Magic extraction
 (section 5) now feeds the extracted-netlist checks (`tests/test_equiv.py`) like every other cell.
+
+## 9. HBT headroom at every corner (fast included)
+
+The headroom sweep (`tests/test_bicmos.py`, `tests/test_hbt_extract.py`) now runs at every
+corner of `characterize.CORNERS`, fast (mos_ff / hbt_bcs, 1.32 V, -40 C) included, since VCE
+grows with VDD; the limits come from the kit's npn13G2 VBIC card (`kit.hbt_limits`: vce_max
+1.6 V, vbe_max 1.6 V, vbc_max 5.1 V), no longer typed in `bicmos.py`. Fast-corner figures
+(`bicmos.run(cell, "fast")`, run on 16 Dec 2026), same bench as sections 3 and 5:
+
+| cell | netlist | swing V (VDD 1.32) | max VCE V | max VBE V | max reverse VBE V | peak VBE of each npn V |
+|---|---|---|---|---|---|---|
+| ubm_bn_aoi21_x1 | hand CDL | 1.340 | 1.444 | 0.935 | 0.043 | Q1 0.845, Q2 0.935 |
+| ubm_bn_aoi21_x1 | extracted | 1.340 | 1.445 | 0.947 | 0.035 | 0.821, 0.947 |
+| ubm_bp_oai21_x1 | hand CDL | 1.352 | 1.432 | 0.925 | 0.142 | Q3 0.925, Q4 0.827 |
+| ubm_bp_oai21_x1 | extracted | 1.344 | 1.410 | 0.945 | 0.096 | 0.905, 0.945 |
+| ubm_bn_nand8_x1 | hand CDL | 1.342 | 1.449 | 0.928 | 0.040 | Q1 0.860, Q2 0.928 |
+| ubm_bn_nand8_x1 | extracted | 1.342 | **1.450** | 0.937 | 0.036 | 0.839, 0.937 |
+| ubm_bp_nor8_x1 | hand CDL | 1.348 | 1.424 | 0.938 | 0.182 | Q3 0.938, **Q4 0.649** |
+| ubm_bp_nor8_x1 | extracted | 1.342 | 1.404 | 0.949 | 0.150 | 0.709, 0.949 |
+| ubm_carry4_bi (ripple bench) | hand CDL | 1.352 | **1.549** | 0.928 | 0.147 | |
+
+Every output is right in every phase and swings rail to rail at fast too. The worst VCE of
+any HBT at any corner is the slice's 1.549 V at fast (3 % under the 1.6 V limit): a stage's
+output overshoots VDD by coupling while its neighbour's npn sits at the other rail. At fast
+(-40 C) bp_nor8's pull-up npn on the hand CDL peaks at VBE 0.649 V, under the 0.66 V that the
+"every HBT does work" check asks at the stated corners: at -40 C the MOS completion path
+carries Y and the npn barely conducts (the extracted cell's reaches 0.709 V). That check stays
+at typ and slow, where t90 is stated.
