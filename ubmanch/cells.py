@@ -62,15 +62,6 @@ _ISSUE = {4: "CMOS dynamic cells land with issue #4", 7: "BiCMOS cells land with
 _X8 = ("drawn (kit DRC 0, kit LVS match: python -m ubmanch.build NAME), not built: Liberty, droop/hold "
        "checks and a place in the block are still to come; extracted 16-bit chain 84.5 ps/bit typ "
        "(reports/dyn_speed.md), short of the 50 ps/bit target")
-# drawn, clean and simulated after extraction, but not yet built cells (every built cell has
-# every view and a place in the block)
-_DRAWN_SLICE_HBT = ("hand CDL simulated at typ/slow (tests/test_bicmos.py), layout drawn, kit DRC 0 and LVS "
-                    "match (tests/test_bicmos_layout.py), extracted chain in reports/carry_length.md; not built "
-                    "yet: its two-clock Liberty run (python -m ubmanch.liberty --merge ubm_carry4_bi) had not "
-                    "finished by the end of the session that started it; the block takes it for bits "
-                    "8-15 of the BiCMOS chain once built (block.clocked_chain; a trial run was DRC 0 / LVS "
-                    "match) (issue #7)")
-
 TABLE = [
     Cell("ubm_aoi21_x1", "static", "!((A1&A2)|B1)", ("A1", "A2", "B1"), ("Y",), 1, kit_peer="sg13g2_a21oi_1"),
     Cell("ubm_aoi21_x2", "static", "!((A1&A2)|B1)", ("A1", "A2", "B1"), ("Y",), 2, kit_peer="sg13g2_a21oi_2"),
@@ -102,7 +93,7 @@ TABLE = [
          "CLK", note="G1, P1, G3, P3 active low; N, P, N, P stages",
          stages=("ubm_dn_aoi21_x1", "ubm_dp_oai21_x1", "ubm_dn_aoi21_x1", "ubm_dp_oai21_x1")),
     Cell("ubm_carry4_bi", "slice", "", ("G0", "P0", "G1", "P1", "G2", "P2", "G3", "P3", "CI", "CLKB"), ("CO",), 1,
-         "CLK", planned=_DRAWN_SLICE_HBT, note="G1, P1, G3, P3 active low; BiCMOS N, P, N, P stages",
+         "CLK", note="G1, P1, G3, P3 active low; BiCMOS N, P, N, P stages",
          stages=("ubm_bn_aoi21_x1", "ubm_bp_oai21_x1", "ubm_bn_aoi21_x1", "ubm_bp_oai21_x1")),
 ]
 

@@ -331,3 +331,26 @@ module ubm_carry4_dyn (G0, P0, G1, P1, G2, P2, G3, P3, CI, CLKB, CLK, CO);
     (CLK *> CO) = (0.3250, 0.3250);
   endspecify
 endmodule
+
+module ubm_carry4_bi (G0, P0, G1, P1, G2, P2, G3, P3, CI, CLKB, CLK, CO);
+  input G0, P0, G1, P1, G2, P2, G3, P3, CI, CLKB, CLK;
+  output CO;
+  wire c1, c2, c3;
+  ubm_bn_aoi21_x1 s0 (.A1(P0), .A2(CI), .B1(G0), .CLK(CLK), .Y(c1));
+  ubm_bp_oai21_x1 s1 (.A1(P1), .A2(c1), .B1(G1), .CLKB(CLKB), .Y(c2));
+  ubm_bn_aoi21_x1 s2 (.A1(P2), .A2(c2), .B1(G2), .CLK(CLK), .Y(c3));
+  ubm_bp_oai21_x1 s3 (.A1(P3), .A2(c3), .B1(G3), .CLKB(CLKB), .Y(CO));
+  specify
+    (G0 *> CO) = (1.3277, 1.3277);
+    (P0 *> CO) = (1.3575, 1.3575);
+    (G1 *> CO) = (0.9893, 0.9893);
+    (P1 *> CO) = (1.1454, 1.1454);
+    (G2 *> CO) = (0.5661, 0.5661);
+    (P2 *> CO) = (0.6520, 0.6520);
+    (G3 *> CO) = (0.2583, 0.2583);
+    (P3 *> CO) = (0.6472, 0.6472);
+    (CI *> CO) = (1.3670, 1.3670);
+    (CLKB *> CO) = (1.0128, 0.1293);
+    (CLK *> CO) = (1.3944, 1.3944);
+  endspecify
+endmodule

@@ -101,11 +101,15 @@ Pins are Metal1 (8/0 + 8/2, text on 8/25), vertical, 0.21 um wide on a Metal2 x 
 | ubm_carry4_dyn | NORA N,P,N,P 4-bit carry slice | 28 | 101.6 | |
 | ubm_bn_aoi21_x1 / ubm_bp_oai21_x1 | BiCMOS N (CLK) / P (CLKB), two kit npn13G2 each | 52 | 188.7 | a21oi_1 / o21ai_1 (9.07) |
 | ubm_bn_nand8_x1 / ubm_bp_nor8_x1 | BiCMOS N / P, 8 inputs, precharge on every stack node | 66 | 239.5 | nand4_1 / nor4_1 (10.89) |
+| ubm_carry4_bi | BiCMOS NORA bn, bp, bn, bp 4-bit carry slice (odd-bit G/P active low), eight npn13G2 | 197 | 714.9 | |
 
-The BiCMOS cells aoi21/oai21 and nand8/nor8 (issue #7) are built: LEF, Liberty (typ/slow from ngspice on the extraction),
+The BiCMOS cells aoi21/oai21, nand8/nor8 and the slice carry4_bi (issue #7) are built: LEF, Liberty (typ/slow from ngspice on the extraction),
 Verilog model, datasheet, kit DRC/LVS, template, the extracted-netlist checks and the block
-(16-bit chain and the 8-bit BiCMOS group term, timed through their clock arcs). Swing is rail to rail (>= 99.6 % VDD after
-extraction) and every HBT stays below 1.32 V VCE (model limit 1.6 V); the stated time to 90 %
+(16-bit chain, bits 8-15 as two carry4_bi slices, and the 8-bit BiCMOS group term, timed
+through their clock arcs). Swing is rail to rail (>= 99.6 % VDD after extraction); HBT
+headroom is swept at typ, slow and fast (1.32 V, -40 C) against the limits of the kit's
+npn13G2 model card (VCE 1.6 V): worst VCE 1.45 V in a cell, 1.55 V in the slice, both at
+fast (reports/bicmos_design.md section 9); the stated time to 90 %
 of the swing is `bicmos.STATED_T90` (bp_oai21 needs a 1.45 ns evaluate phase at slow: it
 completes Y through four PMOS in series). LEF: VDD is the rail pieces
 plus the bypass round each device, as drawn; the middle-rail band over each HBT zone is OBS
@@ -121,7 +125,6 @@ Drawn, not built yet (kit DRC 0 alone, in abutment and in a kit row stack; kit L
 |---|---|---|---|---|
 | ubm_dn_aoi21f_x8 | N, x8, footless carry (A2 from a P cell only) | 28 | 101.6 | Liberty, droop/hold checks, block use pending; extracted chain 84.5 ps/bit (reports/dyn_speed.md) |
 | ubm_dp_oai21f_x8 | P, x8, headless carry (A2 from an N cell only) | 29 | 105.2 | as above |
-| ubm_carry4_bi | BiCMOS NORA bn, bp, bn, bp 4-bit carry slice (odd-bit G/P active low) | 197 | 714.9 | two-clock Liberty run not finished yet (the block code takes it for bits 8-15 of the BiCMOS chain once built; a trial block with it was DRC 0 / LVS match); extracted chain in reports/carry_length.md |
 
 `ubm_bn_nand8_x1` and `ubm_bp_nor8_x1` are the mirrored stack block of dn_nand8/dp_nor8 driving
 the BiCMOS output stages (`reports/bicmos_design.md` section 6). The slice `ubm_carry4_bi` composes the four stages in

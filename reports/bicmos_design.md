@@ -1,10 +1,12 @@
-# BiCMOS dynamic cells (issue #7): groundwork
+# BiCMOS dynamic cells (issue #7)
 
-Status: schematics simulated from the hand CDL (sections 2-3); the layouts of `ubm_bn_aoi21_x1`
-and `ubm_bp_oai21_x1` are drawn and clean in kit DRC and LVS (section 5), but not yet built cells;
-the 4-bit slice `ubm_carry4_bi` likewise: hand CDL simulated, layout clean (section 6). The
-HBT PCell has been placed by code and checked with the kit DRC inside two probe frames.
-Code: `ubmanch/npn.py` (PCell and frame), `ubmanch/bicmos.py` (benches), `tests/test_bicmos.py`.
+Status (16 Dec 2026): all five cells of the issue are built cells with every view and a place
+in the block: `ubm_bn_aoi21_x1`, `ubm_bp_oai21_x1` (section 8), `ubm_bn_nand8_x1`,
+`ubm_bp_nor8_x1` (section 6) and the slice `ubm_carry4_bi` (section 7). The sections below
+keep the design record in the order it was done (early sections say "not yet built" of their
+day). Code: `ubmanch/npn.py` (PCell and frame), `ubmanch/bicmos.py` (benches),
+`ubmanch/plans/bicmos.py`, `ubmanch/plans/slices.py`; tests `tests/test_bicmos.py`,
+`tests/test_bicmos_layout.py`, `tests/test_hbt_extract.py`.
 
 ## 1. The npn13G2 PCell and the 7.56 um frame
 
@@ -422,10 +424,12 @@ and the stack's node get from their precharge rail.
   and `ubm_dn_aoi21_x1`) and in the kit row stack. Kit LVS matches the hand CDL. The frame
   checks pass. All of these run in `tests/test_bicmos_layout.py`.
 
-**Still short.** Extracted and simulated now (section 5's table method; figures in
-`bicmos.STATED_T90`, tests/test_hbt_extract.py), but not built: the Liberty run
-(`ubmanch/dynchar.py`) stopped on an ngspice convergence failure, bn_nand8 F->Y at slew
-1.263 ns / load 0.18 pF at typ, after 74 min; so no Liberty, LEF or block use yet.
+**Built** since (commit 614507b): the first Liberty run stopped on an ngspice convergence
+failure (bn_nand8 F->Y at slew 1.263 ns / load 0.18 pF at typ); the stalled point now reruns
+under `dynchar.FALLBACKS` (README, Choices), and both cells have Liberty at typ/slow, LEF,
+Verilog, datasheets and the BiCMOS group term in the block.
+
+**Still short.**
 - The Q1 group's clock devices could go under the stack block's clock columns in the bottom
   half, for about 4 sites in bn_nand8. This was tried on paper only: the pb/Y crossings there
   need jumper columns.
@@ -484,15 +488,22 @@ right. What changes against four single cells side by side (4 x 52 = 208 sites):
 | kit LVS against `cdl/ubm_carry4_bi.cdl` | **match** |
 | frame (VSS rails whole, VDD one Metal1 piece edge to edge, no NWell / VDD tap over a device, no Metal2 of ours) | pass |
 
-**Still short.** Not a built cell: no two-clock Liberty for a BiCMOS slice yet (the CMOS
-slice's took 6414 CPU-s), so no LEF/Liberty/Verilog and no block use. Extracted, it is in the
-carry-length study (reports/carry_length.md: 16 bits 7.10 ns typ / 11.38 ns slow, 2.2x the
-CMOS dynamic chain). The slice is 7 times the
-area of `ubm_carry4_dyn` (28 sites) and slower on the schematic bench, so at 1.2 V and these
-loads it has no case over the CMOS slice yet; the HBTs would have to drive heavier loads (a
-long carry wire) to pay. Area left on the table: the stages start on site edges, so each
-boundary keeps ~0.4 um more than the rules need (about one site per stage, pins would leave
-their tracks), and the single cells could take the shared zone too (52 -> 49 sites each).
+**Built** (16 Dec 2026). Its two-clock Liberty (`python -m ubmanch.liberty --merge
+ubm_carry4_bi`, as the CMOS slice's: CLK and CLKB clock pins, evaluate-only data arcs, setup of
+each pin to its stage's clock, leakage per state) ran 5387 s on 8 processes, 33247 CPU-s for
+~8194 transient points at typ and slow; the VBIC npn stalled many setup-bisection decks, each
+finished under one of `dynchar.FALLBACKS`. From that Liberty (datasheets/ubm_carry4_bi.md):
+CLK->CO 1.394 / 2.256 ns and CI->CO 1.367 / 2.223 ns (typ / slow, 0.0186 ns, 1 fF). LEF,
+Verilog with specify, datasheet; in the block bits 8-15 of the BiCMOS chain are two
+carry4_bi slices (u_bs0, u_bs1), timed through (reports/block_timing.md). Extracted, the
+carry-length study gives 16 bits 7.10 ns typ / 11.38 ns slow, 2.2x the CMOS dynamic chain.
+
+**Still short.** The slice is 7 times the area of `ubm_carry4_dyn` (28 sites) and slower, so
+at 1.2 V and these loads it has no case over the CMOS slice yet; the HBTs would have to drive
+heavier loads (a long carry wire) to pay. Area left on the table: the stages start on site
+edges, so each boundary keeps ~0.4 um more than the rules need (about one site per stage, pins
+would leave their tracks), and the single cells could take the shared zone too (52 -> 49 sites
+each).
 
 ## 8. Into the block (issues #7 / #5): the two cells built
 

@@ -16,11 +16,11 @@ The check fails when any pin has fewer than 2 on-grid points.
 | ubm_aoi21_x2 | A2 | 4 | 4 | 2 |
 | ubm_aoi21_x2 | B1 | 4 | 3 | 2 |
 | ubm_aoi21_x2 | Y | 4 | 3 | 2 |
-| ubm_bn_aoi21_x1 | A1 | 8 | 3 | 2 |
-| ubm_bn_aoi21_x1 | A2 | 8 | 3 | 2 |
-| ubm_bn_aoi21_x1 | B1 | 8 | 3 | 2 |
-| ubm_bn_aoi21_x1 | CLK | 8 | 3 | 2 |
-| ubm_bn_aoi21_x1 | Y | 8 | 3 | 2 |
+| ubm_bn_aoi21_x1 | A1 | 4 | 3 | 2 |
+| ubm_bn_aoi21_x1 | A2 | 4 | 3 | 2 |
+| ubm_bn_aoi21_x1 | B1 | 4 | 3 | 2 |
+| ubm_bn_aoi21_x1 | CLK | 4 | 3 | 2 |
+| ubm_bn_aoi21_x1 | Y | 4 | 3 | 2 |
 | ubm_bn_nand8_x1 | A | 1 | 3 | 2 |
 | ubm_bn_nand8_x1 | B | 1 | 3 | 2 |
 | ubm_bn_nand8_x1 | C | 1 | 3 | 2 |
@@ -41,11 +41,23 @@ The check fails when any pin has fewer than 2 on-grid points.
 | ubm_bp_nor8_x1 | G | 1 | 3 | 2 |
 | ubm_bp_nor8_x1 | H | 1 | 3 | 2 |
 | ubm_bp_nor8_x1 | Y | 1 | 3 | 2 |
-| ubm_bp_oai21_x1 | A1 | 8 | 3 | 2 |
-| ubm_bp_oai21_x1 | A2 | 8 | 3 | 2 |
-| ubm_bp_oai21_x1 | B1 | 8 | 3 | 2 |
-| ubm_bp_oai21_x1 | CLKB | 8 | 3 | 2 |
-| ubm_bp_oai21_x1 | Y | 8 | 3 | 2 |
+| ubm_bp_oai21_x1 | A1 | 4 | 3 | 2 |
+| ubm_bp_oai21_x1 | A2 | 4 | 3 | 2 |
+| ubm_bp_oai21_x1 | B1 | 4 | 3 | 2 |
+| ubm_bp_oai21_x1 | CLKB | 4 | 3 | 2 |
+| ubm_bp_oai21_x1 | Y | 4 | 3 | 2 |
+| ubm_carry4_bi | CI | 2 | 3 | 2 |
+| ubm_carry4_bi | CLK | 2 | 3 | 2 |
+| ubm_carry4_bi | CLKB | 2 | 3 | 2 |
+| ubm_carry4_bi | CO | 2 | 3 | 2 |
+| ubm_carry4_bi | G0 | 2 | 3 | 2 |
+| ubm_carry4_bi | G1 | 2 | 3 | 2 |
+| ubm_carry4_bi | G2 | 2 | 3 | 2 |
+| ubm_carry4_bi | G3 | 2 | 3 | 2 |
+| ubm_carry4_bi | P0 | 2 | 3 | 2 |
+| ubm_carry4_bi | P1 | 2 | 3 | 2 |
+| ubm_carry4_bi | P2 | 2 | 3 | 2 |
+| ubm_carry4_bi | P3 | 2 | 3 | 2 |
 | ubm_carry4_dyn | CI | 2 | 3 | 2 |
 | ubm_carry4_dyn | CLK | 2 | 4 | 2 |
 | ubm_carry4_dyn | CLKB | 2 | 3 | 2 |
@@ -138,6 +150,6 @@ The check fails when any pin has fewer than 2 on-grid points.
 | ubm_pckbuf_x1 | CLK | 3 | 3 | 2 |
 | ubm_pckbuf_x1 | CLKB | 3 | 3 | 2 |
 
-Orientations of our instances: {'MX': 18, 'MY': 13, 'R0': 19, 'R180': 7}.
+Orientations of our instances: {'MX': 17, 'MY': 13, 'R0': 14, 'R180': 7}.
 
 Verdict: every pin has at least 2 on-grid access points.
