@@ -214,13 +214,15 @@ def test_stalled_point_is_rerun_or_named(built, tmp_path, monkeypatch):
         dynchar.data_bench(c.name, "typ", conv, "F", state, [(5, 5)], tmp_path / "without")
 
 
-def test_half_step_fallback_only_tightens_the_grid():
-    """The last fallback halves tstep and tmax of every transient (the slice's slow CLK probe
-    finishes so where gmin and gear stall); it never adds an option or coarsens anything."""
+def test_step_fallbacks_only_tighten_the_grid():
+    """The last fallbacks divide tstep and tmax of every transient by 2, then 4 (the slice's slow
+    CLK probe finishes so where gmin and gear stall, its slow equivalence run only with a quarter);
+    they never add an option or coarsen anything."""
     from ubmanch import dynchar
     deck = ".option noinit\ntran 8.7000e-13 7.062000e-09\n  tran 5p 3.0e-08 0 2.0000e-11\n"
-    got = dynchar.with_fallback(deck, "half step")
+    got = dynchar.with_fallback(deck, "step/2")
     assert got.splitlines() == [".option noinit", "tran 4.3500e-13 7.062000e-09",
                                 "  tran 2.5000e-12 3.0e-08 0 1.0000e-11"]
-    assert dynchar.FALLBACKS[-1] == "half step"
+    assert dynchar.with_fallback(deck, "step/4").splitlines()[2] == "  tran 1.2500e-12 3.0e-08 0 5.0000e-12"
+    assert dynchar.FALLBACKS[-2:] == ("step/2", "step/4")
     assert ".option gmin=1e-11\n" in dynchar.with_fallback(deck, dynchar.FALLBACKS[0])

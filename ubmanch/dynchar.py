@@ -415,25 +415,29 @@ class _Vals(dict):
 # Integration settings tried, in order, on the points of a deck that stop short of their stop
 # time ('timestep too small'): the VBIC npn13G2 now and then stalls a run (ubm_carry4_bi
 # CLK->CO, slow, 2.5 ns clock edge into 0.3 pF, under a full machine) that passes when run
-# again; where the settings all finish they agree within 0.3 % in delay. The last one halves
+# again; where the settings all finish they agree within 0.3 % in delay. The last two divide
 # the transient's maximum step (a finer, never a coarser grid): the slice's slow CLK probe
 # (4.2 ns edge, 0.3 pF) stalls at one instant under plain trap, gmin, gear, trtol=1,
-# reltol=1e-4 and itl4=200, and finishes under rshunt or with half the step. The measurements
-# and their limits are the same for every setting.
-FALLBACKS = (".option gmin=1e-11", ".option method=gear", ".option rshunt=1e9", "half step")
+# reltol=1e-4 and itl4=200, and finishes under rshunt or with half the step; the slice's
+# 408 ns equivalence run at slow stalls under all of these and finishes with a quarter of it.
+# The measurements and their limits are the same for every setting.
+FALLBACKS = (".option gmin=1e-11", ".option method=gear", ".option rshunt=1e9", "step/2", "step/4")
 
 
 def with_fallback(text, opt):
     """The deck `text` under one FALLBACKS setting: an option line after `.option noinit`,
-    or every `tran` line's step and maximum step (where given) halved."""
-    if opt == "half step":
-        def half(m):
-            f = m.group(2).split()
+    or ('step/N') every `tran` line's step and maximum step (where given) divided by N."""
+    m = re.fullmatch(r"step/(\d+)", opt)
+    if m:
+        n = int(m.group(1))
+
+        def finer(t):
+            f = t.group(2).split()
             for i in (0, 3):        # tstep, tmax ('tran tstep tstop [tstart [tmax]]')
                 if i < len(f):
-                    f[i] = f"{_si(f[i]) / 2:.4e}"
-            return m.group(1) + " ".join(f)
-        return re.sub(r"^(\s*tran\s+)(.*)$", half, text, flags=re.M | re.I)
+                    f[i] = f"{_si(f[i]) / n:.4e}"
+            return t.group(1) + " ".join(f)
+        return re.sub(r"^(\s*tran\s+)(.*)$", finer, text, flags=re.M | re.I)
     return text.replace(".option noinit\n", f".option noinit\n{opt}\n", 1)
 
 

@@ -12,7 +12,7 @@ undefined, which is a mismatch whatever the model says (as is a model x or z).
 Stimulus (all inputs through EDGE linear ramps, outputs loaded with LOAD_PF):
 - static cells: a Gray-code walk over every input combination, then some
   multi-bit changes (all bits at once, alternating patterns); one vector per
-  PERIOD, sampled SAMPLE_BEFORE its end;
+  PERIOD (PHASE for a cell that needs longer), sampled SAMPLE_BEFORE its end;
 - dynamic cells (NORA): the clock pin alternates precharge and evaluate phases
   of PERIOD each (N cells: CLK 0 then 1; P cells: CLKB 1 then 0); the data
   change only DATA_AFTER into precharge (legal NORA use), so every input
@@ -53,6 +53,10 @@ VERILOG = table.ROOT / "views" / "ubmanch.v"
 # PMOS in series) takes 1.98 ns to pass 80 % at slow with 10 fF, so a 2 ns phase
 # samples it mid-edge; its minimum evaluate phase is stated in its datasheet.
 PERIOD = 3e-9
+# a cell whose evaluate outlasts PERIOD gets a longer phase of its own: ubm_carry4_bi at slow
+# ripples a late CI (DATA_AFTER into evaluate) through four BiCMOS stages to CO in 2.2 ns (its
+# Liberty, 1 fF; 10 fF here), so a 3 ns phase samples CO mid-edge (0.55 V seen)
+PHASE = {"ubm_carry4_bi": 4e-9}
 EDGE = 50e-12          # s, 0-100 % input ramp
 DATA_AFTER = 0.5e-9    # s into precharge where dynamic-cell data change
 SAMPLE_BEFORE = 0.1e-9  # s before the end of a vector / phase
@@ -214,8 +218,14 @@ def _desc(vals):
     return " ".join(f"{p}={v}" for p, v in vals.items())
 
 
+def period(c):
+    """s per static vector, and per clock phase, for cell c."""
+    return PHASE.get(c.name, PERIOD)
+
+
 def stimulus(c):
     clocks, data = clock_pins(c), data_pins(c)
+    T = period(c)
     seq = slice_vectors(c) if c.style == "slice" else [(v, frozenset()) for v in vectors(len(data))]
     if not clocks:
         waves = {p: [] for p in data}
@@ -223,9 +233,9 @@ def stimulus(c):
         for k, (v, _) in enumerate(seq):
             vals = _bits(v, data)
             for p in data:
-                waves[p].append((k * PERIOD, vals[p]))
-            samples.append(Sample((k + 1) * PERIOD - SAMPLE_BEFORE, f"vector {k} ({_desc(vals)})"))
-        return Stimulus(data, waves, samples, len(samples) * PERIOD)
+                waves[p].append((k * T, vals[p]))
+            samples.append(Sample((k + 1) * T - SAMPLE_BEFORE, f"vector {k} ({_desc(vals)})"))
+        return Stimulus(data, waves, samples, len(samples) * T)
     if c.style == "clock":
         seq = [(0, frozenset())] * CLOCK_CYCLES
     if c.style not in ("clock", "slice", "dyn_n", "dyn_p", "bi_n", "bi_p"):
@@ -235,28 +245,28 @@ def stimulus(c):
     samples = []
     ck = " ".join(f"{q}={{}}" for q in clocks)
     for k, (v, late) in enumerate(seq):
-        t = 2 * k * PERIOD
+        t = 2 * k * T
         vals = _bits(v, data)
         for q, (pre, ev) in clocks.items():
-            waves[q] += [(t, pre), (t + PERIOD, ev)]
+            waves[q] += [(t, pre), (t + T, ev)]
         for p in data:
             if p in c.footless or p in late:
                 # held off through precharge (inactive), its value DATA_AFTER into evaluate
-                waves[p] += [(t + DATA_AFTER if k else 0.0, 1 - act[p]), (t + PERIOD + DATA_AFTER, vals[p])]
+                waves[p] += [(t + DATA_AFTER if k else 0.0, 1 - act[p]), (t + T + DATA_AFTER, vals[p])]
             else:
                 waves[p].append((t + DATA_AFTER if k else 0.0, vals[p]))
         d = f"cycle {k} ({_desc(vals)})" if data else f"cycle {k}"
         if late & set(data):
             d += f" late {','.join(p for p in data if p in late)}"
-        samples.append(Sample(t + PERIOD - SAMPLE_BEFORE,
+        samples.append(Sample(t + T - SAMPLE_BEFORE,
                               f"{d}, precharge {ck.format(*(pe[0] for pe in clocks.values()))}"))
-        samples.append(Sample(t + 2 * PERIOD - SAMPLE_BEFORE,
+        samples.append(Sample(t + 2 * T - SAMPLE_BEFORE,
                               f"{d}, evaluate {ck.format(*(pe[1] for pe in clocks.values()))}"))
     for p in data:     # NORA: an edge inside evaluate only goes to the pin's active level
         for t, val in _changes(waves[p]):
-            if t % (2 * PERIOD) >= PERIOD and val != act[p]:
+            if t % (2 * T) >= T and val != act[p]:
                 raise EquivError(f"{c.name}: {p} goes to {val} in evaluate at t={t * 1e9:.3f} ns")
-    return Stimulus(tuple(waves), waves, samples, len(seq) * 2 * PERIOD)
+    return Stimulus(tuple(waves), waves, samples, len(seq) * 2 * T)
 
 
 def _changes(wave):

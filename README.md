@@ -111,7 +111,8 @@ headroom is swept at typ, slow and fast (1.32 V, -40 C) against the limits of th
 npn13G2 model card (VCE 1.6 V): worst VCE 1.45 V in a cell, 1.55 V in the slice, both at
 fast (reports/bicmos_design.md section 9); the stated time to 90 %
 of the swing is `bicmos.STATED_T90` (bp_oai21 needs a 1.45 ns evaluate phase at slow: it
-completes Y through four PMOS in series). LEF: VDD is the rail pieces
+completes Y through four PMOS in series; carry4_bi a 4 ns one at slow when CI arrives 0.5 ns
+into evaluate, `equiv.PHASE`). LEF: VDD is the rail pieces
 plus the bypass round each device, as drawn; the middle-rail band over each HBT zone is OBS
 on Metal1; the npn's Metal2 emitter plate and Via1 are OBS. Block flow: after `pdngen` the
 Metal1 followpins are cut in odb over each placed HBT zone and every via stack touching it is
@@ -137,9 +138,10 @@ their way into the block are in sections 5 (the HBT zone) and 8 (followpins cut 
   too small' (bn_nand8 F->Y at typ, 1.263 ns / 0.18 pF, every time; carry4_bi CLK->CO at slow
   once in a loaded run, not again). Every dynamic-cell deck prints the time each point reached;
   a point that stops short is run again with `gmin=1e-11`, then `method=gear`, then
-  `rshunt=1e9`, then with the transient's step halved (`dynchar.FALLBACKS`; the carry4_bi slow
-  CLK probe, 4.2 ns edge into 0.3 pF, stalls at one instant under gmin and gear and finishes
-  under rshunt, or with the step halved);
+  `rshunt=1e9`, then with the transient's step halved, then quartered (`dynchar.FALLBACKS`; the
+  carry4_bi slow CLK probe, 4.2 ns edge into 0.3 pF, stalls at one instant under gmin and gear
+  and finishes under rshunt, or with the step halved; its 408 ns equivalence run at slow
+  finishes only with a quarter of the step);
   where several settings finish, their delays agree within 0.3 %. A point that stalls under all of them stops the run with the cell, arc, point and
   cause named (tested).
 
