@@ -37,10 +37,12 @@ inside a declared HBT zone, VDD one Metal1 piece edge to edge, Metal2/Via1 only 
 npn13G2's own); LEF pins equal to the drawn pins;
 committed LEF/Verilog/datasheets and the static cells' Liberty equal to a rebuild; OpenSTA
 reading the Liberty; one arc per static cell, and per dynamic cell its evaluate clock arc,
-one data arc and the pckbuf arcs (the NORA slice `ubm_carry4_dyn`: CLK -> CO evaluate and
-CI -> CO), re-simulated within 10 % (a full dynamic rebuild, with its bisected setup
-constraints, costs ~170 CPU-minutes: 10064 CPU-s measured, plus 6414 CPU-s for the slice
-alone, `python -m ubmanch.liberty --merge ubm_carry4_dyn`, so it runs in `make views`, not in CI); the dynamic cells' droop inside its budget (half the noise
+one data arc and the pckbuf arcs (the NORA slices `ubm_carry4_dyn` and `ubm_carry4_bi`:
+CLK -> CO evaluate and CI -> CO), re-simulated within 10 % (a full dynamic rebuild, with its
+bisected setup constraints, costs about 19 CPU-hours, each part measured on its own: 10064
+CPU-s for the CMOS dynamic cells, 6414 for `ubm_carry4_dyn`, 3900 for bn_aoi21/bp_oai21,
+14576 for bn_nand8/bp_nor8 and 33247 for `ubm_carry4_bi` (5387 s on 8 processes); one cell is
+redone with `python -m ubmanch.liberty --merge CELL`; so it runs in `make views`, not in CI); the dynamic cells' droop inside its budget (half the noise
 margin) and a nand8 without one stack precharge device past it; Icarus runs of the Verilog models with live
 specify delays; the extracted netlists against the Verilog models in ngspice at typ and
 slow; the N/P cascade checker; the block flow. Every check has a planted fault that it
