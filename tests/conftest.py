@@ -26,3 +26,16 @@ def built():
 
 def built_cells():
     return [c.name for c in cells.cells()]
+
+
+class Lazy(dict):
+    """{key: make(key)}, each made on first use: one simulation per key, run by the first test
+    (in this worker) that needs it, not all of them by whichever test comes first."""
+
+    def __init__(self, make):
+        super().__init__()
+        self.make = make
+
+    def __missing__(self, key):
+        self[key] = self.make(key)
+        return self[key]

@@ -17,14 +17,15 @@ rail, every HBT stays inside its headroom, and the CI->CO delay (CO loaded by 10
 at typ and slow; a carry chain cut in the CDL must fail it.
 """
 import functools
-import re
 import os
+import re
 
 import pytest
 
 os.environ["PDK"] = "ihp-sg13g2"
 os.environ.setdefault("PDK_ROOT", "/opt/pdk")
 
+from conftest import Lazy  # noqa: E402
 from ubmanch import bicmos  # noqa: E402
 
 CELLS = ("ubm_bn_aoi21_x1", "ubm_bp_oai21_x1", "ubm_bn_nand8_x1", "ubm_bp_nor8_x1")
@@ -38,10 +39,7 @@ def _run(cell, corner):
 
 @pytest.fixture(scope="module")
 def figures():
-    class Lazy(dict):        # one simulation per (cell, corner), run by the test that needs it
-        def __missing__(self, key):
-            return _run(*key)
-    return Lazy()
+    return Lazy(lambda key: _run(*key))       # key: (cell, corner)
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -154,11 +152,7 @@ def test_nand8_internal_precharge_holds_y(figures, tmp_path, corner):
 
 @pytest.fixture(scope="module")
 def slice_figures():
-    class Lazy(dict):        # one slice simulation per corner, run by the test that needs it
-        def __missing__(self, key):
-            self[key] = bicmos.run_slice(key)
-            return self[key]
-    return Lazy()
+    return Lazy(bicmos.run_slice)             # key: corner
 
 
 def test_slice_cdl_form():

@@ -139,7 +139,8 @@ def test_cell_counts(S):
     assert sorted(c["ours_by_master"]) == sorted(x.name for x in cells.cells())     # every built cell
     # chain, st slices, dyn stages/slices, wide, BiCMOS chain (stages/slices once carry4_bi is
     # built), BiCMOS wide (nand8, nor8), pckbuf
-    bi = (8 + 2) if block.slice_cell("bi_n", required=False) else block.BITS
+    slices = (block.BITS - block.DYN_DISCRETE) // block.SLICE
+    bi = block.DYN_DISCRETE + slices if block.slice_cell("bi_n", required=False) else block.BITS
     assert c["ours"] == block.BITS + block.BITS // 4 + 8 + 2 + 6 + bi + 2 + 3
     # ci, g, p in; one flop per output: co1-16, cs4-16, cd1-8/12/16, pa/pb 4/6/8, cb1-16 (or
     # cb1-8/12/16), pba8/pbb8

@@ -66,3 +66,25 @@ def test_cells_left_out_are_named():
     left = set(built_cells()) - set(CELLS)
     assert left == {n for n, _ in cells.pending("extraction")}
     assert all(why for _, why in cells.pending("extraction"))
+
+
+def test_phase_is_sized_from_the_liberty(monkeypatch):
+    """The bench phase comes from each cell's own Liberty: 3 ns where that covers the slowest
+    edge, 4 ns for the BiCMOS slice (a late CI ripples four stages at slow); a cell the Liberty
+    lacks is named, never benched on a guess."""
+    from ubmanch import liberty
+    assert equiv.period(cells.get("ubm_dn_aoi21_x1")) == equiv.PERIOD
+    assert equiv.period(cells.get("ubm_carry4_bi")) == 4e-9
+    monkeypatch.setattr(equiv, "_lib", lambda corner: liberty.parse("library (empty) { }"))
+    with pytest.raises(equiv.EquivError, match=r"ubm_carry4_bi: not in the typ Liberty"):
+        equiv.period(cells.get("ubm_carry4_bi"))
+
+
+def test_stalled_run_is_named(built, tmp_path, monkeypatch):
+    """The BiCMOS slice's slow run stalls in an npn13G2 ('timestep too small') under plain
+    trapezoidal integration; without the fallbacks the check stops naming the cell, corner and
+    cause instead of reporting samples with no value."""
+    from ubmanch import dynchar
+    monkeypatch.setattr(dynchar, "FALLBACKS", ())
+    with pytest.raises(equiv.EquivError, match=r"ubm_carry4_bi slow: ngspice stalled \('timestep too small'\)"):
+        equiv.check("ubm_carry4_bi", "slow", folder=tmp_path)

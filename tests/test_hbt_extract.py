@@ -15,8 +15,9 @@ import pytest
 os.environ["PDK"] = "ihp-sg13g2"
 os.environ.setdefault("PDK_ROOT", "/opt/pdk")
 
+from conftest import Lazy  # noqa: E402
 from ubmanch import bicmos, build, cells, extract, faults  # noqa: E402
-from ubmanch.extract_hbt import si  # noqa: E402
+from ubmanch.characterize import si  # noqa: E402
 
 CELLS = ("ubm_bn_aoi21_x1", "ubm_bp_oai21_x1", "ubm_bn_nand8_x1", "ubm_bp_nor8_x1")
 REVERSE_VBE_MAX = 0.3     # as tests/test_bicmos.py
@@ -89,11 +90,7 @@ def test_hbt_lines(netlists, cell):
 
 @pytest.fixture(scope="module")
 def figures(netlists):
-    class Lazy(dict):        # one simulation per (cell, corner), run by the first test that needs it
-        def __missing__(self, key):
-            self[key] = bicmos.run(*key, netlist=netlists[key[0]])
-            return self[key]
-    return Lazy()
+    return Lazy(lambda key: bicmos.run(*key, netlist=netlists[key[0]]))     # key: (cell, corner)
 
 
 @pytest.mark.parametrize("corner", bicmos.HEADROOM_CORNERS)

@@ -53,15 +53,7 @@ HBT_VBE_MAX = HBT_LIMITS["vbe_max"]        # forward limit
 HBT_VBE_REV = HBT_LIMITS["vbe_max"]        # no reverse limit of its own in the model: vbe_max taken for |VBE| too
 
 
-@dataclass(frozen=True)
-class Corner:
-    mos: str
-    hbt: str
-    vdd: float
-    temp: float
-
-
-CORNERS = {k: Corner(c.lib, c.hbt, c.vdd, c.temp) for k, c in ch.CORNERS.items()}
+CORNERS = ch.CORNERS          # the library's corners: MOS section (.lib), HBT section, VDD, temperature
 # swing and t90 are stated at typ and slow; HBT headroom is swept at every corner, since VCE
 # grows with VDD the fast one (1.32 V, -40 C) bounds it
 STATED_CORNERS = ch.DEFAULT_CORNERS
@@ -315,7 +307,7 @@ def bench(cell, corner, folder, netlist=None):
     else:
         nodes = sorted(({n for ln in body for n in ln.split()[1:5]} | set(ports)) - {"VSS"})
     lines = [f"* bench {cell} {corner}",
-             f".lib cornerMOSlv.lib {c.mos}",
+             f".lib cornerMOSlv.lib {c.lib}",
              f".lib cornerHBT.lib {c.hbt}",
              f".temp {c.temp}",
              f"VDD VDD 0 {vdd}",
@@ -516,7 +508,7 @@ def slice_bench(corner, folder, cell=SLICE):
     tend = n * T
     nodes = sorted(({x for ln in body for x in ln.split()[1:5]} | set(ports)) - {"VSS"})
     lines = [f"* ripple bench {cell} {corner}",
-             f".lib cornerMOSlv.lib {c.mos}", f".lib cornerHBT.lib {c.hbt}", f".temp {c.temp}",
+             f".lib cornerMOSlv.lib {c.lib}", f".lib cornerHBT.lib {c.hbt}", f".temp {c.temp}",
              f"VDD VDD 0 {vdd}", "VSS VSS 0 0",
              f"VCK CLK 0 {_pwl(clk)}", f"VCKB CLKB 0 {_pwl(clkb)}", f"VCI CI 0 {_pwl(ci)}"]
     for p, v in SLICE_STATIC.items():

@@ -215,26 +215,14 @@ def _lef_sizes(path):
         r"MACRO\s+(\S+).*?SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)", text, re.S)}
 
 
-def _slice_area(name, lef_sizes):
-    """um^2: the LEF SIZE of a built slice, else from its plan (a planned slice has no macro)."""
-    if table.get(name).built:
-        return lef_sizes[name]
-    from .template import Template
-    return table.plan(table.get(name)).sites * Template().site_w * Template().height
-
-
-def _area_source(name):
-    return "its LEF SIZE" if table.get(name).built else "from its plan's sites"
-
-
 def areas():
     ours = _lef_sizes(ROOT / "views" / "ubmanch.lef")
     kits = _lef_sizes(kit.kit_file(kit.CELL_LEF))
     return {"static": ours[SLICE["static"]] / 4,
             "dynamic": (ours[SLICE["dynamic"]] + ours[PCKBUF]) / 4,
             "dynamic_no_clock": ours[SLICE["dynamic"]] / 4,
-            "bicmos": (_slice_area(SLICE["bicmos"], ours) + ours[PCKBUF]) / 4,
-            "bicmos_no_clock": _slice_area(SLICE["bicmos"], ours) / 4,
+            "bicmos": (ours[SLICE["bicmos"]] + ours[PCKBUF]) / 4,
+            "bicmos_no_clock": ours[SLICE["bicmos"]] / 4,
             "kit": (kits[KIT_STAGES[0]] + kits[KIT_STAGES[1]]) / 2}
 
 
@@ -455,9 +443,7 @@ def write_report(data, nodes, stats, step=None):
          "  `ubm_pckbuf_x1` (CK -> CLK, CLKB); all CK inputs on one ideal ramp source (20-80 "
          f"{IN_SLEW*1e12:.1f} ps).",
          "- **bicmos**: `ubm_carry4_bi` NORA slices (bn, bp, bn, bp; two npn13G2 per stage), clocked",
-         "  like the dynamic chain, one `ubm_pckbuf_x1` per slice. " + (
-             "A built cell (every view, kit DRC 0, LVS match)." if table.get(SLICE["bicmos"]).built else
-             "The slice is drawn and extracted\n  (kit DRC 0, LVS match) but not yet a built cell; its area comes from its plan."),
+         "  like the dynamic chain, one `ubm_pckbuf_x1` per slice.",
          "- **kit**: `sg13g2_a21oi_1` / `sg13g2_o21ai_1` alternating, one gate per bit, extracted the same",
          "  way from the kit GDS (read only); A1 = P, A2 = carry, B1 = G, as in our slices.",
          f"- Chain input c0: the kit's `{DRIVER}` (extracted) on its own supply, its input a ramp of",
@@ -489,7 +475,7 @@ def write_report(data, nodes, stats, step=None):
           f"- Area per bit: LEF SIZE / bits. static {ar['static']:.2f} um^2, dynamic {ar['dynamic']:.2f} um^2",
           f"  (slice + one `ubm_pckbuf_x1` per slice; slice alone {ar['dynamic_no_clock']:.2f}), kit "
           f"{ar['kit']:.2f} um^2 (mean of a21oi_1 and o21ai_1, one per bit), bicmos {ar['bicmos']:.2f} um^2"
-          f" (slice alone {ar['bicmos_no_clock']:.2f}, {_area_source(SLICE['bicmos'])}).",
+          f" (slice alone {ar['bicmos_no_clock']:.2f}).",
           "- Energies are supply integrals over the whole simulated window, so they include the",
           "  leakage of that window; doubling the window moved them by 0.1 % (dynamic) and 0.5 %",
           "  (static) at 16 bits, slow (checked by hand once, not rerun here).",

@@ -435,19 +435,10 @@ def with_fallback(text, opt):
             f = t.group(2).split()
             for i in (0, 3):        # tstep, tmax ('tran tstep tstop [tstart [tmax]]')
                 if i < len(f):
-                    f[i] = f"{_si(f[i]) / n:.4e}"
+                    f[i] = f"{ch.si(f[i]) / n:.4e}"
             return t.group(1) + " ".join(f)
         return re.sub(r"^(\s*tran\s+)(.*)$", finer, text, flags=re.M | re.I)
     return text.replace(".option noinit\n", f".option noinit\n{opt}\n", 1)
-
-
-_SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-
-
-def _si(v):
-    """A SPICE number ('5p', '8.7e-13')."""
-    v = v.lower()
-    return float(v[:-1]) * _SI[v[-1]] if v[-1] in _SI else float(v)
 
 
 def _stalled(vals, stop):

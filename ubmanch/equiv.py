@@ -12,7 +12,7 @@ undefined, which is a mismatch whatever the model says (as is a model x or z).
 Stimulus (all inputs through EDGE linear ramps, outputs loaded with LOAD_PF):
 - static cells: a Gray-code walk over every input combination, then some
   multi-bit changes (all bits at once, alternating patterns); one vector per
-  PERIOD (PHASE for a cell that needs longer), sampled SAMPLE_BEFORE its end;
+  PERIOD (longer for a cell whose Liberty needs it: period()), sampled SAMPLE_BEFORE its end;
 - dynamic cells (NORA): the clock pin alternates precharge and evaluate phases
   of PERIOD each (N cells: CLK 0 then 1; P cells: CLKB 1 then 0); the data
   change only DATA_AFTER into precharge (legal NORA use), so every input
@@ -44,7 +44,7 @@ from pathlib import Path
 
 from . import cells as table
 from . import characterize as ch
-from . import extract, kit
+from . import extract, kit, liberty
 
 OUT = table.ROOT / "build" / "equiv"
 VERILOG = table.ROOT / "views" / "ubmanch.v"
@@ -53,10 +53,7 @@ VERILOG = table.ROOT / "views" / "ubmanch.v"
 # PMOS in series) takes 1.98 ns to pass 80 % at slow with 10 fF, so a 2 ns phase
 # samples it mid-edge; its minimum evaluate phase is stated in its datasheet.
 PERIOD = 3e-9
-# a cell whose evaluate outlasts PERIOD gets a longer phase of its own: ubm_carry4_bi at slow
-# ripples a late CI (DATA_AFTER into evaluate) through four BiCMOS stages to CO in 2.2 ns (its
-# Liberty, 1 fF; 10 fF here), so a 3 ns phase samples CO mid-edge (0.55 V seen)
-PHASE = {"ubm_carry4_bi": 4e-9}
+PHASE_STEP = 0.5e-9     # a cell that needs more than PERIOD (period()) gets this much more, rounded up
 EDGE = 50e-12          # s, 0-100 % input ramp
 DATA_AFTER = 0.5e-9    # s into precharge where dynamic-cell data change
 SAMPLE_BEFORE = 0.1e-9  # s before the end of a vector / phase
@@ -218,9 +215,36 @@ def _desc(vals):
     return " ".join(f"{p}={v}" for p, v in vals.items())
 
 
+@functools.lru_cache(None)
+def _lib(corner):
+    return liberty.parse((liberty.VIEWS / f"{liberty.LIB_NAME}_{corner}.lib").read_text())
+
+
 def period(c):
-    """s per static vector, and per clock phase, for cell c."""
-    return PHASE.get(c.name, PERIOD)
+    """s per static vector, and per clock phase, for cell c: PERIOD, or longer where the cell's
+    own Liberty (every corner) says an output edge would not be over by the sample. An edge
+    starts at the clock edge, or DATA_AFTER into evaluate for a pin the bench may hold off
+    (a slice's late pins, a footless input); it is over at delay + transition (the 50 % point
+    plus a whole 20-80 ramp) at the bench's LOAD_PF. ubm_carry4_bi at slow needs 4 ns: a late
+    CI ripples through its four BiCMOS stages to CO (a 3 ns phase sampled CO at 0.55 V)."""
+    late = set(data_pins(c)) if c.style == "slice" and c.clock else set(c.footless)
+    need = 0.0
+    for corner in ch.DEFAULT_CORNERS:
+        lib = _lib(corner)
+        cell = lib.group("cell", c.name)
+        if cell is None:
+            raise EquivError(f"{c.name}: not in the {corner} Liberty, so no bench phase can be sized")
+        for pin in (p for p in cell.groups_of("pin") if p.name in c.outputs):
+            for t in pin.groups_of("timing"):
+                if t.attrs.get("timing_type", "combinational").startswith(("setup", "hold")):
+                    continue
+                start = DATA_AFTER * 1e9 if t.attrs.get("related_pin", "").strip('"') in late else 0.0
+                for e in ("rise", "fall"):
+                    d, tr = (liberty.at_load(t, k, lib, LOAD_PF) for k in (f"cell_{e}", f"{e}_transition"))
+                    if d is not None:
+                        need = max(need, start + d + tr)
+    need = need * 1e-9 + SAMPLE_BEFORE
+    return max(PERIOD, round(PHASE_STEP * -(-need // PHASE_STEP), 15))
 
 
 def stimulus(c):
@@ -314,6 +338,9 @@ def spice(c, st, netlist, corner, folder):
         if not stalled:
             break
         got, stalled = _spice_once(c, st, with_fallback(text, opt), corner, folder / f"fallback{k}")
+    if stalled:         # a run cut short is no verdict on the cell: name the cause, not "no value"
+        raise EquivError(f"{c.name} {corner}: ngspice stalled ('timestep too small') under every setting of "
+                         f"dynchar.FALLBACKS; logs under {folder}")
     return got
 
 

@@ -17,11 +17,11 @@ extresist cannot place a bipolar's terminals on its R tree ("Missing terminal co
 each HBT terminal lands on its net's root node: the device is exact, the R in series with it
 is the net's, not the path to the device's own tap.
 """
-import re
 
 import klayout.db as db
 
 from . import npn
+from .characterize import si
 
 PCELL = npn.PCELL
 # before `load {cell}` of extract.TCL: fix the emitter contact, flatten, keep every pin a port
@@ -74,14 +74,6 @@ def count(gds, cell):
 
 def tcl_prep(cell, pins):
     return PREP.format(pcell=PCELL, cell=cell, flat=flat_name(cell), pins=" ".join(pins))
-
-
-_SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
-
-
-def si(v):
-    m = re.fullmatch(r"([-+0-9.eE]+?)([fpnum]?)", v)
-    return float(m.group(1)) * _SI[m.group(2)]
 
 
 def rewrite(lines, cell, expected, ports):

@@ -47,6 +47,29 @@ class Group:
         return [[float(x) for x in row.split(",")] for row in g.cattr("values")]
 
 
+def index(tgroup, lib, which):
+    """index_1 / index_2 of a table group: its own, else its lu_table_template's."""
+    v = tgroup.cattr(which)
+    if v is None:
+        tmpl = lib.group("lu_table_template", tgroup.name)
+        v = tmpl.cattr(which) if tmpl else None
+    if v is None:
+        raise ValueError(f"Liberty table {tgroup.kind} has no {which}")
+    return [float(x) for x in v[0].split(",")]
+
+
+def at_load(timing, kind, lib, load):
+    """A timing table's value at its smallest input slew, linear in load between the two load
+    indexes around `load` (pF); None where the arc has no such table."""
+    g = timing.group(kind)
+    if g is None:
+        return None
+    loads, row = index(g, lib, "index_2"), timing.table(kind)[0]
+    j = next((k for k in range(1, len(loads)) if loads[k] >= load), len(loads) - 1)
+    a = (load - loads[j - 1]) / (loads[j] - loads[j - 1])
+    return row[j - 1] + a * (row[j] - row[j - 1])
+
+
 _TOK = re.compile(r'\s*(?:("(?:[^"\\]|\\.)*")|([{}();:,])|([^\s{}();:,"]+))')
 
 

@@ -19,16 +19,6 @@ VIEWS = table.ROOT / "views"
 LOAD_PF = 0.01
 
 
-def _index(tgroup, lib, which):
-    v = tgroup.cattr(which)
-    if v is None:
-        tmpl = lib.group("lu_table_template", tgroup.name)
-        v = tmpl.cattr(which) if tmpl else None
-    if v is None:
-        raise ValueError(f"Liberty table {tgroup.kind} has no {which}")
-    return [float(x) for x in v[0].split(",")]
-
-
 def arc_delays(lib_path):
     """{(cell, related_pin, out_pin): (rise_ns, fall_ns)} from a Liberty file."""
     lib = liberty.parse(Path(lib_path).read_text())
@@ -43,7 +33,7 @@ def arc_delays(lib_path):
                     if g is None:
                         vals.append(None)
                         continue
-                    loads = _index(g, lib, "index_2")
+                    loads = liberty.index(g, lib, "index_2")
                     j = min(range(len(loads)), key=lambda k: abs(loads[k] - LOAD_PF))
                     vals.append(t.table(kind)[0][j])
                 key = (cell.name, rel, pin.name)

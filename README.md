@@ -114,7 +114,7 @@ npn13G2 model card (VCE 1.6 V): worst VCE 1.45 V in a cell, 1.55 V in the slice,
 fast (reports/bicmos_design.md section 9); the stated time to 90 %
 of the swing is `bicmos.STATED_T90` (bp_oai21 needs a 1.45 ns evaluate phase at slow: it
 completes Y through four PMOS in series; carry4_bi a 4 ns one at slow when CI arrives 0.5 ns
-into evaluate, `equiv.PHASE`). LEF: VDD is the rail pieces
+into evaluate, sized from its Liberty by `equiv.period`). LEF: VDD is the rail pieces
 plus the bypass round each device, as drawn; the middle-rail band over each HBT zone is OBS
 on Metal1; the npn's Metal2 emitter plate and Via1 are OBS. Block flow: after `pdngen` the
 Metal1 followpins are cut in odb over each placed HBT zone and every via stack touching it is

@@ -11,7 +11,7 @@ letter (Kuo, Liao, Chen, 1992); its 2 um / 5 V delays are not comparable and not
 - **dynamic**: `ubm_carry4_dyn` NORA slices (N, P, N, P), each slice with its own extracted
   `ubm_pckbuf_x1` (CK -> CLK, CLKB); all CK inputs on one ideal ramp source (20-80 96.6 ps).
 - **bicmos**: `ubm_carry4_bi` NORA slices (bn, bp, bn, bp; two npn13G2 per stage), clocked
-  like the dynamic chain, one `ubm_pckbuf_x1` per slice. A built cell (every view, kit DRC 0, LVS match).
+  like the dynamic chain, one `ubm_pckbuf_x1` per slice.
 - **kit**: `sg13g2_a21oi_1` / `sg13g2_o21ai_1` alternating, one gate per bit, extracted the same
   way from the kit GDS (read only); A1 = P, A2 = carry, B1 = G, as in our slices.
 - Chain input c0: the kit's `sg13g2_buf_1` (extracted) on its own supply, its input a ramp of
@@ -43,7 +43,7 @@ letter (Kuo, Liao, Chen, 1992); its 2 um / 5 V delays are not comparable and not
   precharge. Energy per operation = one evaluate + precharge cycle: VDD energy of slices and
   clock buffers, plus the energy the clock source puts into the buffers' CK inputs.
 - Area per bit: LEF SIZE / bits. static 14.52 um^2, dynamic 31.75 um^2
-  (slice + one `ubm_pckbuf_x1` per slice; slice alone 25.40), kit 9.07 um^2 (mean of a21oi_1 and o21ai_1, one per bit), bicmos 185.07 um^2 (slice alone 178.72, its LEF SIZE).
+  (slice + one `ubm_pckbuf_x1` per slice; slice alone 25.40), kit 9.07 um^2 (mean of a21oi_1 and o21ai_1, one per bit), bicmos 185.07 um^2 (slice alone 178.72).
 - Energies are supply integrals over the whole simulated window, so they include the
   leakage of that window; doubling the window moved them by 0.1 % (dynamic) and 0.5 %
   (static) at 16 bits, slow (checked by hand once, not rerun here).
