@@ -40,13 +40,13 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterize as ch, kit
+from . import characterize as ch, kit, spec
 
 ROOT = Path(__file__).resolve().parent.parent
 CDL = ROOT / "cdl"
 SPICEINIT = "libs.tech/ngspice/.spiceinit"
 
-HBT_MODEL = "npn13G2"
+HBT_MODEL = spec.electrical("hbt_model")
 HBT_LIMITS = kit.hbt_limits(HBT_MODEL)     # read from the kit's VBIC model card
 HBT_VCE_MAX = HBT_LIMITS["vce_max"]
 HBT_VBE_MAX = HBT_LIMITS["vbe_max"]        # forward limit
@@ -98,25 +98,14 @@ PEER = {"ubm_bn_aoi21_x1": "ubm_dn_aoi21_x1", "ubm_bp_oai21_x1": "ubm_dp_oai21_x
 INPUTS = ("A1", "A2", "B1")
 
 # Stated time to 90 % of the swing (ns), extracted cell, Y loaded with LOAD, per kind of
-# transition and corner: the datasheet figure, about 5 % above what extraction gave (bicmos_design.md).
-# bp_oai21 evaluates through four PMOS in series (head, two of the network, MPC) to complete Y,
-# so it needs an evaluate phase of at least its t90: 1.45 ns at slow.
-STATED_T90 = {
-    "ubm_bn_aoi21_x1": {"typ": dict(evaluate=0.25, data=0.20, precharge=0.37),
-                        "slow": dict(evaluate=0.40, data=0.33, precharge=0.55)},
-    "ubm_bp_oai21_x1": {"typ": dict(evaluate=0.95, data=0.70, precharge=0.20),
-                        "slow": dict(evaluate=1.45, data=1.05, precharge=0.32)},
-    "ubm_bn_nand8_x1": {"typ": dict(evaluate=0.80, data=0.79, precharge=0.36),
-                        "slow": dict(evaluate=1.33, data=1.31, precharge=0.57)},
-    "ubm_bp_nor8_x1": {"typ": dict(evaluate=1.78, data=1.76, precharge=0.20),
-                       "slow": dict(evaluate=2.86, data=2.84, precharge=0.33)},
-}
+# transition and corner: the spec's [electrical.t90] (bicmos_design.md).
+STATED_T90 = spec.t90()
 
 # bench timing (ns): precharge first, then evaluate, in every cycle (aoi21 cells; wide cells: Style)
 T_PRE, T_EVAL, T_EDGE, T_IN = 1.0, 2.0, 0.04, 0.1   # T_IN: inputs back to rest this long into precharge
 T_EARLY = 0.1        # ns: in a wide cell's full-discharge cycle the inputs go back this long before precharge
 T_DATA = 0.5                                         # data edge this long into evaluate
-LOAD = 10e-15
+LOAD = spec.electrical("carry_load_pf") * 1e-12
 
 
 # ---------------------------------------------------------------- netlist

@@ -48,7 +48,7 @@ from pathlib import Path
 from . import cells as table
 from . import characterize as ch
 from . import dynchar as dc
-from . import extract, kit
+from . import extract, kit, spec
 from .cells import ROOT
 
 OUT = ROOT / "build" / "carrylen"
@@ -70,7 +70,7 @@ STEP_STYLES = ("static", "dynamic", "kit")   # the time-step check (4x finer ste
 CORNER_NAMES = ("typ", "slow")
 STYLES = ("static", "dynamic", "bicmos", "kit")
 CLOCKED = ("dynamic", "bicmos")       # NORA chains: timed from the clock and from carry in
-CARRY_LOAD = 10e-15                   # F per carry node
+CARRY_LOAD = spec.electrical("carry_load_pf") * 1e-12   # F per carry node
 IN_SLEW = 0.0966e-9                   # s, 20-80 of the driver input and of CK (kit index_1[1])
 PRE_TOL = 0.1                         # precharge done: within 10 % of VDD of the rail
 TSTEP = 2e-12                         # s, maximum tran step (step_check: 4x finer)

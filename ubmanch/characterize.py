@@ -7,7 +7,8 @@ in one ngspice process (`alterparam` + `reset`, `option temp` after `reset`,
 no `.temp` card, see /tmp/probe_sim/FINDINGS.md), and the processes run in
 parallel (multiprocessing, os.cpu_count()).
 
-Conventions, all read from the kit Liberty (kit_conventions()):
+Conventions, from the spec's [liberty] (kit_conventions(); the kit's values, checked against
+the kit Liberty by tests/test_spec.py):
 - index_1 input transition, index_2 load: the kit peer's cell_rise indexes;
 - delays from 50 % input to 50 % output (input/output_threshold_pct);
 - transitions 20-80 % (slew_lower/upper_threshold_pct) with
@@ -40,11 +41,11 @@ from dataclasses import dataclass
 from multiprocessing import Pool
 from pathlib import Path
 
-from . import kit
+from . import kit, spec
 from .cells import ROOT
 
 OUT = ROOT / "build" / "char"
-KIT_LIB = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+KIT_LIB = spec.SPEC["liberty"]["kit_lib"]
 SPICEINIT = "libs.tech/ngspice/.spiceinit"
 
 STEP_FRACTION = 1 / 30     # of (0.1 x full input ramp + 20 ps + expected output 20-80 time)
@@ -58,15 +59,6 @@ SLICE_SETTLE = 1.5e-9      # s more per half period for a 4-stage slice's slow t
 SETTLED = 0.02             # output must be within 2 % of a rail at each half-period end
 
 
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    lib: str          # section of cornerMOSlv.lib
-    vdd: float
-    temp: float
-    hbt: str = ""     # section of cornerHBT.lib, for netlists with an npn13G2
-
-
 def model_lines(corner: str, *netlists) -> list:
     """The kit model sections a deck needs: MOS always, the HBT's only for netlists that
     use npn13G2 (so MOS-only decks stay as they were)."""
@@ -77,12 +69,8 @@ def model_lines(corner: str, *netlists) -> list:
     return out
 
 
-CORNERS = {
-    "typ": Corner("typ", "mos_tt", 1.2, 25.0, "hbt_typ"),
-    "slow": Corner("slow", "mos_ss", 1.08, 125.0, "hbt_wcs"),
-    "fast": Corner("fast", "mos_ff", 1.32, -40.0, "hbt_bcs"),
-}
-DEFAULT_CORNERS = ("typ", "slow")
+CORNERS = spec.corners()           # name -> spec.Corner (MOS and HBT sections, VDD, temperature)
+DEFAULT_CORNERS = spec.shipped()    # the corners the Liberty ships
 
 
 class CharError(RuntimeError):
@@ -91,34 +79,12 @@ class CharError(RuntimeError):
 
 # ---------------------------------------------------------------- kit conventions
 
-def kit_conventions(peer="sg13g2_a21oi_1"):
-    """Index values of the peer's cell_rise and the library's thresholds."""
-    from .liberty import parse
-    lib = parse(kit.kit_file(KIT_LIB).read_text())
-    a = lib.attrs
-    cell = lib.group("cell", peer)
-    if cell is None:
-        raise CharError(f"kit Liberty has no cell {peer}")
-    tab = next(t for p in cell.groups_of("pin") for tm in p.groups_of("timing")
-               for t in tm.groups_of("cell_rise"))
-    conv = dict(
-        index_1=[float(v) for v in tab.cattr("index_1")[0].split(",")],
-        index_2=[float(v) for v in tab.cattr("index_2")[0].split(",")],
-        delay_in=float(a["input_threshold_pct_rise"]) / 100,
-        delay_out=float(a["output_threshold_pct_rise"]) / 100,
-        slew_lo=float(a["slew_lower_threshold_pct_rise"]) / 100,
-        slew_hi=float(a["slew_upper_threshold_pct_rise"]) / 100,
-        slew_derate=float(a["slew_derate_from_library"]),
-        nom_voltage=float(a["nom_voltage"]), nom_temperature=float(a["nom_temperature"]),
-        peer=peer,
-    )
-    for edge in ("fall",):
-        for k in ("input_threshold_pct", "output_threshold_pct", "slew_lower_threshold_pct",
-                  "slew_upper_threshold_pct"):
-            if a[f"{k}_{edge}"] != a[f"{k}_rise"]:
-                raise CharError(f"kit Liberty: {k} differs for rise and fall; not handled")
+def kit_conventions():
+    """Index values and thresholds of our Liberty: the spec's [liberty] (the kit's own values,
+    checked against the kit Liberty by tests/test_spec.py)."""
+    conv = spec.conventions()
     if conv["slew_derate"] != 1.0:
-        raise CharError("kit Liberty: slew_derate_from_library is not 1; not handled")
+        raise CharError("spec: slew_derate_from_library is not 1; the benches apply the index as the 20-80 time")
     return conv
 
 

@@ -92,7 +92,7 @@ from pathlib import Path
 
 from . import characterize as ch
 from . import cells as table
-from . import kit
+from . import kit, spec
 from .cells import ROOT
 
 OUT = ROOT / "build" / "dyn"
@@ -101,9 +101,9 @@ DYN_STYLES = ("dyn_n", "dyn_p", "bi_n", "bi_p")
 CELLS_N = ("ubm_dn_aoi21_x1", "ubm_dn_nand4_x1", "ubm_dn_nand6_x1", "ubm_dn_nand8_x1")
 CELLS_P = ("ubm_dp_oai21_x1", "ubm_dp_nor4_x1", "ubm_dp_nor6_x1", "ubm_dp_nor8_x1")
 I_CRIT_PER_SQUARE = 100e-9     # A: constant-current threshold, per W/L
-SETUP_MARGIN_PART = 0.5        # setup: Y may droop by this part of the noise margin
-DROOP_BUDGET_PART = SETUP_MARGIN_PART   # charge sharing may use this part of the noise margin; the
-                               # rest is kept for coupling, supply bounce and leakage in evaluate
+SETUP_MARGIN_PART = spec.electrical("setup_margin_part")   # setup: Y may droop by this part of the noise margin
+DROOP_BUDGET_PART = spec.electrical("droop_budget_part")   # charge sharing may use this part of the noise
+                               # margin; the rest is kept for coupling, supply bounce and leakage in evaluate
 SETUP_LO, SETUP_HI, SETUP_ITER = -3e-9, 5e-9, 11     # bisection bracket (s) and steps (~4 ps)
 DATA_CLK_SLEW = 0.0966         # ns, 20-80 clock edge in the data-arc bench (kit index_1[1])
 HOLD_OHM_ON, HOLD_OHM_OFF = 1e-3, 1e15
@@ -120,19 +120,9 @@ class DynError(ch.CharError):
 # ---------------------------------------------------------------- conventions
 
 def kit_extra():
-    """The kit's constraint (4x4) and passive-power (7x1) indexes."""
-    from .liberty import parse
-    lib = parse(kit.kit_file(ch.KIT_LIB).read_text())
-    con = pas = None
-    for g in lib.groups:
-        v1 = g.attrs.get("variable_1")
-        if g.kind == "lu_table_template" and v1 == "constrained_pin_transition" and g.attrs.get("variable_2"):
-            con = con or [float(x) for x in g.cattr("index_1")[0].split(",")]
-        if g.kind == "power_lut_template" and v1 == "input_transition_time" and "variable_2" not in g.attrs:
-            pas = pas or [float(x) for x in g.cattr("index_1")[0].split(",")]
-    if con is None or pas is None:
-        raise DynError("kit Liberty: no constraint or passive power template found")
-    return dict(cindex=con, pindex=pas)
+    """The constraint (4x4) and passive-power (7x1) indexes: the spec's (the kit's own)."""
+    L = spec.SPEC["liberty"]
+    return dict(cindex=list(L["constraint_index"]), pindex=list(L["passive_index"]))
 
 
 @dataclass(frozen=True)
@@ -1246,7 +1236,7 @@ DROOP_HALF = 4e-9          # s, half clock period of the droop and cascade bench
                            # needs ~2 ns to evaluate fully through its 8 series PMOS)
 EDGE = 0.0966              # ns, 20-80 of every clock and data edge in those benches (kit index_1[1])
 DATA_LAG = 0.2e-9          # s, data edges follow the clock edge that opens their phase by this
-CARRY_LOAD = 10e-15        # F, per carry node (the study's load)
+CARRY_LOAD = spec.electrical("carry_load_pf") * 1e-12   # F, per carry node (the study's load)
 
 
 def _base(t):

@@ -44,7 +44,7 @@ from pathlib import Path
 
 from . import cells as table
 from . import characterize as ch
-from . import extract, kit, liberty
+from . import extract, kit, liberty, spec
 
 OUT = table.ROOT / "build" / "equiv"
 VERILOG = table.ROOT / "views" / "ubmanch.v"
@@ -57,8 +57,8 @@ PHASE_STEP = 0.5e-9     # a cell that needs more than PERIOD (period()) gets thi
 EDGE = 50e-12          # s, 0-100 % input ramp
 DATA_AFTER = 0.5e-9    # s into precharge where dynamic-cell data change
 SAMPLE_BEFORE = 0.1e-9  # s before the end of a vector / phase
-LOAD_PF = 0.01         # output load (the study's carry load, as views/ubmanch.v's delays)
-HI, LO = 0.8, 0.2      # logic thresholds, fraction of VDD
+LOAD_PF = spec.electrical("carry_load_pf")   # output load (the study's carry load, as views/ubmanch.v's delays)
+HI, LO = spec.electrical("equiv_logic_high_part"), spec.electrical("equiv_logic_low_part")   # of VDD
 TMAX = 50e-12          # ngspice maximum time step: samples within 1.3 mV of a 5 ps step (nor8, slow)
 CLOCK_CYCLES = 4       # cycles for the clock buffer
 SLICE_RANDOM = 24      # seeded random vectors per slice (slice_vectors)

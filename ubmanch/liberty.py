@@ -13,6 +13,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from . import spec
 from .cells import ROOT
 
 VIEWS = ROOT / "views"
@@ -183,24 +184,25 @@ def _table(ind, kind, tmpl, d, mat):
 def header(corner, conv, d, extra=None):
     name = f"{LIB_NAME}_{corner}"
     pct = lambda x: num(x * 100)  # noqa: E731
+    u = spec.SPEC["liberty"]
     L = [f"/* {name}: ubmanch double-height cells for IHP SG13G2, characterised on ngspice from",
          "   Magic C+R extracted layouts (ubmanch/characterize.py). Index values and thresholds",
          f"   are the kit's ({conv['peer']} in sg13g2_stdcell_typ_1p20V_25C.lib).",
          f"   Corner {corner}: {d['lib']}, {num(d['vdd'])} V, {num(d['temp'])} C. */",
          f"library ({name}) {{",
          "  delay_model : table_lookup;",
-         "  capacitive_load_unit (1,pf);",
-         '  current_unit : "1uA";',
-         '  leakage_power_unit : "1pW";',
-         '  pulling_resistance_unit : "1kohm";',
-         '  time_unit : "1ns";',
-         '  voltage_unit : "1V";',
+         f"  capacitive_load_unit ({u['capacitive_load_unit']});",
+         f'  current_unit : "{u["current_unit"]}";',
+         f'  leakage_power_unit : "{u["leakage_power_unit"]}";',
+         f'  pulling_resistance_unit : "{u["pulling_resistance_unit"]}";',
+         f'  time_unit : "{u["time_unit"]}";',
+         f'  voltage_unit : "{u["voltage_unit"]}";',
          "  default_cell_leakage_power : 0;",
          "  default_fanout_load : 1;",
          "  default_inout_pin_cap : 0.006;",
          "  default_input_pin_cap : 0.006;",
          "  default_output_pin_cap : 0;",
-         f"  default_max_transition : {num(conv['index_1'][-1])};",
+         f"  default_max_transition : {num(u['default_max_transition'])};",
          f"  input_threshold_pct_fall : {pct(conv['delay_in'])};",
          f"  input_threshold_pct_rise : {pct(conv['delay_in'])};",
          f"  output_threshold_pct_fall : {pct(conv['delay_out'])};",
@@ -269,7 +271,7 @@ def cell_text(d, area, step_note=""):
     L += [f"    pin ({out}) {{", '      direction : "output";', '      related_power_pin : "VDD";',
           '      related_ground_pin : "VSS";',
           f'      function : "{d["function"]}";',
-          f"      max_capacitance : {num(d['index_2'][-1])};"]
+          f"      max_capacitance : {num(spec.SPEC['liberty']['output_max_capacitance'])};"]
     for a in d["arcs"]:
         L += ["      timing () {",
               f"        /* sensitising side-input states {', '.join(a['sensitising'])}; worst, used here:"
@@ -369,7 +371,7 @@ def dyn_cell_text(d, area):
     for out, func in d["outputs"].items():
         L += [f"    pin ({out}) {{", '      direction : "output";', '      related_power_pin : "VDD";',
               '      related_ground_pin : "VSS";', f'      function : "{func}";',
-              f"      max_capacitance : {num(d['index_2'][-1])};"]
+              f"      max_capacitance : {num(spec.SPEC['liberty']['output_max_capacitance'])};"]
         arcs = [a for a in d["arcs"] if a["out"] == out]
         for a in arcs:
             L += ["      timing () {"]

@@ -13,10 +13,10 @@ import sys
 from pathlib import Path
 
 from . import cells as table
-from . import liberty
+from . import liberty, spec
 
 VIEWS = table.ROOT / "views"
-LOAD_PF = 0.01
+LOAD_PF = spec.electrical("carry_load_pf")
 
 
 def arc_delays(lib_path):
