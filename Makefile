@@ -7,7 +7,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup cells views check test block report clean
+.PHONY: all setup cells views check test block report figures release clean
 
 all: setup cells views report
 
@@ -32,10 +32,15 @@ views: cells
 
 check: test
 
+# pytest's verdict is make's; the figures list follows it, then the plain closing line
 test: setup cells
+	mkdir -p build
 	export UBM_BLOCK_RUN=$$(date +%s%N); \
 	$(PY) -m ubmanch.block --for-tests; \
-	$(PY) -m pytest -n $(JOBS) -p no:cacheprovider -q tests
+	$(PY) -m pytest -n $(JOBS) -p no:cacheprovider -q tests 2>&1 | tee build/pytest.out; rc=$${PIPESTATUS[0]}; \
+	echo; $(PY) -m ubmanch.figures; echo; \
+	$(PY) -m ubmanch.figures --closing build/pytest.out; \
+	exit $$rc
 
 block: setup cells
 	$(PY) -m ubmanch.block
@@ -44,6 +49,14 @@ report: views
 	$(PY) -m ubmanch.compare --step-check
 	$(PY) -m ubmanch.carrylen
 	$(PY) -m ubmanch.dynchar
+
+figures: setup
+	$(PY) -m ubmanch.figures --write
+
+# no release while FIGURES.md holds a row
+release: test
+	$(PY) -m ubmanch.figures --release
+	git tag -a "v$$(date +%Y.%m.%d)" -m "ubmanch release: every figure met"
 
 clean:
 	rm -rf build
