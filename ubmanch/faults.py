@@ -8,23 +8,44 @@ import klayout.db as db
 from . import cells as table
 from . import kit
 from .build import draw, write
-from .geom import rule
+from .geom import area_rule, grid, rule
 
 
 def _layer(ly, name):
     return ly.layer(*kit.layer(name))
 
 
-def spacing_cut(name, out):
-    """A Metal1 island placed one grid step inside the M1.b spacing of the first signal pin."""
+def metal1_island(name, out, gap=None, width=None, height=None):
+    """A Metal1 island `gap` beside a signal pin, `width` wide and `height` tall, where no other
+    Metal1 lies within M1.b of it. Defaults are the kit's limits themselves (gap M1.b, width
+    M1.a, the least height on the grid that meets the M1.d area), so a default island is legal."""
     ly, cell, d = draw(table.get(name))
-    net, x, y = next(l for l in d.labels if l[0] not in ("VDD", "VSS"))
-    pin = next(b for n, b in d.m1 if n == net and b.contains(db.Point(x, y)))
-    gap = rule("M1_b") - 10
-    island = db.Box(pin.right + gap, y - 200, pin.right + gap + rule("M1_a") + 100, y + 200)
-    cell.shapes(_layer(ly, "Metal1")).insert(island)
-    ly.write(str(out))
-    return f"Metal1 island {gap} nm from pin {net}"
+    g = grid()
+    gap = rule("M1_b") if gap is None else gap
+    width = rule("M1_a") if width is None else width
+    height = height or -(-area_rule("M1_d") // (width * g)) * g    # area rounded up to the grid
+    m1 = _layer(ly, "Metal1")
+    metal = db.Region(cell.begin_shapes_rec(m1)).merged()
+    for net, x, y in [l for l in d.labels if l[0] not in ("VDD", "VSS")]:
+        for pin in [b for n, b in d.m1 if n == net and b.contains(db.Point(x, y))]:
+            for side in (1, -1):
+                edge = pin.right + gap if side > 0 else pin.left - gap - width
+                island = db.Box(edge, y - height // 2, edge + width, y - height // 2 + height)
+                if not (pin.bottom <= island.bottom and island.top <= pin.top):
+                    continue                # the pin must face the whole island, so the gap is exact
+                # M1.e/M1.f widen the space only over a parallel run of 1 um or more: M1.b suffices here
+                halo = db.Region(island.enlarged(rule("M1_b"), rule("M1_b")))
+                if ((metal & halo) - db.Region(pin)).is_empty():    # only the pin itself is near
+                    cell.shapes(m1).insert(island)
+                    write(ly, out)
+                    return (f"Metal1 island {width} x {height} nm, {gap} nm "
+                            f"{'right' if side > 0 else 'left'} of pin {net}")
+    raise ValueError(f"{name}: no signal pin has room for a Metal1 island beside it")
+
+
+def spacing_cut(name, out, gap=None):
+    """A Metal1 island `gap` from a signal pin: by default one grid step inside M1.b."""
+    return metal1_island(name, out, gap=rule("M1_b") - grid() if gap is None else gap)
 
 
 def remove_contact(name, out):

@@ -13,6 +13,16 @@ def rule(name: str) -> int:
     return nm(kit.rule(name))
 
 
+def area_rule(name: str) -> int:
+    """A kit area rule (um^2 in the json) in nm^2."""
+    return int(round(kit.rule(name) / DBU ** 2))
+
+
+def grid() -> int:
+    """The kit's manufacturing grid in nm."""
+    return nm(kit.dbu_grid())
+
+
 def snap(v: int, grid: int = None) -> int:
     g = grid or nm(kit.dbu_grid())
     return int(round(v / g)) * g

@@ -14,21 +14,28 @@ from . import kit
 from .drc import KIT_PYTHON, kit_env
 
 
+def _xref(lvsdb) -> str:
+    """The top cross-reference section of an .lvsdb (its last `Z(` block)."""
+    text = Path(lvsdb).read_text(errors="replace")
+    return text[text.rfind("\nZ("):]
+
+
 def verdict(run_dir) -> tuple:
     """(passed, reason) from a finished run directory."""
     logs = [p for p in glob.glob(f"{run_dir}/*.log") if not Path(p).name.startswith("lvs_run_")]
     if not logs:
         return False, "no LVS log written"
     log = Path(logs[0]).read_text(errors="replace")
+    dbs = glob.glob(f"{run_dir}/*.lvsdb")
+    xref = _xref(dbs[0]) if dbs else ""
     if "Netlists don't match" in log:
-        return False, "netlists don't match"
+        off = len(re.findall(r"^\s*D\(\S+ \S+ W\)", xref, re.M))
+        # a device pair marked W matched by its nets but differs in W/L (KLayout: 1e-6 relative) or model
+        return False, "netlists don't match" + (f": {off} device pair(s) differ in W/L or model" if off else "")
     if "Congratulations! Netlists match." not in log:
         return False, "LVS did not report a match"
-    dbs = glob.glob(f"{run_dir}/*.lvsdb")
     if not dbs:
         return False, "no .lvsdb written"
-    text = Path(dbs[0]).read_text(errors="replace")
-    xref = text[text.rfind("\nZ("):]
     if re.search(r"M\(E ", xref):
         return False, "error entry in the cross-reference: " + re.search(r"M\(E [^\n]*", xref).group(0)[:160]
     if re.search(r"^\s*X\(\S+ \S+ X", xref, re.M):

@@ -46,7 +46,11 @@ redone with `python -m ubmanch.liberty --merge CELL`; so it runs in `make views`
 margin) and a nand8 without one stack precharge device past it; Icarus runs of the Verilog models with live
 specify delays; the extracted netlists against the Verilog models in ngspice at typ and
 slow; the N/P cascade checker; the block flow. Every check has a planted fault that it
-must catch (spacing cut, removed contact, swapped inputs, cut inner node, moved LEF pin,
+must catch (a Metal1 island one kit grid step inside M1.b, or one step narrower than M1.a,
+while the same island exactly at both limits passes with zero violations; a CDL with one MOS
+W or L one grid step off, each side, while the same CDL rewritten unchanged matches (the kit
+deck sets no MOS tolerance, so KLayout compares W and L to 1e-6 relative); removed contact,
+swapped inputs, cut inner node, moved LEF pin,
 halved Liberty delay, N->N and P->P cascades, swapped ports in an extracted netlist, a rail
 gap outside an HBT zone, a cut VDD bypass, Metal2 outside or added inside the npn PCell, an
 uncut followpin over an HBT zone, an npn emitter cut off or floating in the extraction, a
