@@ -17,6 +17,22 @@ cores (`taskset -c 0-5`, beside another run) 11 min 05 s. `make test` runs the b
 alone first (its CPU budget, 300 s, is checked on that run: 153-182 CPU-s here), then pytest. The full Liberty is not rebuilt in CI
 (see below).
 
+## The spec and the figures list
+
+`spec/ubmanch.toml` is the one statement of the corners (model sections, VDD, temperature, the
+kit OpenRCX rules each pairs with), the Liberty conventions and pin limits, the block's SDC and
+limits (counts, never seconds), the stated electrical figures (droop budget, noise-margin range,
+BiCMOS swing floor, t90, HBT limits' source, the 0.01 pF carry load) and the tolerances. Code
+reads it through `ubmanch/spec.py`; `tests/test_spec.py` compares the Liberty views, the kit
+Liberty and every deck writer with it, and `tests/test_block.py` the SDC and wire RC that the
+block flow applied, each comparison with a planted mismatch that must fail.
+
+`FIGURES.md` lists every target of an issue or this README that the library misses, with the
+figure measured today, its source and the command that measures it (one table,
+`ubmanch/figures.py`; `make figures` rewrites the file). `make test` prints it after pytest and
+before the closing `N passed, N failed` line; `tests/test_figures.py` fails when a figure is
+missing from its source or a listed target is met. `make release` refuses while it holds a row.
+
 ## Make targets
 
 | target | what it does | where it lands |
