@@ -15,6 +15,9 @@ The slice ubm_carry4_bi (four stages flat in its hand CDL): the ripple bench (ev
 CI rising in evaluate) gives the right carry at every stage in every phase, CO swings rail to
 rail, every HBT stays inside its headroom, and the CI->CO delay (CO loaded by 10 fF) is there
 at typ and slow; a carry chain cut in the CDL must fail it.
+
+Each gate (bicmos.swing_problems, t90_problems, headroom_problems, conduct_problems) is also
+run on synthetic figures one step either side of its limit, read from the spec (test_*_just_past_*).
 """
 import functools
 import os
@@ -26,10 +29,10 @@ os.environ["PDK"] = "ihp-sg13g2"
 os.environ.setdefault("PDK_ROOT", "/opt/pdk")
 
 from conftest import Lazy  # noqa: E402
-from ubmanch import bicmos  # noqa: E402
+from ubmanch import bicmos, kit, spec  # noqa: E402
 
 CELLS = ("ubm_bn_aoi21_x1", "ubm_bp_oai21_x1", "ubm_bn_nand8_x1", "ubm_bp_nor8_x1")
-REVERSE_VBE_MAX = 0.3     # our own design margin, well inside the model's 1.6 V
+KINDS = ("evaluate", "data", "precharge")
 
 
 @functools.cache
@@ -62,25 +65,84 @@ def test_cdl_form(cell):
 @pytest.mark.parametrize("cell", CELLS)
 def test_swing_and_headroom(figures, cell, corner):
     r = figures[(cell, corner)]
-    vdd = r["vdd"]
     assert not r["errors"], r["errors"]
-    assert r["swing"] >= 0.95 * vdd, r
-    assert r["VOL"] <= 0.05 * vdd and r["VOH"] >= 0.95 * vdd, r
-    style = bicmos.CELLS[cell]
-    for kind in ("evaluate", "data", "precharge"):
-        t90 = r[f"t90_{kind}"]
-        assert t90 is not None, f"{kind}: Y never reached 90 % of VDD"
-        assert t90 < (style.t_eval if kind != "precharge" else style.t_pre) / 2, (kind, t90)
+    assert bicmos.swing_problems(r) == [], r
+    assert bicmos.t90_problems(r, cell, phase_part=bicmos.T90_CDL_PHASE_PART) == [], r
     assert set(r["hbt"]) == ({"Q1", "Q2"} if "_bn_" in cell else {"Q3", "Q4"})
-    assert r["vce_max"] <= bicmos.HBT_VCE_MAX, r["hbt"]
-    assert r["vbe_max"] <= bicmos.HBT_VBE_MAX, r["hbt"]
-    assert r["vbe_rev"] <= min(REVERSE_VBE_MAX, bicmos.HBT_VBE_REV), r["hbt"]
+    assert bicmos.headroom_problems(r) == []
     # every HBT does work: each is forward biased to conduction at some point. At the stated
     # corners only: at fast (-40 C) bp_nor8's pull-up Q4 peaks at VBE 0.649 V on the hand CDL
     # and its MOS path completes Y (the extracted cell's Q4 passes, tests/test_hbt_extract.py)
     if corner in bicmos.STATED_CORNERS:
-        for name, h in r["hbt"].items():
-            assert h["vbe_max"] >= 0.6 * (vdd / 1.2), (name, h)
+        assert bicmos.conduct_problems(r) == []
+
+
+# ---------------------------------------------------------------- the gates just past their limits
+# Synthetic figures one step either side of each limit, the limit read from the spec (and the
+# kit's model card), not from the gate: no simulation.
+
+MV = 1e-3      # step of the voltage gates (swing, VOL, VOH, VCE, VBE, reverse VBE, conduction): 1 mV
+PS = 1e-3      # step of the t90 gate, in ns: 1 ps
+
+
+def _corner_vdd(corner):
+    return spec.corners()[corner].vdd
+
+
+@pytest.mark.parametrize("figure", ("swing", "VOL", "VOH"))
+@pytest.mark.parametrize("corner", bicmos.HEADROOM_CORNERS)
+def test_swing_just_past_floor(corner, figure):
+    """swing and VOH 1 mV under the floor x VDD, VOL 1 mV over (1 - floor) x VDD: that figure
+    alone fails; each exactly at its limit passes."""
+    vdd = _corner_vdd(corner)
+    floor = spec.electrical("bicmos_swing_floor_part")
+    limit, past = {"swing": (floor * vdd, -MV), "VOL": ((1 - floor) * vdd, MV), "VOH": (floor * vdd, -MV)}[figure]
+    rails = {"vdd": vdd, "VOH": vdd, "VOL": 0.0, "swing": vdd}
+    assert bicmos.swing_problems({**rails, figure: limit}) == []
+    probs = bicmos.swing_problems({**rails, figure: limit + past})
+    assert len(probs) == 1 and probs[0].startswith(f"{figure} "), probs
+
+
+@pytest.mark.parametrize("figure", ("vce_max", "vbe_max", "vbe_rev"))
+def test_headroom_just_past_limit(figure):
+    """VCE 1 mV over the kit's vce_max, forward VBE 1 mV over its vbe_max, reverse VBE 1 mV over
+    the spec's hbt_reverse_vbe_max (or the model's vbe_max if lower): fails; at the limit passes."""
+    card = kit.hbt_limits(spec.electrical("hbt_model"))
+    limit = {"vce_max": card["vce_max"], "vbe_max": card["vbe_max"],
+             "vbe_rev": min(spec.electrical("hbt_reverse_vbe_max"), card["vbe_max"])}[figure]
+    label = {"vce_max": "VCE ", "vbe_max": "VBE ", "vbe_rev": "reverse VBE "}[figure]
+    inside = {"vce_max": 0.0, "vbe_max": 0.0, "vbe_rev": 0.0, "hbt": {}}
+    assert bicmos.headroom_problems({**inside, figure: limit}) == []
+    probs = bicmos.headroom_problems({**inside, figure: limit + MV})
+    assert len(probs) == 1 and probs[0].startswith(label), probs
+
+
+@pytest.mark.parametrize("corner", bicmos.HEADROOM_CORNERS)
+def test_conduct_just_past_floor(corner):
+    """One HBT whose VBE peaks 1 mV under hbt_on_vbe (scaled from the typ corner's VDD) is named;
+    both exactly at it pass."""
+    vdd = _corner_vdd(corner)
+    floor = spec.electrical("hbt_on_vbe") * vdd / _corner_vdd("typ")
+    r = {"vdd": vdd, "hbt": {"Q1": {"vbe_max": floor}, "Q2": {"vbe_max": floor}}}
+    assert bicmos.conduct_problems(r) == []
+    r["hbt"]["Q2"] = {"vbe_max": floor - MV}
+    probs = bicmos.conduct_problems(r)
+    assert len(probs) == 1 and probs[0].startswith("Q2:"), probs
+
+
+@pytest.mark.parametrize("kind", KINDS)
+@pytest.mark.parametrize("cell", CELLS)
+def test_t90_just_past_phase_part(cell, kind):
+    """Hand-CDL bench: t90 must be strictly inside its part of the phase: at it fails, 1 ps under
+    passes; a transition that never reaches 90 % fails."""
+    part = spec.electrical("bicmos_t90_cdl_phase_part")
+    st = bicmos.CELLS[cell]
+    limit = (st.t_eval if kind != "precharge" else st.t_pre) * part
+    quick = {f"t90_{k}": 0.0 for k in KINDS}
+    assert bicmos.t90_problems({**quick, f"t90_{kind}": limit - PS}, cell, phase_part=part) == []
+    for bad in (limit, limit + PS, None):
+        probs = bicmos.t90_problems({**quick, f"t90_{kind}": bad}, cell, phase_part=part)
+        assert len(probs) == 1 and probs[0].startswith(f"{kind}: "), (bad, probs)
 
 
 def test_headroom_limits_are_the_kits(tmp_path):
@@ -112,8 +174,8 @@ def test_measure_catches_a_stuck_output(tmp_path):
         r = bicmos.run("ubm_bn_aoi21_x1", "typ")
     finally:
         bicmos.CDL = old
-    assert r["hbt"]["Q2"]["vbe_max"] < 0.6 or r["errors"] or r["t90_evaluate"] is None \
-        or r["t90_evaluate"] > 2 * 0.180
+    assert any(p.startswith("Q2:") for p in bicmos.conduct_problems(r)) or r["errors"] \
+        or r["t90_evaluate"] is None or r["t90_evaluate"] > 2 * 0.180
 
 
 def _without(tmp_path, cell, drop):
@@ -170,16 +232,12 @@ def test_slice_cdl_form():
 @pytest.mark.parametrize("corner", bicmos.HEADROOM_CORNERS)
 def test_slice_ripple(slice_figures, corner):
     r = slice_figures[corner]
-    vdd = r["vdd"]
     assert not r["errors"], r["errors"]
-    assert r["swing"] >= 0.95 * vdd, r
-    assert r["VOL"] <= 0.05 * vdd and r["VOH"] >= 0.95 * vdd, r
+    assert bicmos.swing_problems(r) == [], r
     assert r["tpd_ci_co"] is not None and r["t90_ci_co"] is not None, r
     assert r["t90_ci_co"] < bicmos.SLICE_T_EVAL - bicmos.SLICE_T_DATA, r
     assert len(r["hbt"]) == 8
-    assert r["vce_max"] <= bicmos.HBT_VCE_MAX, r["hbt"]
-    assert r["vbe_max"] <= bicmos.HBT_VBE_MAX, r["hbt"]
-    assert r["vbe_rev"] <= min(REVERSE_VBE_MAX, bicmos.HBT_VBE_REV), r["hbt"]
+    assert bicmos.headroom_problems(r) == []
     print(f"{bicmos.SLICE} {corner}: CI->CO tpd {r['tpd_ci_co'] * 1000:.0f} ps, t90 {r['t90_ci_co'] * 1000:.0f} ps, "
           f"swing {100 * r['swing_frac']:.1f} % VDD, max VCE {r['vce_max']:.3f} V")
 

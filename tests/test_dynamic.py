@@ -136,7 +136,7 @@ def test_failed_point_is_named(extracted, tmp_path, monkeypatch):
 def test_noise_margin_is_measured(nm, corner):
     vdd = ch.CORNERS[corner].vdd
     for side in ("N", "P"):
-        assert 0.1 * vdd < nm[corner][side]["margin"] < 0.6 * vdd, nm[corner][side]
+        assert dynchar.noise_margin_problems(nm[corner][side]["margin"], vdd) == [], nm[corner][side]
 
 
 @pytest.mark.parametrize("name", DYN)
@@ -146,7 +146,7 @@ def test_intact_droop_inside_margin(nm, name):
     res = dynchar.droop_study(CORNERS, names=(name,), damaged=False)["intact"]
     for corner in CORNERS:
         r = res[(name, corner)]
-        assert r["droop"] < dynchar.DROOP_BUDGET_PART * nm[corner][side]["margin"], f"{name} {corner}: droop {r}"
+        assert dynchar.droop_problems(r["droop"], nm[corner][side]["margin"]) == [], f"{name} {corner}: droop {r}"
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -160,8 +160,43 @@ def test_damaged_precharge_is_seen(nm, corner):
     intact = dynchar.droop_bench("ubm_dn_nand8_x1", corner, [vec])[0]["droop"]
     damaged = dynchar.droop_bench("ubm_dn_nand8_x1", corner, [vec], net=net)[0]["droop"]
     assert damaged > intact + 0.1, f"damaged {damaged:.3f} V vs intact {intact:.3f} V"
-    budget = dynchar.DROOP_BUDGET_PART * nm[corner]["N"]["margin"]
-    assert intact < budget < damaged, f"budget {budget:.3f} V: intact {intact:.3f} V, damaged {damaged:.3f} V"
+    m = nm[corner]["N"]["margin"]
+    assert not dynchar.droop_problems(intact, m) and dynchar.droop_problems(damaged, m), \
+        f"budget {dynchar.DROOP_BUDGET_PART * m:.3f} V: intact {intact:.3f} V, damaged {damaged:.3f} V"
+
+
+MV = 1e-3      # step of the droop and noise-margin gates: 1 mV
+
+
+def _spec_part(key):
+    from ubmanch import spec
+    return spec.electrical(key)
+
+
+@pytest.mark.parametrize("side", ("floor", "ceiling"))
+@pytest.mark.parametrize("corner", CORNERS)
+def test_noise_margin_just_past_bounds(corner, side):
+    """Synthetic margins, no simulation: 1 mV outside the spec's floor / ceiling part of VDD fails,
+    exactly at it fails too (strict), 1 mV inside passes."""
+    vdd = ch.CORNERS[corner].vdd
+    bound = _spec_part(f"noise_margin_{side}_part") * vdd
+    out = -MV if side == "floor" else MV
+    assert len(dynchar.noise_margin_problems(bound + out, vdd)) == 1
+    assert len(dynchar.noise_margin_problems(bound, vdd)) == 1
+    assert dynchar.noise_margin_problems(bound - out, vdd) == []
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_droop_just_past_budget(corner):
+    """Synthetic figures, no simulation: with a margin midway between the spec's noise-margin
+    bounds, a droop 1 mV over the budget (droop_budget_part x margin) fails, at it fails
+    (strict), 1 mV under passes."""
+    vdd = ch.CORNERS[corner].vdd
+    margin = (_spec_part("noise_margin_floor_part") + _spec_part("noise_margin_ceiling_part")) / 2 * vdd
+    budget = _spec_part("droop_budget_part") * margin
+    assert len(dynchar.droop_problems(budget + MV, margin)) == 1
+    assert len(dynchar.droop_problems(budget, margin)) == 1
+    assert dynchar.droop_problems(budget - MV, margin) == []
 
 
 # ---------------------------------------------------------------- cascades

@@ -3,7 +3,7 @@ Icarus give the same outputs at every sample; a wiring fault in the netlist is c
 import pytest
 
 from conftest import built_cells
-from ubmanch import cells, equiv, extract
+from ubmanch import cells, equiv, extract, spec
 
 # built cells whose Magic extraction ngspice can run today (cells.VIEW_PENDING["extraction"] names the rest)
 CELLS = [c.name for c in cells.cells(view="extraction")]
@@ -17,6 +17,29 @@ def test_extracted_matches_verilog(built, tmp_path, name, corner):
     r = equiv.check(name, corner, folder=tmp_path)
     assert r.samples > 0
     assert r.ok, f"{len(r.mismatches)} mismatching samples:\n" + "\n".join(r.mismatches[:20])
+
+
+MV = 1e-3      # step of the sampling threshold: 1 mV
+
+
+@pytest.mark.parametrize("corner", spec.shipped())
+def test_threshold_just_past_high(corner):
+    """The sampling gate, no simulation: a sample 1 mV under HI x VDD (spec equiv_logic_high_part)
+    is no logic 1, nor one exactly at it (the gate is strict); 1 mV over is."""
+    vdd = spec.corners()[corner].vdd
+    hi = spec.electrical("equiv_logic_high_part") * vdd
+    assert equiv.level(hi - MV, vdd) == "x" and equiv.level(hi, vdd) == "x"
+    assert equiv.level(hi + MV, vdd) == "1"
+
+
+@pytest.mark.parametrize("corner", spec.shipped())
+def test_threshold_just_past_low(corner):
+    """A sample 1 mV over LO x VDD (spec equiv_logic_low_part) is no logic 0, nor one exactly at
+    it (strict); 1 mV under is."""
+    vdd = spec.corners()[corner].vdd
+    lo = spec.electrical("equiv_logic_low_part") * vdd
+    assert equiv.level(lo + MV, vdd) == "x" and equiv.level(lo, vdd) == "x"
+    assert equiv.level(lo - MV, vdd) == "0"
 
 
 def test_swapped_inputs_are_caught(built, tmp_path):

@@ -16,11 +16,11 @@ os.environ["PDK"] = "ihp-sg13g2"
 os.environ.setdefault("PDK_ROOT", "/opt/pdk")
 
 from conftest import Lazy  # noqa: E402
-from ubmanch import bicmos, build, cells, extract, faults  # noqa: E402
+from ubmanch import bicmos, build, cells, extract, faults, spec  # noqa: E402
 from ubmanch.characterize import si  # noqa: E402
 
 CELLS = ("ubm_bn_aoi21_x1", "ubm_bp_oai21_x1", "ubm_bn_nand8_x1", "ubm_bp_nor8_x1")
-REVERSE_VBE_MAX = 0.3     # as tests/test_bicmos.py
+KINDS = ("evaluate", "data", "precharge")
 
 
 @pytest.fixture(scope="module")
@@ -97,10 +97,8 @@ def figures(netlists):
 @pytest.mark.parametrize("cell", CELLS)
 def test_extracted_logic_and_swing(figures, cell, corner):
     r = figures[(cell, corner)]
-    vdd = r["vdd"]
     assert not r["errors"], r["errors"]
-    assert r["swing"] >= 0.95 * vdd, r
-    assert r["VOL"] <= 0.05 * vdd and r["VOH"] >= 0.95 * vdd, r
+    assert bicmos.swing_problems(r) == [], r
 
 
 @pytest.mark.parametrize("corner", bicmos.HEADROOM_CORNERS)
@@ -108,18 +106,14 @@ def test_extracted_logic_and_swing(figures, cell, corner):
 def test_extracted_hbt_headroom(figures, cell, corner):
     r = figures[(cell, corner)]
     assert len(r["hbt"]) == 2
-    assert r["vce_max"] <= bicmos.HBT_VCE_MAX, r["hbt"]
-    assert r["vbe_max"] <= bicmos.HBT_VBE_MAX, r["hbt"]
-    assert r["vbe_rev"] <= min(REVERSE_VBE_MAX, bicmos.HBT_VBE_REV), r["hbt"]
+    assert bicmos.headroom_problems(r) == []
 
 
 @pytest.mark.parametrize("corner", bicmos.HEADROOM_CORNERS)
 @pytest.mark.parametrize("cell", CELLS)
 def test_extracted_hbts_conduct(figures, cell, corner):
     """As tests/test_bicmos.py: every HBT forward biased to conduction at some point."""
-    r = figures[(cell, corner)]
-    for name, h in r["hbt"].items():
-        assert h["vbe_max"] >= 0.6 * (r["vdd"] / 1.2), (name, h)
+    assert bicmos.conduct_problems(figures[(cell, corner)]) == []
 
 
 @pytest.mark.parametrize("corner", ("typ", "slow"))
@@ -127,13 +121,22 @@ def test_extracted_hbts_conduct(figures, cell, corner):
 def test_extracted_t90(figures, cell, corner):
     """Every transition reaches 90 % of the swing within the stated time (datasheet figure)
     and within its phase of the bench."""
-    r = figures[(cell, corner)]
-    for kind in ("evaluate", "data", "precharge"):
-        t90 = r[f"t90_{kind}"]
-        assert t90 is not None, f"{kind}: Y never reached 90 % of VDD"
-        assert t90 <= bicmos.STATED_T90[cell][corner][kind], (kind, t90)
-        st = bicmos.CELLS[cell]
-        assert t90 < (st.t_eval if kind != "precharge" else st.t_pre), (kind, t90)
+    assert bicmos.t90_problems(figures[(cell, corner)], cell, corner) == []
+
+
+PS = 1e-3      # step of the stated-t90 gate, in ns: 1 ps
+
+
+@pytest.mark.parametrize("kind", KINDS)
+@pytest.mark.parametrize("cell,corner", [(c, k) for c, per in spec.t90().items() for k in per])
+def test_t90_just_past_stated(cell, corner, kind):
+    """Synthetic figures, no simulation: t90 1 ps over the spec's stated figure fails, exactly at
+    it passes (the other kinds at 0)."""
+    stated = spec.t90()[cell][corner][kind]
+    quick = {f"t90_{k}": 0.0 for k in KINDS}
+    assert bicmos.t90_problems({**quick, f"t90_{kind}": stated}, cell, corner) == []
+    probs = bicmos.t90_problems({**quick, f"t90_{kind}": stated + PS}, cell, corner)
+    assert len(probs) == 1 and probs[0].startswith(f"{kind}: ") and "> stated" in probs[0], probs
 
 
 @pytest.mark.parametrize("hbt", ("Q1", "Q2"))

@@ -51,6 +51,10 @@ HBT_LIMITS = kit.hbt_limits(HBT_MODEL)     # read from the kit's VBIC model card
 HBT_VCE_MAX = HBT_LIMITS["vce_max"]
 HBT_VBE_MAX = HBT_LIMITS["vbe_max"]        # forward limit
 HBT_VBE_REV = HBT_LIMITS["vbe_max"]        # no reverse limit of its own in the model: vbe_max taken for |VBE| too
+REVERSE_VBE_MAX = spec.electrical("hbt_reverse_vbe_max")   # our own reverse-VBE margin, inside the model's
+HBT_ON_VBE = spec.electrical("hbt_on_vbe")                 # V at the typ corner's VDD, scaled with VDD
+SWING_FLOOR = spec.electrical("bicmos_swing_floor_part")   # of VDD
+T90_CDL_PHASE_PART = spec.electrical("bicmos_t90_cdl_phase_part")   # schematic bench: part of the phase
 
 
 CORNERS = ch.CORNERS          # the library's corners: MOS section (.lib), HBT section, VDD, temperature
@@ -553,6 +557,60 @@ def measure_slice(cell, corner, path, T):
            "tpd_ci_co": None if t50 is None else t50 - t_ci, "t90_ci_co": None if t90 is None else t90 - t_ci}
     res.update(hbt_figures(hbts(cell), t, w))
     return res
+
+
+# ---------------------------------------------------------------- gates
+# Each takes a run's figures (run, measure_slice or synthetic) and returns its problems ([] when
+# none); the limits come from the spec and the kit's model card only.
+
+def swing_problems(r):
+    """Rail-to-rail: swing >= SWING_FLOOR x VDD, VOL <= (1 - SWING_FLOOR) x VDD, VOH >= SWING_FLOOR x VDD."""
+    vdd, out = r["vdd"], []
+    if not r["swing"] >= SWING_FLOOR * vdd:
+        out.append(f"swing {r['swing']:.4f} V < {SWING_FLOOR:g} x VDD ({SWING_FLOOR * vdd:.4f} V)")
+    if not r["VOL"] <= (1 - SWING_FLOOR) * vdd:
+        out.append(f"VOL {r['VOL']:.4f} V > {1 - SWING_FLOOR:g} x VDD ({(1 - SWING_FLOOR) * vdd:.4f} V)")
+    if not r["VOH"] >= SWING_FLOOR * vdd:
+        out.append(f"VOH {r['VOH']:.4f} V < {SWING_FLOOR:g} x VDD ({SWING_FLOOR * vdd:.4f} V)")
+    return out
+
+
+def t90_problems(r, cell, corner=None, phase_part=1.0):
+    """Every kind of transition reaches 90 % of VDD, within `phase_part` of its bench phase, and,
+    given a corner, within the stated figure (STATED_T90, the datasheet's)."""
+    st, out = CELLS[cell], []
+    for kind in ("evaluate", "data", "precharge"):
+        t90 = r[f"t90_{kind}"]
+        if t90 is None:
+            out.append(f"{kind}: Y never reached 90 % of VDD")
+            continue
+        phase = st.t_eval if kind != "precharge" else st.t_pre
+        if not t90 < phase * phase_part:
+            out.append(f"{kind}: t90 {t90:.4f} ns not within {phase_part:g} x its {phase:g} ns phase")
+        if corner is not None and not t90 <= STATED_T90[cell][corner][kind]:
+            out.append(f"{kind}: t90 {t90:.4f} ns > stated {STATED_T90[cell][corner][kind]:g} ns ({corner})")
+    return out
+
+
+def headroom_problems(r):
+    """Worst VCE <= the kit's vce_max, forward VBE <= its vbe_max, reverse VBE <= our own
+    REVERSE_VBE_MAX (and the model's vbe_max) over every HBT of the run."""
+    out = []
+    if not r["vce_max"] <= HBT_VCE_MAX:
+        out.append(f"VCE {r['vce_max']:.4f} V > kit vce_max {HBT_VCE_MAX:g} V: {r['hbt']}")
+    if not r["vbe_max"] <= HBT_VBE_MAX:
+        out.append(f"VBE {r['vbe_max']:.4f} V > kit vbe_max {HBT_VBE_MAX:g} V: {r['hbt']}")
+    rev = min(REVERSE_VBE_MAX, HBT_VBE_REV)
+    if not r["vbe_rev"] <= rev:
+        out.append(f"reverse VBE {r['vbe_rev']:.4f} V > {rev:g} V: {r['hbt']}")
+    return out
+
+
+def conduct_problems(r):
+    """Every HBT does work: its VBE reaches HBT_ON_VBE (scaled from the typ corner's VDD to the run's)."""
+    floor = HBT_ON_VBE * r["vdd"] / CORNERS["typ"].vdd
+    return [f"{name}: VBE peaks at {h['vbe_max']:.4f} V < {floor:.4f} V, never conducts: {h}"
+            for name, h in r["hbt"].items() if not h["vbe_max"] >= floor]
 
 
 def figures(cells=None, corners=("typ", "slow")):

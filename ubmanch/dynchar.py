@@ -104,6 +104,8 @@ I_CRIT_PER_SQUARE = 100e-9     # A: constant-current threshold, per W/L
 SETUP_MARGIN_PART = spec.electrical("setup_margin_part")   # setup: Y may droop by this part of the noise margin
 DROOP_BUDGET_PART = spec.electrical("droop_budget_part")   # charge sharing may use this part of the noise
                                # margin; the rest is kept for coupling, supply bounce and leakage in evaluate
+NM_FLOOR_PART = spec.electrical("noise_margin_floor_part")      # a measured noise margin lies strictly
+NM_CEILING_PART = spec.electrical("noise_margin_ceiling_part")  # between these parts of VDD
 SETUP_LO, SETUP_HI, SETUP_ITER = -3e-9, 5e-9, 11     # bisection bracket (s) and steps (~4 ps)
 DATA_CLK_SLEW = 0.0966         # ns, 20-80 clock edge in the data-arc bench (kit index_1[1])
 HOLD_OHM_ON, HOLD_OHM_OFF = 1e-3, 1e15
@@ -872,6 +874,23 @@ def noise_margins(corners=ch.DEFAULT_CORNERS, procs=None, run_dir=None):
         out[k] = dict(N=min(n_rows, key=lambda x: x["margin"]), P=min(p_rows, key=lambda x: x["margin"]),
                       rows=rows)
     return out
+
+
+def noise_margin_problems(margin, vdd):
+    """A measured noise margin lies strictly between NM_FLOOR_PART and NM_CEILING_PART of VDD
+    (outside: the receiver bench measured something else)."""
+    if NM_FLOOR_PART * vdd < margin < NM_CEILING_PART * vdd:
+        return []
+    return [f"noise margin {margin:.4f} V not between {NM_FLOOR_PART:g} and {NM_CEILING_PART:g} x VDD "
+            f"({NM_FLOOR_PART * vdd:.4f}-{NM_CEILING_PART * vdd:.4f} V)"]
+
+
+def droop_problems(droop, margin):
+    """Charge sharing stays strictly inside its budget: droop < DROOP_BUDGET_PART x the noise margin."""
+    if droop < DROOP_BUDGET_PART * margin:
+        return []
+    return [f"droop {droop:.4f} V not below {DROOP_BUDGET_PART:g} x noise margin {margin:.4f} V "
+            f"({DROOP_BUDGET_PART * margin:.4f} V)"]
 
 
 def _nm_job(args):
@@ -1823,7 +1842,7 @@ def report(corners=ch.DEFAULT_CORNERS, procs=None, path=REPORT):
         for k in corners:
             r = dr["intact"][(n, k)]
             m = nm[k]["N" if pol(table.get(n)).n else "P"]["margin"]
-            L.append(f"| {n} | {k} | {r['droop']:.3f} | {r['vector']} | {m:.3f} | {'yes' if r['droop'] < DROOP_BUDGET_PART * m else 'NO'} |")
+            L.append(f"| {n} | {k} | {r['droop']:.3f} | {r['vector']} | {m:.3f} | {'NO' if droop_problems(r['droop'], m) else 'yes'} |")
     L += ["", "## Damaged copies: one precharge (P: predischarge) device removed", "",
           "The extracted netlist with the device that refills one stack node removed (node named by the two "
           "inputs around it). Vectors: 'all but bottom' (every input active except the bottom one, as in the "
@@ -1833,7 +1852,7 @@ def report(corners=ch.DEFAULT_CORNERS, procs=None, path=REPORT):
     for r in dr["damaged"]:
         m = nm[r["corner"]]["N" if pol(table.get(r["cell"])).n else "P"]["margin"]
         L.append(f"| {r['cell']} | {r['node']} | {r['vector']} | {r['corner']} | {r['droop']:.3f} | {m:.3f} | "
-                 f"{'yes' if r['droop'] > DROOP_BUDGET_PART * m else 'no'} | {'yes' if r['droop'] > m else 'no'} |")
+                 f"{'yes' if droop_problems(r['droop'], m) else 'no'} | {'yes' if r['droop'] > m else 'no'} |")
     L += ["", "## Leakage hold and minimum clock frequency", "",
           "Evaluate held with the network off (every maximal off state and the all-inactive state, applied in "
           "evaluate), Y precharged and driving its receiver; time until Y leaks past the noise margin (and half "

@@ -369,6 +369,7 @@ def _spice_once(c, st, text, corner, folder):
 
 
 def level(volts, vdd):
+    """The sampling gate: '1' strictly above HI x VDD, '0' strictly below LO x VDD, else 'x' ('?': no sample)."""
     if volts is None:
         return "?"
     if volts > HI * vdd:
