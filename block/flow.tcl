@@ -1,15 +1,17 @@
 # OpenROAD flow of block carry16 (issue #5): our double-height cells between kit rows.
 # Run by ubmanch/block.py (make block) as: openroad -exit -no_init block/flow.tcl
-# Environment: UBM_ROOT (repo), UBM_OUT (build/block), PDK_ROOT, UBM_PERIOD (ns).
+# Environment (ubmanch/block.py, every value from spec/ubmanch.toml): UBM_ROOT (repo), UBM_OUT
+# (build/block), PDK_ROOT, FLOW_HOME, UBM_SDC (the block's constraints, ubmanch/sdc.py), UBM_UTIL
+# (utilisation %), UBM_DRT_END_ITER (detailed-route iterations), UBM_WIRE_RC (the wire RC file),
+# UBM_SDC_DIGITS (write_sdc precision).
 # Input in UBM_OUT besides carry16.v: hbt_zones.txt (HBT zone rail bands per master, ubmanch/block.py).
-# Outputs in UBM_OUT: carry16.odb/.def, carry16_routed.v (with power pins),
-# drt.rpt, placement.txt, stages.txt, timing_<corner>.txt, flow_summary.txt.
+# Outputs in UBM_OUT: carry16.odb/.def, carry16_routed.v (with power pins), drt.rpt, placement.txt,
+# stages.txt, timing_<corner>.txt, applied.sdc (write_sdc), wire_rc.txt, flow_summary.txt.
 
 set root $::env(UBM_ROOT)
 set out  $::env(UBM_OUT)
 set kit  $::env(PDK_ROOT)/ihp-sg13g2
 set std  $kit/libs.ref/sg13g2_stdcell
-set period [expr {[info exists ::env(UBM_PERIOD)] ? $::env(UBM_PERIOD) : 4.0}]
 set t0 [clock milliseconds]
 proc stamp {what} {
     global t0 out
@@ -24,7 +26,8 @@ read_lef $std/lef/sg13g2_tech.lef
 read_lef $std/lef/sg13g2_stdcell.lef
 read_lef $root/views/ubmanch.lef
 
-define_corners typ slow
+set corners {typ slow}
+define_corners {*}$corners
 read_liberty -corner typ  $std/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 read_liberty -corner slow $std/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 set our_libs {}
@@ -38,20 +41,15 @@ foreach {corner f} {typ views/ubmanch_typ.lib slow views/ubmanch_slow.lib} {
 read_verilog $out/carry16.v
 link_design carry16
 
-create_clock -name clk -period $period [get_ports clk]
-set_input_delay  0 -clock clk [delete_from_list [all_inputs] [get_ports clk]]
-set_output_delay 0 -clock clk [all_outputs]
-set_load 0.005 [all_outputs]
-set_driving_cell -lib_cell sg13g2_buf_1 -pin X [delete_from_list [all_inputs] [get_ports clk]]
+read_sdc $::env(UBM_SDC)
 
 # ------------------------------------------------------------ floorplan
 # CoreSite rows plus rows of our 0.48 x 7.56 site ubm_dh (hybrid rows). The core is an
 # even number of kit rows: with an odd count OpenROAD's detailed placer put double-height
 # cells into the last (single) row, hanging 3.78 um over the core, and check_placement
 # still reported 0 problems (our row check in ubmanch/block.py caught it).
-# Utilisation 55 % (was 45 % before the BiCMOS chain, whose 16 cells of 189 um^2 made the die at
-# 45 % cost 286 tool CPU-s of the 300 s CI budget, mostly kit DRC over the larger area).
-set util [expr {[info exists ::env(UBM_UTIL)] ? $::env(UBM_UTIL) : 55}]
+# Utilisation: spec [block] utilisation_pct.
+set util $::env(UBM_UTIL)
 set area 0.0
 foreach inst [[ord::get_db_block] getInsts] {
     set m [$inst getMaster]
@@ -88,7 +86,7 @@ place_pins -hor_layers Metal3 -ver_layers Metal2 -min_distance 0.96
 stamp floorplan
 
 # ------------------------------------------------------------ placement
-source $::env(FLOW_HOME)/platforms/ihp-sg13g2/setRC.tcl
+source $::env(UBM_WIRE_RC) ;# one set for every corner (spec [block] wire_rc)
 global_placement -density [expr {max(0.55, $util / 100.0 + 0.05)}] -skip_io ;# target a little above the utilisation
 detailed_placement
 improve_placement
@@ -197,7 +195,7 @@ close $fh
 set_routing_layers -signal Metal1-Metal5
 global_route -allow_congestion
 detailed_route -output_drc $out/drt.rpt \
-    -droute_end_iter 64 -verbose 1
+    -droute_end_iter $::env(UBM_DRT_END_ITER) -verbose 1
 stamp route
 
 # ------------------------------------------------------------ outputs
@@ -211,7 +209,35 @@ write_verilog -include_pwr_gnd $out/carry16_routed.v
 
 # ------------------------------------------------------------ timing
 estimate_parasitics -global_routing
-foreach corner {typ slow} {
+# wire RC in force per corner at full precision, in setRC.tcl's units (report_layer_rc prints 3 digits)
+proc write_wire_rc {path corners} {
+    set tech [est::get_db_tech_checked]
+    set n [$tech getRoutingLayerCount]
+    set r_ui [sta::resistance_sta_ui 1.0]
+    set per_d [expr {1.0 / [sta::distance_sta_ui 1.0]}]
+    set c_ui [sta::capacitance_sta_ui 1.0]
+    set fh [open $path w]
+    puts $fh "units [sta::unit_scale_abbrev_suffix resistance] [sta::unit_scale_abbrev_suffix capacitance] [sta::unit_scale_abbrev_suffix distance]"
+    foreach corner $corners {
+        set sc [sta::find_scene $corner]
+        for {set i 1} {$i <= $n} {incr i} {
+            set l [$tech findRoutingLayer $i]
+            puts $fh [format "%s layer %s %.12g %.12g" $corner [$l getName] \
+                [expr {[est::layer_resistance $l $sc] * $r_ui * $per_d}] [expr {[est::layer_capacitance $l $sc] * $c_ui * $per_d}]]
+            if {$i < $n} {
+                set v [$l getUpperLayer]
+                puts $fh [format "%s via %s %.12g" $corner [$v getName] [expr {[est::layer_resistance $v $sc] * $r_ui}]]
+            }
+        }
+        puts $fh [format "%s wire signal %.12g %.12g" $corner [expr {[est::wire_signal_resistance $sc] * $r_ui * $per_d}] \
+            [expr {[est::wire_signal_capacitance $sc] * $c_ui * $per_d}]]
+        puts $fh [format "%s wire clock %.12g %.12g" $corner [expr {[est::wire_clk_resistance $sc] * $r_ui * $per_d}] \
+            [expr {[est::wire_clk_capacitance $sc] * $c_ui * $per_d}]]
+    }
+    close $fh
+}
+write_wire_rc $out/wire_rc.txt $corners
+foreach corner $corners {
     report_checks -corner $corner -path_delay max -format full_clock_expanded \
         -fields {slew cap input_pins fanout} -digits 3 -group_path_count 1 > $out/timing_$corner.txt
     # the static chain, then the NORA and the BiCMOS parts (discrete stages, a wide gate, the slices),
@@ -226,12 +252,12 @@ foreach corner {typ slow} {
         }
     }
 }
+write_sdc -digits $::env(UBM_SDC_DIGITS) $out/applied.sdc ;# what the flow applied, for ubmanch/sdc.py
 set core [[ord::get_db_block] getCoreArea]
 set die [[ord::get_db_block] getDieArea]
 set fh [open $out/flow_summary.txt w]
 puts $fh "die_um [expr {[$die dx] / 1000.0}] [expr {[$die dy] / 1000.0}]"
 puts $fh "core_um [expr {[$core dx] / 1000.0}] [expr {[$core dy] / 1000.0}]"
 puts $fh "our_libs $our_libs"
-puts $fh "period_ns $period"
 close $fh
 stamp done

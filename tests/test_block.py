@@ -1,6 +1,7 @@
 """Block carry16 (issue #5): the OpenROAD flow runs once per test session and every
 check reads its outputs in build/block/. Under pytest-xdist the first worker to take
 the lock runs the flow; the others wait and reuse its summary (same run id)."""
+import copy
 import fcntl
 import json
 import os
@@ -9,12 +10,11 @@ import uuid
 
 import pytest
 
-from ubmanch import block, build, cells, lvs, npcheck
+from ubmanch import block, build, cells, lvs, npcheck, sdc, spec, wirerc
 
 # `make test` runs the flow before pytest (python -m ubmanch.block --for-tests) and passes its
 # stamp in UBM_BLOCK_RUN; a bare pytest run makes its own run inside the session
 _RUN_ID = os.environ.get("UBM_BLOCK_RUN") or os.environ.get("PYTEST_XDIST_TESTRUNUID") or uuid.uuid4().hex
-CPU_LIMIT_S = 300              # CI budget for the whole block flow: tool CPU seconds (2 cores: ~150 s wall)
 
 
 @pytest.fixture(scope="session")
@@ -196,6 +196,29 @@ def test_row_check_catches_followpin_over_hbt_zone(S, tmp_path):
 
 def test_detailed_route_no_violations(S):
     assert S["drt_violations"] == 0
+    assert block.route_problems(S) == []
+
+
+def _log_ending_with(violations):
+    """The real flow log with its last DRT-0199 line (the router's final count) set to `violations`."""
+    log = (block.OUT / "flow.log").read_text()
+    last = list(re.finditer(r"(DRT-0199\]\s+Number of violations = )(\d+)", log))[-1]
+    return log[:last.start(2)] + str(violations) + log[last.end(2):]
+
+
+@pytest.mark.parametrize("violations,fails", [(0, False), (1, True)], ids=["0_passes", "1_fails"])
+def test_route_violation_just_past(S, violations, fails):
+    # one violation left at the router's end is one too many (spec max_route_violations 0)
+    assert spec.SPEC["block"]["max_route_violations"] == 0
+    log = _log_ending_with(violations)
+    assert block.drt_violations(log) == violations
+    got = block.verdict(dict(S, drt_violations=block.drt_violations(log)))
+    assert any(g.startswith("detailed route:") for g in got) == fails, got
+    assert (got != []) == fails, got
+
+
+def test_verdict_clean(S):
+    assert block.verdict(S) == []
 
 
 # ---------------------------------------------------------------- pin access
@@ -245,7 +268,213 @@ def test_block_lvs_catches_swapped_pins(S, tmp_path):
     assert not ok, "LVS matched a block schematic with A1/B1 swapped on u_st0"
 
 
-# ---------------------------------------------------------------- timing, runtime
+# ---------------------------------------------------------------- SDC and wire RC against the spec
+
+def _applied():
+    return sdc.parse((block.OUT / "applied.sdc").read_text())
+
+
+def _ports():
+    d = block.Design()
+    return dict(inputs=d.data_inputs, outputs=[p for p, _ in d.outs])
+
+
+def test_flow_reads_the_sdc_written_from_spec(S):
+    assert (block.OUT / f"{block.TOP}.sdc").read_text() == sdc.text()
+    flow = block.FLOW_TCL.read_text()
+    assert "read_sdc $::env(UBM_SDC)" in flow
+    assert not re.search(r"^\s*(create_clock|set_input_delay|set_output_delay|set_load|set_driving_cell)", flow, re.M)
+
+
+def test_applied_sdc_matches_spec(S):
+    a = _applied()
+    assert sdc.mismatches(a, **_ports()) == []
+    assert S["sdc_mismatches"] == []
+    # each value is there to compare: one clock, every data input and output carries its constraint
+    assert a["clocks"]["clk"]["period"] == spec.SPEC["sdc"]["period_ns"] == S["period_ns"]
+    assert set(a["input_delay"]) == set(a["driving_cell"]) == set(_ports()["inputs"])
+    assert set(a["output_delay"]) == set(a["load"]) == set(_ports()["outputs"])
+
+
+def _spec_with(**sdc_values):
+    s = copy.deepcopy(spec.SPEC)
+    s["sdc"].update(sdc_values)
+    return s
+
+
+def _sdc_text(old=None, new=None, add="", pattern=None):
+    """The applied SDC text with `old` replaced by `new` (or `pattern` by `new`), plus `add`."""
+    text = (block.OUT / "applied.sdc").read_text()
+    if old is not None:
+        assert old in text, old
+        text = text.replace(old, new, 1)
+    if pattern is not None:
+        text, n = re.subn(pattern, new, text, count=1, flags=re.M)
+        assert n == 1, pattern
+    return text + add
+
+
+# each planted mismatch between the applied SDC and the spec, one value at a time:
+# name: (what a mismatch must say, () -> (spec copy or None for the spec, SDC text or None for the applied))
+SDC_PLANTS = {
+    "period_4.4_in_spec": ("period 4.0, spec 4.4", lambda: (_spec_with(period_ns=4.4), None)),
+    "load_changed_in_spec": ("load of", lambda: (_spec_with(output_load_pf=0.01), None)),
+    "driving_cell_changed_in_spec": ("driving cell of", lambda: (_spec_with(driving_cell="sg13g2_buf_2"), None)),
+    "driving_pin_changed_in_spec": ("driving cell of", lambda: (_spec_with(driving_pin="Y"), None)),
+    "input_delay_changed_in_spec": ("input delay of", lambda: (_spec_with(input_delay_ns=0.1), None)),
+    "output_delay_changed_in_spec": ("output delay of", lambda: (_spec_with(output_delay_ns=0.1), None)),
+    "uncertainty_in_spec": ("clock uncertainty", lambda: (_spec_with(clock_uncertainty_ns=0.05), None)),
+    "derate_in_spec": ("timing derate", lambda: (_spec_with(timing_derate=1.05), None)),
+    "clock_renamed_in_spec": ("clocks ", lambda: (_spec_with(clock="ck"), None)),
+    "derate_1.05_added_to_sdc": ("timing derate 1.05", lambda: (None, _sdc_text(add="set_timing_derate -late 1.0500\n"))),
+    "derate_1.05_both_added_to_sdc": ("timing derate 1.05", lambda: (None, _sdc_text(add="set_timing_derate 1.0500\n"))),
+    "uncertainty_added_to_sdc": ("clock uncertainty 0.1",
+                                 lambda: (None, _sdc_text(pattern=r"^set_clock_uncertainty \S+", new="set_clock_uncertainty 0.1"))),
+    "load_changed_in_sdc": ("load of co1: 0.006",
+                            lambda: (None, _sdc_text("-pin_load 0.005000 [get_ports {co1}]", "-pin_load 0.006 [get_ports {co1}]"))),
+    "driving_cell_changed_in_sdc": ("sg13g2_buf_4",
+                                    lambda: (None, _sdc_text("-lib_cell sg13g2_buf_1 -pin {X}", "-lib_cell sg13g2_buf_4 -pin {X}"))),
+    "input_delay_missing_on_a_port": ("input delay on ['g3']",
+                                      lambda: (None, _sdc_text(pattern=r"^set_input_delay .*\[get_ports \{g3\}\]\n", new=""))),
+    "period_changed_in_sdc": ("period 4.4", lambda: (None, _sdc_text("-period 4.000000", "-period 4.4"))),
+    "extra_constraint_in_sdc": ("does not state: set_max_transition",
+                                lambda: (None, _sdc_text(add="set_max_transition 0.5 [current_design]\n"))),
+}
+
+
+@pytest.mark.parametrize("plant", sorted(SDC_PLANTS))
+def test_sdc_comparison_catches(S, plant):
+    says, make = SDC_PLANTS[plant]
+    s, text = make()
+    applied = sdc.parse(text) if text is not None else _applied()
+    bad = sdc.mismatches(applied, s, **_ports())
+    assert bad and any(says in b for b in bad), bad
+
+
+@pytest.mark.parametrize("delta,fails", [(0.4e-6, False), (1e-6, True)], ids=["within_written_digits", "just_past"])
+def test_sdc_comparison_just_past(S, delta, fails):
+    # write_sdc keeps sdc.DIGITS decimals: a period one unit of the last one off is a mismatch
+    assert sdc.DIGITS == 6
+    s = _spec_with(period_ns=spec.SPEC["sdc"]["period_ns"] + delta)
+    assert (sdc.mismatches(_applied(), s, **_ports()) != []) == fails
+
+
+@pytest.mark.parametrize("factor,fails", [(1 + 0.9 * wirerc.REL, False), (1 + 1.1 * wirerc.REL, True)],
+                         ids=["within_rel", "just_past"])
+def test_wire_rc_comparison_just_past(S, factor, fails):
+    text = (block.OUT / "wire_rc.txt").read_text()
+    m = re.search(r"^slow layer Metal2 (\S+)", text, re.M)
+    bad = wirerc.mismatches(wirerc.report(text[:m.start(1)] + repr(float(m.group(1)) * factor) + text[m.end(1):]))
+    assert (bad != []) == fails, bad
+
+
+def test_wire_rc_in_force_matches_setrc_every_corner(S):
+    rep = wirerc.report((block.OUT / "wire_rc.txt").read_text())
+    assert wirerc.mismatches(rep) == [] and S["wire_rc_mismatches"] == []
+    corners = spec.SPEC["block"]["wire_rc"]
+    assert set(corners) <= set(rep)
+    for corner, name in corners.items():
+        want = wirerc.setrc(wirerc.path(name))
+        # every value the file sets was read back (Metal1-5, five vias and more, signal and clock wires)
+        assert set(want) <= set(rep[corner]), corner
+        assert sum(k[0] == "layer" for k in want) >= 5 and ("wire", "signal") in want
+    assert block.wire_rc_file() == wirerc.path(spec.SPEC["block"]["wire_rc"]["typ"])
+
+
+def test_wire_rc_catches_spec_naming_another_file_for_slow(S, tmp_path):
+    rep = wirerc.report((block.OUT / "wire_rc.txt").read_text())
+    src = wirerc.path(spec.SPEC["block"]["wire_rc"]["slow"]).read_text()
+    other = tmp_path / "setRC_slow.tcl"           # the same file with Metal3's capacitance 10 % up
+    other.write_text(src.replace("-layer Metal3 -resistance 1.54329E-03 -capacitance 1.82832E-04",
+                                 "-layer Metal3 -resistance 1.54329E-03 -capacitance 2.011152E-04"))
+    assert other.read_text() != src
+    for name in (str(other), "setRC_slow.tcl"):     # a file with other values, a file that is not there
+        s = copy.deepcopy(spec.SPEC)
+        s["block"]["wire_rc"]["slow"] = name
+        bad = wirerc.mismatches(rep, s)
+        assert bad and all(b.startswith("slow") for b in bad), bad
+        with pytest.raises(spec.SpecError, match="one set to every corner"):
+            block.wire_rc_file(s)
+
+
+@pytest.mark.parametrize("line", ["slow layer Metal2", "slow via Via3", "slow wire clock", "typ layer TopMetal1"])
+def test_wire_rc_catches_a_corner_off_setrc(S, line):
+    # one value of one corner's reported RC changed (TopMetal1: setRC.tcl sets nothing, so it must read 0)
+    text = (block.OUT / "wire_rc.txt").read_text()
+    m = re.search(rf"^{line} (\S+)", text, re.M)
+    assert m, line
+    bad_text = text[:m.start(1)] + repr(float(m.group(1)) * 1.01 + 1e-6) + text[m.end(1):]
+    bad = wirerc.mismatches(wirerc.report(bad_text))
+    assert len(bad) == 1 and bad[0].startswith(line.split()[0]), bad
+
+
+def test_wire_rc_catches_a_corner_not_reported(S):
+    text = "".join(l + "\n" for l in (block.OUT / "wire_rc.txt").read_text().splitlines() if not l.startswith("slow "))
+    assert wirerc.mismatches(wirerc.report(text)) == ["slow: the flow reported no wire RC for this corner"]
+
+
+# ---------------------------------------------------------------- limits by count
+
+LIMITS = {"instances": "max_instances", "drt_iterations": "max_drt_iterations", "drc_runs": "max_drc_runs"}
+
+
+def test_counts_within_spec_limits(S, tmp_path):
+    assert block.limit_problems(S) == []
+    assert S["instances"] == S["counts"]["ours"] + S["counts"]["kit"]
+    assert 1 <= S["drt_iterations"] <= spec.SPEC["block"]["max_drt_iterations"]
+    assert 1 <= S["drc_runs"] <= spec.SPEC["block"]["max_drc_runs"]
+    # the router's bound and the utilisation are the spec's
+    assert "-droute_end_iter $::env(UBM_DRT_END_ITER)" in block.FLOW_TCL.read_text()
+    env = block.flow_env(tmp_path)
+    assert env["UBM_DRT_END_ITER"] == str(spec.SPEC["block"]["max_drt_iterations"])
+    assert env["UBM_UTIL"] == str(spec.SPEC["block"]["utilisation_pct"])
+
+
+@pytest.mark.parametrize("key", sorted(LIMITS))
+@pytest.mark.parametrize("over", [0, 1], ids=["at_limit_passes", "limit_plus_1_fails"])
+def test_limit_just_past(key, over):
+    lim = spec.SPEC["block"][LIMITS[key]]
+    S = {k: spec.SPEC["block"][v] for k, v in LIMITS.items()}
+    S[key] = lim + over
+    bad = block.limit_problems(S)
+    assert (bad != []) == bool(over), bad
+    assert all(b.startswith(key) for b in bad), bad
+
+
+def test_drt_iterations_counted_from_log(S):
+    log = (block.OUT / "flow.log").read_text()
+    n = block.drt_iterations(log)
+    ords = [int(x) for x in re.findall(r"DRT-0195\]\s+Start (\d+)\w* ", log)]
+    assert n == len(ords) == S["drt_iterations"] and ords == list(range(n)), ords
+    # one more iteration line in the log is counted
+    last = list(re.finditer(r"^.*DRT-0195\].*$", log, re.M))[-1]
+    more = log[:last.end()] + f"\n[INFO DRT-0195] Start {n}th optimization iteration." + log[last.end():]
+    assert block.drt_iterations(more) == n + 1
+
+
+@pytest.mark.parametrize("crashes,runs,raises", [(0, 1, False), (1, 2, False), (2, 2, True)])
+def test_drc_runs_counted(tmp_path, crashes, runs, raises):
+    # a KLayout crash is run again, up to max_drc_runs runs in all; each run is counted
+    assert spec.SPEC["block"]["max_drc_runs"] == 2
+    calls = []
+
+    def fake(g, top, run_dir):
+        calls.append(run_dir)
+        if len(calls) <= crashes:
+            raise RuntimeError("KLayout crashed")
+        return {}
+
+    S = {}
+    if raises:
+        with pytest.raises(RuntimeError, match="crashed"):
+            block._drc_retry(tmp_path / "x.gds", tmp_path / "drc", S, run_drc=fake)
+    else:
+        assert block._drc_retry(tmp_path / "x.gds", tmp_path / "drc", S, run_drc=fake) == {}
+    assert S["drc_runs"] == len(calls) == runs
+    assert block.limit_problems(dict(instances=1, drt_iterations=1, drc_runs=S["drc_runs"])) == []
+
+
+# ---------------------------------------------------------------- timing
 
 def test_timing_both_corners(S):
     # the report is the deliverable; the 4 ns clock is a reference, not a sign-off target
@@ -289,7 +518,3 @@ def test_timing_both_corners(S):
     else:
         assert "no Liberty" in text        # the report must say the chain is not timed
 
-
-def test_runtime_fits_ci(S):
-    # wall time depends on what else runs (pytest -n shares the cores); the tools' CPU time does not
-    assert S["cpu_s"] < CPU_LIMIT_S, (S["cpu_s"], S["runtime_s"])

@@ -12,7 +12,9 @@ Steps:
               (NORA precharge/evaluate behaviour, structural slices), random
               vectors against the carries of a+b+ci and the group propagates
   flow()      openroad -exit block/flow.tcl (floorplan with -additional_sites,
-              PDN, placement, routing, pin access dump, STA at typ and slow)
+              PDN, placement, routing, pin access dump, STA at typ and slow) with the
+              SDC, utilisation, wire RC and router iterations of spec [sdc] / [block];
+              what it applied (applied.sdc, wire_rc.txt) is compared with the spec
   rows_ok()   every double-height instance on an even kit row, R0/MY, so VSS is outer
   gds()       KLayout: the routed DEF with kit GDS and build/gds/ubmanch.gds cells
   cdl()       the routed Verilog as CDL, with our hand CDL and the kit CDL
@@ -57,7 +59,8 @@ import time
 from pathlib import Path
 
 from . import cells as table
-from . import kit
+from . import kit, sdc, wirerc
+from . import spec as specmod
 
 ROOT = table.ROOT
 OUT = ROOT / "build" / "block"
@@ -269,6 +272,11 @@ class Design:
         return ["ci"] + [f"g{i}" for i in range(self.bits)] + [f"p{i}" for i in range(self.bits)]
 
     @property
+    def data_inputs(self):
+        """Every input port but the clock: what the SDC's input delay and driving cell cover."""
+        return ["rst_n"] + self.inputs
+
+    @property
     def rst_groups(self):
         return -(-len(self.flops) // FLOPS_PER_RST)
 
@@ -415,17 +423,38 @@ def npcheck_netlist(path):
 
 # ---------------------------------------------------------------- OpenROAD
 
-def _env():
+def _env(out=OUT):
     env = dict(os.environ)
-    env.update(PDK="ihp-sg13g2", PDK_ROOT=str(kit.pdk_root()), UBM_ROOT=str(ROOT), UBM_OUT=str(OUT))
-    env.setdefault("FLOW_HOME", "/opt/orfs/flow")
+    env.update(PDK="ihp-sg13g2", PDK_ROOT=str(kit.pdk_root()), UBM_ROOT=str(ROOT), UBM_OUT=str(out),
+               FLOW_HOME=str(wirerc.FLOW_HOME))
+    return env
+
+
+def wire_rc_file(s=None):
+    """The one wire RC file the flow sources (spec [block] wire_rc): setRC.tcl's set_layer_rc
+    has no -corner, so it sets every corner, and the spec must name one file for all of them."""
+    names = set((s or specmod.SPEC)["block"]["wire_rc"].values())
+    if len(names) != 1:
+        raise specmod.SpecError(f"spec [block] wire_rc names {sorted(names)}: the flow applies one set to every corner")
+    return wirerc.path(names.pop())
+
+
+def flow_env(out=OUT, s=None):
+    """The flow's environment: its SDC (written here from spec [sdc]) and spec [block] values."""
+    s = s or specmod.SPEC
+    path = out / f"{TOP}.sdc"
+    path.write_text(sdc.text(s))
+    env = _env(out)
+    env.update(UBM_SDC=str(path), UBM_UTIL=str(s["block"]["utilisation_pct"]),
+               UBM_DRT_END_ITER=str(s["block"]["max_drt_iterations"]), UBM_WIRE_RC=str(wire_rc_file(s)),
+               UBM_SDC_DIGITS=str(sdc.DIGITS))
     return env
 
 
 def flow(out=OUT):
     """openroad -exit block/flow.tcl; returns its log text. Raises when it stops early."""
     p = subprocess.run(["openroad", "-exit", "-no_init", "-threads", str(min(os.cpu_count() or 2, 4)),
-                        str(FLOW_TCL)], capture_output=True, text=True, env=_env(), cwd=ROOT)
+                        str(FLOW_TCL)], capture_output=True, text=True, env=flow_env(out), cwd=ROOT)
     log = p.stdout + p.stderr
     (out / "flow.log").write_text(log)
     if p.returncode or not (out / "flow_summary.txt").exists():
@@ -437,6 +466,11 @@ def drt_violations(log):
     """The detailed router's last 'Number of violations' (None if it printed none)."""
     v = re.findall(r"DRT-0199\]\s+Number of violations = (\d+)", log)
     return int(v[-1]) if v else None
+
+
+def drt_iterations(log):
+    """How many iterations the detailed router ran: its 'Start <n>th ... iteration.' lines."""
+    return len(re.findall(r"DRT-0195\]\s+Start \d+\w* [\w ]*iteration\.", log))
 
 
 # Pin access is read with `openroad -python` from the routed ODB. Why not simpler:
@@ -511,7 +545,7 @@ def pin_access(out=OUT):
     """[{inst, master, pin, orient, aps, ongrid, points}] for every signal and clock pin of our instances."""
     script = out / "pin_access.py"
     script.write_text(PA_SCRIPT)
-    env = _env()
+    env = _env(out)
     env.update(UBM_ODB=str(out / f"{TOP}.odb"), UBM_PA_OUT=str(out / "pin_access.json"))
     p = subprocess.run(["openroad", "-python", "-exit", str(script)], capture_output=True, text=True, env=env)
     (out / "pin_access.log").write_text(p.stdout + p.stderr)
@@ -665,7 +699,8 @@ def counts(out=OUT):
     kitc = [i for i in insts if i["master"].startswith("sg13g2_") and i not in fill]
     by = lambda L: dict(sorted({m: sum(1 for i in L if i["master"] == m) for m in {i["master"] for i in L}}.items()))
     area = lambda L: sum(i["w"] * i["h"] for i in L) / 1e6
-    return dict(ours=len(ours), kit=len(kitc), fill=len(fill), ours_by_master=by(ours), kit_by_master=by(kitc),
+    return dict(ours=len(ours), kit=len(kitc), fill=len(fill), placed=len(insts) - len(fill),
+                ours_by_master=by(ours), kit_by_master=by(kitc),
                 orient_ours=by([dict(master=i["orient"]) for i in ours]),
                 area_ours_um2=round(area(ours), 2), area_kit_um2=round(area(kitc), 2))
 
@@ -822,8 +857,10 @@ DYN_PATHS = {"static": "static chain, worst path through u_st15/Y (all 16 mirror
 def _timing_md(tim, clk, summary, dyn=None):
     ours = summary["our_libs"]
     L = ["# Block carry16: worst paths (OpenSTA in OpenROAD)", "",
-         f"Clock `clk` {summary['period_ns']} ns, ideal (no clock tree), input/output delay 0, "
-         "parasitics estimated from global routing (ORFS ihp-sg13g2 setRC.tcl).",
+         f"Clock `{summary['sdc']['clock']}` {summary['period_ns']} ns, ideal (no clock tree), input/output delay "
+         f"{summary['sdc']['input_delay_ns']}/{summary['sdc']['output_delay_ns']} ns (spec/ubmanch.toml [sdc]), "
+         f"parasitics estimated from global routing (ORFS {wirerc.PLATFORM} {wire_rc_file().name}, "
+         "spec [block] wire_rc, one set for both corners).",
          "Kit cells: sg13g2_stdcell typ 1.20 V 25 C and slow 1.08 V 125 C Liberty.", ""]
     if set(ours) >= {"typ", "slow"}:
         L.append("Our cells: views/ubmanch_typ.lib and views/ubmanch_slow.lib.")
@@ -870,7 +907,8 @@ def _timing_md(tim, clk, summary, dyn=None):
 def run(out=OUT, reports=REPORTS, checks=True, lock=True):
     """Every step; returns the summary dict (also written to out/summary.json).
     Holds build/.block.lock so `make block` and test sessions never share a run folder
-    (callers that already hold it pass lock=False)."""
+    (callers that already hold it pass lock=False). runtime_s is information only: no
+    verdict reads it (limits are counts, limit_problems)."""
     if lock:
         import fcntl
         out.parent.mkdir(parents=True, exist_ok=True)
@@ -878,12 +916,11 @@ def run(out=OUT, reports=REPORTS, checks=True, lock=True):
             fcntl.flock(fh, fcntl.LOCK_EX)
             return run(out, reports, checks, lock=False)
     t_all = time.time()
-    import resource
-    cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     out.mkdir(parents=True, exist_ok=True)
-    for f in ("flow_summary.txt", f"{TOP}.odb", f"{TOP}.def", f"{TOP}.gds", "summary.json"):
+    for f in ("flow_summary.txt", f"{TOP}.odb", f"{TOP}.def", f"{TOP}.gds", "summary.json", f"{TOP}.sdc",
+              "applied.sdc", "wire_rc.txt"):
         (out / f).unlink(missing_ok=True)
-    S = {"runtime_s": {}}
+    S = {"runtime_s": {}, "sdc": dict(specmod.SPEC["sdc"])}
 
     def step(name, fn, *a):
         t = time.time()
@@ -899,6 +936,7 @@ def run(out=OUT, reports=REPORTS, checks=True, lock=True):
     write_hbt_zones(out)
     log = step("openroad", flow, out)
     S["drt_violations"] = drt_violations(log)
+    S["drt_iterations"] = drt_iterations(log)
     S["check_placement"] = [l for l in log.splitlines() if re.search(r"DPL-03(1[1-5])", l)]
     m = re.search(r"UBM hbt_zones (\d+) pdn_shapes_cut (\d+)", log)
     S["hbt_zones"], S["hbt_pdn_shapes_cut"] = (int(m.group(1)), int(m.group(2))) if m else (None, None)
@@ -908,8 +946,13 @@ def run(out=OUT, reports=REPORTS, checks=True, lock=True):
     S["core_um"] = [float(v) for v in fs["core_um"].split()]
     S["our_libs"] = fs.get("our_libs", "").split()
     S["untimed"] = untimed_masters(S["masters"], S["our_libs"])
-    S["period_ns"] = float(fs["period_ns"])
+    D = Design()
+    applied = sdc.parse((out / "applied.sdc").read_text())
+    S["sdc_mismatches"] = sdc.mismatches(applied, inputs=D.data_inputs, outputs=[p for p, _ in D.outs])
+    S["period_ns"] = applied["clocks"].get(S["sdc"]["clock"], {}).get("period")
+    S["wire_rc_mismatches"] = wirerc.mismatches(wirerc.report((out / "wire_rc.txt").read_text()))
     S["counts"] = counts(out)
+    S["instances"] = S["counts"]["placed"]
     S["npcheck_routed"] = npcheck_netlist(out / f"{TOP}_routed.v")
     S["rows_problems"] = rows_problems(out)
     pa = step("pinaccess", pin_access, out)
@@ -924,16 +967,14 @@ def run(out=OUT, reports=REPORTS, checks=True, lock=True):
                               for c, w in timing(out, tag=tag).items()}
     g = step("gds", gds, out)
     c = step("cdl", cdl, out)
+    S["drc_runs"] = 0
     if checks:
-        from . import drc, lvs
+        from . import lvs
         d = step("drc", _drc_retry, g, out / "drc", S)
         S["drc"] = dict(d)
         ok, why = step("lvs", lvs.run, g, c, TOP, out / "lvs")
         S["lvs"] = dict(ok=ok, why=why)
     S["runtime_s"]["total"] = round(time.time() - t_all, 1)
-    cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
-    # the tools' own CPU time: what the flow costs whatever else shares the machine
-    S["cpu_s"] = round(cpu1.ru_utime + cpu1.ru_stime - cpu0.ru_utime - cpu0.ru_stime, 1)
     if reports:
         reports.mkdir(parents=True, exist_ok=True)
         (reports / "pin_access.md").write_text(_pin_access_md(agg, S))
@@ -943,36 +984,69 @@ def run(out=OUT, reports=REPORTS, checks=True, lock=True):
     return S
 
 
-def _drc_retry(g, run_dir, S):
-    """Kit DRC; one more try when KLayout crashes (it segfaulted once in the maximal deck,
-    8 threads, and passed on the same GDS after). A crash is no verdict; a second crash raises."""
+def _drc_retry(g, run_dir, S, s=None, run_drc=None):
+    """Kit DRC, run again when KLayout crashes (it segfaulted once in the maximal deck, 8 threads,
+    and passed on the same GDS after), up to spec [block] max_drc_runs runs in all, counted in
+    S['drc_runs']. A crash is no verdict; a crash on the last allowed run raises.
+    `run_drc(gds, top, run_dir)` stands in for drc.run in the tests."""
+    import shutil
     from . import drc
-    try:
-        return drc.run(g, TOP, run_dir)
-    except RuntimeError as e:
-        # keep the crashed run for a look (drc.run clears its run dir), then try once more
-        import shutil
-        keep = Path(str(run_dir) + "_crash")
-        shutil.rmtree(keep, ignore_errors=True)
-        if Path(run_dir).exists():
-            Path(run_dir).rename(keep)
-        S["drc_retried"] = f"{e} (crashed run kept in {keep})"
-        return drc.run(g, TOP, run_dir)
+    run_drc = run_drc or drc.run
+    limit = int((s or specmod.SPEC)["block"]["max_drc_runs"])
+    S["drc_runs"] = 0
+    while True:
+        S["drc_runs"] += 1
+        try:
+            return run_drc(g, TOP, run_dir)
+        except RuntimeError as e:
+            if S["drc_runs"] >= limit:
+                raise
+            # keep the crashed run for a look (drc.run clears its run dir), then try again
+            keep = Path(f"{run_dir}_crash{S['drc_runs']}")
+            shutil.rmtree(keep, ignore_errors=True)
+            if Path(run_dir).exists():
+                Path(run_dir).rename(keep)
+            S.setdefault("drc_retried", []).append(f"{e} (crashed run kept in {keep})")
 
 
-def verdict(S):
-    """[] when the block passes every check of issue #5."""
+def limit_problems(S, s=None):
+    """[] when the run stayed within the count limits of spec [block]: placed instances besides
+    fill, detailed-route iterations, kit DRC runs (a count above its limit, or no count, fails)."""
+    b = (s or specmod.SPEC)["block"]
+    bad = []
+    for key, lim in (("instances", "max_instances"), ("drt_iterations", "max_drt_iterations"),
+                     ("drc_runs", "max_drc_runs")):
+        n = S.get(key)
+        if not isinstance(n, int):
+            bad.append(f"{key}: not counted ({n!r})")
+        elif n > int(b[lim]):
+            bad.append(f"{key} {n} > {lim} {b[lim]}")
+    return bad
+
+
+def route_problems(S, s=None):
+    """[] when the detailed router's last violation count is within spec [block] max_route_violations."""
+    v, lim = S.get("drt_violations"), int((s or specmod.SPEC)["block"]["max_route_violations"])
+    if not isinstance(v, int):
+        return [f"detailed route: no violation count in the log ({v!r})"]
+    return [f"detailed route: {v} violations (> {lim})"] if v > lim else []
+
+
+def verdict(S, s=None):
+    """[] when the block passes every check of issues #5 and #11."""
     bad = []
     if S["sim"]["errors"] or S["sim"]["vectors"] < 100:
         bad.append(f"simulation: {S['sim']}")
     for k in ("npcheck", "npcheck_routed"):
         if S.get(k, "missing") is not None:
             bad.append(f"N/P checker ({k}): {S.get(k, 'not run')}")
-    if S["drt_violations"] != 0:
-        bad.append(f"detailed route: {S['drt_violations']} violations")
+    bad += route_problems(S, s)
     if any(not re.search(r"Found 0 ", l) for l in S["check_placement"]) or not S["check_placement"]:
         bad.append("check_placement: " + "; ".join(S["check_placement"]))
     bad += S["rows_problems"] + S["pin_access_failures"]
+    bad += [f"SDC applied vs spec: {m}" for m in S.get("sdc_mismatches", ["not compared"])]
+    bad += [f"wire RC in force vs spec: {m}" for m in S.get("wire_rc_mismatches", ["not compared"])]
+    bad += limit_problems(S, s)
     if "drc" in S and S["drc"]:
         bad.append(f"kit DRC: {S['drc']}")
     if "lvs" in S and not S["lvs"]["ok"]:
@@ -982,12 +1056,12 @@ def verdict(S):
 
 def main(argv):
     if "--for-tests" in argv:
-        # `make test` runs the flow here, alone, before pytest: its CPU budget is then the
-        # flow's own cost, not inflated by 8 test workers sharing the cores (143 CPU-s alone,
-        # 302 inside pytest -n 8 on the same GDS). The tests read this run by its stamp.
+        # `make test` runs the flow here, before pytest, so no test worker waits on the lock
+        # behind it; the tests read this run by its stamp.
         S = run(OUT, reports=OUT / "reports")
         (OUT / "summary.run_id").write_text(os.environ["UBM_BLOCK_RUN"])
-        print(f"[block] for the tests: {len(verdict(S))} problem(s), {S['cpu_s']} CPU-s")
+        print(f"[block] for the tests: {len(verdict(S))} problem(s), {S['instances']} instances, "
+              f"{S['drt_iterations']} router iterations, {S['drc_runs']} DRC run(s)")
         return 0                     # the verdict is the tests' to give
     S = run(checks="--no-checks" not in argv)
     c = S["counts"]

@@ -14,7 +14,8 @@ in three styles: static CMOS, CMOS dynamic (NORA N/P) and BiCMOS dynamic (`npn13
 Measured on this machine (16 Dec 2026), a clean clone's whole `.ci/run`, 435 tests (commit
 7607ac3): on 2 cores (`taskset -c 6,7`, so `nproc` = 2) 23 min 59 s wall, 44 CPU-min; on 6
 cores (`taskset -c 0-5`, beside another run) 11 min 05 s. `make test` runs the block flow
-alone first (its CPU budget, 300 s, is checked on that run: 153-182 CPU-s here), then pytest. The full Liberty is not rebuilt in CI
+alone first, then pytest; the block's limits are counts from `spec/ubmanch.toml` [block] (placed
+instances, detailed-route iterations, kit DRC runs), never seconds. The full Liberty is not rebuilt in CI
 (see below).
 
 ## Make targets

@@ -1,6 +1,6 @@
 # Block carry16: worst paths (OpenSTA in OpenROAD)
 
-Clock `clk` 4.0 ns, ideal (no clock tree), input/output delay 0, parasitics estimated from global routing (ORFS ihp-sg13g2 setRC.tcl).
+Clock `clk` 4.0 ns, ideal (no clock tree), input/output delay 0.0/0.0 ns (spec/ubmanch.toml [sdc]), parasitics estimated from global routing (ORFS ihp-sg13g2 setRC.tcl, spec [block] wire_rc, one set for both corners).
 Kit cells: sg13g2_stdcell typ 1.20 V 25 C and slow 1.08 V 125 C Liberty.
 
 Our cells: views/ubmanch_typ.lib and views/ubmanch_slow.lib.
