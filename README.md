@@ -59,7 +59,9 @@ CLK -> CO evaluate and CI -> CO), re-simulated within 10 % (a full dynamic rebui
 bisected setup constraints, costs about 19 CPU-hours, each part measured on its own: 10064
 CPU-s for the CMOS dynamic cells, 6414 for `ubm_carry4_dyn`, 3900 for bn_aoi21/bp_oai21,
 14576 for bn_nand8/bp_nor8 and 33247 for `ubm_carry4_bi` (5387 s on 8 processes); one cell is
-redone with `python -m ubmanch.liberty --merge CELL`; so it runs in `make views`, not in CI); the dynamic cells' droop inside its budget (half the noise
+redone with `python -m ubmanch.liberty --merge CELL`; one cell measured again on 17 Dec 2026, pinned to
+2 cores beside other runs: `ubm_dn_nand4_x1` at typ: 293.5 CPU-s, ~1084 transient points, 478 s wall, tables
+byte-equal to the committed ones; so it runs in `make views`, not in CI); the dynamic cells' droop inside its budget (half the noise
 margin) and a nand8 without one stack precharge device past it; Icarus runs of the Verilog models with live
 specify delays; the extracted netlists against the Verilog models in ngspice at typ and
 slow; the N/P cascade checker; the block flow. Every check has a planted fault that it
