@@ -8,6 +8,8 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from . import kit
+
 ROOT = Path(__file__).resolve().parent.parent
 CDL_DIR = ROOT / "cdl"
 
@@ -145,8 +147,10 @@ def _um(v: str) -> float:
     return float(m.group(1)) * {"": 1e6, "u": 1.0, "n": 1e-3, "p": 1e-6}[m.group(2)]
 
 
-def validate(cell: Cell, grid_um: float = 0.005):
-    """Stop with one clear message if the entry or its CDL is malformed."""
+def validate(cell: Cell, grid_um: float = None):
+    """Stop with one clear message if the entry or its CDL is malformed (device sizes on the
+    kit's manufacturing grid)."""
+    grid_um = grid_um or kit.dbu_grid()
     if cell.style not in STYLES:
         raise CellTableError(cell.name, f"unknown style {cell.style!r} (known: {', '.join(STYLES)})")
     if not re.fullmatch(r"ubm_[a-z0-9_]+", cell.name):
