@@ -209,112 +209,179 @@ def test_pg_swap_is_seen(extracted, verilog_good, corner):
 
 # ---------------------------------------------------------------- Liberty numbers vs the bench
 # The dynamic tables are not rebuilt in full here (the setup bisections alone cost ~15
-# CPU-min); instead, per cell, the evaluate clock arc and one data arc are re-simulated at
-# one table point, worst over every sensitising state, and must agree within TOL.
+# CPU-min); instead, with the characteriser's own benches at one table point: per cell, both
+# edges of the clock arc (delay worst over every conducting state, transition and internal
+# energy in the state the Liberty used) and one data arc (delay, transition); for SETUP_CELL,
+# every leakage state and one setup point. Each entry must agree within the spec's 'resim'
+# tolerance (liberty.resim_mismatches).
+import re  # noqa: E402
 
-TOL = 0.10
+from conftest import shared  # noqa: E402
+
 POINT = (2, 5)          # off the diagonal, so swapped indexes are caught too
+SETUP_CELL = "ubm_dn_nand4_x1"      # its leakage bench and one setup point are re-run too
+SETUP_POINT = (1, 1)    # diagonal: setup_bench's one index serves both axes, so a one-value index runs it alone
+Entry = liberty.Entry
 
 
 def _lib_text(corner="typ"):
     return (liberty.VIEWS / f"{liberty.LIB_NAME}_{corner}.lib").read_text()
 
 
+def _note(text, name, out, related):
+    """The comment of name's timing group on `out` related to `related` (it names the states used)."""
+    cell = liberty.split_cells(text)[1][name]
+    m = re.search(r"/\* ([^\n]*) \*/\n\s*related_pin : \"" + related + '";', cell[cell.index(f"    pin ({out}) {{"):])
+    assert m, f"{name} {related}->{out}: no note in the Liberty"
+    return m.group(1)
+
+
+def _used(note, pattern, runs, what):
+    m = re.search(pattern, note)
+    assert m and m.group(1) in runs, f"{what}: the state the Liberty used ({note}) is not one re-simulated"
+    return runs[m.group(1)]
+
+
 def dyn_resim(name, corner="typ"):
-    """{related pin: evaluate-edge delay (ns) at POINT}, worst over the sensitising states."""
+    """[(Entry, value)] of the clock arc and the last data arc at POINT."""
     c = cells.get(name)
     conv = ch.kit_conventions()
     run = ROOT / "build" / "dyn" / "resim"
+    text = _lib_text(corner)
     if dynchar.is_slice(c):
-        return slice_resim(c, corner, conv, run)
+        return slice_resim(c, corner, conv, run, text)
     p = dynchar.pol(c)
-    ev = p.edge(1 - p.ypre)
-    out = {}
-    worst = 0.0
-    for k, s in enumerate(dynchar.clock_states(c)):
-        r = dynchar.pulse_bench(name, corner, conv, c.clock, p.pre, {"Y": (ev, None)}, s, [POINT],
-                                str(run / f"{name}_{corner}_ck{k}"), f"{name} resim")
-        worst = max(worst, r[0][("Y", 1)]["delay"])
-    out[c.clock] = worst
+    edges = {1: p.edge(1 - p.ypre), 2: p.edge(p.ypre)}        # Y in evaluate, in precharge
+    runs = {ch.when(s): dynchar.pulse_bench(name, corner, conv, c.clock, p.pre, {"Y": (edges[1], edges[2])}, s,
+                                            [POINT], str(run / f"{name}_{corner}_ck{k}"), f"{name} resim")[0]
+            for k, s in enumerate(dynchar.clock_states(c))}
+    # the clock edge with the network off at POINT's slew: the arc's energy is net of it, as the Liberty's
+    off = dynchar.pulse_bench(name, corner, conv, c.clock, p.pre, {}, {q: 1 - p.act for q in c.inputs},
+                              [(POINT[0], 0)], str(run / f"{name}_{corner}_ckonly"), f"{name} resim")[0]
+    note = _note(text, name, "Y", c.clock)
+    sims = []
+    for h, pat in ((1, r"evaluate \(network conducting, worst state (\S+)\)"), (2, r"charge \(worst state (\S+)\)")):
+        e, r = edges[h], _used(note, pat, runs, f"{name} {c.clock} half {h}")
+        sims += [(Entry(name, "timing", "Y", c.clock, f"cell_{e}", POINT), max(x[("Y", h)]["delay"] for x in runs.values())),
+                 (Entry(name, "timing", "Y", c.clock, f"{e}_transition", POINT), r[("Y", h)]["slew"]),
+                 (Entry(name, "internal_power", "Y", c.clock, f"{e}_power", POINT), r[("E", h)] - off[("E", h)])]
     pin, states = dynchar.data_arcs(c)[-1]
-    out[pin] = max(dynchar.data_bench(name, corner, conv, pin, s, [POINT],
-                                      str(run / f"{name}_{corner}_{pin}{k}"))[0]["delay"]
-                   for k, s in enumerate(states))
-    return ev, out
+    runs = {ch.when(s): dynchar.data_bench(name, corner, conv, pin, s, [POINT], str(run / f"{name}_{corner}_{pin}{k}"))[0]
+            for k, s in enumerate(states)}
+    r = _used(_note(text, name, "Y", pin), r"worst, used: (\S+)$", runs, f"{name} {pin}")
+    # no data-arc energy: those entries are known wrong (issue #14) and this very bench gives them
+    return sims + [(Entry(name, "timing", "Y", pin, f"cell_{edges[1]}", POINT), max(x["delay"] for x in runs.values())),
+                   (Entry(name, "timing", "Y", pin, f"{edges[1]}_transition", POINT), r["slew"])]
 
 
-def slice_resim(c, corner, conv, run):
-    """The slice: CLK -> CO evaluate (worst of the CLK launch states) and CI -> CO (its state)."""
+def slice_resim(c, corner, conv, run, text):
+    """The slice: CLK -> CO evaluate (delay worst of the CLK launch states, transition in the one
+    the Liberty used) and CI -> CO (its one state)."""
     po = dynchar.out_pol(c)
     y, ev = c.outputs[0], po.edge(1 - po.ypre)
-    worst = 0.0
+    runs = {}
     for k, s in enumerate(dynchar.slice_clock_states(c)["CLK"]):
         _, a = dynchar.slice_pulse_args(c, corner, conv, "CLK", s, [POINT], run / f"{c.name}_{corner}_ck{k}")
-        worst = max(worst, dynchar.pulse_bench(*a)[0][(y, 1)]["delay"])
-    out = {"CLK": worst}
-    out["CI"] = max(dynchar.data_bench(c.name, corner, conv, "CI", s, [POINT],
-                                       str(run / f"{c.name}_{corner}_CI{k}"))[0]["delay"]
-                    for k, s in enumerate(dynchar.arc_states(c, "CI")))
-    return ev, out
+        runs[ch.when(s)] = dynchar.pulse_bench(*a)[0][(y, 1)]
+    r = _used(_note(text, c.name, y, "CLK"), r"used: (\S+)", runs, f"{c.name} CLK")
+    sims = [(Entry(c.name, "timing", y, "CLK", f"cell_{ev}", POINT), max(x["delay"] for x in runs.values())),
+            (Entry(c.name, "timing", y, "CLK", f"{ev}_transition", POINT), r["slew"])]
+    runs = {ch.when(s): dynchar.data_bench(c.name, corner, conv, "CI", s, [POINT], str(run / f"{c.name}_{corner}_CI{k}"))[0]
+            for k, s in enumerate(dynchar.arc_states(c, "CI"))}
+    r = _used(_note(text, c.name, y, "CI"), r"side state (\S+)", runs, f"{c.name} CI")
+    return sims + [(Entry(c.name, "timing", y, "CI", f"cell_{ev}", POINT), max(x["delay"] for x in runs.values())),
+                   (Entry(c.name, "timing", y, "CI", f"{ev}_transition", POINT), r["slew"])]
 
 
-def dyn_mismatches(text, name, ev, sim):
-    out = cells.get(name).outputs[0]
-    y = next(p for p in liberty.parse(text).group("cell", name).groups_of("pin") if p.name == out)
-    bad = []
-    for pin, v in sim.items():
-        t = next(t for t in y.groups_of("timing") if t.attrs["related_pin"] == pin)
-        got = t.table(f"cell_{ev}")[POINT[0]][POINT[1]]
-        if abs(got - v) > TOL * v:
-            bad.append(f"{name} {pin}->{out} cell_{ev}{POINT}: table {got} vs simulated {v:.6g}")
-    return bad
+def _entries(raw):
+    return [(Entry(*e[:5], tuple(e[5])), v) for e, v in raw]
 
 
-_DSIM = {}
+def dsim(name, corner="typ"):
+    """dyn_resim once per cell and test run, shared by the xdist workers."""
+    return _entries(shared(f"dresim_{name}_{corner}", lambda: dyn_resim(name, corner)))
 
 
-def dsim(name):
-    """dyn_resim once per cell and test run, shared by the xdist workers through a file."""
-    import fcntl
-    import json
-    import os
-    if name not in _DSIM:
-        cache = ROOT / "build" / "dyn" / f"resim_{name}.{os.getppid()}.json"
-        cache.parent.mkdir(parents=True, exist_ok=True)
-        with open(ROOT / "build" / "dyn" / f".resim_{name}.lock", "w") as fh:
-            fcntl.flock(fh, fcntl.LOCK_EX)
-            if not cache.exists():
-                cache.write_text(json.dumps(dyn_resim(name)))
-        ev, sim = json.loads(cache.read_text())
-        _DSIM[name] = (ev, sim)
-    return _DSIM[name]
+def dleak(corner="typ"):
+    """SETUP_CELL's leakage bench: every leakage_power state and their mean (cell_leakage_power)."""
+    def make():
+        vals = dynchar.leak_bench(SETUP_CELL, corner, str(ROOT / "build" / "dyn" / "resim" / f"{SETUP_CELL}_{corner}_leak"))
+        return [(Entry(SETUP_CELL, "leakage", related=x["when"]), x["value"]) for x in vals] + \
+            [(Entry(SETUP_CELL, "cell", name="cell_leakage_power"), sum(x["value"] for x in vals) / len(vals))]
+    return _entries(shared(f"dleak_{SETUP_CELL}_{corner}", make))
+
+
+def dsetup(nm, corner="typ"):
+    """SETUP_CELL's setup of its last data pin at SETUP_POINT: setup_bench's bisection, worst of the
+    pin's side states, droop limit from this run's noise margin as in the characteriser."""
+    def make():
+        c = cells.get(SETUP_CELL)
+        p = dynchar.pol(c)
+        extra = dynchar.kit_extra()
+        one = dict(extra, cindex=[extra["cindex"][SETUP_POINT[0]]])
+        crit = dynchar.SETUP_MARGIN_PART * nm[corner]["N" if p.n else "P"]["margin"]
+        pin, states = dynchar.data_arcs(c)[-1]
+        v = max(dynchar.setup_bench(SETUP_CELL, corner, ch.kit_conventions(), one, pin, s, crit,
+                                    str(ROOT / "build" / "dyn" / "resim" / f"{SETUP_CELL}_{corner}_setup_{pin}{k}"))[0][0]
+                for k, s in enumerate(states))
+        return [(Entry(SETUP_CELL, "timing", pin, c.clock, "fall_constraint" if p.n else "rise_constraint",
+                       SETUP_POINT), v)]
+    return _entries(shared(f"dsetup_{SETUP_CELL}_{corner}", make))
 
 
 @pytest.mark.parametrize("name", DYN + SLICES)
 def test_dynamic_table_matches_simulation(extracted, name):
-    ev, sim = dsim(name)
-    assert not dyn_mismatches(_lib_text(), name, ev, sim)
+    assert not liberty.resim_mismatches(_lib_text(), dsim(name))
+
+
+def test_dynamic_leakage_matches_simulation(extracted):
+    assert not liberty.resim_mismatches(_lib_text(), dleak())
+
+
+def test_dynamic_setup_matches_simulation(extracted, nm):
+    assert not liberty.resim_mismatches(_lib_text(), dsetup(nm))
 
 
 @pytest.mark.parametrize("name", DYN + SLICES)
 def test_dynamic_halved_delay_is_caught(extracted, name):
-    ev, sim = dsim(name)
+    sims = dsim(name)
     text = _lib_text()
     c = cells.get(name)
-    damaged = liberty.scale_value(text, name, c.clock, f"cell_{ev}", POINT, 0.5, after=f"pin ({c.outputs[0]})")
+    po = dynchar.out_pol(c)
+    damaged = liberty.scale_value(text, name, c.clock, f"cell_{po.edge(1 - po.ypre)}", POINT, 0.5,
+                                  after=f"pin ({c.outputs[0]})")
     assert damaged != text
-    assert dyn_mismatches(damaged, name, ev, sim), "a halved clock-arc delay went unnoticed"
+    assert liberty.resim_mismatches(damaged, sims), "a halved clock-arc delay went unnoticed"
+
+
+# just past the gate: SETUP_CELL's entry of each kind set 11 % off its re-simulated value is
+# caught, 9 % off is not, each side, through the very comparison the tests above make
+KIND = {"delay": lambda e: e.name.startswith("cell_"), "transition": lambda e: e.name.endswith("_transition"),
+        "energy": lambda e: e.group == "internal_power", "leakage": lambda e: e.group == "leakage",
+        "setup": lambda e: e.name.endswith("_constraint")}
+
+
+@pytest.mark.parametrize("factor, caught", [(1.11, True), (0.89, True), (1.09, False), (0.91, False)],
+                         ids=lambda x: str(x).lower())
+@pytest.mark.parametrize("kind", KIND)
+def test_dynamic_resim_gate_just_past(extracted, nm, kind, factor, caught):
+    sims = dsim(SETUP_CELL) + dleak() + dsetup(nm)
+    e, v = next((e, v) for e, v in sims if KIND[kind](e))
+    text = liberty.set_entry(_lib_text(), e, v * factor)
+    bad = [m for m in liberty.resim_mismatches(text, sims) if m.startswith(e.label() + ":")]
+    assert bool(bad) == caught, f"{e.label()} at {factor} x its re-simulated {v:.6g}: {bad or 'passed'}"
 
 
 def test_pckbuf_table_matches_simulation(extracted):
+    """CK -> CLK, CLKB: delays, transitions and internal energies (half the CK edge's each, as the Liberty)."""
     conv = ch.kit_conventions()
     r = dynchar.pulse_bench("ubm_pckbuf_x1", "typ", conv, "CK", 0, {"CLK": ("rise", "fall"),
                             "CLKB": ("fall", "rise")}, {}, [POINT],
                             str(ROOT / "build" / "dyn" / "resim" / "pckbuf"), "pckbuf resim")[0]
-    cell = liberty.parse(_lib_text()).group("cell", "ubm_pckbuf_x1")
-    pins = {g.name: g for g in cell.groups_of("pin")}
+    sims = []
     for out, h_rise in (("CLK", 1), ("CLKB", 2)):
-        t = pins[out].group("timing")
         for e, h in (("rise", h_rise), ("fall", 3 - h_rise)):
-            got, sim = t.table(f"cell_{e}")[POINT[0]][POINT[1]], r[(out, h)]["delay"]
-            assert abs(got - sim) <= TOL * sim, f"pckbuf CK->{out} cell_{e}: table {got} vs simulated {sim}"
+            sims += [(Entry("ubm_pckbuf_x1", "timing", out, "CK", f"cell_{e}", POINT), r[(out, h)]["delay"]),
+                     (Entry("ubm_pckbuf_x1", "timing", out, "CK", f"{e}_transition", POINT), r[(out, h)]["slew"]),
+                     (Entry("ubm_pckbuf_x1", "internal_power", out, "CK", f"{e}_power", POINT), r[("E", h)] / 2)]
+    assert not liberty.resim_mismatches(_lib_text(), sims)

@@ -1,5 +1,7 @@
-"""The Liberty views: OpenSTA reads them, they parse back, and their numbers are
-what the bench gives (one arc per cell re-simulated), with a damaged copy caught."""
+"""The Liberty views: OpenSTA reads them, they parse back, and their numbers are what the
+characteriser's own benches give (per cell one arc's delays, transitions, internal energies and
+pin capacitances, one cell's leakage, re-simulated within the spec's 'resim' tolerance), with a
+damaged copy and entries just past the tolerance caught."""
 import fcntl
 import os
 import re
@@ -7,11 +9,11 @@ import subprocess
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, change_digit, shared, text_mismatch
 from ubmanch import cells, characterize as ch, liberty
+from ubmanch.liberty import Entry
 
 CORNERS = ch.DEFAULT_CORNERS
-TOL = 0.10
 POINT = (2, 5)          # off the diagonal, so swapped indexes are caught too
 
 
@@ -61,15 +63,19 @@ def test_committed_liberty_is_current(views, rebuilt, corner):
     _, fresh = liberty.split_cells(rebuilt[corner].read_text())
     for n in static_cells():
         assert n in ours, f"{n} missing from {views[corner].name}: run make views"
-        if cells.get(n).style == "slice":
-            # Magic's extraction of a 4-stage slice varies run to run in a parasitic's last digit
-            # (seen: C 0.51596f vs 0.51595f on the same GDS), so the tables can move in their 6th
-            # digit (an internal energy, a difference of large charges, in its 4th): same text,
-            # numbers within SLICE_REL of each other or SLICE_ABS apart (0.1 ps, 0.1 fJ)
-            bad = _numeric_mismatch(ours[n], fresh[n], SLICE_REL)
-            assert not bad, f"{n} in {views[corner].name} differs from a fresh characterisation: {bad}"
-            continue
-        assert ours[n] == fresh[n], f"{n} in {views[corner].name} differs from a fresh characterisation: run make views"
+        bad = cell_mismatch(n, ours[n], fresh[n])
+        assert not bad, f"{n} in {views[corner].name} differs from a fresh characterisation ({bad}): run make views"
+
+
+def cell_mismatch(name, ours, fresh):
+    """'' when a static cell's committed Liberty text is what a fresh characterisation gives."""
+    if cells.get(name).style == "slice":
+        # Magic's extraction of a 4-stage slice varies run to run in a parasitic's last digit
+        # (seen: C 0.51596f vs 0.51595f on the same GDS), so the tables can move in their 6th
+        # digit (an internal energy, a difference of large charges, in its 4th): same text,
+        # numbers within SLICE_REL of each other or SLICE_ABS apart (0.1 ps, 0.1 fJ)
+        return _numeric_mismatch(ours, fresh, SLICE_REL)
+    return text_mismatch(ours, fresh)
 
 
 SLICE_REL = 1e-4
@@ -94,6 +100,43 @@ def test_numeric_compare_sees_a_change():
     assert _numeric_mismatch(text, text.replace("0.624124", "0.624924"), SLICE_REL)
     assert _numeric_mismatch(text, text.replace("0.491112", "0.491312"), SLICE_REL)
     assert _numeric_mismatch(text, text.replace("values", "value"), SLICE_REL)
+
+
+def _with_number(text, k, value):
+    """text with its k-th number (as _numeric_mismatch reads them) written as `value`."""
+    m = list(_NUM.finditer(text))[k]
+    return text[:m.start()] + repr(value) + text[m.end():]
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("step, caught", [(1.1, True), (-1.1, True), (0.9, False), (-0.9, False)],
+                         ids=["over_up", "over_down", "under_up", "under_down"])
+def test_slice_compare_just_past(views, corner, step, caught):
+    """The slices' numeric compare: a delay above 1 ns moved by step x SLICE_REL of itself, and one
+    below SLICE_ABS / SLICE_REL moved by step x SLICE_ABS: past the bound caught, inside it not."""
+    for n in static_cells():
+        if cells.get(n).style != "slice":
+            continue
+        ours = liberty.split_cells(views[corner].read_text())[1][n]
+        assert not cell_mismatch(n, ours, ours)
+        start = ours.index("values (", ours.index("cell_rise ("))
+        nums = [(k, float(m.group())) for k, m in enumerate(_NUM.finditer(ours)) if m.start() > start]
+        big = next((k, x) for k, x in nums if x > 1.0)                 # relative bound rules
+        small = next((k, x) for k, x in nums if 0 < x < 0.5 * SLICE_ABS / SLICE_REL)   # absolute bound rules
+        for k, moved in ((big[0], big[1] * (1 + step * SLICE_REL)), (small[0], small[1] + step * SLICE_ABS)):
+            bad = cell_mismatch(n, _with_number(ours, k, moved), ours)
+            assert bool(bad) == caught, f"{n}: number {k} to {moved!r}: {bad or 'passed'}"
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_liberty_digit_change_is_caught(views, corner):
+    """Byte-equality of the static cells' Liberty: one digit changed in a table is a mismatch."""
+    _, ours = liberty.split_cells(views[corner].read_text())
+    for n in static_cells():
+        if cells.get(n).style == "slice":
+            continue
+        assert not cell_mismatch(n, ours[n], ours[n])
+        assert cell_mismatch(n, change_digit(ours[n], "values ("), ours[n]), f"{n}: a changed digit passed"
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -134,65 +177,102 @@ def test_parses_back(views, corner):
                 assert len(tab) == 7 and all(len(r) == 7 and all(v > 0 for v in r) for r in tab), (n, kind)
 
 
+CAP_POINT = (0, 0)      # the characteriser takes a pin's capacitance at its first table point
+LEAK_CELL = "ubm_aoi21_x1"      # its leakage bench is re-run too (one static cell: 8 DC points)
+
+
+def used_states(text, name, pin):
+    """{output edge: side state} the Liberty's arc from `pin` says it was characterised in."""
+    m = re.search(r"worst, used here: rise (\S+), fall (\S+) \*/\n\s*related_pin : \"" + pin + '";',
+                  liberty.split_cells(text)[1][name])
+    assert m, f"{name} {pin}: the Liberty names no state it used"
+    return {"rise": m.group(1), "fall": m.group(2)}
+
+
 def resimulate(name, corner, pin):
-    """cell_rise and cell_fall of name/pin at POINT: the worst over every sensitising state."""
+    """[(Entry, value)] of name/pin, one bench per sensitising state at POINT and CAP_POINT (the
+    characteriser's own): cell_rise/cell_fall the worst over every state; the transitions and
+    internal energies at POINT and the pin's rise/fall capacitance (input charge / VDD at
+    CAP_POINT) in the state the Liberty says it used for that output edge."""
     t = ch.ours(cells.get(name))
     conv = ch.kit_conventions()
     sense, states = next((s, st) for p, s, st in ch.arcs(t.inputs, t.function, t.max_states) if p == pin)
-    worst = {"rise": 0.0, "fall": 0.0}
+    runs = {}
     for k, s in enumerate(states):
-        b = ch.Bench(t.name, t.subckt, t.netlist, t.ports, pin, t.output, sense, s, corner, (POINT,),
+        b = ch.Bench(t.name, t.subckt, t.netlist, t.ports, pin, t.output, sense, s, corner, (POINT, CAP_POINT),
                      settle_extra=t.settle_extra)
-        r = ch._run((b, conv, str(ROOT / "build" / "char" / "resim" / f"{name}_{corner}_{pin}_{k}_{os.getpid()}")))[0]
-        for e in worst:
-            worst[e] = max(worst[e], r[e]["delay"])
-    return worst
-
-
-def mismatches(lib_text, name, pin, sim):
-    """Table cells of the pin's arc at POINT that differ from `sim` by more than TOL."""
-    cell = liberty.parse(lib_text).group("cell", name)
-    out = next(p for p in cell.groups_of("pin") if p.attrs["direction"] == "output")
-    t = next(t for t in out.groups_of("timing") if t.attrs["related_pin"] == pin)
-    bad = []
+        runs[ch.when(s)] = ch._run((b, conv, str(ROOT / "build" / "char" / "resim" / f"{name}_{corner}_{pin}_{k}_{os.getpid()}")))
+    used = used_states(lib_path(corner).read_text(), name, pin)
+    sims, caps = [], {}
     for e in ("rise", "fall"):
-        v = t.table(f"cell_{e}")[POINT[0]][POINT[1]]
-        if abs(v - sim[e]) > TOL * sim[e]:
-            bad.append(f"{name} {pin} cell_{e}{POINT}: table {v} vs simulated {sim[e]:.6g}")
-    return bad
+        assert used[e] in runs, f"{name} {pin}: state {used[e]} used for {e} is not a sensitising state"
+        at, first = runs[used[e]]
+        sims += [(Entry(name, "timing", t.output, pin, f"cell_{e}", POINT), max(r[0][e]["delay"] for r in runs.values())),
+                 (Entry(name, "timing", t.output, pin, f"{e}_transition", POINT), at[e]["slew"]),
+                 (Entry(name, "internal_power", t.output, pin, f"{e}_power", POINT), at[e]["energy"])]
+        caps[first[e]["in_edge"]] = first[e]["cin"]
+    sims += [(Entry(name, "pin", pin, name=f"{e}_capacitance"), v) for e, v in caps.items()]
+    sims.append((Entry(name, "pin", pin, name="capacitance"), (caps["rise"] + caps["fall"]) / 2))
+    return sims
 
 
-_SIM = {}
-
-
-def sim_for(name, corner):
+def releak(name, corner):
+    """[(Entry, value)]: every leakage_power state of the cell and their mean, from the leakage bench."""
     t = ch.ours(cells.get(name))
-    pin = ch.arcs(t.inputs, t.function, t.max_states)[-1][0]      # the arc with the most side-input states
-    if (name, corner) not in _SIM:
-        _SIM[(name, corner)] = (pin, resimulate(name, corner, pin))
-    return _SIM[(name, corner)]
+    vals = ch._run_leak((t.name, t.subckt, t.netlist, t.ports, t.inputs, corner,
+                         str(ROOT / "build" / "char" / "resim" / f"{name}_{corner}_leak_{os.getpid()}")))
+    return [(Entry(name, "leakage", related=w), v) for w, v in vals] + \
+        [(Entry(name, "cell", name="cell_leakage_power"), sum(v for _, v in vals) / len(vals))]
+
+
+def arc_pin(name):
+    t = ch.ours(cells.get(name))
+    return ch.arcs(t.inputs, t.function, t.max_states)[-1][0]      # the arc with the most side-input states
+
+
+def sims_for(name, corner="typ"):
+    """The re-simulation of name's arc (and, for LEAK_CELL, its leakage), once per test run."""
+    def make():
+        return resimulate(name, corner, arc_pin(name)) + (releak(name, corner) if name == LEAK_CELL else [])
+    return [(Entry(*e[:5], tuple(e[5])), v) for e, v in shared(f"resim_{name}_{corner}", make)]
 
 
 @pytest.mark.parametrize("name", static_cells())
 def test_table_matches_simulation(views, name):
-    corner = "typ"
-    pin, sim = sim_for(name, corner)
-    assert not mismatches(views[corner].read_text(), name, pin, sim)
+    """Delay, transition, internal energy, pin capacitance (and leakage) within the spec's tolerance."""
+    assert not liberty.resim_mismatches(views["typ"].read_text(), sims_for(name))
 
 
 @pytest.mark.parametrize("name", static_cells())
 def test_halved_delay_is_caught(views, name):
-    corner = "typ"
-    pin, sim = sim_for(name, corner)
-    text = views[corner].read_text()
-    damaged = halve_delay(text, name, pin)
+    sims = sims_for(name)
+    text = views["typ"].read_text()
+    damaged = halve_delay(text, name, arc_pin(name))
     assert damaged != text
-    assert mismatches(damaged, name, pin, sim), "a halved delay went unnoticed"
+    assert liberty.resim_mismatches(damaged, sims), "a halved delay went unnoticed"
 
 
 def halve_delay(text, name, pin):
     """The Liberty text with cell_fall[POINT] of name/pin halved."""
     return liberty.scale_value(text, name, pin, "cell_fall", POINT, 0.5)
+
+
+# just past the gate: the entry set 11 % off its re-simulated value is caught, 9 % off is not,
+# each side, through the very comparison the test above makes
+KIND = {"delay": lambda e: e.name.startswith("cell_"), "transition": lambda e: e.name.endswith("_transition"),
+        "capacitance": lambda e: e.group == "pin", "energy": lambda e: e.group == "internal_power",
+        "leakage": lambda e: e.group == "leakage"}
+JUST = [(1.11, True), (0.89, True), (1.09, False), (0.91, False)]
+
+
+@pytest.mark.parametrize("factor, caught", JUST, ids=lambda x: str(x).lower())
+@pytest.mark.parametrize("kind", KIND)
+def test_resim_gate_just_past(views, kind, factor, caught):
+    sims = sims_for(LEAK_CELL)
+    e, v = next((e, v) for e, v in sims if KIND[kind](e))
+    text = liberty.set_entry(views["typ"].read_text(), e, v * factor)
+    bad = [m for m in liberty.resim_mismatches(text, sims) if m.startswith(e.label() + ":")]
+    assert bool(bad) == caught, f"{e.label()} at {factor} x its re-simulated {v:.6g}: {bad or 'passed'}"
 
 
 def test_stalled_point_is_rerun_or_named(built, tmp_path, monkeypatch):

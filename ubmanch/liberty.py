@@ -12,6 +12,7 @@ import sys
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
+from typing import NamedTuple
 
 from . import spec
 from .cells import ROOT
@@ -306,6 +307,109 @@ def scale_value(text, cell, related, kind, point, factor, after=""):
     nums = rows[point[0]].split(", ")
     nums[point[1]] = num(float(nums[point[1]]) * factor)
     return text[:vals] + block.replace(f'"{rows[point[0]]}"', f'"{", ".join(nums)}"', 1) + text[end:]
+
+
+# ---------------------------------------------------------------- entries against a re-simulation
+
+class Entry(NamedTuple):
+    """One number of a cell in a Liberty file, by where it stands:
+    group 'timing' / 'internal_power': table `name` at `point` of the group of `pin` related to
+    `related` (an output's arc, or an input's constraint to its clock); 'pin': attribute `name` of
+    `pin`; 'leakage': the leakage_power value when `related`; 'cell': the cell attribute `name`."""
+    cell: str
+    group: str
+    pin: str = ""
+    related: str = ""
+    name: str = ""
+    point: tuple = ()
+
+    def label(self):
+        at = f"{tuple(self.point)}" if self.point else ""
+        if self.group == "leakage":
+            return f"{self.cell} leakage_power when {self.related}"
+        if self.group in ("pin", "cell"):
+            return f"{self.cell} {self.pin + ' ' if self.pin else ''}{self.name}"
+        return f"{self.cell} {self.pin} {self.group} related {self.related} {self.name}{at}"
+
+
+def entry_value(lib, e):
+    """The value of Entry e in a parsed library (KeyError when it is not there)."""
+    cell = lib.group("cell", e.cell)
+    if cell is None:
+        raise KeyError(e.cell)
+    if e.group == "leakage":
+        g = next((g for g in cell.groups_of("leakage_power") if g.attrs.get("when") == e.related), None)
+        if g is None:
+            raise KeyError(e.related)
+        return float(g.attrs["value"])
+    if e.group == "cell":
+        return float(cell.attrs[e.name])
+    pin = cell.group("pin", e.pin)
+    if pin is None:
+        raise KeyError(e.pin)
+    if e.group == "pin":
+        return float(pin.attrs[e.name])
+    g = next((g for g in pin.groups_of(e.group) if g.attrs.get("related_pin") == e.related and g.group(e.name)), None)
+    if g is None:
+        raise KeyError(e.label())
+    return g.table(e.name)[e.point[0]][e.point[1]]
+
+
+def _span(text, start, close):
+    """(start, end) of a group of the writer's layout: it ends at the first `close` line after start."""
+    return start, text.index(close, start) + len(close)
+
+
+def set_entry(text, e, value):
+    """The Liberty text (as write() lays it out) with Entry e set to `value`: a planted number
+    for the tests that must see a wrong one."""
+    cs, ce = _span(text, text.index(f"\n  cell ({e.cell}) {{\n"), "\n  }\n")
+
+    def put(m, k=1):
+        return text[:m.start(k)] + num(value) + text[m.end(k):]
+
+    if e.group == "leakage":
+        return put(re.compile(r'leakage_power \(\) \{\n\s*value : ([^;]+);\n\s*when : "'
+                              + re.escape(e.related) + '";').search(text, cs, ce))
+    if e.group == "cell":
+        return put(re.compile(rf"^    {e.name} : ([^;]+);", re.M).search(text, cs, ce))
+    ps, pe = _span(text, text.index(f"\n    pin ({e.pin}) {{\n", cs, ce), "\n    }\n")
+    if e.group == "pin":
+        return put(re.compile(rf"^      {e.name} : ([^;]+);", re.M).search(text, ps, pe))
+    head = f"\n      {e.group} () {{\n"
+    gs = text.index(head, ps, pe)
+    while True:
+        gs, ge = _span(text, gs, "\n      }\n")
+        block = text[gs:ge]
+        if f'related_pin : "{e.related}";' in block and f" {e.name} (" in block:
+            break
+        gs = text.index(head, ge - 1, pe)
+    ts = text.index(f" {e.name} (", gs, ge)
+    vs = text.index("values (", ts, ge)
+    ve = text.index(");", vs, ge)
+    row = list(re.finditer(r'"([^"]*)"', text[vs:ve]))[e.point[0]]
+    nums = row.group(1).split(", ")
+    nums[e.point[1]] = num(value)
+    return text[:vs + row.start(1)] + ", ".join(nums) + text[vs + row.end(1):]
+
+
+def resim_mismatches(text, sims, tol=None):
+    """The re-simulation gate, one for every entry kind: ['label: Liberty x vs re-simulated v']
+    for each (Entry, v) of `sims` whose value in the Liberty text is not within tol (the spec's
+    'resim' tolerance) of v, relative to v; an entry missing from the text is a mismatch too."""
+    tol = spec.tolerance("resim") if tol is None else tol
+    lib = parse(text)
+    bad = []
+    for e, v in sims:
+        try:
+            got = entry_value(lib, e)
+        except (KeyError, IndexError):
+            bad.append(f"{e.label()}: not in the Liberty")
+            continue
+        if not spec.within(got, v, tol):
+            bad.append(f"{e.label()}: Liberty {got:.6g} vs re-simulated {v:.6g} "
+                       f"({(got - v) / abs(v) * 100 if v else float('inf'):+.1f} %, tolerance {tol * 100:g} %)")
+    return bad
 
 
 def split_cells(text):

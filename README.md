@@ -36,9 +36,14 @@ Metal1 with two on-grid access points, no Metal2; in a BiCMOS cell the middle ra
 inside a declared HBT zone, VDD one Metal1 piece edge to edge, Metal2/Via1 only the kit
 npn13G2's own); LEF pins equal to the drawn pins;
 committed LEF/Verilog/datasheets and the static cells' Liberty equal to a rebuild; OpenSTA
-reading the Liberty; one arc per static cell, and per dynamic cell its evaluate clock arc,
-one data arc and the pckbuf arcs (the NORA slices `ubm_carry4_dyn` and `ubm_carry4_bi`:
-CLK -> CO evaluate and CI -> CO), re-simulated within 10 % (a full dynamic rebuild, with its
+reading the Liberty; Liberty entries re-simulated with the characteriser's own benches within
+the spec's `resim` tolerance (10 %), one comparison for every kind (`liberty.resim_mismatches`):
+per static cell one arc's delays, transitions, internal energies and its pin's capacitances;
+per CMOS dynamic cell both edges of its clock arc (delay, transition, internal energy) and one
+data arc (delay, transition); the pckbuf arcs (delay, transition, internal energy); the NORA
+slices `ubm_carry4_dyn` and `ubm_carry4_bi`: CLK -> CO evaluate and CI -> CO (delay,
+transition); the leakage of `ubm_aoi21_x1` and
+`ubm_dn_nand4_x1` in every state, and one setup point of `ubm_dn_nand4_x1` (a full dynamic rebuild, with its
 bisected setup constraints, costs about 19 CPU-hours, each part measured on its own: 10064
 CPU-s for the CMOS dynamic cells, 6414 for `ubm_carry4_dyn`, 3900 for bn_aoi21/bp_oai21,
 14576 for bn_nand8/bp_nor8 and 33247 for `ubm_carry4_bi` (5387 s on 8 processes); one cell is
@@ -47,7 +52,8 @@ margin) and a nand8 without one stack precharge device past it; Icarus runs of t
 specify delays; the extracted netlists against the Verilog models in ngspice at typ and
 slow; the N/P cascade checker; the block flow. Every check has a planted fault that it
 must catch (spacing cut, removed contact, swapped inputs, cut inner node, moved LEF pin,
-halved Liberty delay, N->N and P->P cascades, swapped ports in an extracted netlist, a rail
+halved Liberty delay, a Liberty entry of each kind 11 % off its re-simulation (9 % passes), a
+changed digit in each committed view, a pin with one on-grid access point, N->N and P->P cascades, swapped ports in an extracted netlist, a rail
 gap outside an HBT zone, a cut VDD bypass, Metal2 outside or added inside the npn PCell, an
 uncut followpin over an HBT zone, an npn emitter cut off or floating in the extraction, a
 BiCMOS base feed tied off, a BiCMOS slice carry cut). BiCMOS cells are also simulated from
