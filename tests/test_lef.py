@@ -3,7 +3,7 @@ import re
 
 import pytest
 
-from conftest import built_cells
+from conftest import built_cells, change_digit, text_mismatch
 from ubmanch import lef
 
 
@@ -13,7 +13,13 @@ def lef_text(built):
 
 
 def test_committed_lef_is_current(lef_text):
-    assert (lef.VIEWS / "ubmanch.lef").read_text() == lef_text, "views/ubmanch.lef is stale: run make views"
+    bad = text_mismatch((lef.VIEWS / "ubmanch.lef").read_text(), lef_text)
+    assert not bad, f"views/ubmanch.lef is stale ({bad}): run make views"
+
+
+def test_lef_digit_change_is_caught(lef_text):
+    committed = (lef.VIEWS / "ubmanch.lef").read_text()
+    assert text_mismatch(change_digit(committed, "RECT "), lef_text), "a changed digit in a pin RECT passed"
 
 
 def test_site_is_double_height(lef_text):

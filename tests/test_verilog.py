@@ -5,7 +5,7 @@ import subprocess
 
 import pytest
 
-from conftest import built_cells
+from conftest import built_cells, change_digit, text_mismatch
 from ubmanch import cells, verilog
 
 
@@ -24,7 +24,13 @@ def _run(tmp_path, tb):
 
 
 def test_committed_verilog_is_current(built):
-    assert (verilog.VIEWS / "ubmanch.v").read_text() == verilog.library(), "views/ubmanch.v is stale: make views"
+    bad = text_mismatch((verilog.VIEWS / "ubmanch.v").read_text(), verilog.library())
+    assert not bad, f"views/ubmanch.v is stale ({bad}): make views"
+
+
+def test_verilog_digit_change_is_caught(built):
+    committed = (verilog.VIEWS / "ubmanch.v").read_text()
+    assert text_mismatch(change_digit(committed, ") = ("), verilog.library()), "a changed specify delay digit passed"
 
 
 @pytest.mark.parametrize("name", [n for n in built_cells() if cells.get(n).style == "static"])
