@@ -140,9 +140,6 @@ def test_pins_metal1_on_grid_and_no_metal2(built, name):
     ly, c = _load(name)
     assert metal_problems(ly, c, name) == []
     pins = _reg(ly, c, "Metal1.pin")
-    offx, px = kit.tracks()[("Metal2", "X")]
-    offy, py = kit.tracks()[("Metal1", "Y")]
-    via_half = nm(kit.rule("V1_a")) // 2 + nm(kit.rule("V1_c1"))     # Via1 plus its Metal1 end cap
     W = c.bbox_per_layer(ly.layer(*kit.layer("prBoundary.boundary"))).width()
     for s in c.shapes(ly.layer(*kit.layer("Metal1.text"))).each():
         net = s.text.string
@@ -152,11 +149,33 @@ def test_pins_metal1_on_grid_and_no_metal2(built, name):
         # the pin shape under the label (a bbox alone would also take a VDD bypass round an HBT)
         pin = [p for p in pins.each() if p.inside(pt)]
         assert pin, f"label {net} not on a Metal1 pin shape"
-        b = pin[0].bbox()
-        # on-grid access points: Metal2 x tracks inside the cell crossing Metal1 y tracks, via fully on the pin
-        xs = [x for x in range(nm(offx), W + 1, nm(px)) if 0 < x < W and b.left <= x - 105 and x + 105 <= b.right]
-        ys = [y for y in range(nm(offy), b.top + 1, nm(py)) if b.bottom <= y - via_half and y + via_half <= b.top]
-        assert len(xs) * len(ys) >= 2, f"{name} pin {net}: {len(xs)*len(ys)} on-grid access points"
+        bad = access_problem(name, net, pin[0].bbox(), W)
+        assert not bad, bad
+
+
+def access_problem(name, net, box, width):
+    """'' when the pin shape has the template's number of on-grid access points."""
+    n = len(template.access_points(box, width))
+    return "" if n >= template.MIN_ACCESS_POINTS else f"{name} pin {net}: {n} on-grid access points"
+
+
+@pytest.mark.parametrize("pitches, nms, points", [(0, 0, 1), (1, -1, 1), (1, 0, 2)],
+                         ids=["one", "one_nm_short_of_two", "two"])
+def test_access_points_just_past(pitches, nms, points):
+    """A pin exactly one Via1 wide on a Metal2 x track, reaching one Metal1 y track (one access
+    point, refused), one y pitch less 1 nm further (still one) or a full y pitch further (two, kept)."""
+    offx, px = kit.tracks()[("Metal2", "X")]
+    offy, py = kit.tracks()[("Metal1", "Y")]
+    side = (nm(kit.rule("V1_a")) + 2 * nm(kit.rule("V1_c"))) // 2
+    end = nm(kit.rule("V1_a")) // 2 + nm(kit.rule("V1_c1"))
+    x, y = nm(offx) + nm(px), nm(offy) + 4 * nm(py)
+    top = y + end + pitches * nm(py) + nms
+    box = db.Box(x - side, y - end, x + side, top)
+    W = 10 * nm(px)
+    assert len(template.access_points(box, W)) == points
+    assert bool(access_problem("synthetic", "A", box, W)) == (points < template.MIN_ACCESS_POINTS)
+    assert not template.access_points(db.Box(x - side + 1, y - end, x + side, top), W), \
+        "a pin 1 nm narrower than a Via1 with its enclosure still counted an access point"
 
 
 HBT = [n for n in built_cells() if build.hbt_zones(n)]

@@ -11,8 +11,10 @@ from functools import lru_cache
 import klayout.db as db
 
 from . import kit
+from .geom import nm
 
 KIT_ROW_CELL = "sg13g2_fill_1"   # the simplest kit cell that carries every row layer
+MIN_ACCESS_POINTS = 2            # every signal pin reachable at two on-grid points (the brief)
 
 
 def _boxes(cell, layout, name):
@@ -108,3 +110,16 @@ class Template:
         off, pitch = kit.tracks()[("Metal2", "X")]
         n = int(round(width / pitch))
         return [round(off + i * pitch, 4) for i in range(n + 1)]
+
+
+def access_points(box, width):
+    """[(x, y)] on-grid access points (nm) of a Metal1 pin shape `box` in a cell `width` nm wide:
+    Metal2 x tracks inside the cell crossing Metal1 y tracks where a Via1 lies fully on the pin,
+    with its side enclosure across the pin and its Metal1 end cap along it."""
+    offx, px = kit.tracks()[("Metal2", "X")]
+    offy, py = kit.tracks()[("Metal1", "Y")]
+    side = (nm(kit.rule("V1_a")) + 2 * nm(kit.rule("V1_c"))) // 2
+    end = nm(kit.rule("V1_a")) // 2 + nm(kit.rule("V1_c1"))
+    xs = [x for x in range(nm(offx), width + 1, nm(px)) if 0 < x < width and box.left <= x - side and x + side <= box.right]
+    ys = [y for y in range(nm(offy), box.top + 1, nm(py)) if box.bottom <= y - end and y + end <= box.top]
+    return [(x, y) for x in xs for y in ys]
