@@ -1,5 +1,5 @@
 """The carry-length report (issue #6): its 4- and 16-bit points re-simulated from the
-extracted netlists match the committed table within 10 %; the internal carry nodes
+extracted netlists match the committed table within the spec's tolerance; the internal carry nodes
 are found by connection (and a cut netlist is refused); the brief's targets are
 reported as facts, not pass/fail."""
 import fcntl
@@ -9,9 +9,9 @@ import os
 import pytest
 
 from conftest import ROOT
-from ubmanch import carrylen as cl
+from ubmanch import carrylen as cl, spec
 
-TOL = 0.10
+TOL = spec.tolerance("carry_length")
 QUANTITIES = ("delay", "delay_clk", "delay_ci", "precharge", "cycle", "energy")
 POINTS = cl.ci_points()
 
@@ -40,13 +40,37 @@ def committed():
 @pytest.mark.parametrize("point", POINTS, ids=lambda p: f"{p[0]}-{p[1]}-{p[2]}")
 def test_report_matches_simulation(resim, committed, point):
     assert point in committed, f"{point} not in {cl.REPORT.name}: run make report"
-    got, ref = resim[point], committed[point]
+    bad = figure_mismatches(point, resim[point], committed[point])
+    assert not bad, f"{bad}: run make report"
+
+
+def figure_mismatches(point, got, ref):
+    """The report's figures of a point that a fresh run `got` is not within TOL of (relative to the figure)."""
+    bad = []
     for q in QUANTITIES:
         if ref.get(q) is None:
             continue
-        rel = abs(got[q] - ref[q]) / abs(ref[q])
-        assert rel <= TOL, (f"{point} {q}: report {ref[q]:.4g}, simulated now {got[q]:.4g} "
-                            f"({rel*100:.1f} % > {TOL*100:.0f} %): run make report")
+        if not spec.within(got[q], ref[q], TOL):
+            bad.append(f"{point} {q}: report {ref[q]:.4g}, simulated now {got[q]:.4g} "
+                       f"({abs(got[q] - ref[q]) / abs(ref[q]) * 100:.1f} % > {TOL * 100:g} %)")
+    return bad
+
+
+JUST_POINT = ("dynamic", 4, "typ")      # every quantity reported (clock, carry in, precharge, cycle, energy)
+
+
+@pytest.mark.parametrize("off, caught", [(1.11, True), (0.89, True), (1.09, False), (0.91, False)],
+                         ids=lambda x: str(x).lower())
+def test_report_compare_just_past(resim, committed, off, caught):
+    """Each figure of a point set so that the fresh run is `off` x it (11 % above or below it caught,
+    9 % not), through the comparison the test above makes."""
+    got = resim[JUST_POINT]
+    for q in QUANTITIES:
+        if committed[JUST_POINT].get(q) is None:
+            continue
+        ref = dict(committed[JUST_POINT], **{q: got[q] / off})
+        bad = [b for b in figure_mismatches(JUST_POINT, got, ref) if f" {q}:" in b]
+        assert bool(bad) == caught, f"{JUST_POINT} {q}: fresh run {off} x the figure: {bad or 'passed'}"
 
 
 def test_report_has_every_point(committed):
@@ -73,7 +97,7 @@ def test_brief_targets_reported(resim, committed):
                    .splitlines() if l.startswith(row)]
             assert hit, f"{cl.REPORT.name}: no 16-bit ratio row for {s} {corner}"
             stated = float(hit[0].strip("|").split("|")[3])
-            assert abs(stated - ratio) <= TOL * ratio, \
+            assert spec.within(stated, ratio, TOL), \
                 f"{s} {corner}: report says {stated} x the kit, a fresh run gives {ratio:.2f}"
         print(f"[brief] dynamic {corner} 16 bits: {pb:.1f} ps/bit ({verdict} {cl.TARGET_PS_PER_BIT:.0f}); "
               f"speed vs kit {resim[('kit', 16, corner)]['delay'] / resim[('dynamic', 16, corner)]['delay']:.2f}x")
