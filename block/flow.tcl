@@ -26,12 +26,13 @@ read_lef $std/lef/sg13g2_tech.lef
 read_lef $std/lef/sg13g2_stdcell.lef
 read_lef $root/views/ubmanch.lef
 
-set corners {typ slow}
+# UBM_LIBS: "corner kit_lib our_lib ..." for every corner of the spec's shipped list (block.flow_env)
+set corners {}
+foreach {corner k f} $::env(UBM_LIBS) { lappend corners $corner }
 define_corners {*}$corners
-read_liberty -corner typ  $std/lib/sg13g2_stdcell_typ_1p20V_25C.lib
-read_liberty -corner slow $std/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+foreach {corner k f} $::env(UBM_LIBS) { read_liberty -corner $corner $kit/$k }
 set our_libs {}
-foreach {corner f} {typ views/ubmanch_typ.lib slow views/ubmanch_slow.lib} {
+foreach {corner k f} $::env(UBM_LIBS) {
     if {[file exists $root/$f]} {
         read_liberty -corner $corner $root/$f
         lappend our_libs $corner
@@ -259,5 +260,8 @@ set fh [open $out/flow_summary.txt w]
 puts $fh "die_um [expr {[$die dx] / 1000.0}] [expr {[$die dy] / 1000.0}]"
 puts $fh "core_um [expr {[$core dx] / 1000.0}] [expr {[$core dy] / 1000.0}]"
 puts $fh "our_libs $our_libs"
+set libs_read {}
+foreach l [get_libs *] { lappend libs_read [get_name $l] }
+puts $fh "libs_read [lsort $libs_read]"
 close $fh
 stamp done

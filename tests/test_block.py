@@ -286,6 +286,28 @@ def test_flow_reads_the_sdc_written_from_spec(S):
     assert not re.search(r"^\s*(create_clock|set_input_delay|set_output_delay|set_load|set_driving_cell)", flow, re.M)
 
 
+def libs_problems(read, s=None):
+    """The Liberty libraries the flow read against the spec: per shipped corner the kit's library of
+    that corner (its `library (...)` name) and ours."""
+    from ubmanch import kit
+    want = set()
+    for c in spec.shipped(s):
+        text = kit.kit_file(spec.kit_lib(c, s)).read_text()
+        want |= {re.search(r"^\s*library\s*\(\s*\"?(\w+)", text, re.M).group(1), f"ubmanch_{c}"}
+    return sorted(want ^ set(read))
+
+
+def test_flow_reads_the_spec_corners_libraries(S):
+    assert libs_problems(S["libs_read"]) == []
+
+
+def test_libs_planted_mismatch(S):
+    s = copy.deepcopy(spec.SPEC)
+    s["corners"]["slow"]["kit_lib"] = s["corners"]["slow"]["kit_lib"].replace("1p08V", "1p35V")
+    assert libs_problems(S["libs_read"], s)          # a spec naming the 1.35 V slow library: not what was read
+    assert libs_problems(S["libs_read"][1:])          # one library not read
+
+
 def test_applied_sdc_matches_spec(S):
     a = _applied()
     assert sdc.mismatches(a, **_ports()) == []

@@ -49,7 +49,7 @@ def test_spec_missing_table_is_named(tmp_path):
 
 
 def test_spec_conventions_are_the_kits():
-    kit_text = kit.kit_file(spec.SPEC["liberty"]["kit_lib"]).read_text()
+    kit_text = kit.kit_file(spec.kit_lib()).read_text()
     assert speccheck.kit_mismatches(kit_text) == []
 
 
@@ -58,7 +58,7 @@ def test_spec_conventions_are_the_kits():
                                         ("liberty.constraint_index", [0.0186, 0.5, 1.263, 2.5074]),
                                         ("liberty.output_max_capacitance", 0.33)])
 def test_spec_against_kit_planted(path, value):
-    kit_text = kit.kit_file(spec.SPEC["liberty"]["kit_lib"]).read_text()
+    kit_text = kit.kit_file(spec.kit_lib()).read_text()
     assert speccheck.kit_mismatches(kit_text, _spec_with(path, value))
 
 

@@ -613,7 +613,7 @@ def conduct_problems(r):
             for name, h in r["hbt"].items() if not h["vbe_max"] >= floor]
 
 
-def figures(cells=None, corners=("typ", "slow")):
+def figures(cells=None, corners=STATED_CORNERS):
     cells = cells or list(CELLS)
     return {(c, k): run(c, k) for c in cells for k in corners}
 

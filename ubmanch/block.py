@@ -81,9 +81,9 @@ KIT_INV = "sg13g2_inv_1"
 KIT_BUF = "sg13g2_buf_1"
 KIT_VERILOG = ("libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v", "libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v")
 OUR_VERILOG = ROOT / "views" / "ubmanch.v"
-KIT_LIB = {"typ": "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib",
-           "slow": "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib"}
-OUR_LIB = {"typ": "views/ubmanch_typ.lib", "slow": "views/ubmanch_slow.lib"}
+CORNERS = specmod.shipped()     # the block is timed at every corner the Liberty ships
+KIT_LIB = {c: specmod.kit_lib(c) for c in CORNERS}
+OUR_LIB = {c: f"views/ubmanch_{c}.lib" for c in CORNERS}
 
 
 # ---------------------------------------------------------------- netlist
@@ -447,7 +447,8 @@ def flow_env(out=OUT, s=None):
     env = _env(out)
     env.update(UBM_SDC=str(path), UBM_UTIL=str(s["block"]["utilisation_pct"]),
                UBM_DRT_END_ITER=str(s["block"]["max_drt_iterations"]), UBM_WIRE_RC=str(wire_rc_file(s)),
-               UBM_SDC_DIGITS=str(sdc.DIGITS))
+               UBM_SDC_DIGITS=str(sdc.DIGITS),
+               UBM_LIBS=" ".join(f"{c} {KIT_LIB[c]} {OUR_LIB[c]}" for c in CORNERS))
     return env
 
 
@@ -793,7 +794,7 @@ def timing(out=OUT, group=None, tag=""):
     """{corner: {'slack', 'group', 'start', 'end', 'path'}} of the worst path per corner
     (of one path group if `group`; from timing_<tag>_<corner>.txt if `tag`)."""
     res = {}
-    for corner in ("typ", "slow"):
+    for corner in CORNERS:
         text = (out / f"timing_{tag + '_' if tag else ''}{corner}.txt").read_text()
         best = None
         for blk in re.split(r"\n(?=Startpoint:)", text):
@@ -818,7 +819,7 @@ def timing(out=OUT, group=None, tag=""):
 def untimed_masters(masters, corners):
     """Masters of ours without a Liberty cell in every corner the flow read."""
     have = None
-    for c in ("typ", "slow"):
+    for c in CORNERS:
         f = ROOT / OUR_LIB[c]
         names = set(re.findall(r"^\s*cell\s*\(\s*\"?(\w+)", f.read_text(), re.M)) if c in corners and f.exists() else set()
         have = names if have is None else have & names
@@ -945,6 +946,7 @@ def run(out=OUT, reports=REPORTS, checks=True, lock=True):
     S["die_um"] = [float(v) for v in fs["die_um"].split()]
     S["core_um"] = [float(v) for v in fs["core_um"].split()]
     S["our_libs"] = fs.get("our_libs", "").split()
+    S["libs_read"] = fs.get("libs_read", "").split()
     S["untimed"] = untimed_masters(S["masters"], S["our_libs"])
     D = Design()
     applied = sdc.parse((out / "applied.sdc").read_text())

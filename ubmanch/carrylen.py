@@ -67,11 +67,11 @@ CI_LENGTHS = (4, 16)                  # re-simulated by tests/test_carrylen.py
 # CI re-simulates its 4-bit points, make report all of them
 CI_LENGTHS_STYLE = {"bicmos": (4,)}
 STEP_STYLES = ("static", "dynamic", "kit")   # the time-step check (4x finer step) runs on these
-CORNER_NAMES = ("typ", "slow")
+CORNER_NAMES = spec.shipped()
 STYLES = ("static", "dynamic", "bicmos", "kit")
 CLOCKED = ("dynamic", "bicmos")       # NORA chains: timed from the clock and from carry in
 CARRY_LOAD = spec.electrical("carry_load_pf") * 1e-12   # F per carry node
-IN_SLEW = 0.0966e-9                   # s, 20-80 of the driver input and of CK (kit index_1[1])
+IN_SLEW = spec.SPEC["liberty"]["index_1"][1] * 1e-9   # s, 20-80 of the driver input and of CK (index_1[1])
 PRE_TOL = 0.1                         # precharge done: within 10 % of VDD of the rail
 TSTEP = 2e-12                         # s, maximum tran step (step_check: 4x finer)
 DRIVER = "sg13g2_buf_1"

@@ -45,7 +45,7 @@ from . import kit, spec
 from .cells import ROOT
 
 OUT = ROOT / "build" / "char"
-KIT_LIB = spec.SPEC["liberty"]["kit_lib"]
+KIT_LIB = spec.kit_lib()
 SPICEINIT = "libs.tech/ngspice/.spiceinit"
 
 STEP_FRACTION = 1 / 30     # of (0.1 x full input ramp + 20 ps + expected output 20-80 time)

@@ -23,7 +23,7 @@ from pathlib import Path
 
 from . import cells as table
 from . import characterize as ch
-from . import kit
+from . import kit, spec
 from .build import gds_path
 from .compare import REPORT, _norm_when, kit_lib_cell
 from .liberty import LIB_NAME, parse
@@ -32,10 +32,9 @@ from .template import Template
 SHEETS = table.ROOT / "datasheets"
 PNG = table.ROOT / "build" / "datasheets"
 VIEWS = table.ROOT / "views"
-KIT_LIBS = {"typ": "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib",
-            "slow": "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib"}
+KIT_LIBS = {c: spec.kit_lib(c) for c in spec.shipped()}
 LYP = "libs.tech/klayout/tech/sg13g2.lyp"
-CORNERS = ("typ", "slow")
+CORNERS = spec.shipped()
 POINTS = ((0, 0), (3, 3))         # (input transition, load) index pairs of the kit's 7x7 table
 IMG_H = 800                       # px
 

@@ -107,7 +107,7 @@ DROOP_BUDGET_PART = spec.electrical("droop_budget_part")   # charge sharing may 
 NM_FLOOR_PART = spec.electrical("noise_margin_floor_part")      # a measured noise margin lies strictly
 NM_CEILING_PART = spec.electrical("noise_margin_ceiling_part")  # between these parts of VDD
 SETUP_LO, SETUP_HI, SETUP_ITER = -3e-9, 5e-9, 11     # bisection bracket (s) and steps (~4 ps)
-DATA_CLK_SLEW = 0.0966         # ns, 20-80 clock edge in the data-arc bench (kit index_1[1])
+DATA_CLK_SLEW = spec.SPEC["liberty"]["index_1"][1]   # ns, 20-80 clock edge in the data-arc bench (index_1[1])
 HOLD_OHM_ON, HOLD_OHM_OFF = 1e-3, 1e15
 SETTLE_EXTRA = 3.0e-9          # s added to characterize.py's half period: the series PMOS
                                # paths of the P cells approach VDD slowly at the slow corner
@@ -1253,7 +1253,7 @@ def characterize(names, corners=ch.DEFAULT_CORNERS, conv=None, procs=None, out_d
 
 DROOP_HALF = 4e-9          # s, half clock period of the droop and cascade benches (nor8 at slow
                            # needs ~2 ns to evaluate fully through its 8 series PMOS)
-EDGE = 0.0966              # ns, 20-80 of every clock and data edge in those benches (kit index_1[1])
+EDGE = spec.SPEC["liberty"]["index_1"][1]   # ns, 20-80 of every clock and data edge in those benches (index_1[1])
 DATA_LAG = 0.2e-9          # s, data edges follow the clock edge that opens their phase by this
 CARRY_LOAD = spec.electrical("carry_load_pf") * 1e-12   # F, per carry node (the study's load)
 

@@ -44,11 +44,12 @@ class Corner:
     temp: float
     hbt: str = ""     # section of cornerHBT.lib, for netlists with an npn13G2
     rc: str = ""      # the kit OpenRCX rules this corner pairs with (min / nom / max)
+    kit_lib: str = ""  # the kit stdcell Liberty of this corner (path under ihp-sg13g2/)
 
 
 def corners(s=None) -> dict:
     s = s or SPEC
-    return {n: Corner(n, c["mos"], float(c["vdd"]), float(c["temp"]), c["hbt"], c["rc"])
+    return {n: Corner(n, c["mos"], float(c["vdd"]), float(c["temp"]), c["hbt"], c["rc"], c["kit_lib"])
             for n, c in s["corners"].items()}
 
 
@@ -76,6 +77,13 @@ def tolerance(key, s=None) -> float:
 def t90(s=None) -> dict:
     """{cell: {corner: {kind: ns}}} stated times to 90 % of the BiCMOS swing."""
     return {c: {k: dict(v) for k, v in per.items()} for c, per in (s or SPEC)["electrical"]["t90"].items()}
+
+
+def kit_lib(corner=None, s=None) -> str:
+    """The kit stdcell Liberty (path under ihp-sg13g2/) of a corner; by default the one the
+    Liberty conventions come from."""
+    s = s or SPEC
+    return s["corners"][corner or s["liberty"]["conventions_corner"]]["kit_lib"]
 
 
 def rcx_rules(corner, s=None) -> str:
