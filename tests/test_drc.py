@@ -22,25 +22,15 @@ def test_drc_clean(built, tmp_path, maker):
     assert v == [], f"{len(v)} DRC violations, first: {v[:5]}"
 
 
-def test_drc_catches_spacing_cut(built, tmp_path):
-    name = "ubm_aoi21_x1"
-    gds = tmp_path / "cut.gds"
-    what = faults.spacing_cut(name, gds, gap=rule("M1_b") - grid())
-    v = drc.violations(gds, name, tmp_path / "drc")
-    assert {r for r, _, _ in v} == {"M1.b"}, f"{what}: DRC did not flag M1.b alone ({v})"
-
-
-def test_drc_catches_narrow_island(built, tmp_path):
-    name = "ubm_aoi21_x1"
-    gds = tmp_path / "narrow.gds"
-    what = faults.metal1_island(name, gds, width=rule("M1_a") - grid())
-    v = drc.violations(gds, name, tmp_path / "drc")
-    assert {r for r, _, _ in v} == {"M1.a"}, f"{what}: DRC did not flag M1.a alone ({v})"
-
-
-def test_drc_passes_island_at_limits(built, tmp_path):
-    name = "ubm_aoi21_x1"
-    gds = tmp_path / "limits.gds"
-    what = faults.metal1_island(name, gds)      # gap M1.b, width M1.a, least on-grid area over M1.d
-    v = drc.violations(gds, name, tmp_path / "drc")
-    assert v == [], f"{what}: DRC flagged an island exactly at the limits ({v})"
+# A Metal1 island beside a pin of ubm_aoi21_x1: one kit grid step inside M1.b or under M1.a must be
+# flagged by that rule alone; exactly at both limits (and the least on-grid M1.d area) must pass.
+@pytest.mark.parametrize("fault,want", [
+    (lambda gds: faults.spacing_cut("ubm_aoi21_x1", gds, gap=rule("M1_b") - grid()), {"M1.b"}),
+    (lambda gds: faults.metal1_island("ubm_aoi21_x1", gds, width=rule("M1_a") - grid()), {"M1.a"}),
+    (lambda gds: faults.metal1_island("ubm_aoi21_x1", gds), set())],
+    ids=["spacing_one_step_under", "width_one_step_under", "at_the_limits"])
+def test_drc_metal1_island_just_past(built, tmp_path, fault, want):
+    gds = tmp_path / "island.gds"
+    what = fault(gds)
+    v = drc.violations(gds, "ubm_aoi21_x1", tmp_path / "drc")
+    assert {r for r, _, _ in v} == want, f"{what}: DRC flagged {v}, expected {want or 'nothing'}"
