@@ -188,7 +188,7 @@ def header(corner, conv, d, extra=None):
     u = spec.SPEC["liberty"]
     L = [f"/* {name}: ubmanch double-height cells for IHP SG13G2, characterised on ngspice from",
          "   Magic C+R extracted layouts (ubmanch/characterize.py). Index values and thresholds",
-         f"   are the kit's ({conv['peer']} in sg13g2_stdcell_typ_1p20V_25C.lib).",
+         f"   are the kit's ({conv['peer']} in {Path(spec.kit_lib()).name}).",
          f"   Corner {corner}: {d['lib']}, {num(d['vdd'])} V, {num(d['temp'])} C. */",
          f"library ({name}) {{",
          "  delay_model : table_lookup;",
