@@ -9,11 +9,14 @@ in three styles: static CMOS, CMOS dynamic (NORA N/P) and BiCMOS dynamic (`npn13
     make          # installs what is missing (make setup), builds every cell, its views and reports
     make test     # rebuilds every cell from source and runs every check
 
-`.ci/run` runs `make test` on a clean clone (CI=true) and ends with pytest's `N passed` line.
+`.ci/run` installs what a fresh machine of this kind may lack (`make` from Debian; the venv),
+names a missing tool in one line and stops, sets `HOME` to an empty folder, runs `make test` on
+a clean clone (CI=true), prints the figures list (FIGURES.md) and ends with the plain line
+`N passed, N failed`.
 
-Measured on this machine (16 Dec 2026), a clean clone's whole `.ci/run`, 435 tests (commit
-7607ac3): on 2 cores (`taskset -c 6,7`, so `nproc` = 2) 23 min 59 s wall, 44 CPU-min; on 6
-cores (`taskset -c 0-5`, beside another run) 11 min 05 s. `make test` runs the block flow
+Measured on this machine (17 Dec 2026), a clean clone's whole `.ci/run`, 660 tests (commit
+cfc8876): on 2 cores (`taskset -c 6,7`, so `nproc` = 2) 21 min 26 s wall, 40 CPU-min (an earlier
+commit of the same day, 589 tests, `make test` on 8 cores: 8 min 22 s). `make test` runs the block flow
 alone first, then pytest; the block's limits are counts from `spec/ubmanch.toml` [block] (placed
 instances, detailed-route iterations, kit DRC runs), never seconds. The full Liberty is not rebuilt in CI
 (see below).
@@ -88,6 +91,10 @@ GDS, extraction output and run folders are build products: never committed.
 
 ## Layout of the code
 
+- `spec/ubmanch.toml`, read by `ubmanch/spec.py` – the one spec (corners, conventions, SDC,
+  limits, stated figures, tolerances); `ubmanch/speccheck.py` compares the views and decks with
+  it, `ubmanch/sdc.py` and `ubmanch/wirerc.py` the block's applied SDC and wire RC.
+- `ubmanch/figures.py` – the one table of figures not yet met, written to `FIGURES.md`.
 - `ubmanch/kit.py` – the kit read by code: layers from `sg13g2.lyp`, rule values from
   `sg13g2_tech_default.json`, CoreSite from the cell LEF, tracks from `tracks.info`.
   No rule value is typed by hand.
