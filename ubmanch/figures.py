@@ -18,7 +18,7 @@ from dataclasses import dataclass
 from typing import Callable
 
 from . import cells as table
-from . import spec
+from . import liberty, spec
 from .cells import ROOT
 
 PATH = ROOT / "FIGURES.md"
@@ -81,8 +81,8 @@ def _carry_row(style, bits, corner, col):
 
 
 def _lib_cells(corner):
-    p = ROOT / "views" / f"ubmanch_{corner}.lib"
-    return re.findall(r"^\s*cell \((\w+)\)", p.read_text(), re.M) if p.exists() else []
+    p = liberty.VIEWS / f"{liberty.LIB_NAME}_{corner}.lib"
+    return list(liberty.split_cells(p.read_text())[1]) if p.exists() else []
 
 
 def _not_regenerated():

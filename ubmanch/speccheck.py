@@ -20,10 +20,6 @@ def _eq(a, b):
     return abs(float(a) - float(b)) <= 1e-9 * max(1.0, abs(float(b)))
 
 
-def _template(lib, kind, name):
-    return next((g for g in lib.groups if g.kind == kind and g.name == name), None)
-
-
 def _index_mismatch(where, got, want):
     if got is None:
         return [f"{where}: missing"]
@@ -73,7 +69,7 @@ def liberty_mismatches(text, corner, s=None):
                              ("power_lut_template", "power_template", ("index_1", "index_2")),
                              ("lu_table_template", "constraint_template", ("constraint_index", "constraint_index")),
                              ("power_lut_template", "passive_template", ("passive_index",))):
-        g = _template(lib, kind, name)
+        g = lib.group(kind, name)
         if g is None:
             if name in ("constraint_template", "passive_template") and "constraint_template" not in text \
                     and "setup_" not in text:
@@ -119,7 +115,7 @@ def kit_mismatches(kit_text, s=None):
         return bad + [f"kit Liberty has no cell {L['peer']}"]
     tab = next(t for p in cell.groups_of("pin") for tm in p.groups_of("timing") for t in tm.groups_of("cell_rise"))
     for i in (1, 2):
-        v = tab.cattr(f"index_{i}") or _template(lib, "lu_table_template", tab.name).cattr(f"index_{i}")
+        v = tab.cattr(f"index_{i}") or lib.group("lu_table_template", tab.name).cattr(f"index_{i}")
         bad += _index_mismatch(f"kit {L['peer']} cell_rise index_{i}", _floats(v[0]), L[f"index_{i}"])
     con = next((g for g in lib.groups if g.kind == "lu_table_template"
                 and g.attrs.get("variable_1") == "constrained_pin_transition" and g.attrs.get("variable_2")), None)
