@@ -1,0 +1,88 @@
+"""The driver: every cell of every kind through the same phases, jobs on a process pool.
+
+Phases: (0) the NORA noise margins, when a NORA cell is asked for (its setup criterion);
+(1) probes: every side state at the probe points, and the leakage; (2) the full tables of the
+chosen states, and a setup probe of every state at one point; (3) the full setup table of the
+worst probed state. A job is one bench (one session); its result, points run and CPU seconds
+come back together, so the costs are counted per cell and corner.
+"""
+import json
+import os
+import shutil
+import time
+from pathlib import Path
+
+from .. import cells as table
+from . import bicmos, clock, nora, slice as slice_kind, static
+from .core import DEFAULT_CORNERS, OUT, call, conventions, cpus, ensure_extracted, pmap
+from .margin import noise_margins
+
+KINDS = {"static": static, "slice": static, "dyn_n": nora, "dyn_p": nora, "bi_n": bicmos, "bi_p": bicmos,
+         "clock": clock, "slice_dyn": slice_kind}
+
+
+def kind(c):
+    return KINDS[table.view_style(c)]
+
+
+def run_jobs(keyed, procs, res, cost):
+    """Run [(key, job)], put results under res[key] (a list, one per job); add points and CPU
+    to cost[(cell, corner)] (key[0], key[1])."""
+    out = pmap(call, [j for _, j in keyed], procs)
+    for (key, _), (r, n, cpu) in zip(keyed, out):
+        res.setdefault(key, []).append(r)
+        c = cost.setdefault((key[0], key[1]), dict(points=0, cpu_s=0.0, jobs=0))
+        c["points"] += n
+        c["cpu_s"] += cpu
+        c["jobs"] += 1
+
+
+def characterize(items, corners=DEFAULT_CORNERS, procs=None, out_dir=OUT, quiet=False):
+    """Liberty data of `items` (cell names of our table, or static.Target objects, e.g. kit cells):
+    ({(name, corner): data}, stats)."""
+    conv = conventions()
+    procs = procs or cpus()
+    n1, n2 = len(conv["index_1"]), len(conv["index_2"])
+    run_dir = Path(out_dir) / "runs" / f"{os.getpid()}_{time.time_ns()}"     # own folder per call
+    xs = []
+    for it in items:
+        if isinstance(it, static.Target):
+            xs.append((it, static))
+        else:
+            c = table.get(it)
+            ensure_extracted([c.name])
+            k = kind(c)
+            xs.append((static.ours(c) if k is static else c, k))
+    ctx = dict(grid=[(i, j) for i in range(n1) for j in range(n2)],
+               probe=sorted({(0, 0), (n1 // 2, n2 // 2), (n1 - 1, n2 - 1)}), run_dir=run_dir)
+    t0 = time.time()
+    cost, res = {}, {}
+    if any(k in (nora, bicmos, slice_kind) for _, k in xs):
+        ctx["nm"], nm_cost = noise_margins(corners, procs, run_dir / "nm")
+        cost[("noise margins", "all")] = nm_cost
+    ctx["loaded"] = {x.name: slice_kind.loaded_netlist(x, run_dir) for x, k in xs if k is slice_kind}
+    for phase in ("probe_jobs", "table_jobs", "setup_jobs"):
+        jobs = []
+        for x, k in xs:
+            for corner in corners:
+                jobs += getattr(k, phase)(x, corner, conv, ctx) if phase == "probe_jobs" else \
+                    getattr(k, phase)(x, corner, conv, res, ctx)
+        run_jobs(jobs, procs, res, cost)
+    data = {}
+    Path(out_dir).mkdir(parents=True, exist_ok=True)
+    for x, k in xs:
+        for corner in corners:
+            d = k.assemble(x, corner, conv, res, ctx)
+            d["cost"] = cost.get((x.name, corner), {})
+            data[(x.name, corner)] = d
+            (Path(out_dir) / f"{x.name}_{corner}.json").write_text(json.dumps(d, indent=1))
+    elapsed = time.time() - t0
+    shutil.rmtree(run_dir, ignore_errors=True)         # kept only when a run failed
+    cpu = sum(c["cpu_s"] for c in cost.values())
+    pts = sum(c["points"] for c in cost.values())
+    stats = dict(points=pts, seconds=elapsed, procs=procs, cpu_seconds=cpu,
+                 per_cell={f"{a}|{b}": c for (a, b), c in cost.items()})
+    if not quiet:
+        print(f"[char] {len(xs)} cell(s) x {len(corners)} corner(s): {pts} points in {elapsed:.1f} s on "
+              f"{procs} processes, {cpu:.0f} CPU-s", flush=True)
+    return data, stats
