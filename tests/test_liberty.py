@@ -10,10 +10,13 @@ import subprocess
 import pytest
 
 from conftest import ROOT, change_digit, shared, text_mismatch
-from ubmanch import cells, characterize as ch, liberty
+from ubmanch import cells, liberty
+from ubmanch.char import benches, core
+from ubmanch.char.logic import arcs, when
+from ubmanch.char.static import ours, out_edges
 from ubmanch.liberty import Entry
 
-CORNERS = ch.DEFAULT_CORNERS
+CORNERS = core.DEFAULT_CORNERS
 POINT = (2, 5)          # off the diagonal, so swapped indexes are caught too
 
 
@@ -194,23 +197,26 @@ def resimulate(name, corner, pin):
     characteriser's own): cell_rise/cell_fall the worst over every state; the transitions and
     internal energies at POINT and the pin's rise/fall capacitance (input charge / VDD at
     CAP_POINT) in the state the Liberty says it used for that output edge."""
-    t = ch.ours(cells.get(name))
-    conv = ch.kit_conventions()
-    sense, states = next((s, st) for p, s, st in ch.arcs(t.inputs, t.function, t.max_states) if p == pin)
+    t = ours(cells.get(name))
+    conv = core.conventions()
+    sense, states = next((s, st) for p, s, st in arcs(t.inputs, t.function, t.max_states) if p == pin)
+    edges = out_edges(sense)
     runs = {}
     for k, s in enumerate(states):
-        b = ch.Bench(t.name, t.subckt, t.netlist, t.ports, pin, t.output, sense, s, corner, (POINT, CAP_POINT),
-                     settle_extra=t.settle_extra)
-        runs[ch.when(s)] = ch._run((b, conv, str(ROOT / "build" / "char" / "resim" / f"{name}_{corner}_{pin}_{k}_{os.getpid()}")))
+        runs[when(s)] = benches.pulse(t.dut, corner, conv, pin, 0, {t.output: edges}, s, [POINT, CAP_POINT],
+                                      str(ROOT / "build" / "char" / "resim" / f"{name}_{corner}_{pin}_{k}_{os.getpid()}"),
+                                      f"resim {name} {pin}")[0]
     used = used_states(lib_path(corner).read_text(), name, pin)
     sims, caps = [], {}
     for e in ("rise", "fall"):
         assert used[e] in runs, f"{name} {pin}: state {used[e]} used for {e} is not a sensitising state"
+        h = edges.index(e) + 1
         at, first = runs[used[e]]
-        sims += [(Entry(name, "timing", t.output, pin, f"cell_{e}", POINT), max(r[0][e]["delay"] for r in runs.values())),
-                 (Entry(name, "timing", t.output, pin, f"{e}_transition", POINT), at[e]["slew"]),
-                 (Entry(name, "internal_power", t.output, pin, f"{e}_power", POINT), at[e]["energy"])]
-        caps[first[e]["in_edge"]] = first[e]["cin"]
+        sims += [(Entry(name, "timing", t.output, pin, f"cell_{e}", POINT),
+                  max(r[0][(t.output, h)]["delay"] for r in runs.values())),
+                 (Entry(name, "timing", t.output, pin, f"{e}_transition", POINT), at[(t.output, h)]["slew"]),
+                 (Entry(name, "internal_power", t.output, pin, f"{e}_power", POINT), at[("E", h)])]
+        caps["rise" if h == 1 else "fall"] = first[("C", h)]
     sims += [(Entry(name, "pin", pin, name=f"{e}_capacitance"), v) for e, v in caps.items()]
     sims.append((Entry(name, "pin", pin, name="capacitance"), (caps["rise"] + caps["fall"]) / 2))
     return sims
@@ -218,16 +224,16 @@ def resimulate(name, corner, pin):
 
 def releak(name, corner):
     """[(Entry, value)]: every leakage_power state of the cell and their mean, from the leakage bench."""
-    t = ch.ours(cells.get(name))
-    vals = ch._run_leak((t.name, t.subckt, t.netlist, t.ports, t.inputs, corner,
-                         str(ROOT / "build" / "char" / "resim" / f"{name}_{corner}_leak_{os.getpid()}")))
-    return [(Entry(name, "leakage", related=w), v) for w, v in vals] + \
-        [(Entry(name, "cell", name="cell_leakage_power"), sum(v for _, v in vals) / len(vals))]
+    t = ours(cells.get(name))
+    vals, _ = benches.leakage_of(t.dut, corner, str(ROOT / "build" / "char" / "resim" / f"{name}_{corner}_leak_{os.getpid()}"),
+                                 list(t.inputs))
+    return [(Entry(name, "leakage", related=x["when"]), x["value"]) for x in vals] + \
+        [(Entry(name, "cell", name="cell_leakage_power"), sum(x["value"] for x in vals) / len(vals))]
 
 
 def arc_pin(name):
-    t = ch.ours(cells.get(name))
-    return ch.arcs(t.inputs, t.function, t.max_states)[-1][0]      # the arc with the most side-input states
+    t = ours(cells.get(name))
+    return arcs(t.inputs, t.function, t.max_states)[-1][0]      # the arc with the most side-input states
 
 
 def sims_for(name, corner="typ"):
@@ -273,36 +279,3 @@ def test_resim_gate_just_past(views, kind, factor, caught):
     text = liberty.set_entry(views["typ"].read_text(), e, v * factor)
     bad = [m for m in liberty.resim_mismatches(text, sims) if m.startswith(e.label() + ":")]
     assert bool(bad) == caught, f"{e.label()} at {factor} x its re-simulated {v:.6g}: {bad or 'passed'}"
-
-
-def test_stalled_point_is_rerun_or_named(built, tmp_path, monkeypatch):
-    """bn_nand8 F->Y at typ, slew 1.263 ns / load 0.18 pF stalls in ngspice ('timestep too small'
-    in an npn13G2) under trapezoidal integration and under a higher gmin. dynchar runs it again
-    under its FALLBACKS and finishes; without them the run stops with the cell, arc, point and
-    cause named, never a silent partial table."""
-    from ubmanch import dynchar
-    conv = ch.kit_conventions()
-    c = cells.get("ubm_bn_nand8_x1")
-    dynchar.ensure_extracted([c.name])
-    state = {q: 1 for q in c.inputs if q != "F"}
-    r = dynchar.data_bench(c.name, "typ", conv, "F", state, [(5, 5)], tmp_path / "with")
-    assert (tmp_path / "with" / "fallback0").exists()       # it did stall first
-    assert 0.5 < r[0]["delay"] < 2.0, r
-    monkeypatch.setattr(dynchar, "FALLBACKS", ())
-    with pytest.raises(dynchar.DynError, match=r"cell ubm_bn_nand8_x1, arc F->Y .*corner typ, "
-                                               r"point slew=1.263 ns load=0.18 pF: no convergence"):
-        dynchar.data_bench(c.name, "typ", conv, "F", state, [(5, 5)], tmp_path / "without")
-
-
-def test_step_fallbacks_only_tighten_the_grid():
-    """The last fallbacks divide tstep and tmax of every transient by 2, then 4 (the slice's slow
-    CLK probe finishes so where gmin and gear stall, its slow equivalence run only with a quarter);
-    they never add an option or coarsen anything."""
-    from ubmanch import dynchar
-    deck = ".option noinit\ntran 8.7000e-13 7.062000e-09\n  tran 5p 3.0e-08 0 2.0000e-11\n"
-    got = dynchar.with_fallback(deck, "step/2")
-    assert got.splitlines() == [".option noinit", "tran 4.3500e-13 7.062000e-09",
-                                "  tran 2.5000e-12 3.0e-08 0 1.0000e-11"]
-    assert dynchar.with_fallback(deck, "step/4").splitlines()[2] == "  tran 1.2500e-12 3.0e-08 0 5.0000e-12"
-    assert dynchar.FALLBACKS[-2:] == ("step/2", "step/4")
-    assert ".option gmin=1e-11\n" in dynchar.with_fallback(deck, dynchar.FALLBACKS[0])

@@ -187,7 +187,7 @@ def header(corner, conv, d, extra=None):
     pct = lambda x: num(x * 100)  # noqa: E731
     u = spec.SPEC["liberty"]
     L = [f"/* {name}: ubmanch double-height cells for IHP SG13G2, characterised on ngspice from",
-         "   Magic C+R extracted layouts (ubmanch/characterize.py). Index values and thresholds",
+         "   Magic C+R extracted layouts (ubmanch/char/). Index values and thresholds",
          f"   are the kit's ({conv['peer']} in {Path(spec.kit_lib()).name}).",
          f"   Corner {corner}: {d['lib']}, {num(d['vdd'])} V, {num(d['temp'])} C. */",
          f"library ({name}) {{",
@@ -255,7 +255,7 @@ def cell_text(d, area, step_note=""):
     L = [f"  cell ({c}) {{", f"    area : {num(area)};"]
     if d.get("max_states"):
         L.append(f"    /* each arc timed in its first {d['max_states']} sensitising state(s) only: the lower bits of "
-                 "a slice only set the carry into the pin's bit (ubmanch/characterize.py ours()) */")
+                 "a slice only set the carry into the pin's bit (ubmanch/char/static.py ours()) */")
     leak = d["leakage"]
     L.append(f"    cell_leakage_power : {num(sum(x['value'] for x in leak) / len(leak))};")
     for x in leak:
@@ -548,37 +548,31 @@ def merge(path, fresh_text, order):
     Path(path).write_text(head + "".join(have[n].rstrip("\n") + "\n" for n in order if n in have) + "}\n")
 
 
-def main(names=(), corners=None, out_dir=None, into_views=False):
+def main(names=(), corners=None, out_dir=None, into_views=False, procs=None):
     """Extract, characterise and write the Liberty files (to views/, or out_dir). With
     into_views, only the named cells are characterised and merged into views/."""
-    from . import build, characterize as ch, extract
-    corners = corners or ch.DEFAULT_CORNERS
+    import json
+    from . import build, extract
+    from .char import core, run
+    corners = corners or core.DEFAULT_CORNERS
     t0 = time.time()
     todo = []
     for c in cell_list(names):
         if not build.gds_path(c.name).exists():
             build.build([c.name], quiet=True)
         todo.append(c)
-    nets = {c.name: extract.extract_ours(c) for c in todo}
-    t1 = time.time()
-    print(f"[liberty] extracted {len(todo)} cells in {t1-t0:.1f} s", flush=True)
-    conv = ch.kit_conventions()
+    for c in todo:
+        extract.extract_ours(c)
+    print(f"[liberty] extracted {len(todo)} cells in {time.time() - t0:.1f} s", flush=True)
+    conv = core.conventions()
+    data, stats = run.characterize([c.name for c in todo], corners, procs)
     from .cells import is_static
-    static = [c for c in todo if is_static(c)]
-    dyn = [c for c in todo if c not in static]
-    data, stats = ch.characterize([ch.ours(c, nets[c.name]) for c in static], corners, conv) if static else ({}, {})
-    extra = None
-    if dyn:                 # NORA cells and the clock buffer (ubmanch/dynchar.py)
-        from . import dynchar
-        ddata, dstats = dynchar.characterize([c.name for c in dyn], corners, conv)
-        data.update(ddata)
-        stats = dict(stats, dynamic=dstats)
-        extra = dynchar.kit_extra()
+    extra = dict(cindex=conv["cindex"], pindex=conv["pindex"]) if not all(is_static(c) for c in todo) else None
     areas = {c.name: area(build.gds_path(c.name), c.name) for c in todo}
     for corner in corners:
         if into_views:
             from . import cells as table
-            tmp = ch.OUT / f"merge_{corner}.lib"
+            tmp = core.OUT / f"merge_{corner}.lib"
             write(corner, [data[(c.name, corner)] for c in todo], areas, conv, tmp, extra)
             p = VIEWS / f"{LIB_NAME}_{corner}.lib"
             merge(p, tmp.read_text(), [c.name for c in table.cells(view="liberty")])
@@ -589,8 +583,7 @@ def main(names=(), corners=None, out_dir=None, into_views=False):
         print(f"[liberty] wrote {p}")
     total = time.time() - t0
     print(f"[liberty] total {total:.1f} s")
-    import json
-    (ch.OUT / "liberty_stats.json").write_text(json.dumps(
+    (core.OUT / "liberty_stats.json").write_text(json.dumps(
         dict(stats, total=total, cells=[c.name for c in todo], corners=list(corners)), indent=1))
     return data, stats
 

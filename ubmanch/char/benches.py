@@ -42,8 +42,15 @@ PRECHARGED_PART = 0.02     # Y within this part of VDD of its precharge rail bef
 SETUP_LO, SETUP_HI = -3e-9, 5e-9   # s, the root search's widest bracket
 SETUP_RES = 2e-12          # s, the setup root's resolution: the pass side of a bracket this wide
 SETUP_ITER = 40            # evaluations of one setup point before it is an error
+SETUP_STEP0 = 10e-12       # s, the first step away from a guessed root
 HOLD_OHM_ON, HOLD_OHM_OFF = 1e-3, 1e15
 LEAK_SETTLE = 5e-6         # s: BiCMOS leakage benches, from precharge into the state (floating nodes settle)
+LEAK_TMAX_PART = 1e-3      # the settled leakage transient's maximum step, a part of LEAK_SETTLE
+# the inputs move into a state over the first edge; a state whose entry stalls the npn13G2 under
+# every FALLBACKS setting (bn_aoi21 at slow) is entered over the next, slower one instead; one
+# that stalls over every edge (bn_nand8 at slow, all inputs on in evaluate) is taken at its DC
+# operating point, and its data says so (issue #14 revisits the BiCMOS leakage)
+LEAK_EDGES = (50e-12, 1e-9)
 
 
 def step(slew, load, conv, scale=1.0):
@@ -60,17 +67,24 @@ class Window:
     """The half period of the points of one job, sized to the event (see the module note)."""
 
     def __init__(self):
-        self.last = None          # (settle time after the ramp, load pF) of the last point
+        self.seen = []            # (load pF, settle time after the ramp s) of the points run
 
     def guess(self, ramp, load):
-        if self.last is None:
-            return ramp + SETTLE_GUESS + SETTLE_GUESS_NS_PER_PF * load * 1e-9
-        t, l0 = self.last
-        return ramp + max(SETTLE_GUESS, SETTLE_MARGIN * t * (load + SETTLE_CAP) / (l0 + SETTLE_CAP))
+        first = SETTLE_GUESS + SETTLE_GUESS_NS_PER_PF * load * 1e-9
+        if not self.seen:
+            return ramp + first
+        l1, t1 = self.seen[-1]
+        if len(self.seen) == 1:          # one point: its settle time scaled by load, or the first guess
+            t = max(t1 * (load + SETTLE_CAP) / (l1 + SETTLE_CAP), first)
+        else:                            # the line through the last two points
+            l0, t0 = self.seen[-2]
+            slope = max((t1 - t0) / (l1 - l0), 0.0) if l1 != l0 else 0.0
+            t = t1 + slope * (load - l1)
+        return ramp + max(SETTLE_GUESS, SETTLE_MARGIN * t)
 
     def done(self, settled_after_ramp, load):
         """The point just run settled this long (s) after its ramp ended, at this load."""
-        self.last = (max(settled_after_ramp, 0.0), load)
+        self.seen.append((load, max(settled_after_ramp, 0.0)))
 
 
 def settle(bench, where, run, th, ramp, load, win):
@@ -98,7 +112,7 @@ def band(name, node, edge, vdd, a, b):
 
 # ---------------------------------------------------------------- pulse
 
-def pulse(d, corner, conv, pin, start, outs, static, pts, folder, label, comp=None):
+def pulse(d, corner, conv, pin, start, outs, static, pts, folder, label, comp=None, step_scale=1.0):
     """Related `pin` starts at logic `start`, toggles at T0 and back one half period later (and
     `comp`, if given, the other clock of a slice, with it, complementary).
     outs: {out: (edge in half 1, edge in half 2)} (None: no edge), each loaded by the point's load.
@@ -148,17 +162,20 @@ def pulse(d, corner, conv, pin, start, outs, static, pts, folder, label, comp=No
                                      f"targ v({o}) val={f2:.6g} {e}=1"]
                 post += [f"meas tran i0 find i(vvdd) at={T0 - 1e-12:.9e}"]
                 post += [f"meas tran y{k}_0 find v({o}) at={T0 - 1e-12:.9e}" for k, o in enumerate(outs)]
-                v = bench.tran(alter, step(slew, load, conv), T0 + 2 * th, post, f", point slew={slew} ns load={load} pF")
+                v = bench.tran(alter, step(slew, load, conv, step_scale), T0 + 2 * th, post,
+                               f", point slew={slew} ns load={load} pF")
+                need(v, [f"y{k}_{h}" for k in range(len(outs)) for h in (0, 1, 2)], where, bench.s.folder / "ngspice.log")
+                ok = all(within_rail(v[f"y{k}_{h}"], vdd if e[h - 1] == "rise" else 0.0, vdd)
+                         for k, (o, e) in enumerate(outs.items()) for h in (1, 2) if e[h - 1])
+                if not ok:                  # not settled: the edge measures may be missing too
+                    return v, None
                 names = ["i0"] + [f"{x}{h}" for h in (1, 2) for x in "qc"]
-                names += [f"y{k}_{h}" for k in range(len(outs)) for h in (0, 1, 2)]
                 names += [f"{x}{k}_{h}" for k, (o, e) in enumerate(outs.items()) for h in (1, 2) if e[h - 1]
                           for x in "ds"]
                 need(v, names, where, bench.s.folder / "ngspice.log")
-                ok = all(within_rail(v[f"y{k}_{h}"], vdd if e[h - 1] == "rise" else 0.0, vdd)
-                         for k, (o, e) in enumerate(outs.items()) for h in (1, 2) if e[h - 1])
                 late = [v.get(f"b{k}_{h}", T0 + h * th) - (T0 + (h - 1) * th + ramp)
                         for k, (o, e) in enumerate(outs.items()) for h in (1, 2) if e[h - 1]]
-                return v, (max(late, default=0.0) if ok else None)
+                return v, max(late, default=0.0)
 
             v, th = settle(bench, where, run, win.guess(ramp, load), ramp, load, win)
             r = dict(i=i, j=j, th=th)
@@ -190,7 +207,7 @@ def clock_alter(c, vdd, times):
             for q, p in clock_pins(c)]
 
 
-def data(name, corner, conv, pin, static, pts, folder, pin_p, out_p, clk_slew):
+def data(name, corner, conv, pin, static, pts, folder, pin_p, out_p, clk_slew, step_scale=1.0):
     """Clock already in evaluate, Y precharged; `pin` makes its legal edge at t0 (slew index i),
     Y evaluates; then the clock precharges and the pin goes back (in precharge). pin_p / out_p:
     the polarity of the pin's stage and of the output's (one cell: the same)."""
@@ -248,8 +265,11 @@ def data(name, corner, conv, pin, static, pts, folder, pin_p, out_p, clk_slew):
                         f"meas tran y1 find v({y}) at={t0 + th - 2e-12:.9e}",
                         f"meas tran y2 find v({y}) at={t0 + th + tp - 2e-12:.9e}",
                         band("b1", y, eout, vdd, t0, t0 + th), band("b2", y, po.edge(po.ypre), vdd, t0 + th, t0 + th + tp)]
-                v = bench.tran(alter, step(slew, load, conv), stop, post, f", point slew={slew} ns load={load} pF")
-                need(v, ["d", "s", "q", "c1", "c2", "i0", "y0", "y1", "y2"], where, bench.s.folder / "ngspice.log")
+                v = bench.tran(alter, step(slew, load, conv, step_scale), stop, post,
+                               f", point slew={slew} ns load={load} pF")
+                need(v, ["y0", "y1", "y2"], where, bench.s.folder / "ngspice.log")
+                if within_rail(v["y1"], rail, vdd) and within_rail(v["y2"], pre_rail, vdd):
+                    need(v, ["d", "s", "q", "c1", "c2", "i0"], where, bench.s.folder / "ngspice.log")
                 # before the edge Y must hold its precharge level (clock feedthrough may lift an N
                 # output above VDD, or push a P output below 0: that is not a lost precharge)
                 lost = (vdd - v["y0"]) if po.n else v["y0"]
@@ -308,63 +328,73 @@ def setup(name, corner, conv, pin, static, crit, folder, pin_p, ck, node, pts, n
                 need(v, ["yx"], f"{where}, tau={tau * 1e9:.6g} ns", bench.s.folder / "ngspice.log")
                 return ((vdd - v["yx"]) if p.n else v["yx"]) - crit
 
-            out[(a, b)] = root(g, where, guess) * 1e9
+            out[(a, b)] = root(g, where, predict(out, a, b, guess)) * 1e9
         npts = bench.points
     return out, npts
 
 
+def predict(out, a, b, guess):
+    """Where the root of point (a, b) likely is (s), from the points already found (ns): the
+    plane through three neighbours, else the nearest one, else `guess`."""
+    if (a, b - 1) in out and (a - 1, b) in out and (a - 1, b - 1) in out:
+        return (out[(a, b - 1)] + out[(a - 1, b)] - out[(a - 1, b - 1)]) * 1e-9
+    for k in ((a, b - 1), (a - 1, b)):
+        if k in out:
+            return out[k] * 1e-9
+    return guess
+
+
 def root(g, where, guess=None):
     """The pass side (s) of a bracket <= SETUP_RES around the root of g (decreasing in tau)."""
+    n = [0]
+
+    def f(x):
+        n[0] += 1
+        if n[0] > SETUP_ITER:
+            raise CharError(f"{where}: setup root not within {SETUP_RES * 1e12:g} ps after {SETUP_ITER} runs")
+        return g(x)
+
     if guess is None:
         lo, hi = SETUP_LO, SETUP_HI
-        glo, ghi = g(lo), g(hi)
+        glo, ghi = f(lo), f(hi)
         if glo <= 0:
             raise CharError(f"{where}: passes even at tau={SETUP_LO * 1e9} ns; bracket too narrow")
         if ghi > 0:
             raise CharError(f"{where}: fails even at tau={SETUP_HI * 1e9} ns")
-    else:                        # open a bracket around the guess, widening it outwards
-        w = 0.1e-9
-        lo, hi = guess - w, guess + w
-        glo, ghi = g(lo), g(hi)
-        while glo <= 0 or ghi > 0:
-            w *= 4
-            if glo <= 0:
-                hi, ghi = lo, glo
-                lo = max(guess - w, SETUP_LO)
-                glo = g(lo)
-                if glo <= 0 and lo <= SETUP_LO:
-                    raise CharError(f"{where}: passes even at tau={SETUP_LO * 1e9} ns; bracket too narrow")
-            else:
-                lo, glo = hi, ghi
-                hi = min(guess + w, SETUP_HI)
-                ghi = g(hi)
-                if ghi > 0 and hi >= SETUP_HI:
-                    raise CharError(f"{where}: fails even at tau={SETUP_HI * 1e9} ns")
-    n, side = 0, 0
-    wlo, whi = glo, ghi                    # Illinois weights of the kept ends
+    else:                        # step away from the guess, four times farther each time, till the sign turns
+        x0, g0, d = guess, f(guess), SETUP_STEP0
+        while True:
+            x1 = min(max(x0 + (d if g0 > 0 else -d), SETUP_LO), SETUP_HI)
+            g1 = f(x1)
+            if (g1 > 0) != (g0 > 0):
+                break
+            if x1 in (SETUP_LO, SETUP_HI):
+                raise CharError(f"{where}: {'passes' if g1 <= 0 else 'fails'} even at tau={x1 * 1e9} ns")
+            x0, g0, d = x1, g1, 4 * d
+        (lo, glo), (hi, ghi) = sorted([(x0, g0), (x1, g1)])
+    wlo, whi = glo, ghi                    # Illinois: the weight of an end kept twice is halved
+    kept = None
     while hi - lo > SETUP_RES:
-        n += 1
-        if n > SETUP_ITER:
-            raise CharError(f"{where}: setup root not within {SETUP_RES * 1e12:g} ps after {SETUP_ITER} runs")
-        w = hi - lo
-        if w <= 4 * SETUP_RES:
+        w0 = hi - lo
+        xs = lo + w0 * wlo / (wlo - whi)                    # the chord's zero
+        pair = sorted({min(max(xs - 0.49 * SETUP_RES, lo + 0.01 * SETUP_RES), hi - 0.01 * SETUP_RES),
+                       min(max(xs + 0.49 * SETUP_RES, lo + 0.01 * SETUP_RES), hi - 0.01 * SETUP_RES)})
+        for x in pair:                                      # straddle the estimate: one bracket of SETUP_RES
+            gx = f(x)
+            if gx > 0:
+                lo, glo, wlo = x, gx, gx
+                whi, kept = (whi / 2, "hi") if kept == "hi" else (whi, "hi")
+            else:
+                hi, ghi, whi = x, gx, gx
+                wlo, kept = (wlo / 2, "lo") if kept == "lo" else (wlo, "lo")
+                break
+        if hi - lo > SETUP_RES and hi - lo > w0 / 2:        # the chord helped little: halve once
             x = (lo + hi) / 2
-        else:
-            x = lo + w * wlo / (wlo - whi)             # the chord's zero
-            # aim a little past it, so the next bracket is likely to close on the root
-            x += (0.4 * SETUP_RES) * (1 if side <= 0 else -1)
-            x = min(max(x, lo + 0.45 * SETUP_RES), hi - 0.45 * SETUP_RES)
-            if side and abs(side) >= 3:                # one end stuck three times: bisect
-                x = (lo + hi) / 2
-        gx = g(x)
-        if gx > 0:
-            lo, glo, wlo = x, gx, gx
-            whi = whi / 2 if side < 0 else whi
-            side = side - 1 if side < 0 else -1
-        else:
-            hi, ghi, whi = x, gx, gx
-            wlo = wlo / 2 if side > 0 else wlo
-            side = side + 1 if side > 0 else 1
+            gx = f(x)
+            if gx > 0:
+                lo, glo, wlo = x, gx, gx
+            else:
+                hi, ghi, whi = x, gx, gx
     return hi
 
 
@@ -394,16 +424,28 @@ def leakage(d, corner, folder, sts, holds=None, settled=None):
                      for k, (n, rail, held) in enumerate(holds)]
             where = f"{where0}, state {when(s)}"
             if settled:
-                alter += [f"alter @V{q}[pwl] = " + pwl([(0, settled[q] * vdd), (t1, settled[q] * vdd),
-                                                        (t1 + 50e-12, s[q] * vdd)]) for q in pins]
-                v = bench.tran(alter, 10e-12, LEAK_SETTLE,
-                               [f"meas tran lkm avg i(vvdd) from={0.9 * LEAK_SETTLE:.3e} to={LEAK_SETTLE:.3e}",
-                                "let lk = -lkm", "echo @@V lk $&lk"], f", state {when(s)}", tmax=LEAK_SETTLE / 1000)
+                for edge in LEAK_EDGES:
+                    move = [f"alter @V{q}[pwl] = " + pwl([(0, settled[q] * vdd), (t1, settled[q] * vdd),
+                                                           (t1 + edge, s[q] * vdd)]) for q in pins]
+                    try:
+                        v = bench.tran(alter + move, 10e-12, LEAK_SETTLE,
+                                       [f"meas tran lkm avg i(vvdd) from={0.9 * LEAK_SETTLE:.3e} to={LEAK_SETTLE:.3e}",
+                                        "let lk = -lkm", "echo @@V lk $&lk"], f", state {when(s)}",
+                                       tmax=LEAK_SETTLE * LEAK_TMAX_PART)
+                        how = f"settled, entered over {edge * 1e12:g} ps"
+                        break
+                    except CharError:
+                        continue
+                else:       # every entry stalls the npn: the state's DC operating point, said so
+                    v = bench.op(alter + [f"alter @V{q}[pwl] = " + pwl([(0, s[q] * vdd), (t1, s[q] * vdd)])
+                                          for q in pins], ["let lk = -vvdd#branch", "echo @@V lk $&lk"])
+                    how = "DC operating point: the transient into it stalls under every setting"
             else:
                 alter += [f"alter V{q} = {s[q] * vdd:.6g}" for q in pins]
                 v = bench.op(alter, ["let lk = -vvdd#branch", "echo @@V lk $&lk"])
+                how = "DC operating point"
             need(v, ["lk"], where)
-            out.append(dict(when=when(s), value=v["lk"] * vdd * 1e12))
+            out.append(dict(when=when(s), value=v["lk"] * vdd * 1e12, how=how))
         npts = bench.points
     return out, npts
 

@@ -146,7 +146,10 @@ def call(job):
     of this process and of the ngspice runs it waited for."""
     fn, args = job
     t = _cpu()
-    r, n = fn(*args)
+    try:
+        r, n = fn(*args)
+    except CharError as e:          # every job of a phase runs; its driver names every failure
+        return e, 0, _cpu() - t
     return r, n, _cpu() - t
 
 

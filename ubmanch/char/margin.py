@@ -13,7 +13,8 @@ from .logic import data_arcs, pol, when
 CELLS_N = ("ubm_dn_aoi21_x1", "ubm_dn_nand4_x1", "ubm_dn_nand6_x1", "ubm_dn_nand8_x1")
 CELLS_P = ("ubm_dp_oai21_x1", "ubm_dp_nor4_x1", "ubm_dp_nor6_x1", "ubm_dp_nor8_x1")
 I_CRIT_PER_SQUARE = 100e-9     # A: constant-current threshold, per W/L
-DC_STEP = 0.0005               # V, the input sweep's step
+DC_STEP = 0.0005               # V, the input sweep's step at the threshold
+DC_COARSE = 40                 # a first sweep at this many steps finds it; the fine one spans two of those
 
 
 def gate_wl(name, pin):
@@ -44,10 +45,15 @@ def receiver(name, corner, folder):
             icrit = I_CRIT_PER_SQUARE * gate_wl(name, pin)
             for s in states:
                 where = f"cell {name}, noise margin, input {pin} when {when(s)}, corner {corner}"
-                v = bench.s.point([f"alter V{q} = {vdd * s.get(q, 0):.6g}" for q in pins if q != pin],
-                                  f"dc V{pin} 0 {vdd:.4g} {DC_STEP}",
-                                  ["let ia = abs(vo#branch)", f"meas dc vth when ia={icrit:.6e}"])
-                bench.points += 1
+                alter = [f"alter V{q} = {vdd * s.get(q, 0):.6g}" for q in pins if q != pin]
+                post = ["let ia = abs(vo#branch)", f"meas dc vth when ia={icrit:.6e}"]
+                v = bench.s.point(alter, f"dc v{pin.lower()} 0 {vdd:.4g} {DC_STEP * DC_COARSE:.6g}", post)
+                need(v, ["vth"], where)
+                # the fine sweep on the same grid points as one sweep from 0 would visit
+                k = int(v["vth"] / DC_STEP)
+                a, b = max(k - 2 * DC_COARSE, 0) * DC_STEP, min((k + 2 * DC_COARSE) * DC_STEP, vdd)
+                v = bench.s.point(alter, f"dc v{pin.lower()} {a:.6g} {b:.6g} {DC_STEP}", post)
+                bench.points += 2
                 need(v, ["vth"], where)
                 margin = v["vth"] if p.n else vdd - v["vth"]
                 out.append(dict(receiver=name, pin=pin, state=when(s), level=v["vth"], margin=margin))
@@ -61,6 +67,9 @@ def noise_margins(corners=DEFAULT_CORNERS, procs=None, run_dir=None):
     ensure_extracted(CELLS_N + CELLS_P)
     jobs = [(r, k) for k in corners for r in CELLS_N + CELLS_P]
     res = pmap(call, [(receiver, (r, k, str(run_dir / f"{r}_{k}"))) for r, k in jobs], procs or cpus())
+    failed = [str(r) for r, _, _ in res if isinstance(r, CharError)]
+    if failed:
+        raise CharError("noise margins: " + "; ".join(failed))
     out = {}
     for k in corners:
         rows = [x for (r, kk), (rr, _, _) in zip(jobs, res) if kk == k for x in rr]

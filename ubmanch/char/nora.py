@@ -129,10 +129,10 @@ def setup_jobs(c, corner, conv, res, ctx):
     out = []
     for pin, sts in data_arcs(c):
         s, guess = worst_setup(c, corner, pin, sts, res)
-        for a in range(nc):
-            out.append(((c.name, corner, "setup", pin), setup_job(
-                c, corner, conv, ctx, pin, s, [(a, b) for b in range(nc)],
-                ctx["run_dir"] / f"{c.name}_{corner}_setup_{pin}_{a}", guess)))
+        # one job per table: each point's root search starts from its finished neighbours
+        out.append(((c.name, corner, "setup", pin), setup_job(
+            c, corner, conv, ctx, pin, s, [(a, b) for a in range(nc) for b in range(nc)],
+            ctx["run_dir"] / f"{c.name}_{corner}_setup_{pin}", guess)))
     return out
 
 

@@ -14,7 +14,7 @@ from pathlib import Path
 
 from .. import cells as table
 from . import bicmos, clock, nora, slice as slice_kind, static
-from .core import DEFAULT_CORNERS, OUT, call, conventions, cpus, ensure_extracted, pmap
+from .core import DEFAULT_CORNERS, OUT, CharError, call, conventions, cpus, ensure_extracted, pmap
 from .margin import noise_margins
 
 KINDS = {"static": static, "slice": static, "dyn_n": nora, "dyn_p": nora, "bi_n": bicmos, "bi_p": bicmos,
@@ -29,12 +29,18 @@ def run_jobs(keyed, procs, res, cost):
     """Run [(key, job)], put results under res[key] (a list, one per job); add points and CPU
     to cost[(cell, corner)] (key[0], key[1])."""
     out = pmap(call, [j for _, j in keyed], procs)
+    failed = [str(r) for r, _, _ in out if isinstance(r, CharError)]
+    if failed:
+        raise CharError(f"{len(failed)} job(s) failed:\n" + "\n".join(failed))
     for (key, _), (r, n, cpu) in zip(keyed, out):
         res.setdefault(key, []).append(r)
-        c = cost.setdefault((key[0], key[1]), dict(points=0, cpu_s=0.0, jobs=0))
+        c = cost.setdefault((key[0], key[1]), dict(points=0, cpu_s=0.0, jobs=0))  # noqa
         c["points"] += n
         c["cpu_s"] += cpu
         c["jobs"] += 1
+        by = c.setdefault("by_bench", {}).setdefault(key[2], [0, 0.0])     # points, CPU-s per bench kind
+        by[0] += n
+        by[1] = round(by[1] + cpu, 3)
 
 
 def characterize(items, corners=DEFAULT_CORNERS, procs=None, out_dir=OUT, quiet=False):

@@ -1,0 +1,181 @@
+"""The characterisation engine (ubmanch/char/): stalls, windows, root search, step, same numbers."""
+import math
+from pathlib import Path
+
+import pytest
+
+from conftest import ROOT
+from ubmanch import cells, libdiff
+from ubmanch.char import benches, core, stepcheck
+from ubmanch.char.static import ours
+
+FIXTURE = ROOT / "tests" / "fixtures" / "liberty_before_engine"
+CASES = ROOT / "tests" / "cases"
+
+
+# ---------------------------------------------------------------- stalls
+
+def _rc_bench(tmp_path, body, where="cell test_rc"):
+    text = core.circuit("rc", "typ", [], body)
+    return core.Bench(text, tmp_path, "typ", where)
+
+
+def test_digits_only_stop_is_not_rerun(tmp_path):
+    """A stop time with more digits than ngspice echoes (the old test's false stall) runs once."""
+    stop = 3.123456789123e-9
+    with _rc_bench(tmp_path, ["V1 a 0 PWL(0 0 1n 1.2)", "R1 a b 1k", "C1 b 0 1p"]) as b:
+        v = b.tran([], 1e-12, stop, ["meas tran yb find v(b) at=3n"])
+        assert v["stall_"] == 0 and b.points == 1
+        assert v["yb"] > 0.5
+
+
+def test_real_stall_is_rerun_then_named(tmp_path):
+    """A circuit without a solution past 2 ns stalls: run again under every fallback, then an
+    error naming the cell and the cause."""
+    body = [line for line in (CASES / "stall_no_solution.sp").read_text().splitlines()
+            if line.strip() and not line.startswith("*")]
+    with _rc_bench(tmp_path, body, "cell test_stall, arc X") as b:
+        with pytest.raises(core.CharError, match=r"cell test_stall, arc X.*no convergence.*stalls under every"):
+            b.tran([], 1e-12, 5e-9, [])
+        assert b.points == 1 + len(core.FALLBACKS)
+
+
+def test_fallbacks_only_tighten_the_grid():
+    text = ".option noinit\nV1 a 0 1\n"
+    assert core.with_fallback(text, 4e-12, "step/2") == (text, 2e-12)
+    assert core.with_fallback(text, 4e-12, "step/4") == (text, 1e-12)
+    assert ".option noinit\n.option gmin=1e-11\n" in core.with_fallback(text, 4e-12, core.FALLBACKS[0])[0]
+    assert core.FALLBACKS[-2:] == ("step/2", "step/4")
+
+
+# ---------------------------------------------------------------- windows
+
+@pytest.mark.parametrize("part,ok", [(1.0, True), (1.01, False)])
+def test_settle_criterion_just_past(part, ok):
+    vdd = 1.2
+    assert benches.within_rail(vdd - part * benches.SETTLE_PART * vdd, vdd, vdd) is ok
+
+
+def test_window_size_does_not_change_the_numbers(built, tmp_path, monkeypatch):
+    """The same row from a first guess far too short (doubled until settled) and from one far
+    too long: delays, transitions and energies agree."""
+    t = ours(cells.get("ubm_aoi21_x1"))
+    conv = core.conventions()
+    pts = [(3, j) for j in (0, 4, 6)]
+    args = (t.dut, "typ", conv, "B1", 0, {"Y": ("fall", "rise")}, {"A1": 0, "A2": 0}, pts)
+    monkeypatch.setattr(benches, "SETTLE_GUESS", 0.01e-9)
+    monkeypatch.setattr(benches, "SETTLE_GUESS_NS_PER_PF", 0.0)
+    short, _ = benches.pulse(*args, str(tmp_path / "short"), "short")
+    monkeypatch.setattr(benches, "SETTLE_GUESS", 20e-9)
+    monkeypatch.setattr(benches, "SETTLE_MARGIN", 20.0)
+    long_, _ = benches.pulse(*args, str(tmp_path / "long"), "long")
+    for a, b in zip(short, long_):
+        assert a["th"] < b["th"]
+        for h in (1, 2):
+            assert a[("Y", h)]["delay"] == pytest.approx(b[("Y", h)]["delay"], rel=1e-3)
+            assert a[("Y", h)]["slew"] == pytest.approx(b[("Y", h)]["slew"], rel=1e-3)
+        scale = max(abs(b[("E", 1)]), abs(b[("E", 2)]))
+        assert abs(a[("E", 1)] - b[("E", 1)]) <= 0.01 * scale and abs(a[("E", 2)] - b[("E", 2)]) <= 0.01 * scale
+
+
+# ---------------------------------------------------------------- setup root search
+
+def _sigmoid(root, width=3e-12, floor=-0.03, top=1.1):
+    """A droop-like g: flat below the criterion, a steep rise through it near `root`."""
+    return lambda tau: floor + (top - floor) / (1 + math.exp(min((tau - root) / width, 700)))
+
+
+@pytest.mark.parametrize("root,guess", [(-212.7e-12, None), (-97.3e-12, -212.8e-12), (1.2345e-9, 1.1e-9),
+                                        (-2.5e-9, 0.0)])
+def test_root_search_brackets_within_resolution(root, guess):
+    g0 = _sigmoid(root)
+    exact = root + 3e-12 * math.log((1.1 + 0.03) / 0.03 - 1)   # where g0 = 0
+    n = [0]
+
+    def g(t):
+        n[0] += 1
+        return g0(t)
+    got = benches.root(g, "test", guess)
+    assert 0 <= got - exact <= benches.SETUP_RES
+    assert n[0] <= benches.SETUP_ITER
+
+
+def test_root_search_names_a_point_that_never_passes():
+    with pytest.raises(core.CharError, match="cell X, setup A.*fails even"):
+        benches.root(lambda t: 1.0, "cell X, setup A", None)
+    with pytest.raises(core.CharError, match="cell X, setup A.*passes even"):
+        benches.root(lambda t: -1.0, "cell X, setup A", None)
+
+
+# ---------------------------------------------------------------- the step
+
+def test_step_is_converged(built):
+    """The maximum step against a 4x finer one: a static cell and a NORA cell (clock and data)."""
+    w = stepcheck.step_check(ours(cells.get("ubm_aoi21_x1")), "typ", sub=(0, 6))
+    w.update({f"nand4 {k}": v for k, v in stepcheck.nora_step_check("ubm_dn_nand4_x1", "slow").items()})
+    assert stepcheck.step_problems(w) == []
+
+
+@pytest.mark.parametrize("q,part,bad", [("cell_rise", 0.00499, False), ("cell_rise", 0.00501, True),
+                                        ("fall_power", 0.0199, False), ("fall_power", 0.0201, True),
+                                        ("pin_cap_1", 0.00501, True), ("data transition", 0.00501, True)])
+def test_step_gate_just_past(q, part, bad):
+    assert bool(stepcheck.step_problems({q: (part, "A", 0, 0)})) is bad
+
+
+# ---------------------------------------------------------------- same numbers as the old engine
+
+# Entries the Liberty-truth issue (#14) corrects, excepted by name: the NORA data arcs' internal
+# energy (the old bench's window made it noise), and the BiCMOS cells' leakage.
+DYN = {c.name for c in cells.cells(view="liberty") if c.clock}
+BICMOS = {c.name for c in cells.cells(view="liberty") if c.style.startswith("bi") or c.name == "ubm_carry4_bi"}
+
+
+def data_arc_energy(key):
+    """An internal_power table of a dynamic cell whose related pin is a data pin."""
+    if key[0] not in DYN or len(key) < 4 or key[2] != "internal_power":
+        return False
+    return key[3] not in ("CLK", "CLKB")
+
+
+def bicmos_leakage(key):
+    return key[0] in BICMOS and key[1] in ("leakage", "cell_leakage_power")
+
+
+EXCEPT = (data_arc_energy, bicmos_leakage)
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_engine_matches_the_old_liberty(corner):
+    old = (FIXTURE / f"ubmanch_{corner}.lib").read_text()
+    new = (ROOT / "views" / f"ubmanch_{corner}.lib").read_text()
+    assert set(libdiff.entries(old)) == set(libdiff.entries(new))
+    bad = libdiff.mismatches(old, new, skip=EXCEPT)
+    assert bad == [], "\n".join(f"{' / '.join(k)}: {kind} {w}: {a} -> {b}" for k, kind, a, b, w in bad[:40])
+
+
+@pytest.mark.parametrize("kind,factor,caught", [
+    ("cell_rise", 1.0099, False), ("cell_rise", 1.0101, True),
+    ("rise_transition", 0.9899, True), ("capacitance", 1.0199, False), ("capacitance", 1.0201, True)])
+def test_libdiff_just_past(kind, factor, caught):
+    """Each tolerance of the equality check: just inside passes, just past fails."""
+    text = (FIXTURE / "ubmanch_typ.lib").read_text()
+    from ubmanch import liberty
+    lib = liberty.parse(text)
+    if kind == "capacitance":
+        e = liberty.Entry("ubm_aoi21_x1", "pin", "A1", "", "capacitance")
+    else:
+        e = liberty.Entry("ubm_aoi21_x1", "timing", "Y", "A1", kind, (0, 0))
+    changed = liberty.set_entry(text, e, liberty.entry_value(lib, e) * factor)
+    bad = libdiff.mismatches(text, changed, cells={"ubm_aoi21_x1"})
+    assert bool(bad) is caught
+
+
+@pytest.mark.parametrize("delta_ns,caught", [(libdiff.SETUP_ABS_NS * 0.99, False), (libdiff.SETUP_ABS_NS * 1.01, True)])
+def test_libdiff_setup_just_past(delta_ns, caught):
+    text = (FIXTURE / "ubmanch_typ.lib").read_text()
+    from ubmanch import liberty
+    e = liberty.Entry("ubm_dn_nand4_x1", "timing", "A", "CLK", "fall_constraint", (0, 0))
+    lib = liberty.parse(text)
+    changed = liberty.set_entry(text, e, liberty.entry_value(lib, e) + delta_ns)
+    assert bool(libdiff.mismatches(text, changed, cells={"ubm_dn_nand4_x1"})) is caught
