@@ -17,7 +17,7 @@ os.environ.setdefault("PDK_ROOT", "/opt/pdk")
 
 from conftest import Lazy  # noqa: E402
 from ubmanch import bicmos, build, cells, extract, faults, spec  # noqa: E402
-from ubmanch.characterize import si  # noqa: E402
+from ubmanch.units import si  # noqa: E402
 
 CELLS = ("ubm_bn_aoi21_x1", "ubm_bp_oai21_x1", "ubm_bn_nand8_x1", "ubm_bp_nor8_x1")
 KINDS = ("evaluate", "data", "precharge")

@@ -4,7 +4,7 @@ import pytest
 
 from conftest import built_cells
 from ubmanch import build, cells, faults, lvs
-from ubmanch.characterize import si
+from ubmanch.units import si
 from ubmanch.geom import grid
 
 

@@ -18,6 +18,7 @@ import sys
 from pathlib import Path
 
 from . import extract_hbt, kit
+from .extract_hbt import ExtractError  # defined there so that extract_hbt needs no import of extract
 from .cells import ROOT
 
 OUT = ROOT / "build" / "extract"
@@ -38,11 +39,6 @@ ext2spice extresist on
 ext2spice -p ./ext -o {out}
 quit -noprompt
 """
-
-
-class ExtractError(RuntimeError):
-    def __init__(self, cell, msg):
-        super().__init__(f"extraction of {cell}: {msg}")
 
 
 def env():

@@ -21,9 +21,18 @@ is the net's, not the path to the device's own tap.
 import klayout.db as db
 
 from . import npn
-from .characterize import si
+from .units import si
 
 PCELL = npn.PCELL
+
+
+class ExtractError(RuntimeError):
+    """An extraction that went wrong, naming the cell (raised here and by extract.py)."""
+
+    def __init__(self, cell, msg):
+        super().__init__(f"extraction of {cell}: {msg}")
+
+
 # before `load {cell}` of extract.TCL: fix the emitter contact, flatten, keep every pin a port
 PREP = """\
 foreach c [cellname list allcells] {{
@@ -79,7 +88,6 @@ def tcl_prep(cell, pins):
 def rewrite(lines, cell, expected, ports):
     """Magic's npn lines -> `X<n> c b e sub npn13G2 Nx=1`; every HBT terminal checked to reach a
     port or another device through the netlist. Raises ExtractError naming the cause."""
-    from .extract import ExtractError
     want = sorted(si(npn.DEFAULTS[k]) for k in ("le", "we"))
     out, hbts, dev_nodes = [], [], []
     for ln in lines:

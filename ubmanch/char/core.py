@@ -24,6 +24,7 @@ from pathlib import Path
 
 from .. import kit, spec
 from ..cells import ROOT
+from ..units import si  # noqa: F401 (the engine's SPICE number parser lives in units)
 
 OUT = ROOT / "build" / "char"
 EXTRACT = ROOT / "build" / "extract"
@@ -73,15 +74,6 @@ def model_lines(corner, *netlists):
     if any("npn13g2" in Path(n).read_text().lower() for n in netlists):
         out.append(f".lib cornerHBT.lib {c.hbt}")
     return out
-
-
-_SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
-
-
-def si(v):
-    """A SPICE number ('5p', '70.0n', '8.7e-13') in SI units."""
-    m = re.fullmatch(r"([-+0-9.eE]+?)([fpnum]?)", v.strip().lower())
-    return float(m.group(1)) * _SI[m.group(2)]
 
 
 def netlist(name):
