@@ -10,6 +10,7 @@ import pytest
 
 from conftest import ROOT
 from ubmanch import carrylen as cl, spec
+from ubmanch.char.core import netlist
 
 TOL = spec.tolerance("carry_length")
 QUANTITIES = ("delay", "delay_clk", "delay_ci", "precharge", "cycle", "energy")
@@ -107,7 +108,7 @@ def test_brief_targets_reported(resim, committed):
 def test_internal_carries_found(built, style):
     cl.prepare()
     name = cl.SLICE[style]
-    text = cl.dc.netlist(name).read_text()
+    text = netlist(name).read_text()
     nodes = cl.carry_nodes(text, cl.table.get(name).pins)
     assert [i for i, _, _ in nodes] == [0, 1, 2]
     assert len({n for _, n, _ in nodes}) == 3
@@ -117,7 +118,7 @@ def test_cut_netlist_refused(built):
     """Planted fault: the G1 device cut from the slice netlist -> stage 1 output not found."""
     cl.prepare()
     name = cl.SLICE["static"]
-    text = cl.dc.netlist(name).read_text()
+    text = netlist(name).read_text()
     cut = "\n".join(l for l in text.splitlines()
                     if not (l.startswith("X") and l.split()[2].split(".")[0] == "G1"))
     with pytest.raises(cl.CarryError, match="stage 1"):

@@ -12,7 +12,7 @@ Styles (all from build/extract/, Magic C+R, see extract.py):
   from the kit GDS (kit_<cell>), A1 = P, A2 = carry, B1 = G as in our slices.
 
 Carry loads: every carry node c1..cn carries CARRY_LOAD (0.01 pF, the letter's
-output capacitance). Inside a slice c1, c2, c3 are not pins: loaded_slice() finds
+output capacitance). Inside a slice c1, c2, c3 are not pins: char.slicenet.loaded_slice() finds
 them in the extracted netlist by their connection (the output of stage i is the
 non-pin net on a device gated by G<i> that also drives a gate), and writes a copy
 of the extracted subckt whose only change is that these nets are brought out as
@@ -46,10 +46,10 @@ import time
 from pathlib import Path
 
 from . import cells as table
-from . import characterize as ch
-from . import dynchar as dc
 from . import extract, kit, spec
 from .cells import ROOT
+from .char import batch, core
+from .char.slicenet import CarryError, carry_nodes, loaded_slice  # noqa: F401 (the study's names for them)
 
 OUT = ROOT / "build" / "carrylen"
 REPORT = ROOT / "reports" / "carry_length.md"
@@ -84,10 +84,6 @@ WIN_T0, WIN_PER_BIT, SLOW_FACTOR = 0.6e-9, 0.25e-9, 1.8
 WIN_PER_BIT_STYLE = {"bicmos": 0.6e-9}   # BiCMOS stages are ~2x slower: a first window that fits
 
 
-class CarryError(ch.CharError):
-    pass
-
-
 # ---------------------------------------------------------------- netlists
 
 def edge_meas(last, mid, t1, t2, stop):
@@ -101,109 +97,15 @@ def edge_meas(last, mid, t1, t2, stop):
             f"meas tran y2 find v({last}) at={stop - 1e-12:.6e}"]
 
 
-def _base(n):
-    return n.split(".")[0]
-
-
-def _devices(text):
-    out = []
-    for l in extract._lines(text):
-        f = l.split()
-        if f and f[0][0] in "Xx" and len(f) >= 6 and f[5].startswith("sg13_"):
-            out.append(dict(name=f[0], d=f[1], g=f[2], s=f[3]))
-    return out
-
-
-def _hbts(text):
-    """[(c, b, e)] of the npn13G2 lines of an extracted netlist (extract_hbt writes X c b e sub npn13G2)."""
-    return [tuple(f[1:4]) for f in (l.split() for l in extract._lines(text))
-            if len(f) >= 6 and f[0][0] in "Xx" and f[5] == "npn13G2"]
-
-
-def carry_nodes_hbt(text, pins):
-    """[(stage, net, gate sub-node)] of a BiCMOS slice: every stage output is the emitter of the
-    stage's (pre)charging npn (collector on VDD); stage i's carry in (i = 1..3) is the one that
-    gates a device sharing a drain/source net with a device gated by P<i> (the A1/A2 pair)."""
-    devs = _devices(text)
-    # Magic names a net 'a_1_2#' and its R sub-nodes 'a_1_2.t0': compare the part before either
-    outs = sorted({_base(e).rstrip("#") for c, _, e in _hbts(text) if _base(c) == "VDD"} - {"CO"})
-    if len(outs) != 3:
-        raise CarryError(f"expected three inner stage outputs (npn emitters, collector VDD), found {outs}")
-    out = []
-    for i in (1, 2, 3):
-        pnets = {_base(t) for d in devs if _base(d["g"]) == f"P{i}" for t in (d["d"], d["s"])} - {"VDD", "VSS"}
-        hit = [n for n in outs if any(_base(d["g"]) == n and {_base(d["d"]), _base(d["s"])} & pnets for d in devs)]
-        if len(hit) != 1:
-            raise CarryError(f"carry into stage {i} not unique in the extracted netlist: {hit}")
-        subs = sorted(d["g"] for d in devs if _base(d["g"]) == hit[0] and {_base(d["d"]), _base(d["s"])} & pnets)
-        out.append((i - 1, hit[0], subs[0]))
-    return out
-
-
-def carry_nodes(text, pins):
-    """[(stage, net, gate sub-node)] of the stage outputs of a 4-bit slice netlist.
-
-    Stage i's output: the net (not a pin or supply) on the drain/source of a device
-    gated by G<i> that is also the gate of some device; stage 3's must be CO.
-    The load goes on the gate terminal sub-node of the next stage (the first in
-    sorted order if it has several)."""
-    if _hbts(text):
-        return carry_nodes_hbt(text, pins)
-    devs = _devices(text)
-    pins = set(pins)
-    gates = {}
-    for d in devs:
-        gates.setdefault(_base(d["g"]), set()).add(d["g"])
-    out = []
-    for i in range(4):
-        cand, ds = set(), set()
-        for d in devs:
-            if _base(d["g"]) == f"G{i}":
-                for t in (d["d"], d["s"]):
-                    b = _base(t)
-                    ds.add(b)
-                    if b in gates and b not in ("VDD", "VSS") and b != f"G{i}":
-                        cand.add(b)
-        inner = sorted(c for c in cand if c not in pins)
-        if i == 3:
-            cand = ds
-        if i < 3:
-            if len(inner) != 1:
-                raise CarryError(f"stage {i} output not unique in the extracted netlist: {sorted(cand)}")
-            out.append((i, inner[0], sorted(gates[inner[0]])[0]))
-        elif inner or "CO" not in cand:
-            raise CarryError(f"stage 3 output should be CO, found {sorted(cand)}")
-    return out
-
-
-def loaded_slice(name, out_dir=OUT):
-    """Copy of build/extract/<name>.spice as subckt <name>_k whose extra ports (K1 K2 K3)
-    are the internal carry sub-nodes: the same circuit, only the port list grows."""
-    c = table.get(name)
-    src = dc.netlist(name)
-    text = src.read_text()
-    nodes = carry_nodes(text, c.pins)
-    lines = extract._lines(text)
-    k = next(i for i, l in enumerate(lines) if l.lower().startswith(".subckt"))
-    f = lines[k].split()
-    lines[k] = " ".join([f[0], f"{name}_k"] + f[2:] + [sub for _, _, sub in nodes])
-    out_dir.mkdir(parents=True, exist_ok=True)
-    p = out_dir / f"{name}_k.spice"
-    p.write_text(f"* {name} with internal carries as ports K1..K3 "
-                 f"({', '.join(f'K{i+1}={sub}' for i, _, sub in nodes)}), from {src.name}\n"
-                 + "\n".join(lines) + "\n")
-    return p, nodes
-
-
 def prepare():
     """Extract what is missing; return {key: netlist path} and the internal carry map."""
-    nets = dc.ensure_extracted([*SLICE.values(), PCKBUF])
+    nets = core.ensure_extracted([*SLICE.values(), PCKBUF])
     for k in KIT_STAGES + (DRIVER,):
         p = extract.OUT / f"kit_{k}.spice"
         nets[k] = p if p.exists() else extract.extract_kit(k)
     nodes = {}
     for style, name in SLICE.items():
-        nets[f"{name}_k"], nodes[style] = loaded_slice(name)
+        nets[f"{name}_k"], nodes[style] = loaded_slice(name, OUT)
     return nets, nodes
 
 
@@ -264,7 +166,7 @@ def _window(n, corner, scale, style=""):
 
 def bench(style, n, corner, kind, nets, scale=1.0, tstep=TSTEP):
     """(deck text, meta). kind: 'edge' (static/kit), 'clk' or 'ci' (dynamic)."""
-    c = ch.CORNERS[corner]
+    c = core.CORNERS[corner]
     v = c.vdd
     r = _ramp_full()
     w = _window(n, corner, scale, style)
@@ -318,7 +220,7 @@ def bench(style, n, corner, kind, nets, scale=1.0, tstep=TSTEP):
     else:
         raise ValueError(kind)
     pt = dict(an=f"tran {tstep / 2:.3e} {stop:.6e} 0 {tstep:.3e}", post=post)
-    text = dc.deck(f"carry chain {style} {n} bits {corner} {kind}", corner, inc, body, {}, [pt])
+    text = batch.deck(f"carry chain {style} {n} bits {corner} {kind}", corner, inc, body, {}, [pt])
     return text, dict(t1=t1, t2=t2, stop=stop)
 
 
@@ -329,24 +231,24 @@ def _where(style, n, corner, kind):
 def _job(args):
     """One measurement, its window doubled (up to twice) if the output has not settled."""
     style, n, corner, kind, nets, folder, tstep = args
-    v = ch.CORNERS[corner].vdd
+    v = core.CORNERS[corner].vdd
     where = _where(style, n, corner, kind)
     for attempt in range(3):
         scale = 2.0 ** attempt
         text, meta = bench(style, n, corner, kind, nets, scale, tstep)
-        vals = dc.run_deck((text, f"{folder}_{attempt}", where))[0]
+        vals = batch.run_deck((text, f"{folder}_{attempt}", where))[0]
         if kind == "edge":
             ok = all(k in vals for k in ("d_rise", "d_fall", "y1", "y2")) and \
-                vals["y1"] > (1 - ch.SETTLED) * v and vals["y2"] < ch.SETTLED * v
+                vals["y1"] > (1 - core.SETTLED) * v and vals["y2"] < core.SETTLED * v
         elif kind == "clk":
             ok = all(k in vals for k in ["d_clk", "y1", "y2", "tpre0"] + [f"p{i}" for i in range(1, n + 1)]) \
-                and vals["y1"] > (1 - ch.SETTLED) * v and vals["y2"] < ch.SETTLED * v
+                and vals["y1"] > (1 - core.SETTLED) * v and vals["y2"] < core.SETTLED * v
         else:
-            ok = "d_ci" in vals and vals["y0"] < ch.SETTLED * v and vals["y2"] > (1 - ch.SETTLED) * v
+            ok = "d_ci" in vals and vals["y0"] < core.SETTLED * v and vals["y2"] > (1 - core.SETTLED) * v
         if ok:
             break
     else:
-        dc.need(vals, ["__settled__"], where, folder)
+        batch.need(vals, ["__settled__"], where, folder)
     r = _result(kind, vals, v, n)
     r[f"window_{kind}"] = attempt
     return r
@@ -394,7 +296,7 @@ def simulate(lengths=LENGTHS, corners=CORNER_NAMES, styles=STYLES, procs=None, t
                     jobs.append((style, n, corner, kind, nets,
                                  str(run_dir / f"{style}_{n}_{corner}_{kind}"), tstep))
     jobs.sort(key=lambda j: -j[1])            # longest first
-    res = dc.pmap(_job, jobs, procs or ch.cpus())
+    res = batch.pmap(_job, jobs, procs or core.cpus())
     out = {}
     for j, r in zip(jobs, res):
         d = out.setdefault((j[0], j[1], j[2]), {})
@@ -638,7 +540,7 @@ def step_check(procs=None):
 def main(argv):
     lengths = tuple(int(x) for x in argv if x.isdigit()) or LENGTHS
     t0 = time.time()
-    procs = ch.cpus()
+    procs = core.cpus()
     if "--from-results" in argv:     # the report again from the last full run's results.json
         raw = json.loads((OUT / "results.json").read_text())
         data = {(k.split("|")[0], int(k.split("|")[1]), k.split("|")[2]): v for k, v in raw.items()}
