@@ -48,7 +48,7 @@ block: setup cells
 report: views
 	$(PY) -m ubmanch.compare --step-check
 	$(PY) -m ubmanch.carrylen
-	$(PY) -m ubmanch.dynchar
+	$(PY) -m ubmanch.dynreport
 
 figures: setup
 	$(PY) -m ubmanch.figures --write

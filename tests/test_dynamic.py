@@ -6,16 +6,19 @@ import itertools
 import pytest
 
 from conftest import ROOT
-from ubmanch import cells, characterize as ch, dynchar, liberty
+from ubmanch import cells, dynstudy, liberty
+from ubmanch.char import core, logic
+from ubmanch.char.margin import CELLS_N, CELLS_P, noise_margins
+from ubmanch import characterize as ch, dynchar  # only the old Liberty benches re-run below use these two
 
-CORNERS = ch.DEFAULT_CORNERS
-DYN = dynchar.CELLS_N + dynchar.CELLS_P
-SLICES = tuple(c.name for c in cells.cells(view="liberty") if dynchar.is_slice(c))     # ubm_carry4_dyn
+CORNERS = core.DEFAULT_CORNERS
+DYN = CELLS_N + CELLS_P
+SLICES = tuple(c.name for c in cells.cells(view="liberty") if logic.is_slice(c))     # ubm_carry4_dyn
 
 
 @pytest.fixture(scope="session")
 def extracted(built):
-    return dynchar.ensure_extracted(DYN + SLICES + ("ubm_pckbuf_x1",))
+    return core.ensure_extracted(DYN + SLICES + ("ubm_pckbuf_x1",))
 
 
 @pytest.fixture(scope="session")
@@ -29,7 +32,7 @@ def nm(extracted):
     with open(ROOT / "build" / "dyn" / ".nm.lock", "w") as fh:
         fcntl.flock(fh, fcntl.LOCK_EX)
         if not cache.exists():
-            cache.write_text(json.dumps(dynchar.noise_margins(CORNERS)))
+            cache.write_text(json.dumps(noise_margins(CORNERS)[0]))
     return json.loads(cache.read_text())
 
 
@@ -40,7 +43,7 @@ def test_liberty_dynamic_cells(corner):
     lib = liberty.parse((liberty.VIEWS / f"{liberty.LIB_NAME}_{corner}.lib").read_text())
     for n in DYN:
         c = cells.get(n)
-        p = dynchar.pol(c)
+        p = logic.pol(c)
         cell = lib.group("cell", n)
         assert cell is not None, f"{n} missing from the {corner} Liberty"
         pins = {g.name: g for g in cell.groups_of("pin")}
@@ -100,8 +103,8 @@ def test_liberty_dynamic_slice(name, corner):
     for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
         tab = arcs["CLKB"].table(kind)
         assert len(tab) == 7 and all(len(r) == 7 and all(v > 0 for v in r) for r in tab), (name, kind)
-    for pin in dynchar.data_pins(c):
-        p = dynchar.pin_pol(c, pin)
+    for pin in logic.data_pins(c):
+        p = logic.pin_pol(c, pin)
         t = arcs[pin]
         assert t.attrs["timing_sense"] == ("positive_unate" if p.n else "negative_unate"), pin
         assert t.table("cell_rise") is not None and t.table("cell_fall") is None, \
@@ -111,7 +114,7 @@ def test_liberty_dynamic_slice(name, corner):
         assert con[0].attrs["timing_type"] == ("setup_rising" if p.n else "setup_falling"), pin
         tab = con[0].table("fall_constraint" if p.n else "rise_constraint")
         assert tab is not None and len(tab) == 4 and all(len(r) == 4 for r in tab)
-    assert len(cell.groups_of("leakage_power")) == 2 * len(dynchar.slice_leak_states(c))
+    assert len(cell.groups_of("leakage_power")) == 2 * len(logic.slice_leak_states(c))
     # the evaluate path from CLK (the carry through all four stages) is the longest clock arc
     assert arcs["CLK"].table("cell_rise")[POINT[0]][POINT[1]] >= arcs["G3"].table("cell_rise")[POINT[0]][POINT[1]]
 
@@ -134,36 +137,36 @@ def test_failed_point_is_named(extracted, tmp_path, monkeypatch):
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_noise_margin_is_measured(nm, corner):
-    vdd = ch.CORNERS[corner].vdd
+    vdd = core.CORNERS[corner].vdd
     for side in ("N", "P"):
-        assert dynchar.noise_margin_problems(nm[corner][side]["margin"], vdd) == [], nm[corner][side]
+        assert dynstudy.noise_margin_problems(nm[corner][side]["margin"], vdd) == [], nm[corner][side]
 
 
 @pytest.mark.parametrize("name", DYN)
 def test_intact_droop_inside_margin(nm, name):
     c = cells.get(name)
-    side = "N" if dynchar.pol(c).n else "P"
-    res = dynchar.droop_study(CORNERS, names=(name,), damaged=False)["intact"]
+    side = "N" if logic.pol(c).n else "P"
+    res = dynstudy.droop_study(CORNERS, names=(name,), damaged=False)["intact"]
     for corner in CORNERS:
         r = res[(name, corner)]
-        assert dynchar.droop_problems(r["droop"], nm[corner][side]["margin"]) == [], f"{name} {corner}: droop {r}"
+        assert dynstudy.droop_problems(r["droop"], nm[corner][side]["margin"]) == [], f"{name} {corner}: droop {r}"
 
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_damaged_precharge_is_seen(nm, corner):
     """nand8 without the precharge device of its top stack node (under A): Y shares charge
     with that empty node. The damaged copy droops past the droop budget (part of the noise
-    margin, dynchar.DROOP_BUDGET_PART); the intact cell stays inside it."""
+    margin, dynstudy.DROOP_BUDGET_PART); the intact cell stays inside it."""
     c = cells.get("ubm_dn_nand8_x1")
-    net, _ = dynchar.damaged_netlist("ubm_dn_nand8_x1", "A", "B")
+    net, _ = dynstudy.damaged_netlist("ubm_dn_nand8_x1", "A", "B")
     vec = {q: int(q == "A") for q in c.inputs}
-    intact = dynchar.droop_bench("ubm_dn_nand8_x1", corner, [vec])[0]["droop"]
-    damaged = dynchar.droop_bench("ubm_dn_nand8_x1", corner, [vec], net=net)[0]["droop"]
+    intact = dynstudy.droop_bench("ubm_dn_nand8_x1", corner, [vec])[0]["droop"]
+    damaged = dynstudy.droop_bench("ubm_dn_nand8_x1", corner, [vec], net=net)[0]["droop"]
     assert damaged > intact + 0.1, f"damaged {damaged:.3f} V vs intact {intact:.3f} V"
     m = nm[corner]["N"]["margin"]
     # strictly past the budget, as before the gate moved into dynchar
-    assert not dynchar.droop_problems(intact, m) and damaged > dynchar.DROOP_BUDGET_PART * m, \
-        f"budget {dynchar.DROOP_BUDGET_PART * m:.3f} V: intact {intact:.3f} V, damaged {damaged:.3f} V"
+    assert not dynstudy.droop_problems(intact, m) and damaged > dynstudy.DROOP_BUDGET_PART * m, \
+        f"budget {dynstudy.DROOP_BUDGET_PART * m:.3f} V: intact {intact:.3f} V, damaged {damaged:.3f} V"
 
 
 MV = 1e-3      # step of the droop and noise-margin gates: 1 mV
@@ -179,12 +182,12 @@ def _spec_part(key):
 def test_noise_margin_just_past_bounds(corner, side):
     """Synthetic margins, no simulation: 1 mV outside the spec's floor / ceiling part of VDD fails,
     exactly at it fails too (strict), 1 mV inside passes."""
-    vdd = ch.CORNERS[corner].vdd
+    vdd = core.CORNERS[corner].vdd
     bound = _spec_part(f"noise_margin_{side}_part") * vdd
     out = -MV if side == "floor" else MV
-    assert len(dynchar.noise_margin_problems(bound + out, vdd)) == 1
-    assert len(dynchar.noise_margin_problems(bound, vdd)) == 1
-    assert dynchar.noise_margin_problems(bound - out, vdd) == []
+    assert len(dynstudy.noise_margin_problems(bound + out, vdd)) == 1
+    assert len(dynstudy.noise_margin_problems(bound, vdd)) == 1
+    assert dynstudy.noise_margin_problems(bound - out, vdd) == []
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -192,52 +195,52 @@ def test_droop_just_past_budget(corner):
     """Synthetic figures, no simulation: with a margin midway between the spec's noise-margin
     bounds, a droop 1 mV over the budget (droop_budget_part x margin) fails, at it fails
     (strict), 1 mV under passes."""
-    vdd = ch.CORNERS[corner].vdd
+    vdd = core.CORNERS[corner].vdd
     margin = (_spec_part("noise_margin_floor_part") + _spec_part("noise_margin_ceiling_part")) / 2 * vdd
     budget = _spec_part("droop_budget_part") * margin
-    assert len(dynchar.droop_problems(budget + MV, margin)) == 1
-    assert len(dynchar.droop_problems(budget, margin)) == 1
-    assert dynchar.droop_problems(budget - MV, margin) == []
+    assert len(dynstudy.droop_problems(budget + MV, margin)) == 1
+    assert len(dynstudy.droop_problems(budget, margin)) == 1
+    assert dynstudy.droop_problems(budget - MV, margin) == []
 
 
 # ---------------------------------------------------------------- cascades
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_nn_cascade_gives_wrong_carry(extracted, corner):
-    vdd = ch.CORNERS[corner].vdd
-    y1, y2 = dynchar.cascade_two(corner, legal=False)
+    vdd = core.CORNERS[corner].vdd
+    y1, y2 = dynstudy.cascade_two(corner, legal=False)
     assert y1 < vdd / 2, "first stage should evaluate (Y1 = !c1 = 0)"
     assert y2 < vdd / 2, f"N -> N: Y2 = {y2:.3f} V; the Boolean value is 1, the race must have discharged it"
 
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_np_chain_gives_right_carry(extracted, corner):
-    vdd = ch.CORNERS[corner].vdd
-    y1, y2 = dynchar.cascade_two(corner, legal=True)
+    vdd = core.CORNERS[corner].vdd
+    y1, y2 = dynstudy.cascade_two(corner, legal=True)
     assert y1 < vdd / 2 and y2 > vdd / 2, f"N -> P: Y1 {y1:.3f} V, Y2 {y2:.3f} V; expected 0, 1"
 
 
 @pytest.fixture(scope="module")
 def verilog_good():
-    return dynchar.verilog_chain()
+    return dynstudy.verilog_chain()
 
 
 def test_verilog_chain_is_boolean(verilog_good):
-    for v, got in zip(dynchar.CHAIN_VECTORS, verilog_good):
-        c = dynchar.carry(*v)
+    for v, got in zip(dynstudy.CHAIN_VECTORS, verilog_good):
+        c = dynstudy.carry(*v)
         assert got == dict(C1N=1 - c[0], C2=c[1], C3N=1 - c[2], CO=c[3]), v
 
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_spice_chain_matches_verilog(extracted, verilog_good, corner):
-    rows = dynchar.spice_chain(corner)
+    rows = dynstudy.spice_chain(corner)
     for r, v in zip(rows, verilog_good):
         assert r["got"] == v, f"{r['vector']}: SPICE {r['got']} ({r['volts']}) vs Verilog {v}"
 
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_pg_swap_is_seen(extracted, verilog_good, corner):
-    rows = dynchar.spice_chain(corner, swap_stage=2)
+    rows = dynstudy.spice_chain(corner, swap_stage=2)
     diff = [r["vector"] for r, v in zip(rows, verilog_good) if r["got"] != v]
     assert diff, "P and G swapped on stage 2 gave the Verilog model's outputs on every vector"
     assert ((0, 1, 1, 1), (0, 0, 0, 0), 0) in diff     # bit 2: P=1, G=0, carry in 0

@@ -7,7 +7,8 @@ import re
 
 import pytest
 
-from ubmanch import bicmos, cells, characterize as ch, dynchar, equiv, kit, liberty, spec, speccheck
+from ubmanch import bicmos, cells, characterize as ch, dynstudy, equiv, kit, liberty, spec, speccheck
+from ubmanch.char import batch, core, nora
 
 SHIPPED = spec.shipped()
 
@@ -64,15 +65,16 @@ def test_spec_against_kit_planted(path, value):
 
 def test_code_reads_the_spec():
     """The modules hold the spec's values, not copies of their own."""
-    assert ch.CORNERS == spec.corners() and ch.DEFAULT_CORNERS == SHIPPED
-    assert ch.kit_conventions() == spec.conventions()
+    assert core.CORNERS == spec.corners() and core.DEFAULT_CORNERS == SHIPPED
+    conv = core.conventions()
+    assert {k: conv[k] for k in spec.conventions()} == spec.conventions()
     E = spec.SPEC["electrical"]
-    assert dynchar.DROOP_BUDGET_PART == E["droop_budget_part"] and dynchar.SETUP_MARGIN_PART == E["setup_margin_part"]
+    assert dynstudy.DROOP_BUDGET_PART == E["droop_budget_part"] and nora.SETUP_MARGIN_PART == E["setup_margin_part"]
     assert bicmos.STATED_T90 == spec.t90() and bicmos.LOAD == E["carry_load_pf"] * 1e-12
     assert (equiv.HI, equiv.LO, equiv.LOAD_PF) == (E["equiv_logic_high_part"], E["equiv_logic_low_part"],
                                                   E["carry_load_pf"])
-    assert dynchar.kit_extra() == dict(cindex=spec.SPEC["liberty"]["constraint_index"],
-                                       pindex=spec.SPEC["liberty"]["passive_index"])
+    assert (conv["cindex"], conv["pindex"]) == (spec.SPEC["liberty"]["constraint_index"],
+                                                spec.SPEC["liberty"]["passive_index"])
 
 
 # ---------------------------------------------------------------- Liberty views
@@ -123,7 +125,7 @@ def _decks(corner, netlist, tmp_path):
     b = ch.Bench("x", "x", str(netlist), ("A", "Y", "VDD", "VSS"), "A", "Y", "negative_unate", {}, corner, ((0, 0),))
     out = {"characterize": ch._deck(b, conv),
            "characterize_leak": ch._leak_deck("x", "x", str(netlist), ("A", "Y", "VDD", "VSS"), ("A",), corner),
-           "dynchar": dynchar.deck("x", corner, [netlist], [], {}, [dict(an="tran 1p 1n")])}
+           "batch": batch.deck("x", corner, [netlist], [], {}, [dict(an="tran 1p 1n")])}
     folder = tmp_path / f"bic_{corner}"
     folder.mkdir()
     bicmos.bench("ubm_bn_aoi21_x1", corner, folder)

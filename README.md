@@ -113,6 +113,11 @@ GDS, extraction output and run folders are build products: never committed.
   (built or planned, with the reason). `cdl/<cell>.cdl` – hand-written CDL from the schematic.
 - `ubmanch/drc.py`, `lvs.py`, `xor.py`, `arrays.py`, `faults.py` – one check each, the
   abutment arrays, and the damaged copies that prove each check can fail.
+- `ubmanch/char/` – the characterisation engine (corners, conventions, ngspice sessions and
+  batch decks, the benches of each cell kind, the noise margin); the studies import it, never
+  the reverse: `ubmanch/dynstudy.py` (droop, leakage hold, cascades, carry chains, pckbuf
+  fanout; report `python -m ubmanch.dynreport`, part of `make report`), `ubmanch/carrylen.py`
+  (carry length). `ubmanch/units.py` – SPICE numbers.
 - `ubmanch/speed.py` – schematic benches of the dynamic carry speed study (sizes, footless,
   domino, Manchester, kit drives), not in `make`: `python -m ubmanch.speed`; report
   `reports/dyn_speed.md`, written by hand from `python -m ubmanch.speed --table`.
@@ -175,9 +180,10 @@ their way into the block are in sections 5 (the HBT zone) and 8 (followpins cut 
 
 - Stalled simulations: the VBIC npn13G2 sometimes stops an ngspice transient with 'timestep
   too small' (bn_nand8 F->Y at typ, 1.263 ns / 0.18 pF, every time; carry4_bi CLK->CO at slow
-  once in a loaded run, not again). Every dynamic-cell deck prints the time each point reached;
-  a point that stops short is run again with `gmin=1e-11`, then `method=gear`, then
-  `rshunt=1e9`, then with the transient's step halved, then quartered (`dynchar.FALLBACKS`; the
+  once in a loaded run, not again). In the engine's sessions and the studies' batch decks
+  (`ubmanch/char/`) ngspice itself compares each transient's last time point with its stop time
+  (in double precision, never through printed digits); only a point that stops short is run again with `gmin=1e-11`, then `method=gear`, then
+  `rshunt=1e9`, then with the transient's step halved, then quartered (`char.core.FALLBACKS`; the
   carry4_bi slow CLK probe, 4.2 ns edge into 0.3 pF, stalls at one instant under gmin and gear
   and finishes under rshunt, or with the step halved; its 408 ns equivalence run at slow
   finishes only with a quarter of the step);
