@@ -107,7 +107,7 @@ def test_stalled_run_is_named(built, tmp_path, monkeypatch):
     """The BiCMOS slice's slow run stalls in an npn13G2 ('timestep too small') under plain
     trapezoidal integration; without the fallbacks the check stops naming the cell, corner and
     cause instead of reporting samples with no value."""
-    from ubmanch import dynchar
-    monkeypatch.setattr(dynchar, "FALLBACKS", ())
+    from ubmanch.char import batch
+    monkeypatch.setattr(batch, "FALLBACKS", ())
     with pytest.raises(equiv.EquivError, match=r"ubm_carry4_bi slow: ngspice stalled \('timestep too small'\)"):
         equiv.check("ubm_carry4_bi", "slow", folder=tmp_path)

@@ -95,9 +95,9 @@ def test_dynamic_slice_specify_is_its_liberty(built, name):
 def test_dynamic_slice_model(built, tmp_path, name):
     """Icarus: CO is 0 in precharge and the carry at the end of evaluate for every input vector;
     a carry in arriving late in evaluate reaches CO after the specify CI -> CO delay."""
-    from ubmanch import dynchar
+    from ubmanch.char import logic
     c = cells.get(name)
-    ins = dynchar.data_pins(c)
+    ins = logic.data_pins(c)
     f = cells.logic_function(c)
     d = verilog.arc_delays(verilog.VIEWS / "ubmanch_typ.lib")[(name, "CI", "CO")][0]
     L = ["`timescale 1ns/1ps", "module tb;", f"  reg CLK, {', '.join(ins)};", "  wire CLKB = ~CLK;", "  wire CO;",
@@ -106,7 +106,7 @@ def test_dynamic_slice_model(built, tmp_path, name):
         L += ["    CLK = 0;"] + [f"    {p} = {v};" for p, v in zip(ins, vec)]
         L += ["    #5;", '    $display("P %b", CO);', "    CLK = 1; #5;",
               f'    $display("V {"".join(map(str, vec))} %b", CO);']
-    prop = next(s for q, _, (s,) in dynchar.slice_data_arcs(c) if q == "CI")
+    prop = next(s for q, _, (s,) in logic.slice_data_arcs(c) if q == "CI")
     L += ["    CLK = 0; CI = 0;"] + [f"    {p} = {v};" for p, v in prop.items()]
     L += ["    #5; CLK = 1; #5; CI = 1;", f"    #{d * 0.5:.4f};", '    $display("EARLY %b", CO);',
           f"    #{d * 0.5 + 0.02:.4f};", '    $display("LATE %b", CO);', "    $finish;", "  end", "endmodule"]

@@ -40,7 +40,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterize as ch, kit, spec
+from . import kit, spec
+from .char import core
 
 ROOT = Path(__file__).resolve().parent.parent
 CDL = ROOT / "cdl"
@@ -57,10 +58,10 @@ SWING_FLOOR = spec.electrical("bicmos_swing_floor_part")   # of VDD
 T90_CDL_PHASE_PART = spec.electrical("bicmos_t90_cdl_phase_part")   # schematic bench: part of the phase
 
 
-CORNERS = ch.CORNERS          # the library's corners: MOS section (.lib), HBT section, VDD, temperature
+CORNERS = core.CORNERS          # the library's corners: MOS section (.lib), HBT section, VDD, temperature
 # swing and t90 are stated at typ and slow; HBT headroom is swept at every corner, since VCE
 # grows with VDD the fast one (1.32 V, -40 C) bounds it
-STATED_CORNERS = ch.DEFAULT_CORNERS
+STATED_CORNERS = core.DEFAULT_CORNERS
 HEADROOM_CORNERS = tuple(CORNERS)
 
 

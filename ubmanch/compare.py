@@ -3,18 +3,19 @@
     python -m ubmanch.compare [--step-check]
 
 The kit peer is extracted from the kit GDS the same way (Magic C+R) and
-characterised on the same bench (ubmanch/characterize.py), so the columns
+characterised on the same bench (the engine, ubmanch/char/), so the columns
 "ours" and "kit, our bench" differ only in the layout; "kit Liberty" is the
 kit's own sg13g2_stdcell_typ_1p20V_25C.lib value beside them.
-Our figures come from build/char/<cell>_<corner>.json (python -m ubmanch.liberty).
+Our figures come from build/char/<cell>_<corner>.json (python -m ubmanch.liberty), every kind.
 """
 import json
 import re
 import sys
 import time
 
-from . import characterize as ch, extract, kit
+from . import extract, kit, spec
 from .cells import ROOT
+from .char import core, static
 from .liberty import area, cell_list, num, parse
 
 REPORT = ROOT / "reports" / "compare_kit.md"
@@ -48,7 +49,7 @@ def _pick(d, pin, state):
 
 
 def _load(cell, corner):
-    p = ch.OUT / f"{cell}_{corner}.json"
+    p = core.OUT / f"{cell}_{corner}.json"
     if not p.exists():
         raise FileNotFoundError(f"{p} missing: run python -m ubmanch.liberty first")
     return json.loads(p.read_text())
@@ -69,7 +70,7 @@ DYN_PEERS = {   # cell: (label, the kit stages on the critical path, every kit c
                        ("sg13g2_nor4_1", "sg13g2_nor4_1", "sg13g2_and2_1")),
 }
 DYN_POINT = (3, 3)
-DYN_DIR = ROOT / "build" / "dyn"
+DYN_DIR = core.OUT         # the engine writes the dynamic cells' data beside the static ones
 
 
 def _worst(arcs, key, i, j):
@@ -124,24 +125,25 @@ def dynamic_section(corner, kdata, kinfo):
 
 def run(step_check=False, corner="typ"):
     t0 = time.time()
-    klib = parse(kit.kit_file(ch.KIT_LIB).read_text())
+    klib = parse(kit.kit_file(spec.kit_lib()).read_text())
     ours = [c for c in cell_list() if c.kit_peer and c.style == "static"]
     peers = sorted({c.kit_peer for c in ours})
     kinfo = {p: kit_lib_cell(klib, p) for p in peers}
     targets = []
     for p in peers:
         net = extract.extract_kit(p)
-        targets.append(ch.kit_target(p, kinfo[p]["function"], net))
+        targets.append(static.kit_target(p, kinfo[p]["function"], net))
     dyn_kit = sorted({k for _, _, parts in DYN_PEERS.values() for k in parts} - set(peers))
     for p in dyn_kit:
         kinfo[p] = kit_lib_cell(klib, p)
-        targets.append(ch.kit_target(p, kinfo[p]["function"], extract.extract_kit(p)))
-    kdata, kstats = ch.characterize(targets, (corner,), out_dir=ch.OUT / "kit")
+        targets.append(static.kit_target(p, kinfo[p]["function"], extract.extract_kit(p)))
+    from .char.run import characterize      # imported at use: datasheet imports this module, never runs the kit
+    kdata, kstats = characterize(targets, (corner,), out_dir=core.OUT / "kit")
     from .build import gds_path
     L = ["# ubmanch cells vs their kit peers", "",
-         f"Corner **{corner}** ({ch.CORNERS[corner].lib}, {ch.CORNERS[corner].vdd} V, "
-         f"{ch.CORNERS[corner].temp:g} C). Written by `python -m ubmanch.compare`.", "",
-         "- **ours**: our layout, Magic C+R extraction, our ngspice bench (`ubmanch/characterize.py`).",
+         f"Corner **{corner}** ({core.CORNERS[corner].lib}, {core.CORNERS[corner].vdd} V, "
+         f"{core.CORNERS[corner].temp:g} C). Written by `python -m ubmanch.compare`.", "",
+         "- **ours**: our layout, Magic C+R extraction, our ngspice bench (the engine, `ubmanch/char/`).",
          "- **kit, our bench**: the kit cell's layout from the kit GDS, extracted and simulated the same way.",
          "- **kit lib**: the kit's own `sg13g2_stdcell_typ_1p20V_25C.lib` (its own extraction and bench).",
          "",
@@ -201,10 +203,10 @@ def run(step_check=False, corner="typ"):
           "table point (0.0186 ns, 0.001 pF), Miller charge included; the kit lib figure is lower "
           "on every cell, also for the kit's own layout on our bench, so that is a bench difference.",
           "- Leakage: DC operating point per input state, VDD x I(VDD).", ""]
-    L += ["## Runtimes", "", f"Kit peers ({len(peers)} cells, {corner}): {kstats['sims']} transient points in "
-          f"{kstats['seconds']:.1f} s on {kstats['procs']} processes ({kstats['rate']:.1f} points/s, "
-          f"{kstats['cpu_seconds']:.0f} CPU-s).", ""]
-    sp = ch.OUT / "liberty_stats.json"
+    L += ["## Runtimes", "", f"Kit peers ({len(peers)} cells, {corner}): {kstats['points']} simulation points in "
+          f"{kstats['seconds']:.1f} s on {kstats['procs']} processes "
+          f"({kstats['points'] / kstats['seconds']:.1f} points/s, {kstats['cpu_seconds']:.0f} CPU-s).", ""]
+    sp = core.OUT / "liberty_stats.json"
     if sp.exists():
         s = json.loads(sp.read_text())
         L += [f"Library (`python -m ubmanch.liberty`): {', '.join(s['cells'])} at {', '.join(s['corners'])}: "
@@ -216,11 +218,12 @@ def run(step_check=False, corner="typ"):
     if step_check:
         c = ours[0]
         L += ["## Time step check", "",
-              f"`characterize.step_check` on {c.name}, every arc, table points "
+              f"`char.stepcheck.step_check` on {c.name}, every arc, table points "
               "{0,3,6} x {0,3,6}: the largest difference between the step used and a 4x finer one.", "",
               "| corner | quantity | largest difference | where (pin, i, j) |", "|---|---|---|---|"]
-        for cn in ch.DEFAULT_CORNERS:
-            w = ch.step_check(ch.ours(c), cn)
+        from .char.stepcheck import step_check     # imported at use: only --step-check needs it
+        for cn in core.DEFAULT_CORNERS:
+            w = step_check(static.ours(c), cn)
             for key, (rel, pin, i, j) in w.items():
                 L.append(f"| {cn} | {key} | {rel*100:.3f} % | {pin}, {i}, {j} |")
         L += ["", "Energies are compared relative to the larger |internal energy| of the arc's two edges "

@@ -22,8 +22,9 @@ import time
 from pathlib import Path
 
 from . import cells as table
-from . import characterize as ch
 from . import kit, spec
+from .char.core import conventions
+from .char.logic import logic
 from .build import gds_path
 from .compare import REPORT, _norm_when, kit_lib_cell
 from .liberty import LIB_NAME, parse
@@ -57,7 +58,7 @@ class Sources:
         self.kit = {k: parse(kit.kit_file(p).read_text()) for k, p in KIT_LIBS.items()}
         self.bench = _report_rows(REPORT.read_text()) if REPORT.exists() else {}
         self.template = Template()
-        self.conv = ch.kit_conventions()
+        self.conv = conventions()
 
     @staticmethod
     def _read(path):
@@ -106,7 +107,7 @@ def _our_cell(src, corner, name):
 
 def _truth(c):
     ins = list(c.inputs)
-    rows = [(dict(zip(ins, bits)), ch.logic(c.function, dict(zip(ins, bits))))
+    rows = [(dict(zip(ins, bits)), logic(c.function, dict(zip(ins, bits))))
             for bits in itertools.product((0, 1), repeat=len(ins))]
     y = c.outputs[0]
     if len(rows) <= 16:
@@ -195,7 +196,7 @@ def _slice_function(c):
     for i in range(len(c.stages)):
         gp = f"{pin(f'G{i}')}|{pin(f'P{i}')}&" + (f"({gp})" if i else gp)
     ins = [p for p in c.inputs if p in pol]           # data pins (a second clock is listed in inputs)
-    if any(ch.logic(f, dict(zip(ins, bits))) != ch.logic(gp, dict(zip(ins, bits)))
+    if any(logic(f, dict(zip(ins, bits))) != logic(gp, dict(zip(ins, bits)))
            for bits in itertools.product((0, 1), repeat=len(ins))):
         raise ValueError(f"{c.name}: stage composition is not the carry {gp}")
     low = [n for n in ins if pol[n]]

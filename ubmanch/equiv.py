@@ -43,8 +43,11 @@ from multiprocessing import Pool
 from pathlib import Path
 
 from . import cells as table
-from . import characterize as ch
 from . import extract, kit, liberty, spec
+from .char import batch, core
+from .char.logic import arcs, pin_pol
+from .char.logic import clock_pins as phase_pins   # (pin, Pol) pairs; clock_pins below is this module's
+from .char.logic import logic as evaluate
 
 OUT = table.ROOT / "build" / "equiv"
 VERILOG = table.ROOT / "views" / "ubmanch.v"
@@ -123,8 +126,7 @@ def clock_pins(c):
     if c.style == "slice":
         if not c.clock:
             return {}
-        from . import dynchar
-        return {q: (pl.pre, pl.ev) for q, pl in dynchar.clock_pins(c)}
+        return {q: (pl.pre, pl.ev) for q, pl in phase_pins(c)}
     if c.style == "clock":
         return {c.inputs[0]: (0, 1)}       # CK: 0 then 1 per cycle
     if c.style in ("dyn_n", "bi_n"):
@@ -151,13 +153,12 @@ def _active(c):
     if c.style != "slice":
         return {p: 0 if c.style in ("dyn_p", "bi_p") else 1 for p in data_pins(c)}
     out = {p: int(sense == "positive_unate")
-           for p, sense, _ in ch.arcs(data_pins(c), table.logic_function(c), 1)}
+           for p, sense, _ in arcs(data_pins(c), table.logic_function(c), 1)}
     if c.clock:
-        from . import dynchar
         for p, a in out.items():
-            if dynchar.pin_pol(c, p).act != a:
+            if pin_pol(c, p).act != a:
                 raise EquivError(f"{c.name}: {p} is {'positive' if a else 'negative'} unate in CO, "
-                                 f"but its stage's legal evaluate edge goes to {dynchar.pin_pol(c, p).act}")
+                                 f"but its stage's legal evaluate edge goes to {pin_pol(c, p).act}")
     return out
 
 
@@ -182,7 +183,7 @@ def slice_vectors(c, seed=SLICE_SEED, n_random=SLICE_RANDOM):
 
     def vec(logical, late=(), want=None):
         v = sum(((logical.get(p, 0) if act[p] else 1 - logical.get(p, 0)) << i) for i, p in enumerate(data))
-        if want is not None and ch.logic(f, _bits(v, data)) != want:
+        if want is not None and evaluate(f, _bits(v, data)) != want:
             raise EquivError(f"{c.name}: slice vector {logical} gives CO != {want}")
         return v, frozenset(late)
 
@@ -229,7 +230,7 @@ def period(c):
     CI ripples through its four BiCMOS stages to CO (a 3 ns phase sampled CO at 0.55 V)."""
     late = set(data_pins(c)) if c.style == "slice" and c.clock else set(c.footless)
     need = 0.0
-    for corner in ch.DEFAULT_CORNERS:
+    for corner in core.DEFAULT_CORNERS:
         lib = _lib(corner)
         cell = lib.group("cell", c.name)
         if cell is None:
@@ -305,10 +306,10 @@ def _changes(wave):
 # ---------------------------------------------------------------- ngspice
 
 def deck(c, st, netlist, corner):
-    cor = ch.CORNERS[corner]
+    cor = core.CORNERS[corner]
     v = cor.vdd
     ports = c.pins            # extract.extract_ours puts the subckt ports in this order
-    L = [f"* equiv {c.name} {corner}", *ch.model_lines(corner, netlist), f".include {netlist}",
+    L = [f"* equiv {c.name} {corner}", *core.model_lines(corner, netlist), f".include {netlist}",
          ".option noinit", f"Vvdd VDD 0 {v}", "Vvss VSS 0 0"]
     for p in st.pins:
         ch_ = _changes(st.waves[p])
@@ -330,23 +331,23 @@ def deck(c, st, netlist, corner):
 
 def spice(c, st, netlist, corner, folder):
     """{(k, out): volts} from one ngspice transient; a run that stalls ('timestep too small', the
-    VBIC npn13G2 now and then) is run again under dynchar.FALLBACKS, one setting after the other."""
-    from .dynchar import FALLBACKS, with_fallback
+    VBIC npn13G2 now and then) is run again under char.core.FALLBACKS (as char.batch runs them), one
+    setting after the other."""
     text = deck(c, st, Path(netlist).resolve(), corner)
     got, stalled = _spice_once(c, st, text, corner, folder)
-    for k, opt in enumerate(FALLBACKS):
+    for k, opt in enumerate(batch.FALLBACKS):
         if not stalled:
             break
-        got, stalled = _spice_once(c, st, with_fallback(text, opt), corner, folder / f"fallback{k}")
+        got, stalled = _spice_once(c, st, batch.with_fallback(text, opt), corner, folder / f"fallback{k}")
     if stalled:         # a run cut short is no verdict on the cell: name the cause, not "no value"
         raise EquivError(f"{c.name} {corner}: ngspice stalled ('timestep too small') under every setting of "
-                         f"dynchar.FALLBACKS; logs under {folder}")
+                         f"char.core.FALLBACKS; logs under {folder}")
     return got
 
 
 def _spice_once(c, st, text, corner, folder):
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(kit.kit_file(ch.SPICEINIT), folder / ".spiceinit")
+    shutil.copy(kit.kit_file(core.SPICEINIT), folder / ".spiceinit")
     (folder / "equiv.sp").write_text(text)
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     env.setdefault("PDK_ROOT", str(kit.pdk_root()))
@@ -446,7 +447,7 @@ def check(cell, corner, netlist=None, folder=None, verilog=VERILOG):
     st = stimulus(c)
     volts = spice(c, st, netlist, corner, folder / "spice")
     logic = icarus(c, st, folder / "verilog", verilog)
-    vdd = ch.CORNERS[corner].vdd
+    vdd = core.CORNERS[corner].vdd
     res = Result(c.name, corner, len(st.samples) * len(c.outputs))
     for k, s in enumerate(st.samples):
         for o in c.outputs:
@@ -489,13 +490,13 @@ def _job(args):
         return Result(name, corner, 0, [f"{name} {corner}: {e}"])
 
 
-def main(names=(), corners=ch.DEFAULT_CORNERS, procs=None):
+def main(names=(), corners=core.DEFAULT_CORNERS, procs=None):
     t0 = time.time()
     todo = [c.name for c in table.cells(view="extraction") if (not names or c.name in names)]
     for name, why in table.pending("extraction"):
         print(f"[equiv] {name:18s} skipped: {why}")
     jobs = [(n, k) for n in todo for k in corners]
-    procs = procs or ch.cpus()
+    procs = procs or core.cpus()
     bad = 0
     with Pool(min(procs, len(jobs))) as pool:
         for r in pool.imap(_job, jobs):

@@ -7,7 +7,7 @@ needs to approach the 50 ps/bit target, against the kit's static chains.
 
 Benches only: hand-written SPICE of the cells (kit sg13_lv_nmos/pmos, junction
 geometry ad/as/pd/ps written the way the kit's own netlists write it, no wiring),
-ngspice through dynchar.deck/run_deck, the corners of characterize.py, the load,
+ngspice through char.batch.deck/run_deck, the corners of char.core, the load,
 slew, step and precharge tolerance of carrylen.py. No layout, no extraction: the
 numbers are a lower bound for the drawn cells (reports/dyn_speed.md compares the x1
 schematic with the extracted x1 chain of reports/carry_length.md).
@@ -45,10 +45,9 @@ import sys
 import time
 from dataclasses import dataclass, field
 
-from . import characterize as ch
 from . import carrylen as cl
-from . import dynchar as dc
 from . import kit
+from .char import batch, core
 from .cells import ROOT
 
 OUT = ROOT / "build" / "speed"
@@ -297,13 +296,13 @@ EXT_X8 = {"N": "ubm_dn_aoi21f_x8", "P": "ubm_dp_oai21f_x8"}
 
 
 def nora_extracted(n):
-    """ext_x8_fl: the drawn x8 footless pair, Magic-extracted (C + R, dynchar.ensure_extracted),
+    """ext_x8_fl: the drawn x8 footless pair, Magic-extracted (C + R, char.core.ensure_extracted),
     on stages 1..n-1; stage 0 is the schematic footed x8 lp2 N stage of nora_x8_fl_lp2 (its
     c0 is held high in the clock bench, so it needs its foot; no footed x8 cell is drawn).
     Width columns come from the hand CDL of the drawn cells (the extracted device lines
     carry Magic's node names)."""
     from . import cells as table
-    paths = dc.ensure_extracted(EXT_X8.values())
+    paths = core.ensure_extracted(EXT_X8.values())
     s0 = dn_aoi21("sn0", 8, wpy=N_X1["wpy"] * 8 / 2, wpx=N_X1["wpx"])
     defs = subckt(s0)
     for name, path in paths.items():
@@ -366,7 +365,7 @@ def _window(n, corner, scale):
 
 
 def bench(chain, n, corner, kind, scale=1.0, tstep=cl.TSTEP):
-    v = ch.CORNERS[corner].vdd
+    v = core.CORNERS[corner].vdd
     r = cl.IN_SLEW / 0.6
     w = _window(n, corner, scale)
     mid = f"{v / 2:.6g}"
@@ -412,14 +411,14 @@ def bench(chain, n, corner, kind, scale=1.0, tstep=cl.TSTEP):
                      f"meas tran y2 find v({last}) at={stop - 2e-12:.6e}"]
     incs = []
     pt = dict(an=f"tran {tstep / 2:.3e} {stop:.6e} 0 {tstep:.3e}", post=post)
-    text = dc.deck(f"speed {chain.name} {n} bits {corner} {kind}", corner, incs,
+    text = batch.deck(f"speed {chain.name} {n} bits {corner} {kind}", corner, incs,
                    chain.defs + body, {}, [pt])
     return text, dict(t1=t1, t2=t2, stop=stop, r=r)
 
 
 def _settled(kind, chain, vals, v):
     last_edge = chain.nodes[-1][1]
-    hi, lo = (1 - ch.SETTLED) * v, ch.SETTLED * v
+    hi, lo = (1 - core.SETTLED) * v, core.SETTLED * v
     ev_ok = (lambda y: y > hi) if last_edge == "rise" else (lambda y: y < lo)
     pre_ok = (lambda y: y < lo) if last_edge == "rise" else (lambda y: y > hi)
     if kind == "edge":
@@ -433,15 +432,15 @@ def _settled(kind, chain, vals, v):
 def job(args):
     option, n, corner, kind = args
     chain = make(option, n)
-    v = ch.CORNERS[corner].vdd
+    v = core.CORNERS[corner].vdd
     where = f"speed {option} {n} bits {corner} {kind}"
     for attempt in range(3):
         text, meta = bench(chain, n, corner, kind, 2.0 ** attempt)
-        vals = dc.run_deck((text, OUT / "runs" / f"{option}_{n}_{corner}_{kind}_{attempt}", where))[0]
+        vals = batch.run_deck((text, OUT / "runs" / f"{option}_{n}_{corner}_{kind}_{attempt}", where))[0]
         if _settled(kind, chain, vals, v):
             break
     else:
-        dc.need(vals, ["__settled__"], where)
+        batch.need(vals, ["__settled__"], where)
     if kind == "edge":
         r = dict(delay=max(vals["d_rise"], vals["d_fall"]), delay_rise=vals["d_rise"],
                  delay_fall=vals["d_fall"], energy=-v * (vals["q1"] + vals["q2"]) / 2)
@@ -459,7 +458,7 @@ def simulate(options=OPTIONS, bits=BITS, corners=cl.CORNER_NAMES, procs=PROCS):
     jobs = [(o, n, c, k) for o in options for n in bits for c in corners
             for k in (("edge",) if o.startswith("kit_") else ("clk", "ci"))]
     data = {}
-    for key, r, w in dc.pmap(job, jobs, procs):
+    for key, r, w in batch.pmap(job, jobs, procs):
         d = data.setdefault(key, dict(w))
         d.update(r)
     for d in data.values():
