@@ -9,7 +9,7 @@ from conftest import ROOT
 from ubmanch import cells, dynstudy, liberty
 from ubmanch.char import core, logic
 from ubmanch.char.margin import CELLS_N, CELLS_P, noise_margins
-from ubmanch import characterize as ch, dynchar  # only the old Liberty benches re-run below use these two
+from ubmanch.char import benches, nora, slice as slice_kind
 
 CORNERS = core.DEFAULT_CORNERS
 DYN = CELLS_N + CELLS_P
@@ -122,12 +122,13 @@ def test_liberty_dynamic_slice(name, corner):
 def test_failed_point_is_named(extracted, tmp_path, monkeypatch):
     """A run that stops names the cell, the arc and the table point."""
     bad = tmp_path / "broken.spice"
-    bad.write_text(dynchar.netlist("ubm_dn_nand4_x1").read_text().replace("sg13_lv_nmos", "no_such_model"))
-    monkeypatch.setattr(dynchar, "netlist", lambda name: bad)
-    conv = ch.kit_conventions()
-    with pytest.raises(dynchar.DynError) as e:
-        dynchar.data_bench("ubm_dn_nand4_x1", "typ", conv, "A", {"B": 1, "C": 1, "D": 1}, [(2, 3)],
-                           str(tmp_path / "run"))
+    bad.write_text(core.netlist("ubm_dn_nand4_x1").read_text().replace("sg13_lv_nmos", "no_such_model"))
+    monkeypatch.setattr(core, "netlist", lambda name: bad)
+    conv = core.conventions()
+    c = cells.get("ubm_dn_nand4_x1")
+    with pytest.raises(core.CharError) as e:
+        benches.data(c.name, "typ", conv, "A", {"B": 1, "C": 1, "D": 1}, [(2, 3)], str(tmp_path / "run"),
+                     logic.pol(c), logic.pol(c), nora.DATA_CLK_SLEW)
     msg = str(e.value)
     assert "ubm_dn_nand4_x1" in msg and "A->Y" in msg and f"slew={conv['index_1'][2]}" in msg \
         and f"load={conv['index_2'][3]}" in msg, msg
@@ -164,7 +165,7 @@ def test_damaged_precharge_is_seen(nm, corner):
     damaged = dynstudy.droop_bench("ubm_dn_nand8_x1", corner, [vec], net=net)[0]["droop"]
     assert damaged > intact + 0.1, f"damaged {damaged:.3f} V vs intact {intact:.3f} V"
     m = nm[corner]["N"]["margin"]
-    # strictly past the budget, as before the gate moved into dynchar
+    # strictly past the budget, as before the gate moved into dynstudy
     assert not dynstudy.droop_problems(intact, m) and damaged > dynstudy.DROOP_BUDGET_PART * m, \
         f"budget {dynstudy.DROOP_BUDGET_PART * m:.3f} V: intact {intact:.3f} V, damaged {damaged:.3f} V"
 
@@ -259,7 +260,7 @@ from conftest import shared  # noqa: E402
 
 POINT = (2, 5)          # off the diagonal, so swapped indexes are caught too
 SETUP_CELL = "ubm_dn_nand4_x1"      # its leakage bench and one setup point are re-run too
-SETUP_POINT = (1, 1)    # diagonal: setup_bench's one index serves both axes, so a one-value index runs it alone
+SETUP_POINT = (1, 1)    # inside the constraint table, off its edges
 Entry = liberty.Entry
 
 
@@ -284,19 +285,19 @@ def _used(note, pattern, runs, what):
 def dyn_resim(name, corner="typ"):
     """[(Entry, value)] of the clock arc and the last data arc at POINT."""
     c = cells.get(name)
-    conv = ch.kit_conventions()
+    conv = core.conventions()
     run = ROOT / "build" / "dyn" / "resim"
     text = _lib_text(corner)
-    if dynchar.is_slice(c):
+    if logic.is_slice(c):
         return slice_resim(c, corner, conv, run, text)
-    p = dynchar.pol(c)
+    p = logic.pol(c)
     edges = {1: p.edge(1 - p.ypre), 2: p.edge(p.ypre)}        # Y in evaluate, in precharge
-    runs = {ch.when(s): dynchar.pulse_bench(name, corner, conv, c.clock, p.pre, {"Y": (edges[1], edges[2])}, s,
-                                            [POINT], str(run / f"{name}_{corner}_ck{k}"), f"{name} resim")[0]
-            for k, s in enumerate(dynchar.clock_states(c))}
+    runs = {logic.when(s): benches.pulse(core.dut(name), corner, conv, c.clock, p.pre, {"Y": (edges[1], edges[2])}, s,
+                                         [POINT], str(run / f"{name}_{corner}_ck{k}"), f"{name} resim")[0][0]
+            for k, s in enumerate(logic.clock_states(c))}
     # the clock edge with the network off at POINT's slew: the arc's energy is net of it, as the Liberty's
-    off = dynchar.pulse_bench(name, corner, conv, c.clock, p.pre, {}, {q: 1 - p.act for q in c.inputs},
-                              [(POINT[0], 0)], str(run / f"{name}_{corner}_ckonly"), f"{name} resim")[0]
+    off = benches.pulse(core.dut(name), corner, conv, c.clock, p.pre, {}, {q: 1 - p.act for q in c.inputs},
+                        [(POINT[0], 0)], str(run / f"{name}_{corner}_ckonly"), f"{name} resim")[0][0]
     note = _note(text, name, "Y", c.clock)
     sims = []
     for h, pat in ((1, r"evaluate \(network conducting, worst state (\S+)\)"), (2, r"charge \(worst state (\S+)\)")):
@@ -304,8 +305,9 @@ def dyn_resim(name, corner="typ"):
         sims += [(Entry(name, "timing", "Y", c.clock, f"cell_{e}", POINT), max(x[("Y", h)]["delay"] for x in runs.values())),
                  (Entry(name, "timing", "Y", c.clock, f"{e}_transition", POINT), r[("Y", h)]["slew"]),
                  (Entry(name, "internal_power", "Y", c.clock, f"{e}_power", POINT), r[("E", h)] - off[("E", h)])]
-    pin, states = dynchar.data_arcs(c)[-1]
-    runs = {ch.when(s): dynchar.data_bench(name, corner, conv, pin, s, [POINT], str(run / f"{name}_{corner}_{pin}{k}"))[0]
+    pin, states = logic.data_arcs(c)[-1]
+    runs = {logic.when(s): benches.data(name, corner, conv, pin, s, [POINT], str(run / f"{name}_{corner}_{pin}{k}"),
+                                        p, p, nora.DATA_CLK_SLEW)[0][0]
             for k, s in enumerate(states)}
     r = _used(_note(text, name, "Y", pin), r"worst, used: (\S+)$", runs, f"{name} {pin}")
     # no data-arc energy: those entries are known wrong (issue #14) and this very bench gives them
@@ -316,17 +318,18 @@ def dyn_resim(name, corner="typ"):
 def slice_resim(c, corner, conv, run, text):
     """The slice: CLK -> CO evaluate (delay worst of the CLK launch states, transition in the one
     the Liberty used) and CI -> CO (its one state)."""
-    po = dynchar.out_pol(c)
+    po = logic.out_pol(c)
     y, ev = c.outputs[0], po.edge(1 - po.ypre)
     runs = {}
-    for k, s in enumerate(dynchar.slice_clock_states(c)["CLK"]):
-        _, a = dynchar.slice_pulse_args(c, corner, conv, "CLK", s, [POINT], run / f"{c.name}_{corner}_ck{k}")
-        runs[ch.when(s)] = dynchar.pulse_bench(*a)[0][(y, 1)]
+    for k, s in enumerate(logic.slice_clock_states(c)["CLK"]):
+        fn, a = slice_kind.pulse_job(c, corner, conv, "CLK", s, [POINT], run / f"{c.name}_{corner}_ck{k}")
+        runs[logic.when(s)] = fn(*a)[0][0][(y, 1)]
     r = _used(_note(text, c.name, y, "CLK"), r"used: (\S+)", runs, f"{c.name} CLK")
     sims = [(Entry(c.name, "timing", y, "CLK", f"cell_{ev}", POINT), max(x["delay"] for x in runs.values())),
             (Entry(c.name, "timing", y, "CLK", f"{ev}_transition", POINT), r["slew"])]
-    runs = {ch.when(s): dynchar.data_bench(c.name, corner, conv, "CI", s, [POINT], str(run / f"{c.name}_{corner}_CI{k}"))[0]
-            for k, s in enumerate(dynchar.arc_states(c, "CI"))}
+    runs = {logic.when(s): benches.data(c.name, corner, conv, "CI", s, [POINT], str(run / f"{c.name}_{corner}_CI{k}"),
+                                        logic.pin_pol(c, "CI"), po, nora.DATA_CLK_SLEW)[0][0]
+            for k, s in enumerate(logic.arc_states(c, "CI"))}
     r = _used(_note(text, c.name, y, "CI"), r"side state (\S+)", runs, f"{c.name} CI")
     return sims + [(Entry(c.name, "timing", y, "CI", f"cell_{ev}", POINT), max(x["delay"] for x in runs.values())),
                    (Entry(c.name, "timing", y, "CI", f"{ev}_transition", POINT), r["slew"])]
@@ -344,24 +347,25 @@ def dsim(name, corner="typ"):
 def dleak(corner="typ"):
     """SETUP_CELL's leakage bench: every leakage_power state and their mean (cell_leakage_power)."""
     def make():
-        vals = dynchar.leak_bench(SETUP_CELL, corner, str(ROOT / "build" / "dyn" / "resim" / f"{SETUP_CELL}_{corner}_leak"))
+        fn, a = nora.leak_job(cells.get(SETUP_CELL), corner, ROOT / "build" / "dyn" / "resim" / f"{SETUP_CELL}_{corner}_leak")
+        vals = fn(*a)[0]
         return [(Entry(SETUP_CELL, "leakage", related=x["when"]), x["value"]) for x in vals] + \
             [(Entry(SETUP_CELL, "cell", name="cell_leakage_power"), sum(x["value"] for x in vals) / len(vals))]
     return _entries(shared(f"dleak_{SETUP_CELL}_{corner}", make))
 
 
 def dsetup(nm, corner="typ"):
-    """SETUP_CELL's setup of its last data pin at SETUP_POINT: setup_bench's bisection, worst of the
-    pin's side states, droop limit from this run's noise margin as in the characteriser."""
+    """SETUP_CELL's setup of its last data pin at SETUP_POINT: the setup bench's root search from the
+    widest bracket, worst of the pin's side states, droop limit from this run's noise margin as in
+    the characteriser."""
     def make():
         c = cells.get(SETUP_CELL)
-        p = dynchar.pol(c)
-        extra = dynchar.kit_extra()
-        one = dict(extra, cindex=[extra["cindex"][SETUP_POINT[0]]])
-        crit = dynchar.SETUP_MARGIN_PART * nm[corner]["N" if p.n else "P"]["margin"]
-        pin, states = dynchar.data_arcs(c)[-1]
-        v = max(dynchar.setup_bench(SETUP_CELL, corner, ch.kit_conventions(), one, pin, s, crit,
-                                    str(ROOT / "build" / "dyn" / "resim" / f"{SETUP_CELL}_{corner}_setup_{pin}{k}"))[0][0]
+        p = logic.pol(c)
+        crit = nora.SETUP_MARGIN_PART * nm[corner]["N" if p.n else "P"]["margin"]
+        pin, states = logic.data_arcs(c)[-1]
+        v = max(benches.setup(SETUP_CELL, corner, core.conventions(), pin, s, crit,
+                              str(ROOT / "build" / "dyn" / "resim" / f"{SETUP_CELL}_{corner}_setup_{pin}{k}"),
+                              p, c.clock, "Y", [SETUP_POINT])[0][SETUP_POINT]
                 for k, s in enumerate(states))
         return [(Entry(SETUP_CELL, "timing", pin, c.clock, "fall_constraint" if p.n else "rise_constraint",
                        SETUP_POINT), v)]
@@ -386,7 +390,7 @@ def test_dynamic_halved_delay_is_caught(extracted, name):
     sims = dsim(name)
     text = _lib_text()
     c = cells.get(name)
-    po = dynchar.out_pol(c)
+    po = logic.out_pol(c)
     damaged = liberty.scale_value(text, name, c.clock, f"cell_{po.edge(1 - po.ypre)}", POINT, 0.5,
                                   after=f"pin ({c.outputs[0]})")
     assert damaged != text
@@ -413,10 +417,10 @@ def test_dynamic_resim_gate_just_past(extracted, nm, kind, factor, caught):
 
 def test_pckbuf_table_matches_simulation(extracted):
     """CK -> CLK, CLKB: delays, transitions and internal energies (half the CK edge's each, as the Liberty)."""
-    conv = ch.kit_conventions()
-    r = dynchar.pulse_bench("ubm_pckbuf_x1", "typ", conv, "CK", 0, {"CLK": ("rise", "fall"),
-                            "CLKB": ("fall", "rise")}, {}, [POINT],
-                            str(ROOT / "build" / "dyn" / "resim" / "pckbuf"), "pckbuf resim")[0]
+    conv = core.conventions()
+    r = benches.pulse(core.dut("ubm_pckbuf_x1"), "typ", conv, "CK", 0, {"CLK": ("rise", "fall"),
+                      "CLKB": ("fall", "rise")}, {}, [POINT],
+                      str(ROOT / "build" / "dyn" / "resim" / "pckbuf"), "pckbuf resim")[0][0]
     sims = []
     for out, h_rise in (("CLK", 1), ("CLKB", 2)):
         for e, h in (("rise", h_rise), ("fall", 3 - h_rise)):

@@ -132,10 +132,10 @@ BICMOS = {c.name for c in cells.cells(view="liberty") if c.style.startswith("bi"
 
 
 def data_arc_energy(key):
-    """An internal_power table of a dynamic cell whose related pin is a data pin."""
+    """An internal_power table of a dynamic cell's output whose related pin is a data pin."""
     if key[0] not in DYN or len(key) < 4 or key[2] != "internal_power":
         return False
-    return key[3] not in ("CLK", "CLKB")
+    return key[1] in cells.get(key[0]).outputs and key[3] not in ("CLK", "CLKB", "")
 
 
 def bicmos_leakage(key):
@@ -179,3 +179,33 @@ def test_libdiff_setup_just_past(delta_ns, caught):
     lib = liberty.parse(text)
     changed = liberty.set_entry(text, e, liberty.entry_value(lib, e) + delta_ns)
     assert bool(libdiff.mismatches(text, changed, cells={"ubm_dn_nand4_x1"})) is caught
+
+
+# ---------------------------------------------------------------- the setup probe's pick
+
+def test_setup_probe_picks_the_worst_state(built):
+    """ubm_dn_aoi21_x1 B1 (three side states) at typ: at each corner of the constraint table the
+    probe's state is the worst, within the root search's resolution (reports/setup_probe.md: all)."""
+    from ubmanch.char import setupcheck
+    rows = setupcheck.check(["ubm_dn_aoi21_x1"], ("typ",), procs=2)
+    assert len(rows) == 4 and setupcheck.probe_problems(rows) == []
+
+
+@pytest.mark.parametrize("over_ps,caught", [(1.99, False), (2.01, True)])
+def test_setup_probe_gate_just_past(over_ps, caught):
+    row = dict(cell="c", corner="typ", pin="B1", picked="s1", point=(0, 0), worst="s2",
+               values={"s1": 0.1, "s2": 0.1 + over_ps * 1e-3})
+    from ubmanch.char import setupcheck
+    assert bool(setupcheck.probe_problems([row])) is caught
+
+
+def test_setup_probe_report_agrees():
+    """The committed report covers every cell with a choice of setup state, at every shipped
+    corner, and every row agrees."""
+    from ubmanch.char import setupcheck
+    text = (ROOT / "reports" / "setup_probe.md").read_text()
+    for name, pins in setupcheck.cells_with_choice().items():
+        for corner in core.DEFAULT_CORNERS:
+            for pin in pins:
+                assert f"| {name} | {corner} | {pin} |" in text, (name, corner, pin)
+    assert "| NO |" not in text

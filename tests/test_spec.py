@@ -7,7 +7,8 @@ import re
 
 import pytest
 
-from ubmanch import bicmos, cells, characterize as ch, dynstudy, equiv, kit, liberty, spec, speccheck
+from ubmanch import bicmos, cells, dynstudy, equiv, kit, liberty, spec, speccheck
+from ubmanch.char import core
 from ubmanch.char import batch, core, nora
 
 SHIPPED = spec.shipped()
@@ -121,10 +122,7 @@ def netlist(tmp_path_factory):
 
 
 def _decks(corner, netlist, tmp_path):
-    conv = ch.kit_conventions()
-    b = ch.Bench("x", "x", str(netlist), ("A", "Y", "VDD", "VSS"), "A", "Y", "negative_unate", {}, corner, ((0, 0),))
-    out = {"characterize": ch._deck(b, conv),
-           "characterize_leak": ch._leak_deck("x", "x", str(netlist), ("A", "Y", "VDD", "VSS"), ("A",), corner),
+    out = {"engine session": core.circuit("x", corner, [netlist], ["X1 A Y VDD VSS x"]) + "\n".join(core.session_init(corner)),
            "batch": batch.deck("x", corner, [netlist], [], {}, [dict(an="tran 1p 1n")])}
     folder = tmp_path / f"bic_{corner}"
     folder.mkdir()

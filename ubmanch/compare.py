@@ -210,11 +210,9 @@ def run(step_check=False, corner="typ"):
     if sp.exists():
         s = json.loads(sp.read_text())
         L += [f"Library (`python -m ubmanch.liberty`): {', '.join(s['cells'])} at {', '.join(s['corners'])}: "
-              f"{s['sims']} transient points in {s['seconds']:.1f} s of simulation on {s['procs']} processes "
-              f"({s['rate']:.1f} points/s); {s['total']:.1f} s with extraction and writing. "
-              f"ngspice CPU time {s.get('cpu_seconds', 0):.0f} s ({s.get('cpu_seconds', 0)/s['sims']:.2f} s/point), "
-              f"so about {s.get('cpu_seconds', 0)/2:.0f} s of simulation on 2 free cores. "
-              "The machine was shared with other jobs while this was measured.", ""]
+              f"{s['points']} simulation points in {s['seconds']:.1f} s on {s['procs']} processes, "
+              f"{s['cpu_seconds']:.0f} CPU-s ({s['cpu_seconds'] / max(s['points'], 1):.3f} CPU-s/point); "
+              f"{s['total']:.1f} s with extraction and writing. Per cell: reports/char_cost.md.", ""]
     if step_check:
         c = ours[0]
         L += ["## Time step check", "",

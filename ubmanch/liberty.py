@@ -435,7 +435,7 @@ def _leak_pg(d):
 
 
 def dyn_cell_text(d, area):
-    """A NORA dynamic cell or the precharge clock buffer (data from ubmanch.dynchar; the
+    """A NORA dynamic cell or the precharge clock buffer (data from ubmanch/char/nora.py, slice.py, clock.py; the
     modelling is stated in that module's docstring and in comments written here)."""
     c = d["cell"]
     L = [f"  cell ({c}) {{", f"    area : {num(area)};"] + _leak_pg(d)
@@ -444,7 +444,7 @@ def dyn_cell_text(d, area):
     elif d["kind"] != "clock":
         L.append(f"    /* NORA {'N: precharge while CLK=0, evaluate while CLK=1, inputs may only rise in evaluate'
                  if d['kind'] in ('dyn_n', 'bi_n') else 'P: predischarge while CLKB=1, evaluate while CLKB=0, inputs may only fall in evaluate'};"
-                 f" noise margin of this output {num(d['noise_margin'])} V (ubmanch/dynchar.py) */")
+                 f" noise margin of this output {num(d['noise_margin'])} V (ubmanch/char/margin.py) */")
     cons = {}
     for k in d["constraints"]:
         cons.setdefault(k["pin"], []).append(k)

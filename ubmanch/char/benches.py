@@ -23,7 +23,7 @@ clamped to [STEP_MIN, STEP_MAX]; stepcheck.py compares it with a 4x finer step.
 """
 from pathlib import Path
 
-from .core import Bench, CharError, CORNERS, circuit, dut, need, pwl, ramp_full, states
+from .core import SETTLED, Bench, CharError, CORNERS, circuit, dut, need, pwl, ramp_full, states
 from .logic import clock_pins, when
 
 STEP_FRACTION = 1 / 30     # of (0.1 x full input ramp + 20 ps + 3 ns/pF x load), see step()
@@ -38,6 +38,11 @@ SETTLE_GUESS_NS_PER_PF = 40.0
 SETTLE_MARGIN = 1.5        # the next point's window: this times the last one's settle time, scaled
 SETTLE_CAP = 0.005         # pF added to both loads when scaling a settle time (the cell's own)
 SETTLE_TRIES = 8           # doublings of a half period before a point is an error
+# The clock arcs (NORA, BiCMOS, slices, the clock buffer) and the static cells keep the half period
+# of the Liberty's convention, (s after the ramp, s per pF of load): their internal energies are
+# defined over it, and a restore's slow tail (a few % of a NORA clock arc's energy, drawn over
+# nanoseconds after Y has settled) is part of them. An output must reach SETTLED of its rail in it.
+CONVENTION_HALF = dict(static=(0.3e-9, 40.0), slice=(1.8e-9, 40.0), clock=(3.3e-9, 150.0))
 PRECHARGED_PART = 0.02     # Y within this part of VDD of its precharge rail before a data edge
 SETUP_LO, SETUP_HI = -3e-9, 5e-9   # s, the root search's widest bracket
 SETUP_RES = 2e-12          # s, the setup root's resolution: the pass side of a bracket this wide
@@ -100,8 +105,8 @@ def settle(bench, where, run, th, ramp, load, win):
                     f"half period of {th * 1e9:.4g} ns ({SETTLE_TRIES} doublings)")
 
 
-def within_rail(v, rail, vdd):
-    return abs(v - rail) <= SETTLE_PART * vdd
+def within_rail(v, rail, vdd, part=SETTLE_PART):
+    return abs(v - rail) <= part * vdd
 
 
 def band(name, node, edge, vdd, a, b):
@@ -112,10 +117,12 @@ def band(name, node, edge, vdd, a, b):
 
 # ---------------------------------------------------------------- pulse
 
-def pulse(d, corner, conv, pin, start, outs, static, pts, folder, label, comp=None, step_scale=1.0):
+def pulse(d, corner, conv, pin, start, outs, static, pts, folder, label, comp=None, step_scale=1.0, half=None):
     """Related `pin` starts at logic `start`, toggles at T0 and back one half period later (and
     `comp`, if given, the other clock of a slice, with it, complementary).
     outs: {out: (edge in half 1, edge in half 2)} (None: no edge), each loaded by the point's load.
+    half: None, the half period sized to the event; or a convention (see CONVENTION_HALF): each
+    output that switches must then be within SETTLED of its rail at the half's end.
     d: the core.Dut. Returns ([per point: {(out, half): delay/slew/edge}, ('E', half) energy pJ,
     ('C', half) pin charge / VDD pF], points run)."""
     vdd = CORNERS[corner].vdd
@@ -137,7 +144,7 @@ def pulse(d, corner, conv, pin, start, outs, static, pts, folder, label, comp=No
             win = win or Window()
             where = f"{where0}, point slew={slew} ns load={load} pF"
 
-            def run(th):
+            def run(th, part=SETTLE_PART):
                 alter = [f"alter @V{pin}[pwl] = " + pwl([(0, a * vdd), (T0, a * vdd), (T0 + ramp, b * vdd),
                                                           (T0 + th, b * vdd), (T0 + th + ramp, a * vdd)])]
                 if comp:
@@ -165,7 +172,7 @@ def pulse(d, corner, conv, pin, start, outs, static, pts, folder, label, comp=No
                 v = bench.tran(alter, step(slew, load, conv, step_scale), T0 + 2 * th, post,
                                f", point slew={slew} ns load={load} pF")
                 need(v, [f"y{k}_{h}" for k in range(len(outs)) for h in (0, 1, 2)], where, bench.s.folder / "ngspice.log")
-                ok = all(within_rail(v[f"y{k}_{h}"], vdd if e[h - 1] == "rise" else 0.0, vdd)
+                ok = all(within_rail(v[f"y{k}_{h}"], vdd if e[h - 1] == "rise" else 0.0, vdd, part)
                          for k, (o, e) in enumerate(outs.items()) for h in (1, 2) if e[h - 1])
                 if not ok:                  # not settled: the edge measures may be missing too
                     return v, None
@@ -177,7 +184,14 @@ def pulse(d, corner, conv, pin, start, outs, static, pts, folder, label, comp=No
                         for k, (o, e) in enumerate(outs.items()) for h in (1, 2) if e[h - 1]]
                 return v, max(late, default=0.0)
 
-            v, th = settle(bench, where, run, win.guess(ramp, load), ramp, load, win)
+            if half:
+                th = ramp + half[0] + half[1] * load * 1e-9
+                v, ok = run(th, SETTLED)
+                if ok is None:
+                    raise CharError(f"{where}: an output did not settle within {SETTLED:g} x VDD of its rail "
+                                    f"in the half period of {th * 1e9:.4g} ns")
+            else:
+                v, th = settle(bench, where, run, win.guess(ramp, load), ramp, load, win)
             r = dict(i=i, j=j, th=th)
             for h in (1, 2):
                 e = -vdd * v[f"q{h}"] + vdd * v["i0"] * th

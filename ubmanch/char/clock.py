@@ -21,7 +21,8 @@ def table_jobs(c, corner, conv, res, ctx):
     return [((c.name, corner, "ck"), (benches.pulse, (dut(c.name), corner, conv, "CK", 0, OUTS, {},
                                                       [(i, j) for j in range(n2)],
                                                       str(ctx["run_dir"] / f"{c.name}_{corner}_{i}"),
-                                                      f"{c.name} CK {corner}"))) for i in range(n1)]
+                                                      f"{c.name} CK {corner}", None, 1.0,
+                                                      benches.CONVENTION_HALF["clock"]))) for i in range(n1)]
 
 
 def setup_jobs(c, corner, conv, res, ctx):

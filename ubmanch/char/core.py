@@ -186,6 +186,12 @@ _MEAS = re.compile(r"^(\w+)\s+=\s+([-+0-9.eE]+)")
 _ECHO = re.compile(r"^@@V (\w+) ([-+0-9.eE]+)\s*$")
 
 
+def session_init(corner):
+    """The commands a session starts with: the corner's temperature, one thread per run
+    (OpenMP threads cost 10x wall time on a loaded machine)."""
+    return ["set num_threads=1", "set noaskquit", "set nomoremode", f"option temp={CORNERS[corner].temp}"]
+
+
 class Session:
     """One ngspice process in pipe mode with one circuit loaded, in its own folder."""
 
@@ -199,9 +205,7 @@ class Session:
                                   stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                                   bufsize=1)
         self.n = 0
-        # one thread per run: OpenMP threads cost 10x wall time on a loaded machine
-        self.cmd(["set num_threads=1", "set noaskquit", "set nomoremode",
-                  f"option temp={CORNERS[corner].temp}"])
+        self.cmd(session_init(corner))
 
     def cmd(self, lines):
         """Run control lines; the text ngspice printed for them."""

@@ -219,7 +219,7 @@ def slice_clock_states(c):
 def slice_data_arcs(c):
     """[(pin, sense, [state])]: each data pin's legal evaluate edge (N stage: rise, P stage: fall)
     to CO's evaluate edge, in its first sensitising state of CO's function (one state per pin, as
-    the static slice, characterize.ours(): the lower bits only set the carry into the pin's bit)."""
+    the static slice, static.ours(): the lower bits only set the carry into the pin's bit)."""
     f = table.logic_function(c)
     out = []
     for pin, sense, states in arcs(data_pins(c), f, 1):

@@ -30,6 +30,7 @@ from .logic import clock_states, conducting, data_arcs, eff_function, pol, when
 SETUP_MARGIN_PART = spec.electrical("setup_margin_part")   # setup: Y may droop by this part of the noise margin
 DATA_CLK_SLEW = spec.SPEC["liberty"]["index_1"][1]   # ns, 20-80 clock edge in the data-arc bench (index_1[1])
 SETUP_PROBE = (1, 1)                                  # the constraint point every setup state is probed at
+CLOCK_HALF = benches.CONVENTION_HALF["clock"]         # clock arcs: the convention half period (benches.py)
 
 
 def rows_of(res, key):
@@ -43,7 +44,7 @@ def mat(rows, f, n1, n2):
 def pulse_job(c, corner, conv, st, pts, folder):
     p = pol(c)
     return (benches.pulse, (dut(c.name), corner, conv, c.clock, p.pre, {"Y": (p.edge(1 - p.ypre), p.edge(p.ypre))},
-                            st, list(pts), str(folder), f"{c.name} {c.clock}->Y {corner}"))
+                            st, list(pts), str(folder), f"{c.name} {c.clock}->Y {corner}", None, 1.0, CLOCK_HALF))
 
 
 def data_job(c, corner, conv, pin, st, pts, folder):
@@ -105,7 +106,7 @@ def table_jobs(c, corner, conv, res, ctx):
     off = {q: 1 - p.act for q in c.inputs}
     out.append(((c.name, corner, "ckonly"), (benches.pulse, (
         dut(c.name), corner, conv, c.clock, p.pre, {}, off, [(i, 0) for i in range(n1)],
-        str(run / f"{c.name}_{corner}_ckonly"), f"{c.name} clock only"))))
+        str(run / f"{c.name}_{corner}_ckonly"), f"{c.name} clock only", None, 1.0, CLOCK_HALF))))
     for pin, sts in data_arcs(c):
         s = chosen(c, corner, pin, 0, res)
         for i in range(n1):

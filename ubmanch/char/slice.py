@@ -20,7 +20,7 @@ from . import benches
 from .core import CORNERS, Dut, dut
 from .logic import (arc_states, clock_pins, data_pins, halves, inactive, out_pol, pin_pol, pol, slice_clock_states,
                     slice_data_arcs, slice_eval, slice_leak_states, slice_setup_states, stage_node, stage_of, when)
-from .nora import DATA_CLK_SLEW, SETUP_MARGIN_PART, SETUP_PROBE, mat, rows_of
+from .nora import CLOCK_HALF, DATA_CLK_SLEW, SETUP_MARGIN_PART, SETUP_PROBE, mat, rows_of
 
 
 def loaded_netlist(c, folder):
@@ -36,7 +36,7 @@ def pulse_job(c, corner, conv, q, st, pts, folder):
     y, po = c.outputs[0], out_pol(c)
     return (benches.pulse, (dut(c.name), corner, conv, q, dict(clock_pins(c))[q].pre,
                             {y: (po.edge(1 - po.ypre), po.edge(po.ypre))}, st, list(pts), str(folder),
-                            f"{c.name} {q}->{y} {corner}", other))
+                            f"{c.name} {q}->{y} {corner}", other, 1.0, CLOCK_HALF))
 
 
 def probe_jobs(c, corner, conv, ctx):
@@ -92,7 +92,7 @@ def table_jobs(c, corner, conv, res, ctx):
                                                                     run / f"{c.name}_{corner}_{q}_{w}_{i}")))
     out.append(((c.name, corner, "ckonly"), (benches.pulse, (
         dut(c.name), corner, conv, "CLK", 0, {}, inactive(c), [(i, 0) for i in range(n1)],
-        str(run / f"{c.name}_{corner}_ckonly"), f"{c.name} clock only", "CLKB"))))
+        str(run / f"{c.name}_{corner}_ckonly"), f"{c.name} clock only", "CLKB", 1.0, CLOCK_HALF))))
     for pin, _, (s,) in slice_data_arcs(c):
         pp = pin_pol(c, pin)
         for i in range(n1):

@@ -28,6 +28,7 @@ class Target:
     output: str
     function: str
     max_states: int = 0       # keep only this many sensitising states per pin (0: all)
+    half: tuple = benches.CONVENTION_HALF["static"]     # the convention half period (slices: longer)
 
     @property
     def dut(self):
@@ -36,8 +37,9 @@ class Target:
 
 def ours(c, netlist=None):
     from ..cells import logic_function
+    sl = c.style == "slice"
     return Target(c.name, c.name, str(netlist or EXTRACT / f"{c.name}.spice"), c.pins, c.inputs,
-                  c.outputs[0], logic_function(c), 1 if c.style == "slice" else 0)
+                  c.outputs[0], logic_function(c), 1 if sl else 0, benches.CONVENTION_HALF["slice" if sl else "static"])
 
 
 def kit_target(cell, function, netlist=None):
@@ -54,7 +56,7 @@ def out_edges(sense):
 
 def pulse_job(t, corner, conv, pin, sense, state, pts, folder):
     return (benches.pulse, (t.dut, corner, conv, pin, 0, {t.output: out_edges(sense)}, state, list(pts), str(folder),
-                            f"{t.name} {pin}->{t.output} {when(state)} {corner}"))
+                            f"{t.name} {pin}->{t.output} {when(state)} {corner}", None, 1.0, t.half))
 
 
 def probe_jobs(t, corner, conv, ctx):
