@@ -27,6 +27,7 @@ cells: setup
 views: cells
 	$(PY) -m ubmanch.lef
 	$(PY) -m ubmanch.liberty
+	$(PY) -m ubmanch.charcost build/char/liberty_stats.json
 	$(PY) -m ubmanch.verilog
 	$(PY) -m ubmanch.datasheet
 
@@ -49,6 +50,7 @@ report: views
 	$(PY) -m ubmanch.compare --step-check
 	$(PY) -m ubmanch.carrylen
 	$(PY) -m ubmanch.dynreport
+	$(PY) -m ubmanch.char.setupcheck
 
 figures: setup
 	$(PY) -m ubmanch.figures --write

@@ -171,6 +171,20 @@ def test_libdiff_just_past(kind, factor, caught):
     assert bool(bad) is caught
 
 
+@pytest.mark.parametrize("part,caught", [(0.0199, False), (0.0201, True)])
+def test_libdiff_energy_just_past(part, caught):
+    """An internal energy off by just inside / just past 2 % of the larger |energy| of its arc's
+    two edges at that point."""
+    text = (FIXTURE / "ubmanch_typ.lib").read_text()
+    from ubmanch import liberty
+    lib = liberty.parse(text)
+    rise = liberty.Entry("ubm_aoi21_x1", "internal_power", "Y", "A1", "rise_power", (0, 0))
+    fall = rise._replace(name="fall_power")
+    scale = max(abs(liberty.entry_value(lib, rise)), abs(liberty.entry_value(lib, fall)))
+    changed = liberty.set_entry(text, fall, liberty.entry_value(lib, fall) + part * scale)
+    assert bool(libdiff.mismatches(text, changed, cells={"ubm_aoi21_x1"})) is caught
+
+
 @pytest.mark.parametrize("delta_ns,caught", [(libdiff.SETUP_ABS_NS * 0.99, False), (libdiff.SETUP_ABS_NS * 1.01, True)])
 def test_libdiff_setup_just_past(delta_ns, caught):
     text = (FIXTURE / "ubmanch_typ.lib").read_text()

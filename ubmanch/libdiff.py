@@ -7,7 +7,8 @@ Every table value, pin capacitance and leakage value of every cell is paired by 
 delays and transitions 1 % of the old value, setup/constraint values the old bisection's
 resolution (SETUP_ABS_NS), internal energies and capacitances 2 %. An internal energy is a
 small difference of large supply integrals and can be ~0 (a falling output's), so it is taken
-relative to the largest |energy| of its table (the step check's convention).
+relative to the larger |energy| of the arc's two edges at that point (the step check's
+convention, char/stepcheck.py).
 """
 import sys
 from pathlib import Path
@@ -56,6 +57,12 @@ def entries(text, cells=None):
     return out
 
 
+def edge_scale(entries_, key, k):
+    """The larger |energy| of the arc's two edges (rise_power, fall_power of the same group) at point k."""
+    sib = [key[:-1] + (t,) for t in ("rise_power", "fall_power")]
+    return max(abs(entries_[s][1][k]) for s in sib if s in entries_ and len(entries_[s][1]) > k)
+
+
 def mismatches(old_text, new_text, cells=None, skip=()):
     """[(entry, kind, old, new, what)] past their tolerance; `skip`: predicates on the entry key
     (the entries another issue corrects, named by the caller)."""
@@ -72,12 +79,11 @@ def mismatches(old_text, new_text, cells=None, skip=()):
         if len(a) != len(b):
             bad.append((key, kind, len(a), len(b), "table size"))
             continue
-        scale = max(abs(x) for x in a) if kind == "energy" else None
         for k, (x, y) in enumerate(zip(a, b)):
             if kind == "setup":
                 ok = abs(x - y) <= SETUP_ABS_NS
             elif kind == "energy":
-                ok = abs(x - y) <= TOL[kind] * scale
+                ok = abs(x - y) <= TOL[kind] * edge_scale(old, key, k)
             else:
                 ok = abs(x - y) <= TOL[kind] * abs(x)
             if not ok:

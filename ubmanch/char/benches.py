@@ -304,13 +304,15 @@ def data(name, corner, conv, pin, static, pts, folder, pin_p, out_p, clk_slew, s
 
 # ---------------------------------------------------------------- setup (root search)
 
-def setup(name, corner, conv, pin, static, crit, folder, pin_p, ck, node, pts, net=None, inst=None, guess=None):
+def setup(name, corner, conv, pin, static, crit, folder, pin_p, ck, node, pts, net=None, inst=None, guess=None,
+          known=None):
     """Least data-to-clock time (ns) per (data slew a, clock slew b) of the constraint index, for
     the points `pts` [(a, b)]. Y precharged with `pin` active (network conducting); the pin
     makes its illegal-in-evaluate edge (N: fall) with its 50 % point tau before the clock's 50 %
     evaluate edge. Pass: `node` moves from its precharge level by no more than `crit` volts. A
     root search on the droop (regula falsi, Illinois, bisection-safe) to a bracket of SETUP_RES;
-    the pass side is reported. `guess` (s): where to open the bracket (else the widest one)."""
+    the pass side is reported. `guess` (s): where to open the bracket (else the widest one);
+    `known` {(a, b): ns}: points already found (the probe's), taken as they are."""
     from .. import cells as table
     cell = table.get(name)
     p = pin_p
@@ -323,7 +325,8 @@ def setup(name, corner, conv, pin, static, crit, folder, pin_p, ck, node, pts, n
     body += [f"X1 {' '.join(cell.pins)} {inst or name}", f"CL{y} {y} 0 {conv['index_2'][0] * 1e-12:.6e}"]
     meas = "min" if p.n else "max"
     where0 = f"cell {name}, setup {pin}->{ck} when {when(static) or '-'}, corner {corner}"
-    out = {}
+    out = dict(known or {})
+    pts = [p for p in (order_from(pts, next(iter(known))) if known else pts) if p not in out]
     with Bench(circuit(f"{name} setup {pin} {corner}", corner, [net or dut(name).netlist], body), folder, corner,
                where0) as bench:
         for a, b in pts:
@@ -348,14 +351,26 @@ def setup(name, corner, conv, pin, static, crit, folder, pin_p, ck, node, pts, n
 
 
 def predict(out, a, b, guess):
-    """Where the root of point (a, b) likely is (s), from the points already found (ns): the
-    plane through three neighbours, else the nearest one, else `guess`."""
-    if (a, b - 1) in out and (a - 1, b) in out and (a - 1, b - 1) in out:
-        return (out[(a, b - 1)] + out[(a - 1, b)] - out[(a - 1, b - 1)]) * 1e-9
-    for k in ((a, b - 1), (a - 1, b)):
-        if k in out:
-            return out[k] * 1e-9
-    return guess
+    """Where the root of point (a, b) likely is (s), from the points already found (ns): a plane
+    through three neighbours, else a line through two in a row or column, else the nearest one,
+    else `guess`."""
+    for da in (-1, 1):
+        for db in (-1, 1):
+            k1, k2, k3 = (a + da, b), (a, b + db), (a + da, b + db)
+            if k1 in out and k2 in out and k3 in out:
+                return (out[k1] + out[k2] - out[k3]) * 1e-9
+    for da, db in ((0, -1), (0, 1), (-1, 0), (1, 0)):
+        k1, k2 = (a + da, b + db), (a + 2 * da, b + 2 * db)
+        if k1 in out and k2 in out:
+            return (2 * out[k1] - out[k2]) * 1e-9
+    near = [k for k in ((a, b - 1), (a, b + 1), (a - 1, b), (a + 1, b)) if k in out]
+    return out[near[0]] * 1e-9 if near else guess
+
+
+def order_from(pts, start):
+    """The points by their distance from `start` (the probe point, found first): each next one has
+    found neighbours to predict its root from."""
+    return sorted(pts, key=lambda p: (abs(p[0] - start[0]) + abs(p[1] - start[1]), p))
 
 
 def root(g, where, guess=None):

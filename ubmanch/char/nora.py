@@ -30,6 +30,7 @@ from .logic import clock_states, conducting, data_arcs, eff_function, pol, when
 SETUP_MARGIN_PART = spec.electrical("setup_margin_part")   # setup: Y may droop by this part of the noise margin
 DATA_CLK_SLEW = spec.SPEC["liberty"]["index_1"][1]   # ns, 20-80 clock edge in the data-arc bench (index_1[1])
 SETUP_PROBE = (1, 1)                                  # the constraint point every setup state is probed at
+PROBE_GUESS = 0.0          # s: a setup probe's search starts at the data edge on the clock edge
 CLOCK_HALF = benches.CONVENTION_HALF["clock"]         # clock arcs: the convention half period (benches.py)
 
 
@@ -39,6 +40,14 @@ def rows_of(res, key):
 
 def mat(rows, f, n1, n2):
     return [[f(rows[(i, j)]) for j in range(n2)] for i in range(n1)]
+
+
+def data_arc(pin, out, sense, edge, note, rows, n1, n2):
+    """The Liberty data of a data arc: its evaluate edge's delay, transition and energy tables."""
+    return {"pin": pin, "out": out, "sense": sense, "note": note,
+            f"cell_{edge}": mat(rows, lambda x: x["delay"], n1, n2),
+            f"{edge}_transition": mat(rows, lambda x: x["slew"], n1, n2),
+            f"{edge}_power": mat(rows, lambda x: x["energy"], n1, n2)}
 
 
 def pulse_job(c, corner, conv, st, pts, folder):
@@ -88,10 +97,10 @@ def crit(c, corner, ctx):
     return SETUP_MARGIN_PART * ctx["nm"][corner]["N" if pol(c).n else "P"]["margin"]
 
 
-def setup_job(c, corner, conv, ctx, pin, s, pts, folder, guess=None):
+def setup_job(c, corner, conv, ctx, pin, s, pts, folder, guess=None, known=None):
     p = pol(c)
     return (benches.setup, (c.name, corner, conv, pin, s, crit(c, corner, ctx), str(folder), p, c.clock, "Y",
-                            list(pts), None, None, guess))
+                            list(pts), None, None, guess, known))
 
 
 def table_jobs(c, corner, conv, res, ctx):
@@ -114,7 +123,8 @@ def table_jobs(c, corner, conv, res, ctx):
                                                                 run / f"{c.name}_{corner}_{pin}_{i}")))
         for k, s in enumerate(sts):
             out.append(((c.name, corner, "setup_probe", pin, when(s)),
-                        setup_job(c, corner, conv, ctx, pin, s, [SETUP_PROBE], run / f"{c.name}_{corner}_sp_{pin}{k}")))
+                        setup_job(c, corner, conv, ctx, pin, s, [SETUP_PROBE], run / f"{c.name}_{corner}_sp_{pin}{k}",
+                                  PROBE_GUESS)))
     return out
 
 
@@ -125,16 +135,22 @@ def worst_setup(c, corner, pin, sts, res):
     return s, val(s) * 1e-9
 
 
-def setup_jobs(c, corner, conv, res, ctx):
+def full_setup_jobs(c, corner, conv, res, ctx, pin_states, job):
+    """The full setup table of each pin's worst probed state, one job per table (each point's
+    root search starts from its finished neighbours). pin_states: [(pin, states)]; job: the
+    kind's setup_job."""
     nc = len(conv["cindex"])
     out = []
-    for pin, sts in data_arcs(c):
+    for pin, sts in pin_states:
         s, guess = worst_setup(c, corner, pin, sts, res)
-        # one job per table: each point's root search starts from its finished neighbours
-        out.append(((c.name, corner, "setup", pin), setup_job(
+        out.append(((c.name, corner, "setup", pin), job(
             c, corner, conv, ctx, pin, s, [(a, b) for a in range(nc) for b in range(nc)],
-            ctx["run_dir"] / f"{c.name}_{corner}_setup_{pin}", guess)))
+            ctx["run_dir"] / f"{c.name}_{corner}_setup_{pin}", guess, {SETUP_PROBE: guess * 1e9})))
     return out
+
+
+def setup_jobs(c, corner, conv, res, ctx):
+    return full_setup_jobs(c, corner, conv, res, ctx, data_arcs(c), setup_job)
 
 
 def setup_table(c, corner, pin, nc, res):
@@ -175,12 +191,10 @@ def assemble(c, corner, conv, res, ctx):
     for pin, sts in data_arcs(c):
         rows = rows_of(res, (c.name, corner, "data", pin))
         s = chosen(c, corner, pin, 0, res)
-        d["arcs"].append({"pin": pin, "out": "Y", "sense": "negative_unate",
-                          "note": f"evaluate only: {pin} {p.edge(p.act)} -> Y {ev_e}; side states "
+        d["arcs"].append(data_arc(pin, "Y", "negative_unate", ev_e,
+                                  f"evaluate only: {pin} {p.edge(p.act)} -> Y {ev_e}; side states "
                                   f"{', '.join(when(x) for x in sts) or '-'}; worst, used: {when(s) or '-'}",
-                          f"cell_{ev_e}": mat(rows, lambda x: x["delay"], n1, n2),
-                          f"{ev_e}_transition": mat(rows, lambda x: x["slew"], n1, n2),
-                          f"{ev_e}_power": mat(rows, lambda x: x["energy"], n1, n2)})
+                                  rows, n1, n2))
         f0 = rows[grid[0]]
         act, back = f0["cap_act"], f0["cap_back"]
         d["pins"][pin] = dict(cap_rise=act if p.n else back, cap_fall=back if p.n else act)

@@ -8,6 +8,7 @@ come back together, so the costs are counted per cell and corner.
 """
 import json
 import os
+import pickle
 import shutil
 import time
 from pathlib import Path
@@ -76,6 +77,8 @@ def characterize(items, corners=DEFAULT_CORNERS, procs=None, out_dir=OUT, quiet=
         run_jobs(jobs, procs, res, cost)
     data = {}
     Path(out_dir).mkdir(parents=True, exist_ok=True)
+    with open(Path(out_dir) / "results.pkl", "wb") as fh:       # the runs, kept for a re-assembly
+        pickle.dump(dict(res=res, cost=cost, ctx={k: v for k, v in ctx.items() if k != "run_dir"}), fh)
     for x, k in xs:
         for corner in corners:
             d = k.assemble(x, corner, conv, res, ctx)

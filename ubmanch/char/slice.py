@@ -20,7 +20,8 @@ from . import benches
 from .core import CORNERS, Dut, dut
 from .logic import (arc_states, clock_pins, data_pins, halves, inactive, out_pol, pin_pol, pol, slice_clock_states,
                     slice_data_arcs, slice_eval, slice_leak_states, slice_setup_states, stage_node, stage_of, when)
-from .nora import CLOCK_HALF, DATA_CLK_SLEW, SETUP_MARGIN_PART, SETUP_PROBE, mat, rows_of
+from .nora import (CLOCK_HALF, DATA_CLK_SLEW, PROBE_GUESS, SETUP_MARGIN_PART, SETUP_PROBE, data_arc,
+                   full_setup_jobs, mat, rows_of, worst_setup)
 
 
 def loaded_netlist(c, folder):
@@ -73,13 +74,13 @@ def chosen(c, corner, q, h, res):
     return max(sts, key=lambda s: sum(x[(y, h)]["delay"] for x in res[(c.name, corner, "probe", q, when(s))][0]))
 
 
-def setup_job(c, corner, conv, ctx, pin, s, pts, folder, guess=None):
+def setup_job(c, corner, conv, ctx, pin, s, pts, folder, guess=None, known=None):
     pp = pin_pol(c, pin)
     ck = next(q for q, cp in clock_pins(c) if cp == pp)
     crit = SETUP_MARGIN_PART * ctx["nm"][corner]["N" if pp.n else "P"]["margin"]
     ld = ctx["loaded"][c.name]
     return (benches.setup, (c.name, corner, conv, pin, s, crit, str(folder), pp, ck, stage_node(c, pin), list(pts),
-                            ld.netlist, " ".join(ld.pins[len(c.pins):]) + f" {ld.subckt}", guess))
+                            ld.netlist, " ".join(ld.pins[len(c.pins):]) + f" {ld.subckt}", guess, known))
 
 
 def table_jobs(c, corner, conv, res, ctx):
@@ -101,27 +102,14 @@ def table_jobs(c, corner, conv, res, ctx):
                 pp, out_pol(c), DATA_CLK_SLEW))))
         for k, st in enumerate(slice_setup_states(c, pin)):
             out.append(((c.name, corner, "setup_probe", pin, when(st)),
-                        setup_job(c, corner, conv, ctx, pin, st, [SETUP_PROBE], run / f"{c.name}_{corner}_sp_{pin}{k}")))
+                        setup_job(c, corner, conv, ctx, pin, st, [SETUP_PROBE], run / f"{c.name}_{corner}_sp_{pin}{k}",
+                                  PROBE_GUESS)))
     return out
-
-
-def worst_setup(c, corner, pin, res):
-    sts = slice_setup_states(c, pin)
-    val = lambda s: res[(c.name, corner, "setup_probe", pin, when(s))][0][SETUP_PROBE]  # noqa: E731
-    s = max(sts, key=val)
-    return s, val(s) * 1e-9
 
 
 def setup_jobs(c, corner, conv, res, ctx):
-    nc = len(conv["cindex"])
-    out = []
-    for pin in data_pins(c):
-        s, guess = worst_setup(c, corner, pin, res)
-        # one job per table: each point's root search starts from its finished neighbours
-        out.append(((c.name, corner, "setup", pin), setup_job(
-            c, corner, conv, ctx, pin, s, [(a, b) for a in range(nc) for b in range(nc)],
-            ctx["run_dir"] / f"{c.name}_{corner}_setup_{pin}", guess)))
-    return out
+    return full_setup_jobs(c, corner, conv, res, ctx, [(q, slice_setup_states(c, q)) for q in data_pins(c)],
+                           setup_job)
 
 
 def assemble(c, corner, conv, res, ctx):
@@ -171,18 +159,15 @@ def assemble(c, corner, conv, res, ctx):
     for pin, sense, (s,) in slice_data_arcs(c):
         pp = pin_pol(c, pin)
         rows = rows_of(res, (c.name, corner, "data", pin))
-        d["arcs"].append({"pin": pin, "out": y, "sense": sense,
-                          "note": f"evaluate only: {pin} {pp.edge(pp.act)} -> {y} {ev_e} (stage {stage_of(c, pin)}); "
-                                  f"side state {when(s)} (the first sensitising one)",
-                          f"cell_{ev_e}": mat(rows, lambda x: x["delay"], n1, n2),
-                          f"{ev_e}_transition": mat(rows, lambda x: x["slew"], n1, n2),
-                          f"{ev_e}_power": mat(rows, lambda x: x["energy"], n1, n2)})
+        d["arcs"].append(data_arc(pin, y, sense, ev_e,
+                                  f"evaluate only: {pin} {pp.edge(pp.act)} -> {y} {ev_e} (stage {stage_of(c, pin)}); "
+                                  f"side state {when(s)} (the first sensitising one)", rows, n1, n2))
         f0 = rows[grid[0]]
         d["pins"][pin] = dict(cap_rise=f0["cap_act"] if pp.n else f0["cap_back"],
                               cap_fall=f0["cap_back"] if pp.n else f0["cap_act"])
         ck = next(q for q, cp in clock_pins(c) if cp == pp)
         margin = d["noise_margin"]["N" if pp.n else "P"]
-        ws, _ = worst_setup(c, corner, pin, res)
+        ws, _ = worst_setup(c, corner, pin, slice_setup_states(c, pin), res)
         got = {k: v for r in res[(c.name, corner, "setup", pin)] for k, v in r.items()}
         d["constraints"].append(dict(
             pin=pin, related=ck, type="setup_rising" if pp.n else "setup_falling",

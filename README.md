@@ -37,6 +37,43 @@ figure measured today, its source and the command that measures it (one table,
 before the closing `N passed, N failed` line; `tests/test_figures.py` fails when a figure is
 missing from its source or a listed target is met. `make release` refuses while it holds a row.
 
+## The characterisation engine
+
+`ubmanch/char/` makes every Liberty table (`python -m ubmanch.liberty`, `make views`):
+
+- `core.py` – corners and conventions from the spec; one ngspice process in pipe mode per job
+  (`Session`): the circuit is loaded once and each point changes its sources and load with
+  `alter`; ngspice itself compares each transient's last time point with its stop time, so only
+  a run that really stopped short is run again, under `FALLBACKS`, in a fresh session.
+- `benches.py` – the benches every kind shares, one procedure per measurement: `pulse` (delays,
+  transitions, energies, pin charge), `data` (a NORA data pin's evaluate edge), `setup` (a root
+  search on the droop to a bracket of 2 ps, the pass side reported), `leakage`. Data arcs and
+  setup use half periods sized to the event (settle criterion: every output that switched lies
+  within 0.2 % of VDD of its rail at the half's end; the first point of a job starts from a
+  guess, the next from the last one's settle time scaled by load, a point that does not settle
+  runs again with its half doubled); clock arcs and static cells keep the Liberty's convention
+  half period, over which their energies are defined.
+- one module per kind, stating its arcs, states and benches: `static.py` (and the static slice),
+  `nora.py`, `bicmos.py`, `slice.py`, `clock.py`; `logic.py` the Boolean side (arcs, NORA
+  phases, slice launch states); `margin.py` the noise margin the setup criterion is a part of;
+  `run.py` the driver (probes, tables, the setup probe of every side state at one point, the
+  full setup table of the worst one) counting CPU and points per cell and corner.
+- checks kept in the code: `stepcheck.py` (the maximum step against a 4x finer one, tested),
+  `setupcheck.py` (the setup probe picks the state a full computation picks at the table's
+  corners: `reports/setup_probe.md`), `ubmanch/libdiff.py` (two Liberty files entry by entry).
+
+The studies (`dynstudy.py`, `carrylen.py`, `speed.py`, `equiv.py`, `bicmos.py`) import the
+engine, never the reverse (`tests/test_structure.py`: no import circle in the package, no engine
+module over 600 lines).
+
+Same numbers: `tests/test_engine.py` compares the views with the old engine's Liberty
+(`tests/fixtures/liberty_before_engine/`, commit b94d82b) for every cell and entry: delays and
+transitions within 1 %, setup within the old bisection's 3.9 ps, energies and capacitances
+within 2 %, except the entries issue #14 corrects, named in the test: the NORA data arcs'
+internal energy and the BiCMOS cells' leakage.
+
+COSTS_PLACEHOLDER
+
 ## Make targets
 
 | target | what it does | where it lands |
@@ -63,13 +100,11 @@ per CMOS dynamic cell both edges of its clock arc (delay, transition, internal e
 data arc (delay, transition); the pckbuf arcs (delay, transition, internal energy); the NORA
 slices `ubm_carry4_dyn` and `ubm_carry4_bi`: CLK -> CO evaluate and CI -> CO (delay,
 transition); the leakage of `ubm_aoi21_x1` and
-`ubm_dn_nand4_x1` in every state, and one setup point of `ubm_dn_nand4_x1` (a full dynamic rebuild, with its
-bisected setup constraints, costs about 19 CPU-hours, each part measured on its own: 10064
-CPU-s for the CMOS dynamic cells, 6414 for `ubm_carry4_dyn`, 3900 for bn_aoi21/bp_oai21,
-14576 for bn_nand8/bp_nor8 and 33247 for `ubm_carry4_bi` (5387 s on 8 processes); one cell is
-redone with `python -m ubmanch.liberty --merge CELL`; one cell measured again on 17 Dec 2026, pinned to
-2 cores beside other runs: `ubm_dn_nand4_x1` at typ: 293.5 CPU-s, ~1084 transient points, 478 s wall, tables
-byte-equal to the committed ones; so it runs in `make views`, not in CI); the dynamic cells' droop inside its budget (half the noise
+`ubm_dn_nand4_x1` in every state, and one setup point of `ubm_dn_nand4_x1` (a full rebuild
+costs hours, see 'The characterisation engine': it runs in `make views`, not in CI; one cell is
+redone with `python -m ubmanch.liberty --merge CELL`); the engine's stall test, windows, root
+search and step (`tests/test_engine.py`), and the new engine's Liberty against the old engine's
+entry by entry; the dynamic cells' droop inside its budget (half the noise
 margin) and a nand8 without one stack precharge device past it; Icarus runs of the Verilog models with live
 specify delays; the extracted netlists against the Verilog models in ngspice at typ and
 slow; the N/P cascade checker; the block flow. Every check has a planted fault that it
