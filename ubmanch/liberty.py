@@ -548,7 +548,7 @@ def merge(path, fresh_text, order):
     Path(path).write_text(head + "".join(have[n].rstrip("\n") + "\n" for n in order if n in have) + "}\n")
 
 
-def main(names=(), corners=None, out_dir=None, into_views=False, procs=None):
+def main(names=(), corners=None, out_dir=None, into_views=False, procs=None, resume=False):
     """Extract, characterise and write the Liberty files (to views/, or out_dir). With
     into_views, only the named cells are characterised and merged into views/."""
     import json
@@ -565,7 +565,7 @@ def main(names=(), corners=None, out_dir=None, into_views=False, procs=None):
         extract.extract_ours(c)
     print(f"[liberty] extracted {len(todo)} cells in {time.time() - t0:.1f} s", flush=True)
     conv = core.conventions()
-    data, stats = run.characterize([c.name for c in todo], corners, procs)
+    data, stats = run.characterize([c.name for c in todo], corners, procs, resume=resume)
     from .cells import is_static
     extra = dict(cindex=conv["cindex"], pindex=conv["pindex"]) if not all(is_static(c) for c in todo) else None
     areas = {c.name: area(build.gds_path(c.name), c.name) for c in todo}
@@ -594,5 +594,5 @@ if __name__ == "__main__":
         if not args:
             sys.exit("liberty --merge: name the cells to characterise")
         main(args, into_views=True)
-    else:
-        main(args)
+    else:       # --resume: take the phases a run of the same inputs finished from build/char
+        main(args, resume="--resume" in sys.argv)

@@ -10,8 +10,9 @@ Energies (pJ): the supply energy over the half period of that edge, less the DC 
 the pulse times that half period, less, for a rising output, VDD x C_load x (the swing the
 output made in that half): the switching energy a timer adds from the load itself.
 
-Windows sized to the event: a half period lasts until the event is over. Settle criterion: at
-the end of each half, every output that switched in it lies within SETTLE_PART x VDD of its
+Half periods: the clock arcs and the static cells keep the Liberty's convention (CONVENTION_HALF),
+over which their energies are defined. Data arcs and setup use windows sized to the event: a
+half period lasts until the event is over. Settle criterion: at the end of each half, every output that switched in it lies within SETTLE_PART x VDD of its
 rail. The first point of a job starts from a short guess; each next point from the last one's
 settle time, scaled by load; a point that does not meet the criterion is run again, in the
 same session, with its half period doubled (at most SETTLE_TRIES times). Energies do not
@@ -21,7 +22,7 @@ and a rising load's charge is counted by the swing it made.
 Time step: the transient's maximum step is STEP_FRACTION of a time scale of the point (step()),
 clamped to [STEP_MIN, STEP_MAX]; stepcheck.py compares it with a 4x finer step.
 """
-from pathlib import Path
+import sys
 
 from .core import SETTLED, Bench, CharError, CORNERS, circuit, dut, need, pwl, ramp_full, states
 from .logic import clock_pins, when
@@ -48,6 +49,7 @@ SETUP_LO, SETUP_HI = -3e-9, 5e-9   # s, the root search's widest bracket
 SETUP_RES = 2e-12          # s, the setup root's resolution: the pass side of a bracket this wide
 SETUP_ITER = 40            # evaluations of one setup point before it is an error
 SETUP_STEP0 = 10e-12       # s, the first step away from a guessed root
+SETUP_NUDGE = (0.2e-12, -0.2e-12, 0.4e-12)   # s, where a setup point that stalls is tried instead
 HOLD_OHM_ON, HOLD_OHM_OFF = 1e-3, 1e15
 LEAK_SETTLE = 5e-6         # s: BiCMOS leakage benches, from precharge into the state (floating nodes settle)
 LEAK_TMAX_PART = 1e-3      # the settled leakage transient's maximum step, a part of LEAK_SETTLE
@@ -334,7 +336,17 @@ def setup(name, corner, conv, pin, static, crit, folder, pin_p, ck, node, pts, n
             where = f"{where0}, point data slew={ci[a]} ns clock slew={ci[b]} ns"
 
             def g(tau):
-                """droop - crit at tau (> 0: fails)."""
+                """(tau, droop - crit there) (> 0: fails). An instant at which the transient stalls
+                under every setting is stepped round: tau moved by SETUP_NUDGE each way in turn,
+                and the root search takes the tau that was run."""
+                for k, d in enumerate((0.0,) + SETUP_NUDGE):
+                    try:
+                        return tau + d, at(tau + d)
+                    except CharError:
+                        if k == len(SETUP_NUDGE) or "stalls under every setting" not in str(sys.exc_info()[1]):
+                            raise
+
+            def at(tau):
                 tc = T0 + max(tau + dr / 2, cr / 2)          # both edges start at or after T0
                 stop = tc + max(cr / 2, -tau + dr / 2) + 0.5e-9
                 st = min(max((0.05 * (dr + cr) + 20e-12) * STEP_FRACTION, STEP_MIN), STEP_MAX)
@@ -374,30 +386,30 @@ def order_from(pts, start):
 
 
 def root(g, where, guess=None):
-    """The pass side (s) of a bracket <= SETUP_RES around the root of g (decreasing in tau)."""
+    """The pass side (s) of a bracket <= SETUP_RES around the root of g (decreasing in tau). g(x)
+    gives g's value at x, or (x', value) where it had to evaluate at x' instead."""
     n = [0]
 
     def f(x):
         n[0] += 1
         if n[0] > SETUP_ITER:
             raise CharError(f"{where}: setup root not within {SETUP_RES * 1e12:g} ps after {SETUP_ITER} runs")
-        return g(x)
+        r = g(x)
+        return r if isinstance(r, tuple) else (x, r)
 
     if guess is None:
-        lo, hi = SETUP_LO, SETUP_HI
-        glo, ghi = f(lo), f(hi)
+        (lo, glo), (hi, ghi) = f(SETUP_LO), f(SETUP_HI)
         if glo <= 0:
             raise CharError(f"{where}: passes even at tau={SETUP_LO * 1e9} ns; bracket too narrow")
         if ghi > 0:
             raise CharError(f"{where}: fails even at tau={SETUP_HI * 1e9} ns")
     else:                        # step away from the guess, four times farther each time, till the sign turns
-        x0, g0, d = guess, f(guess), SETUP_STEP0
+        (x0, g0), d = f(guess), SETUP_STEP0
         while True:
-            x1 = min(max(x0 + (d if g0 > 0 else -d), SETUP_LO), SETUP_HI)
-            g1 = f(x1)
+            x1, g1 = f(min(max(x0 + (d if g0 > 0 else -d), SETUP_LO), SETUP_HI))
             if (g1 > 0) != (g0 > 0):
                 break
-            if x1 in (SETUP_LO, SETUP_HI):
+            if x1 <= SETUP_LO or x1 >= SETUP_HI:
                 raise CharError(f"{where}: {'passes' if g1 <= 0 else 'fails'} even at tau={x1 * 1e9} ns")
             x0, g0, d = x1, g1, 4 * d
         (lo, glo), (hi, ghi) = sorted([(x0, g0), (x1, g1)])
@@ -409,7 +421,7 @@ def root(g, where, guess=None):
         pair = sorted({min(max(xs - 0.49 * SETUP_RES, lo + 0.01 * SETUP_RES), hi - 0.01 * SETUP_RES),
                        min(max(xs + 0.49 * SETUP_RES, lo + 0.01 * SETUP_RES), hi - 0.01 * SETUP_RES)})
         for x in pair:                                      # straddle the estimate: one bracket of SETUP_RES
-            gx = f(x)
+            x, gx = f(x)
             if gx > 0:
                 lo, glo, wlo = x, gx, gx
                 whi, kept = (whi / 2, "hi") if kept == "hi" else (whi, "hi")
@@ -418,8 +430,7 @@ def root(g, where, guess=None):
                 wlo, kept = (wlo / 2, "lo") if kept == "lo" else (wlo, "lo")
                 break
         if hi - lo > SETUP_RES and hi - lo > w0 / 2:        # the chord helped little: halve once
-            x = (lo + hi) / 2
-            gx = f(x)
+            x, gx = f((lo + hi) / 2)
             if gx > 0:
                 lo, glo, wlo = x, gx, gx
             else:

@@ -24,7 +24,6 @@ from pathlib import Path
 
 from .. import kit, spec
 from ..cells import ROOT
-from ..units import si  # noqa: F401 (the engine's SPICE number parser lives in units)
 
 OUT = ROOT / "build" / "char"
 EXTRACT = ROOT / "build" / "extract"

@@ -6,6 +6,7 @@ chosen states, and a setup probe of every state at one point; (3) the full setup
 worst probed state. A job is one bench (one session); its result, points run and CPU seconds
 come back together, so the costs are counted per cell and corner.
 """
+import hashlib
 import json
 import os
 import pickle
@@ -16,6 +17,7 @@ from pathlib import Path
 from .. import cells as table
 from . import bicmos, clock, nora, slice as slice_kind, static
 from .core import DEFAULT_CORNERS, OUT, CharError, call, conventions, cpus, ensure_extracted, pmap
+from .core import netlist as core_netlist
 from .margin import noise_margins
 
 KINDS = {"static": static, "slice": static, "dyn_n": nora, "dyn_p": nora, "bi_n": bicmos, "bi_p": bicmos,
@@ -44,9 +46,21 @@ def run_jobs(keyed, procs, res, cost):
         by[1] = round(by[1] + cpu, 3)
 
 
-def characterize(items, corners=DEFAULT_CORNERS, procs=None, out_dir=OUT, quiet=False):
+def fingerprint(xs, corners, conv):
+    """What a checkpoint's results depend on: the cells and their netlists, the corners, the
+    conventions and the engine's own source."""
+    h = hashlib.sha256(repr((sorted(x.name for x, _ in xs), list(corners), sorted(conv.items()))).encode())
+    for x, _ in xs:
+        h.update(Path(x.netlist if isinstance(x, static.Target) else core_netlist(x.name)).read_bytes())
+    for f in sorted(Path(__file__).parent.glob("*.py")):
+        h.update(f.read_bytes())
+    return h.hexdigest()
+
+
+def characterize(items, corners=DEFAULT_CORNERS, procs=None, out_dir=OUT, quiet=False, resume=False):
     """Liberty data of `items` (cell names of our table, or static.Target objects, e.g. kit cells):
-    ({(name, corner): data}, stats)."""
+    ({(name, corner): data}, stats). After each phase the results are kept in out_dir; with
+    `resume`, the phases a run of the very same inputs finished are taken from there."""
     conv = conventions()
     procs = procs or cpus()
     n1, n2 = len(conv["index_1"]), len(conv["index_2"])
@@ -63,22 +77,30 @@ def characterize(items, corners=DEFAULT_CORNERS, procs=None, out_dir=OUT, quiet=
     ctx = dict(grid=[(i, j) for i in range(n1) for j in range(n2)],
                probe=sorted({(0, 0), (n1 // 2, n2 // 2), (n1 - 1, n2 - 1)}), run_dir=run_dir)
     t0 = time.time()
-    cost, res = {}, {}
+    cost, res, done = {}, {}, []
+    fp, ckpt = fingerprint(xs, corners, conv), Path(out_dir) / "checkpoint.pkl"
+    if resume and ckpt.exists():
+        saved = pickle.loads(ckpt.read_bytes())
+        if saved["fingerprint"] == fp:
+            cost, res, done = saved["cost"], saved["res"], saved["done"]
+            print(f"[char] resumed after {', '.join(done)} from {ckpt}", flush=True)
     if any(k in (nora, bicmos, slice_kind) for _, k in xs):
         ctx["nm"], nm_cost = noise_margins(corners, procs, run_dir / "nm")
-        cost[("noise margins", "all")] = nm_cost
+        cost.setdefault(("noise margins", "all"), nm_cost)
     ctx["loaded"] = {x.name: slice_kind.loaded_netlist(x, run_dir) for x, k in xs if k is slice_kind}
+    Path(out_dir).mkdir(parents=True, exist_ok=True)
     for phase in ("probe_jobs", "table_jobs", "setup_jobs"):
+        if phase in done:
+            continue
         jobs = []
         for x, k in xs:
             for corner in corners:
                 jobs += getattr(k, phase)(x, corner, conv, ctx) if phase == "probe_jobs" else \
                     getattr(k, phase)(x, corner, conv, res, ctx)
         run_jobs(jobs, procs, res, cost)
+        done.append(phase)
+        ckpt.write_bytes(pickle.dumps(dict(fingerprint=fp, cost=cost, res=res, done=done)))
     data = {}
-    Path(out_dir).mkdir(parents=True, exist_ok=True)
-    with open(Path(out_dir) / "results.pkl", "wb") as fh:       # the runs, kept for a re-assembly
-        pickle.dump(dict(res=res, cost=cost, ctx={k: v for k, v in ctx.items() if k != "run_dir"}), fh)
     for x, k in xs:
         for corner in corners:
             d = k.assemble(x, corner, conv, res, ctx)

@@ -12,7 +12,7 @@ import sys
 from .. import cells as table
 from . import benches
 from .core import DEFAULT_CORNERS, OUT, call, conventions, cpus, pmap
-from .logic import data_arcs, is_slice, pin_pol, slice_setup_states, when
+from .logic import data_arcs, is_slice, slice_setup_states, when
 from .margin import noise_margins
 from .nora import SETUP_MARGIN_PART, SETUP_PROBE
 
