@@ -1,6 +1,5 @@
 """The characterisation engine (ubmanch/char/): stalls, windows, root search, step, same numbers."""
 import math
-from pathlib import Path
 
 import pytest
 
@@ -207,7 +206,7 @@ def test_setup_probe_picks_the_worst_state(built):
 
 @pytest.mark.parametrize("over_ps,caught", [(1.99, False), (2.01, True)])
 def test_setup_probe_gate_just_past(over_ps, caught):
-    row = dict(cell="c", corner="typ", pin="B1", picked="s1", point=(0, 0), worst="s2",
+    row = dict(cell="c", corner="typ", pin="B1", picked="s1", close=["s1"], point=(0, 0), worst="s2",
                values={"s1": 0.1, "s2": 0.1 + over_ps * 1e-3})
     from ubmanch.char import setupcheck
     assert bool(setupcheck.probe_problems([row])) is caught

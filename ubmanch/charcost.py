@@ -5,7 +5,8 @@
 Each job of the engine (char/run.py) returns the CPU seconds of its worker and the ngspice runs
 it waited for, and the points it ran (transient, DC and operating points, re-runs included);
 `liberty.main` writes them to build/char/liberty_stats.json. The old engine's figures (before
-issue #12) are the ones measured on this machine then, quoted with where they come from.
+issue #12) are the ones measured on this machine then, quoted with where they come from; the
+pinned two-core runs of a few cells, before and after, are recorded here as measured.
 """
 import json
 import sys
@@ -21,6 +22,14 @@ BEFORE_GROUPS = [
     ("ubm_bn_nand8_x1, ubm_bp_nor8_x1, typ + slow", 14576, "same"),
     ("ubm_carry4_bi, typ + slow", 33247, "same"),
 ]
+# pinned to two cores (taskset -c 6,7), /usr/bin/time user + system, typ, one cell per run, the
+# noise-margin benches included for the NORA cells: {cell: (CPU-s, points as the engine printed)}
+BEFORE_PINNED = {"ubm_aoi21_x1": (15.07, 162), "ubm_pckbuf_x1": (14.82, 49), "ubm_dn_aoi21_x1": (271.96, 1316),
+                 "ubm_dp_oai21_x1": (245.44, 1316), "ubm_dn_nand4_x1": (274.03, 1084),
+                 "ubm_bn_aoi21_x1": (725.64, 1316)}
+BEFORE_HOW = "old engine at b94d82b, 17 Dec 2026 03:00-03:15 UTC, transient points only"
+AFTER_PINNED = {}
+AFTER_HOW = ""
 GROUPS = {
     "CMOS dynamic cells (8), typ + slow": ("ubm_dn_aoi21_x1", "ubm_dn_nand4_x1", "ubm_dn_nand6_x1", "ubm_dn_nand8_x1",
                                            "ubm_dp_oai21_x1", "ubm_dp_nor4_x1", "ubm_dp_nor6_x1", "ubm_dp_nor8_x1"),
@@ -43,32 +52,33 @@ def merged(paths):
     return out
 
 
-def write(cost, before_cells=None, pinned=None, path=REPORT):
-    """before_cells: {(cell, corner): (CPU-s, points, how)} of the old engine measured per cell;
-    pinned: [(what, CPU-s, wall s, how)] measured pinned to two cores."""
-    before_cells = before_cells or {}
+def write(cost, path=REPORT):
     total = sum(c["cpu_s"] for c in cost.values())
     L = ["# Characterisation cost", "",
-         "Written by `python -m ubmanch.charcost` from the engine's own accounting (ubmanch/char/run.py: the CPU "
-         "seconds of each job's worker and of the ngspice sessions it ran, and the points it ran, re-runs "
-         "included). 'noise margins' is the NORA receivers' threshold sweep each run makes once.", "",
+         "Written by `python -m ubmanch.charcost` (`make views`) from the engine's own accounting "
+         "(ubmanch/char/run.py: the CPU seconds of each job's worker and of the ngspice sessions it ran, and "
+         "the points it ran: transient, DC and operating points, re-runs included) in the run that made the "
+         "committed views, and from the pinned measurements recorded in ubmanch/charcost.py.", "",
          f"Whole library, typ + slow: **{total:.0f} CPU-s = {total / 3600:.2f} CPU-hours** "
-         f"({sum(c['points'] for c in cost.values())} points).", "",
-         "| cell | corner | CPU-s now | points now | CPU-s before | points before |", "|---|---|---|---|---|---|"]
-    for (cell, corner), c in sorted(cost.items()):
-        b = before_cells.get((cell, corner))
-        L.append(f"| {cell} | {corner} | {c['cpu_s']:.1f} | {c['points']} | "
-                 f"{f'{b[0]:.1f}' if b else '-'} | {b[1] if b else '-'} |")
-    L += ["", "## Against the old engine's measured groups", "",
-          "| group | CPU-s before | CPU-s now | ratio | before measured |", "|---|---|---|---|---|"]
+         f"({sum(c['points'] for c in cost.values())} points).", ""]
+    if AFTER_PINNED:
+        L += ["## Pinned to two cores, typ, before and after", "",
+              f"Before: {BEFORE_HOW}. After: {AFTER_HOW}.", "",
+              "| cell | CPU-s before | points before | CPU-s after | points after | before / after |",
+              "|---|---|---|---|---|---|"]
+        for cell, (b, bp) in BEFORE_PINNED.items():
+            a, ap = AFTER_PINNED[cell]
+            L.append(f"| {cell} | {b:.1f} | {bp} | {a:.1f} | {ap} | {b / a:.1f}x |")
+        L.append("")
+    L += ["## Against the old engine's measured groups (typ + slow)", "",
+          "| group | CPU-s before | CPU-s now | before / now | before measured |", "|---|---|---|---|---|"]
     for g, before, how in BEFORE_GROUPS:
         now = sum(c["cpu_s"] for (cell, _), c in cost.items() if cell in GROUPS[g])
         L.append(f"| {g} | {before} | {now:.0f} | {before / now:.1f}x | {how} |")
-    if before_cells:
-        L += ["", "Per-cell 'before' figures: " + "; ".join(sorted({b[2] for b in before_cells.values()}))]
-    if pinned:
-        L += ["", "## Pinned to two cores", "", "| run | CPU-s | wall s | how |", "|---|---|---|---|"]
-        L += [f"| {w} | {cpu:.1f} | {wall:.0f} | {how} |" for w, cpu, wall, how in pinned]
+    L += ["", "## Every cell and corner (the views' run)", "", "| cell | corner | CPU-s | points | jobs |",
+          "|---|---|---|---|---|"]
+    for (cell, corner), c in sorted(cost.items()):
+        L.append(f"| {cell} | {corner} | {c['cpu_s']:.1f} | {c['points']} | {c['jobs']} |")
     path.write_text("\n".join(L) + "\n")
     return path
 

@@ -45,6 +45,8 @@ SETTLE_TRIES = 8           # doublings of a half period before a point is an err
 # nanoseconds after Y has settled) is part of them. An output must reach SETTLED of its rail in it.
 CONVENTION_HALF = dict(static=(0.3e-9, 40.0), slice=(1.8e-9, 40.0), clock=(3.3e-9, 150.0))
 PRECHARGED_PART = 0.02     # Y within this part of VDD of its precharge rail before a data edge
+CAP_POINT = (0, 0)         # the table point pin capacitances are taken at (fastest slew, lightest load)
+DATA_TP = (0.3e-9, 150.0)  # a data pin returns this long (s, + s/pF x load) into precharge, the convention
 SETUP_LO, SETUP_HI = -3e-9, 5e-9   # s, the root search's widest bracket
 SETUP_RES = 2e-12          # s, the setup root's resolution: the pass side of a bracket this wide
 SETUP_ITER = 40            # evaluations of one setup point before it is an error
@@ -225,8 +227,9 @@ def clock_alter(c, vdd, times):
 
 def data(name, corner, conv, pin, static, pts, folder, pin_p, out_p, clk_slew, step_scale=1.0):
     """Clock already in evaluate, Y precharged; `pin` makes its legal edge at t0 (slew index i),
-    Y evaluates; then the clock precharges and the pin goes back (in precharge). pin_p / out_p:
-    the polarity of the pin's stage and of the output's (one cell: the same)."""
+    Y evaluates (a window sized to the event). At CAP_POINT only, the clock then precharges and,
+    DATA_TP later, the pin goes back: its charge over that edge is the pin's other capacitance.
+    pin_p / out_p: the polarity of the pin's stage and of the output's (one cell: the same)."""
     from .. import cells as table
     cell = table.get(name)
     p, po = pin_p, out_p
@@ -246,26 +249,17 @@ def data(name, corner, conv, pin, static, pts, folder, pin_p, out_p, clk_slew, s
     res = []
     with Bench(circuit(f"{name} {pin}->{y} data {corner}", corner, [dut(name).netlist], body), folder, corner,
                where0) as bench:
-        win_e, win_p = None, None
+        win_e = None
         for i, j in pts:
             slew, load = conv["index_1"][i], conv["index_2"][j]
             ramp = ramp_full(slew, conv)
-            win_e, win_p = win_e or Window(), win_p or Window()
+            win_e = win_e or Window()
             where = f"{where0}, point slew={slew} ns load={load} pF"
-            tp, tpre = [win_p.guess(0.0, load)], [0.0]
+            back = (i, j) == CAP_POINT       # only there is the pin's return (in precharge) simulated
+            tp = DATA_TP[0] + DATA_TP[1] * load * 1e-9
 
             def run(th):
-                for _ in range(SETTLE_TRIES):
-                    v = once(th, tp[0])
-                    if within_rail(v["y2"], pre_rail, vdd):      # precharged again before the pin returns
-                        tpre[0] = v.get("b2", t0 + th + tp[0]) - (t0 + th + cr)
-                        ok = within_rail(v["y1"], rail, vdd)
-                        return v, (v.get("b1", t0 + th) - (t0 + ramp) if ok else None)
-                    tp[0] *= 2
-                raise CharError(f"{where}: {y} not back at its precharge rail within {tp[0] * 1e9:.4g} ns")
-
-            def once(th, tp):
-                stop = t0 + th + tp + ramp + 0.3e-9
+                stop = t0 + th + tp + ramp + 0.3e-9 if back else t0 + th
                 alter = clock_alter(cell, vdd, [(0, "PRE"), (T0, "PRE"), (T0 + cr, "EV"), (t0 + th, "EV"),
                                                 (t0 + th + cr, "PRE")])
                 alter += [f"alter @V{pin}[pwl] = " + pwl([(0, ia), (t0, ia), (t0 + ramp, aa), (t0 + th + tp, aa),
@@ -275,31 +269,31 @@ def data(name, corner, conv, pin, static, pts, folder, pin_p, out_p, clk_slew, s
                         f"meas tran s trig v({y}) val={f1:.6g} {eout}=1 targ v({y}) val={f2:.6g} {eout}=1",
                         f"meas tran q integ i(vvdd) from={t0:.9e} to={t0 + th:.9e}",
                         f"meas tran c1 integ i(v{pin}) from={t0:.9e} to={t0 + th:.9e}",
-                        f"meas tran c2 integ i(v{pin}) from={t0 + th + tp:.9e} to={stop:.9e}",
                         f"meas tran i0 find i(vvdd) at={t0 - 1e-12:.9e}",
                         f"meas tran y0 find v({y}) at={t0 - 1e-12:.9e}",
-                        f"meas tran y1 find v({y}) at={t0 + th - 2e-12:.9e}",
-                        f"meas tran y2 find v({y}) at={t0 + th + tp - 2e-12:.9e}",
-                        band("b1", y, eout, vdd, t0, t0 + th), band("b2", y, po.edge(po.ypre), vdd, t0 + th, t0 + th + tp)]
+                        f"meas tran y1 find v({y}) at={t0 + th - 2e-12:.9e}", band("b1", y, eout, vdd, t0, t0 + th)]
+                if back:
+                    post.append(f"meas tran c2 integ i(v{pin}) from={t0 + th + tp:.9e} to={stop:.9e}")
                 v = bench.tran(alter, step(slew, load, conv, step_scale), stop, post,
                                f", point slew={slew} ns load={load} pF")
-                need(v, ["y0", "y1", "y2"], where, bench.s.folder / "ngspice.log")
-                if within_rail(v["y1"], rail, vdd) and within_rail(v["y2"], pre_rail, vdd):
-                    need(v, ["d", "s", "q", "c1", "c2", "i0"], where, bench.s.folder / "ngspice.log")
+                need(v, ["y0", "y1"], where, bench.s.folder / "ngspice.log")
                 # before the edge Y must hold its precharge level (clock feedthrough may lift an N
                 # output above VDD, or push a P output below 0: that is not a lost precharge)
                 lost = (vdd - v["y0"]) if po.n else v["y0"]
                 if lost > PRECHARGED_PART * vdd:
                     raise CharError(f"{where}: Y not precharged before the edge (V={v['y0']:.4g})")
-                return v
+                if not within_rail(v["y1"], rail, vdd):
+                    return v, None
+                need(v, ["d", "s", "q", "c1", "i0"] + (["c2"] if back else []), where, bench.s.folder / "ngspice.log")
+                return v, v.get("b1", t0 + th) - (t0 + ramp)
 
             v, th = settle(bench, where, run, win_e.guess(ramp, load), ramp, load, win_e)
-            win_p.done(tpre[0], load)
             e = -vdd * v["q"] + vdd * v["i0"] * th
             if eout == "rise":
                 e -= load * 1e-12 * vdd * (v["y1"] - v["y0"])
             res.append(dict(i=i, j=j, th=th, delay=v["d"] * 1e9, slew=v["s"] * 1e9, energy=e * 1e12,
-                            cap_act=abs(v["c1"]) / vdd * 1e12, cap_back=abs(v["c2"]) / vdd * 1e12))
+                            cap_act=abs(v["c1"]) / vdd * 1e12,
+                            cap_back=abs(v["c2"]) / vdd * 1e12 if back else None))
         pts_run = bench.points
     return res, pts_run
 

@@ -30,6 +30,7 @@ from .logic import clock_states, conducting, data_arcs, eff_function, pol, when
 SETUP_MARGIN_PART = spec.electrical("setup_margin_part")   # setup: Y may droop by this part of the noise margin
 DATA_CLK_SLEW = spec.SPEC["liberty"]["index_1"][1]   # ns, 20-80 clock edge in the data-arc bench (index_1[1])
 SETUP_PROBE = (1, 1)                                  # the constraint point every setup state is probed at
+SETUP_CLOSE = 10e-12       # s: states whose probed setup is this close to the worst get a full table too
 PROBE_GUESS = 0.0          # s: a setup probe's search starts at the data edge on the clock edge
 CLOCK_HALF = benches.CONVENTION_HALF["clock"]         # clock arcs: the convention half period (benches.py)
 
@@ -129,10 +130,12 @@ def table_jobs(c, corner, conv, res, ctx):
 
 
 def worst_setup(c, corner, pin, sts, res):
-    """(state, its probe value s) of the largest setup at SETUP_PROBE."""
-    val = lambda s: res[(c.name, corner, "setup_probe", pin, when(s))][0][SETUP_PROBE]  # noqa: E731
-    s = max(sts, key=val)
-    return s, val(s) * 1e-9
+    """[(state, its probe value s)] of the states whose setup at SETUP_PROBE lies within
+    SETUP_CLOSE of the largest, the largest first: each gets a full table, and the table is
+    their per-point worst (close states can cross over inside the table)."""
+    val = {when(s): res[(c.name, corner, "setup_probe", pin, when(s))][0][SETUP_PROBE] * 1e-9 for s in sts}
+    top = max(val.values())
+    return sorted(((s, val[when(s)]) for s in sts if val[when(s)] >= top - SETUP_CLOSE), key=lambda x: -x[1])
 
 
 def full_setup_jobs(c, corner, conv, res, ctx, pin_states, job):
@@ -142,10 +145,10 @@ def full_setup_jobs(c, corner, conv, res, ctx, pin_states, job):
     nc = len(conv["cindex"])
     out = []
     for pin, sts in pin_states:
-        s, guess = worst_setup(c, corner, pin, sts, res)
-        out.append(((c.name, corner, "setup", pin), job(
-            c, corner, conv, ctx, pin, s, [(a, b) for a in range(nc) for b in range(nc)],
-            ctx["run_dir"] / f"{c.name}_{corner}_setup_{pin}", guess, {SETUP_PROBE: guess * 1e9})))
+        for k, (s, guess) in enumerate(worst_setup(c, corner, pin, sts, res)):
+            out.append(((c.name, corner, "setup", pin), job(
+                c, corner, conv, ctx, pin, s, [(a, b) for a in range(nc) for b in range(nc)],
+                ctx["run_dir"] / f"{c.name}_{corner}_setup_{pin}{k}", guess, {SETUP_PROBE: guess * 1e9})))
     return out
 
 
@@ -154,8 +157,9 @@ def setup_jobs(c, corner, conv, res, ctx):
 
 
 def setup_table(c, corner, pin, nc, res):
-    got = {k: v for r in res[(c.name, corner, "setup", pin)] for k, v in r.items()}
-    return [[got[(a, b)] for b in range(nc)] for a in range(nc)]
+    """The per-point worst of the full tables of a pin's close states."""
+    tabs = res[(c.name, corner, "setup", pin)]
+    return [[max(t[(a, b)] for t in tabs) for b in range(nc)] for a in range(nc)]
 
 
 def assemble(c, corner, conv, res, ctx):
@@ -198,7 +202,7 @@ def assemble(c, corner, conv, res, ctx):
         f0 = rows[grid[0]]
         act, back = f0["cap_act"], f0["cap_back"]
         d["pins"][pin] = dict(cap_rise=act if p.n else back, cap_fall=back if p.n else act)
-        ws, _ = worst_setup(c, corner, pin, sts, res)
+        ws = " and ".join(when(x) or "-" for x, _ in worst_setup(c, corner, pin, sts, res))
         d["constraints"].append(dict(
             pin=pin, related=c.clock, type="setup_rising" if p.n else "setup_falling",
             table="fall_constraint" if p.n else "rise_constraint", values=setup_table(c, corner, pin, nc, res),
@@ -208,5 +212,5 @@ def assemble(c, corner, conv, res, ctx):
                  f"{SETUP_MARGIN_PART:g} x noise margin ({SETUP_MARGIN_PART * d['noise_margin']:.3g} V), "
                  f"load {conv['index_2'][0]} pF, worst of side states "
                  f"{', '.join(when(x) for x in sts) or '-'} (probed at the constraint point {SETUP_PROBE}; "
-                 f"used: {when(ws) or '-'})"))
+                 f"used, per point the worst of: {ws})"))
     return d

@@ -1,9 +1,10 @@
 """Does the setup probe pick the state a full computation would? (the engine's shortcut, checked)
 
-The engine probes every sensitising state of a data pin at nora.SETUP_PROBE and computes the full
-setup table for the worst one only. Here every state is computed at the four corners of the
-constraint table; the probe's pick must be the worst at each corner, within the root search's
-resolution (a state worse by more than benches.SETUP_RES at a corner is a problem).
+The engine probes every sensitising state of a data pin at nora.SETUP_PROBE and computes full
+setup tables only for the worst one and those within nora.SETUP_CLOSE of it (the table is their
+per-point worst). Here every state is computed at the four corners of the constraint table; the
+probe's pick must give the worst at each corner, within the root search's resolution (a state
+worse by more than benches.SETUP_RES at a corner is a problem).
 
     python -m ubmanch.char.setupcheck [cell ...]     -> reports/setup_probe.md (typ and slow)
 """
@@ -14,7 +15,7 @@ from . import benches
 from .core import DEFAULT_CORNERS, OUT, call, conventions, cpus, pmap
 from .logic import data_arcs, is_slice, slice_setup_states, when
 from .margin import noise_margins
-from .nora import SETUP_MARGIN_PART, SETUP_PROBE
+from .nora import SETUP_CLOSE, SETUP_MARGIN_PART, SETUP_PROBE
 
 REPORT = table.ROOT / "reports" / "setup_probe.md"
 
@@ -67,10 +68,12 @@ def check(names, corners=DEFAULT_CORNERS, procs=None):
         by.setdefault((n, corner, pin), {})[w] = r
     rows = []
     for (n, corner, pin), vals in by.items():
-        picked = max(vals, key=lambda w: vals[w][SETUP_PROBE])
+        top = max(v[SETUP_PROBE] for v in vals.values())
+        close = [w for w in vals if vals[w][SETUP_PROBE] >= top - SETUP_CLOSE * 1e9]
         for pt in corners4:
             worst = max(vals, key=lambda w: vals[w][pt])
-            rows.append(dict(cell=n, corner=corner, pin=pin, picked=picked, point=pt,
+            picked = max(close, key=lambda w: vals[w][pt])        # the engine's per-point worst of these
+            rows.append(dict(cell=n, corner=corner, pin=pin, picked=picked, point=pt, close=close,
                              values={w: v[pt] for w, v in vals.items()}, worst=worst))
     return rows
 
@@ -86,16 +89,17 @@ def write(rows, path=REPORT):
     L = ["# Setup: the probe's state against every state at the table's corners", "",
          "Written by `python -m ubmanch.char.setupcheck` (ubmanch/char/setupcheck.py). The engine probes every "
          f"sensitising state of a data pin at constraint point {SETUP_PROBE} and computes the full table for the "
-         "worst one; here every state is computed at the four corners (data slew index, clock slew index) of the "
+         f"worst one and those within {SETUP_CLOSE * 1e12:g} ps of it (per point the worst of them); here every "
+         "state is computed at the four corners (data slew index, clock slew index) of the "
          f"table. Criterion: Y droops by {SETUP_MARGIN_PART:g} x the noise margin; resolution "
          f"{benches.SETUP_RES * 1e12:g} ps. 'same' = the probe's pick is the worst at that corner (or within "
          "the resolution of it).", "",
-         "| cell | corner | pin | point | probe's pick | worst there | setup of pick (ns) | worst (ns) | same |",
+         "| cell | corner | pin | point | probe's pick (worst of) | worst there | setup of pick (ns) | worst (ns) | same |",
          "|---|---|---|---|---|---|---|---|---|"]
     bad = set(probe_problems(rows))
     for r in rows:
         ok = r["values"][r["worst"]] - r["values"][r["picked"]] <= benches.SETUP_RES * 1e9
-        L.append(f"| {r['cell']} | {r['corner']} | {r['pin']} | {r['point']} | {r['picked']} | {r['worst']} | "
+        L.append(f"| {r['cell']} | {r['corner']} | {r['pin']} | {r['point']} | {' / '.join(r['close'])} | {r['worst']} | "
                  f"{r['values'][r['picked']]:.4f} | {r['values'][r['worst']]:.4f} | {'yes' if ok else 'NO'} |")
     L += ["", f"{len(rows) - len(bad)} of {len(rows)} corner points agree."]
     path.write_text("\n".join(L) + "\n")

@@ -21,7 +21,7 @@ from .core import CORNERS, Dut, dut
 from .logic import (arc_states, clock_pins, data_pins, halves, inactive, out_pol, pin_pol, pol, slice_clock_states,
                     slice_data_arcs, slice_eval, slice_leak_states, slice_setup_states, stage_node, stage_of, when)
 from .nora import (CLOCK_HALF, DATA_CLK_SLEW, PROBE_GUESS, SETUP_MARGIN_PART, SETUP_PROBE, data_arc,
-                   full_setup_jobs, mat, rows_of, worst_setup)
+                   full_setup_jobs, mat, rows_of, setup_table, worst_setup)
 
 
 def loaded_netlist(c, folder):
@@ -167,17 +167,16 @@ def assemble(c, corner, conv, res, ctx):
                               cap_fall=f0["cap_back"] if pp.n else f0["cap_act"])
         ck = next(q for q, cp in clock_pins(c) if cp == pp)
         margin = d["noise_margin"]["N" if pp.n else "P"]
-        ws, _ = worst_setup(c, corner, pin, slice_setup_states(c, pin), res)
-        got = {k: v for r in res[(c.name, corner, "setup", pin)] for k, v in r.items()}
+        ws = " and ".join(when(x) for x, _ in worst_setup(c, corner, pin, slice_setup_states(c, pin), res))
         d["constraints"].append(dict(
             pin=pin, related=ck, type="setup_rising" if pp.n else "setup_falling",
             table="fall_constraint" if pp.n else "rise_constraint",
-            values=[[got[(a, b)] for b in range(nc)] for a in range(nc)],
+            values=setup_table(c, corner, pin, nc, res),
             note=f"{pin} must not {'fall' if pp.n else 'rise'} in evaluate: least time from its "
                  f"{'falling' if pp.n else 'rising'} 50 % point to the {ck} {'rising' if pp.n else 'falling'} "
                  f"50 % point for a droop of its stage's output ({stage_node(c, pin)}, stage {stage_of(c, pin)}) "
                  f"<= {SETUP_MARGIN_PART:g} x noise margin ({SETUP_MARGIN_PART * margin:.3g} V), load "
                  f"{conv['index_2'][0]} pF on {y}, worst of side states "
                  f"{', '.join(when(x) for x in slice_setup_states(c, pin))} (probed at the constraint point "
-                 f"{SETUP_PROBE}; used: {when(ws)})"))
+                 f"{SETUP_PROBE}; used, per point the worst of: {ws})"))
     return d
