@@ -28,8 +28,14 @@ BEFORE_PINNED = {"ubm_aoi21_x1": (15.07, 162), "ubm_pckbuf_x1": (14.82, 49), "ub
                  "ubm_dp_oai21_x1": (245.44, 1316), "ubm_dn_nand4_x1": (274.03, 1084),
                  "ubm_bn_aoi21_x1": (725.64, 1316)}
 BEFORE_HOW = "old engine at b94d82b, 17 Dec 2026 03:00-03:15 UTC, transient points only"
-AFTER_PINNED = {}
-AFTER_HOW = ""
+AFTER_PINNED = {"ubm_aoi21_x1": (13.86, 164), "ubm_pckbuf_x1": (15.00, 51), "ubm_dn_aoi21_x1": (73.74, 742),
+                "ubm_dp_oai21_x1": (71.08, 713), "ubm_dn_nand4_x1": (66.72, 692), "ubm_bn_aoi21_x1": (199.97, 830)}
+AFTER_HOW = ("this engine at c887c06, 17 Dec 2026 05:43-05:49 UTC beside the views' run, points of the cell "
+             "(transient, DC and operating points, re-runs included; the noise-margin sweeps not counted)")
+# issue #12's targets: the whole library at typ + slow, and ubm_dn_nand4_x1 at typ (a third of the
+# 293.5 CPU-s the README stated when the issue was filed)
+TARGET_TOTAL_H = 6.0
+TARGET_NAND4_S = 293.5 / 3
 GROUPS = {
     "CMOS dynamic cells (8), typ + slow": ("ubm_dn_aoi21_x1", "ubm_dn_nand4_x1", "ubm_dn_nand6_x1", "ubm_dn_nand8_x1",
                                            "ubm_dp_oai21_x1", "ubm_dp_nor4_x1", "ubm_dp_nor6_x1", "ubm_dp_nor8_x1"),
@@ -38,6 +44,25 @@ GROUPS = {
     "ubm_bn_nand8_x1, ubm_bp_nor8_x1, typ + slow": ("ubm_bn_nand8_x1", "ubm_bp_nor8_x1"),
     "ubm_carry4_bi, typ + slow": ("ubm_carry4_bi",),
 }
+
+
+def cost_problems(total_cpu_s, nand4_cpu_s):
+    """The targets of issue #12 that the figures miss."""
+    bad = []
+    if total_cpu_s / 3600 > TARGET_TOTAL_H:
+        bad.append(f"whole library {total_cpu_s / 3600:.3f} CPU-h > {TARGET_TOTAL_H:g}")
+    if nand4_cpu_s > TARGET_NAND4_S:
+        bad.append(f"ubm_dn_nand4_x1 at typ {nand4_cpu_s:.1f} CPU-s > {TARGET_NAND4_S:.1f}")
+    return bad
+
+
+def reported(path=REPORT):
+    """(whole library CPU-s, ubm_dn_nand4_x1 pinned after CPU-s) as the committed report states them."""
+    import re
+    text = path.read_text()
+    total = float(re.search(r"Whole library, typ \+ slow: \*\*([0-9.]+) CPU-s", text).group(1))
+    nand4 = float(re.search(r"^\| ubm_dn_nand4_x1 \| [0-9.]+ \| \d+ \| ([0-9.]+) \|", text, re.M).group(1))
+    return total, nand4
 
 
 def merged(paths):

@@ -91,6 +91,30 @@ def mismatches(old_text, new_text, cells=None, skip=()):
     return bad
 
 
+def corrected_by_14(key):
+    """The entries issue #14 (Liberty truth) corrects, excepted from the engine equality by name:
+    the NORA data arcs' internal energy (internal_power of an output related to a data pin of a
+    clocked cell) and the BiCMOS cells' leakage."""
+    from . import cells as table
+    c = table.get(key[0])
+    if key[1] in ("leakage", "cell_leakage_power"):
+        return c.style in ("bi_n", "bi_p") or c.name == "ubm_carry4_bi"
+    return (bool(c.clock) and len(key) > 3 and key[2] == "internal_power" and key[1] in c.outputs
+            and key[3] not in ("CLK", "CLKB", ""))
+
+
+def engine_misses(root):
+    """The mismatches of the views against the old engine's Liberty (tests/fixtures), both corners,
+    beyond what #14 corrects."""
+    fx = root / "tests" / "fixtures" / "liberty_before_engine"
+    out = []
+    for corner in ("typ", "slow"):
+        out += [(corner,) + m for m in mismatches((fx / f"ubmanch_{corner}.lib").read_text(),
+                                                  (root / "views" / f"ubmanch_{corner}.lib").read_text(),
+                                                  skip=(corrected_by_14,))]
+    return out
+
+
 def main(argv):
     old, new, cells = Path(argv[0]).read_text(), Path(argv[1]).read_text(), set(argv[2:]) or None
     bad = mismatches(old, new, cells)

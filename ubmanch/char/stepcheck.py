@@ -84,3 +84,36 @@ def step_problems(worst, limits=LIMITS):
     """Quantities whose largest difference to the 4x finer step is past LIMITS."""
     return [f"{q}: {v[0] * 100:.3f} % off the 4x finer step at {v[1:]} (limit {limits[kind_of(q)] * 100:g} %)"
             for q, v in sorted(worst.items()) if v[0] > limits[kind_of(q)]]
+
+
+REPORT = table.ROOT / "reports" / "step_check.md"
+CELLS = ("ubm_aoi21_x1", "ubm_dn_nand4_x1", "ubm_bn_aoi21_x1")     # one of each kind the step rule serves
+
+
+def write(corner="typ", path=REPORT):
+    """reports/step_check.md: the largest difference to a 4x finer step, per quantity, of a static,
+    a CMOS NORA and a BiCMOS cell (python -m ubmanch.char.stepcheck)."""
+    from .static import ours
+    L = ["# Time step check", "",
+         "Written by `python -m ubmanch.char.stepcheck` (ubmanch/char/stepcheck.py): the benches run at table "
+         f"points {{0,6}} x {{0,6}} at {corner} with the step benches.step() gives and with a 4x finer one; "
+         "the largest difference per quantity (delays and transitions relative to the fine value, energies "
+         "relative to the larger |energy| of the arc's two edges). Limits: " +
+         ", ".join(f"{k} {v * 100:g} %" for k, v in LIMITS.items()) + ".", "",
+         "| cell | quantity | largest difference | where (pin, i, j) | within the limit |", "|---|---|---|---|---|"]
+    worst_all = {}
+    for name in CELLS:
+        c = table.get(name)
+        w = step_check(ours(c), corner, sub=(0, 6)) if not c.clock else nora_step_check(name, corner)
+        for q, v in sorted(w.items()):
+            ok = v[0] <= LIMITS[kind_of(q)]
+            L.append(f"| {name} | {q} | {v[0] * 100:.3f} % | {v[1]}, {v[2]}, {v[3]} | {'yes' if ok else 'NO'} |")
+            worst_all[name] = max(worst_all.get(name, 0.0), v[0] / LIMITS[kind_of(q)])
+    L += ["", "Largest difference over its limit, per cell: " +
+          ", ".join(f"{n} {x:.2f}x" for n, x in worst_all.items()) + "."]
+    path.write_text("\n".join(L) + "\n")
+    return path
+
+
+if __name__ == "__main__":
+    print(f"[stepcheck] wrote {write()}")

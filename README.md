@@ -51,13 +51,18 @@ missing from its source or a listed target is met. `make release` refuses while 
   setup use half periods sized to the event (settle criterion: every output that switched lies
   within 0.2 % of VDD of its rail at the half's end; the first point of a job starts from a
   guess, the next from the last one's settle time scaled by load, a point that does not settle
-  runs again with its half doubled); clock arcs and static cells keep the Liberty's convention
-  half period, over which their energies are defined.
+  runs again with its half doubled; a data pin's return into precharge, which gives its other
+  capacitance, is run at the capacitance point only); clock arcs and static cells keep the
+  Liberty's convention half period, over which their energies are defined. A settled BiCMOS
+  leakage state whose entry stalls the npn under every setting is entered over 1 ns, else taken
+  at its DC operating point (bn_nand8 at slow, all inputs on in evaluate; issue #14 revisits
+  that leakage). A setup point at which the transient stalls is moved by 0.2-0.4 ps.
 - one module per kind, stating its arcs, states and benches: `static.py` (and the static slice),
   `nora.py`, `bicmos.py`, `slice.py`, `clock.py`; `logic.py` the Boolean side (arcs, NORA
   phases, slice launch states); `margin.py` the noise margin the setup criterion is a part of;
   `run.py` the driver (probes, tables, the setup probe of every side state at one point, the
-  full setup table of the worst one) counting CPU and points per cell and corner.
+  full setup tables of the worst one and of any within 10 ps of it, per point their worst)
+  counting CPU and points per cell and corner, keeping each finished phase (`--resume`).
 - checks kept in the code: `stepcheck.py` (the maximum step against a 4x finer one, tested),
   `setupcheck.py` (the setup probe picks the state a full computation picks at the table's
   corners: `reports/setup_probe.md`), `ubmanch/libdiff.py` (two Liberty files entry by entry).
@@ -69,10 +74,40 @@ module over 600 lines).
 Same numbers: `tests/test_engine.py` compares the views with the old engine's Liberty
 (`tests/fixtures/liberty_before_engine/`, commit b94d82b) for every cell and entry: delays and
 transitions within 1 %, setup within the old bisection's 3.9 ps, energies and capacitances
-within 2 %, except the entries issue #14 corrects, named in the test: the NORA data arcs'
-internal energy and the BiCMOS cells' leakage.
+within 2 % (an energy of the larger |energy| of its arc's two edges at that point), except the
+entries issue #14 corrects, named in `libdiff.corrected_by_14`: the NORA data arcs' internal
+energy and the BiCMOS cells' leakage. Not met, and on the figures list: 4 BiCMOS entries at the
+heaviest load (ubm_bn_aoi21_x1 data-arc fall transitions at typ, 1.0-2.5 %; a ubm_carry4_bi CLK
+rise energy at slow, 4.1 %). The reason is the step: the step check (`reports/step_check.md`)
+finds the step rule converged for the static and CMOS dynamic cells (at most 0.35x their limits)
+but not for the BiCMOS one, whose npn pulls its output in tens of picoseconds into 0.3 pF
+(transitions 12 % off a 4x finer step, 24x the 0.5 % limit), in the old engine's tables as in
+these; so old and new differ where their time points fall.
 
-COSTS_PLACEHOLDER
+What it costs (`reports/char_cost.md`, written by `make views` from the engine's own per-job
+accounting: CPU of each job's worker and of its ngspice sessions, and the points it ran). The
+whole library at typ + slow costs about 4.1 CPU-hours (14782 CPU-s on 8 processes, 17 Dec 2026:
+the static cells and the clock buffer from one run, the other 14 cells from the run that made
+their committed tables); the old engine's, measured part by part before, was about 19 (68200
+CPU-s for the dynamic cells alone). Pinned
+to two cores (`taskset -c 6,7`, `/usr/bin/time`, typ, one cell per run, beside other runs, the
+noise-margin sweeps included), before (b94d82b) and after (c887c06):
+
+| cell | CPU-s before | points before | CPU-s after | points after | before / after |
+|---|---|---|---|---|---|
+| ubm_aoi21_x1 | 15.1 | 162 | 13.9 | 164 | 1.1x |
+| ubm_pckbuf_x1 | 14.8 | 49 | 15.0 | 51 | 1.0x |
+| ubm_dn_aoi21_x1 | 272.0 | 1316 | 73.7 | 742 | 3.7x |
+| ubm_dp_oai21_x1 | 245.4 | 1316 | 71.1 | 713 | 3.5x |
+| ubm_dn_nand4_x1 | 274.0 | 1084 | 66.7 | 692 | 4.1x |
+| ubm_bn_aoi21_x1 | 725.6 | 1316 | 200.0 | 830 | 3.6x |
+
+So `ubm_dn_nand4_x1` at typ: 66.7 CPU-s (4.1x less than the 274.0 measured the same way, 4.4x
+less than the 293.5 of the earlier README). Points 'before' are the old engine's printed
+transient points; 'after' counts every transient, DC and operating point, re-runs included.
+The static cells and the clock buffer cost as before: their clock arcs keep the convention half
+period, and they never had the false stalls or the setup bisection. Every cell and corner, and
+the old engine's part-by-part figures against the new: `reports/char_cost.md`.
 
 ## Make targets
 
