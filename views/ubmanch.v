@@ -351,6 +351,6 @@ module ubm_carry4_bi (G0, P0, G1, P1, G2, P2, G3, P3, CI, CLKB, CLK, CO);
     (P3 *> CO) = (0.6472, 0.6472);
     (CI *> CO) = (1.3670, 1.3670);
     (CLKB *> CO) = (1.0128, 0.1293);
-    (CLK *> CO) = (1.3944, 1.3944);
+    (CLK *> CO) = (1.3945, 1.3945);
   endspecify
 endmodule

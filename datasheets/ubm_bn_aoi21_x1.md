@@ -34,9 +34,9 @@ Input capacitance, pF: ours from views/ubmanch_<corner>.lib; the kit peer's from
 
 | pin | direction | C typ | C slow | kit lib C typ | ratio | kit, our bench C typ | ratio |
 |---|---|---|---|---|---|---|---|
-| A1 | input | 0.002437 | 0.002394 | 0.003014 | 0.81 |  |  |
-| A2 | input | 0.001706 | 0.001652 | 0.003049 | 0.56 |  |  |
-| B1 | input | 0.001924 | 0.001887 | 0.002878 | 0.67 |  |  |
+| A1 | input | 0.002439 | 0.002396 | 0.003014 | 0.81 |  |  |
+| A2 | input | 0.001707 | 0.001653 | 0.003049 | 0.56 |  |  |
+| B1 | input | 0.001925 | 0.001888 | 0.002878 | 0.67 |  |  |
 | CLK | input | 0.01082 | 0.01049 |  |  |  |  |
 | Y | output |  |  |  |  |  |  |
 | VDD | power |  |  |  |  |  |  |
@@ -67,13 +67,13 @@ Points (input transition ns, load pF): (0.0186, 0.001), (0.3294, 0.0648). Delay 
 
 | setup: least time from a data edge that is illegal in evaluate to the evaluate clock edge, ns, at the first point of the kit constraint index (fastest slews); negative: the data may move that long after the clock edge | typ | slow |
 |---|---|---|
-| A1 to CLK | -0.08594 | -0.1406 |
-| A2 to CLK | -0.07812 | -0.1328 |
-| B1 to CLK | -0.0625 | -0.1016 |
+| A1 to CLK | -0.08518 | -0.1408 |
+| A2 to CLK | -0.08003 | -0.1333 |
+| B1 to CLK | -0.06311 | -0.1022 |
 
 | leakage, mean of states (pW) | typ | slow |
 |---|---|---|
-| | 149.6 | 1332 |
+| | 149.6 | 4015 |
 
 Kit peer `sg13g2_a21oi_1` (kit Liberty, static) for reference:
 

@@ -31,15 +31,15 @@ Input capacitance, pF: ours from views/ubmanch_<corner>.lib; the kit peer's from
 
 | pin | direction | C typ | C slow | kit lib C typ | ratio | kit, our bench C typ | ratio |
 |---|---|---|---|---|---|---|---|
-| A | input | 0.002752 | 0.002867 | 0.002871 | 0.96 |  |  |
-| B | input | 0.002592 | 0.002685 | 0.00301 | 0.86 |  |  |
-| C | input | 0.002778 | 0.002767 | 0.003029 | 0.92 |  |  |
-| D | input | 0.00261 | 0.002569 | 0.002999 | 0.87 |  |  |
-| E | input | 0.002798 | 0.002748 |  |  |  |  |
-| F | input | 0.002611 | 0.002561 |  |  |  |  |
-| G | input | 0.002763 | 0.002713 |  |  |  |  |
-| H | input | 0.002486 | 0.002439 |  |  |  |  |
-| CLK | input | 0.02073 | 0.02013 |  |  |  |  |
+| A | input | 0.002754 | 0.002869 | 0.002871 | 0.96 |  |  |
+| B | input | 0.002594 | 0.002687 | 0.00301 | 0.86 |  |  |
+| C | input | 0.00278 | 0.002769 | 0.003029 | 0.92 |  |  |
+| D | input | 0.002611 | 0.002571 | 0.002999 | 0.87 |  |  |
+| E | input | 0.0028 | 0.00275 |  |  |  |  |
+| F | input | 0.002613 | 0.002563 |  |  |  |  |
+| G | input | 0.002765 | 0.002715 |  |  |  |  |
+| H | input | 0.002487 | 0.002441 |  |  |  |  |
+| CLK | input | 0.02073 | 0.02014 |  |  |  |  |
 | Y | output |  |  |  |  |  |  |
 | VDD | power |  |  |  |  |  |  |
 | VSS | ground |  |  |  |  |  |  |
@@ -79,18 +79,18 @@ Points (input transition ns, load pF): (0.0186, 0.001), (0.3294, 0.0648). Delay 
 
 | setup: least time from a data edge that is illegal in evaluate to the evaluate clock edge, ns, at the first point of the kit constraint index (fastest slews); negative: the data may move that long after the clock edge | typ | slow |
 |---|---|---|
-| A to CLK | -0.4648 | -0.7852 |
-| B to CLK | -0.4492 | -0.7695 |
-| C to CLK | -0.4297 | -0.7461 |
-| D to CLK | -0.4102 | -0.7266 |
-| E to CLK | -0.3867 | -0.7031 |
-| F to CLK | -0.3672 | -0.6797 |
-| G to CLK | -0.3438 | -0.6602 |
-| H to CLK | -0.3281 | -0.6445 |
+| A to CLK | -0.466 | -0.7864 |
+| B to CLK | -0.4513 | -0.7716 |
+| C to CLK | -0.4305 | -0.7494 |
+| D to CLK | -0.4103 | -0.7272 |
+| E to CLK | -0.3883 | -0.7049 |
+| F to CLK | -0.3666 | -0.6813 |
+| G to CLK | -0.3457 | -0.66 |
+| H to CLK | -0.3294 | -0.6455 |
 
 | leakage, mean of states (pW) | typ | slow |
 |---|---|---|
-| | 177.1 | 1002 |
+| | 177.1 | 1006 |
 
 Kit peer `sg13g2_nand4_1` (kit Liberty, static) for reference:
 

@@ -31,14 +31,14 @@ Input capacitance, pF: ours from views/ubmanch_<corner>.lib; the kit peer's from
 
 | pin | direction | C typ | C slow | kit lib C typ | ratio | kit, our bench C typ | ratio |
 |---|---|---|---|---|---|---|---|
-| A | input | 0.002409 | 0.002352 | 0.002987 | 0.81 |  |  |
-| B | input | 0.002627 | 0.002566 | 0.003003 | 0.87 |  |  |
-| C | input | 0.002505 | 0.002445 | 0.002972 | 0.84 |  |  |
-| D | input | 0.002664 | 0.002625 | 0.002833 | 0.94 |  |  |
-| E | input | 0.002524 | 0.00254 |  |  |  |  |
-| F | input | 0.002695 | 0.00282 |  |  |  |  |
-| G | input | 0.002644 | 0.002658 |  |  |  |  |
-| H | input | 0.00287 | 0.002876 |  |  |  |  |
+| A | input | 0.002411 | 0.002354 | 0.002987 | 0.81 |  |  |
+| B | input | 0.002629 | 0.002568 | 0.003003 | 0.88 |  |  |
+| C | input | 0.002507 | 0.002447 | 0.002972 | 0.84 |  |  |
+| D | input | 0.002666 | 0.002627 | 0.002833 | 0.94 |  |  |
+| E | input | 0.002526 | 0.002539 |  |  |  |  |
+| F | input | 0.002697 | 0.002819 |  |  |  |  |
+| G | input | 0.002646 | 0.00266 |  |  |  |  |
+| H | input | 0.002872 | 0.002879 |  |  |  |  |
 | CLKB | input | 0.02306 | 0.0224 |  |  |  |  |
 | Y | output |  |  |  |  |  |  |
 | VDD | power |  |  |  |  |  |  |
@@ -79,18 +79,18 @@ Points (input transition ns, load pF): (0.0186, 0.001), (0.3294, 0.0648). Delay 
 
 | setup: least time from a data edge that is illegal in evaluate to the evaluate clock edge, ns, at the first point of the kit constraint index (fastest slews); negative: the data may move that long after the clock edge | typ | slow |
 |---|---|---|
-| A to CLKB | -0.793 | -1.434 |
-| B to CLKB | -0.8203 | -1.453 |
-| C to CLKB | -0.8516 | -1.48 |
-| D to CLKB | -0.8867 | -1.512 |
-| E to CLKB | -0.9219 | -1.543 |
-| F to CLKB | -0.9531 | -1.578 |
-| G to CLKB | -0.9883 | -1.617 |
-| H to CLKB | -1.02 | -1.656 |
+| A to CLKB | -0.7951 | -1.434 |
+| B to CLKB | -0.8193 | -1.454 |
+| C to CLKB | -0.8518 | -1.48 |
+| D to CLKB | -0.8877 | -1.511 |
+| E to CLKB | -0.9211 | -1.543 |
+| F to CLKB | -0.9546 | -1.577 |
+| G to CLKB | -0.9904 | -1.618 |
+| H to CLKB | -1.022 | -1.658 |
 
 | leakage, mean of states (pW) | typ | slow |
 |---|---|---|
-| | 189.9 | 2901 |
+| | 189.9 | 2904 |
 
 Kit peer `sg13g2_nor4_1` (kit Liberty, static) for reference:
 

@@ -34,9 +34,9 @@ Input capacitance, pF: ours from views/ubmanch_<corner>.lib; the kit peer's from
 
 | pin | direction | C typ | C slow | kit lib C typ | ratio | kit, our bench C typ | ratio |
 |---|---|---|---|---|---|---|---|
-| A1 | input | 0.002859 | 0.002886 | 0.003372 | 0.85 |  |  |
-| A2 | input | 0.002838 | 0.002955 | 0.003341 | 0.85 |  |  |
-| B1 | input | 0.00265 | 0.002768 | 0.00321 | 0.83 |  |  |
+| A1 | input | 0.002861 | 0.002888 | 0.003372 | 0.85 |  |  |
+| A2 | input | 0.002839 | 0.002956 | 0.003341 | 0.85 |  |  |
+| B1 | input | 0.002651 | 0.00277 | 0.00321 | 0.83 |  |  |
 | CLKB | input | 0.012 | 0.0116 |  |  |  |  |
 | Y | output |  |  |  |  |  |  |
 | VDD | power |  |  |  |  |  |  |
@@ -67,9 +67,9 @@ Points (input transition ns, load pF): (0.0186, 0.001), (0.3294, 0.0648). Delay 
 
 | setup: least time from a data edge that is illegal in evaluate to the evaluate clock edge, ns, at the first point of the kit constraint index (fastest slews); negative: the data may move that long after the clock edge | typ | slow |
 |---|---|---|
-| A1 to CLKB | -0.1758 | -0.293 |
-| A2 to CLKB | -0.1875 | -0.3086 |
-| B1 to CLKB | -0.125 | -0.2031 |
+| A1 to CLKB | -0.1758 | -0.2951 |
+| A2 to CLKB | -0.1865 | -0.3083 |
+| B1 to CLKB | -0.1237 | -0.2024 |
 
 | leakage, mean of states (pW) | typ | slow |
 |---|---|---|

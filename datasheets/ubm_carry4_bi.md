@@ -37,17 +37,17 @@ Input capacitance, pF: ours from views/ubmanch_<corner>.lib.
 
 | pin | direction | C typ | C slow |
 |---|---|---|---|
-| G0 | input, active high | 0.001927 | 0.001904 |
-| P0 | input, active high | 0.002441 | 0.002423 |
-| G1 | input, active low | 0.00263 | 0.002786 |
-| P1 | input, active low | 0.002748 | 0.002436 |
-| G2 | input, active high | 0.001949 | 0.001929 |
-| P2 | input, active high | 0.0025 | 0.002507 |
-| G3 | input, active low | 0.00258 | 0.002698 |
-| P3 | input, active low | 0.002516 | 0.002427 |
-| CI | input, active high | 0.001706 | 0.001653 |
-| CLKB | clock input (stages 1, 3) | 0.05314 | 0.05234 |
-| CLK | clock input (stages 0, 2) | 0.05049 | 0.04986 |
+| G0 | input, active high | 0.001928 | 0.001905 |
+| P0 | input, active high | 0.002443 | 0.002424 |
+| G1 | input, active low | 0.002631 | 0.002788 |
+| P1 | input, active low | 0.00275 | 0.002438 |
+| G2 | input, active high | 0.00195 | 0.00193 |
+| P2 | input, active high | 0.002502 | 0.002508 |
+| G3 | input, active low | 0.002582 | 0.002699 |
+| P3 | input, active low | 0.002518 | 0.002428 |
+| CI | input, active high | 0.001706 | 0.001654 |
+| CLKB | clock input (stages 1, 3) | 0.05315 | 0.05236 |
+| CLK | clock input (stages 0, 2) | 0.0505 | 0.04987 |
 | CO | output |  |  |
 | VDD | power |  |  |
 | VSS | ground |  |  |
@@ -73,15 +73,15 @@ Points (input transition ns, load pF): (0.0186, 0.001), (0.3294, 0.0648). Delay 
 
 | setup: least time from a data edge that is illegal in evaluate to the evaluate clock edge, ns, at the first point of the kit constraint index (fastest slews); negative: the data may move that long after the clock edge | typ | slow |
 |---|---|---|
-| G0 to CLK | -0.07422 | -0.125 |
-| P0 to CLK | -0.1055 | -0.1758 |
-| G1 to CLKB | -0.1406 | -0.2266 |
-| P1 to CLKB | -0.3945 | -0.6523 |
-| G2 to CLK | -0.08594 | -0.1406 |
-| P2 to CLK | -0.4883 | -0.793 |
-| G3 to CLKB | -0.125 | -0.207 |
-| P3 to CLKB | -0.3828 | -0.6367 |
-| CI to CLK | -0.09766 | -0.168 |
+| G0 to CLK | -0.07697 | -0.1272 |
+| P0 to CLK | -0.1054 | -0.1774 |
+| G1 to CLKB | -0.1408 | -0.2252 |
+| P1 to CLKB | -0.3936 | -0.652 |
+| G2 to CLK | -0.08502 | -0.143 |
+| P2 to CLK | -0.4911 | -0.7947 |
+| G3 to CLKB | -0.1263 | -0.2064 |
+| P3 to CLKB | -0.3819 | -0.6366 |
+| CI to CLK | -0.09931 | -0.1705 |
 
 | leakage, mean of states (pW) | typ | slow |
 |---|---|---|

@@ -37,16 +37,16 @@ Input capacitance, pF: ours from views/ubmanch_<corner>.lib.
 
 | pin | direction | C typ | C slow |
 |---|---|---|---|
-| G0 | input, active high | 0.001852 | 0.001802 |
-| P0 | input, active high | 0.002552 | 0.002502 |
-| G1 | input, active low | 0.002427 | 0.002363 |
-| P1 | input, active low | 0.002471 | 0.002411 |
-| G2 | input, active high | 0.001864 | 0.001814 |
-| P2 | input, active high | 0.002554 | 0.002503 |
-| G3 | input, active low | 0.002576 | 0.002512 |
-| P3 | input, active low | 0.002563 | 0.002503 |
-| CI | input, active high | 0.001787 | 0.001738 |
-| CLKB | clock input (stages 1, 3) | 0.01295 | 0.01256 |
+| G0 | input, active high | 0.001853 | 0.001803 |
+| P0 | input, active high | 0.002554 | 0.002504 |
+| G1 | input, active low | 0.002429 | 0.002365 |
+| P1 | input, active low | 0.002473 | 0.002413 |
+| G2 | input, active high | 0.001865 | 0.001815 |
+| P2 | input, active high | 0.002556 | 0.002505 |
+| G3 | input, active low | 0.002576 | 0.002511 |
+| P3 | input, active low | 0.002565 | 0.002504 |
+| CI | input, active high | 0.001788 | 0.001739 |
+| CLKB | clock input (stages 1, 3) | 0.01295 | 0.01257 |
 | CLK | clock input (stages 0, 2) | 0.01425 | 0.01392 |
 | CO | output |  |  |
 | VDD | power |  |  |
@@ -73,15 +73,15 @@ Points (input transition ns, load pF): (0.0186, 0.001), (0.3294, 0.0648). Delay 
 
 | setup: least time from a data edge that is illegal in evaluate to the evaluate clock edge, ns, at the first point of the kit constraint index (fastest slews); negative: the data may move that long after the clock edge | typ | slow |
 |---|---|---|
-| G0 to CLK | -0.03125 | -0.04688 |
-| P0 to CLK | -0.05078 | -0.07812 |
-| G1 to CLKB | -0.03516 | -0.04688 |
-| P1 to CLKB | -0.0625 | -0.09766 |
-| G2 to CLK | -0.03125 | -0.04688 |
-| P2 to CLK | -0.1055 | -0.168 |
-| G3 to CLKB | -0.03516 | -0.05078 |
-| P3 to CLKB | -0.06641 | -0.1055 |
-| CI to CLK | -0.03906 | -0.0625 |
+| G0 to CLK | -0.03313 | -0.04617 |
+| P0 to CLK | -0.05246 | -0.07814 |
+| G1 to CLKB | -0.03551 | -0.04862 |
+| P1 to CLKB | -0.06346 | -0.09701 |
+| G2 to CLK | -0.03367 | -0.04707 |
+| P2 to CLK | -0.1083 | -0.1673 |
+| G3 to CLKB | -0.03673 | -0.05252 |
+| P3 to CLKB | -0.06805 | -0.106 |
+| CI to CLK | -0.04177 | -0.06243 |
 
 | leakage, mean of states (pW) | typ | slow |
 |---|---|---|

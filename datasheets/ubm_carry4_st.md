@@ -29,15 +29,15 @@ Input capacitance, pF: ours from views/ubmanch_<corner>.lib.
 
 | pin | direction | C typ | C slow |
 |---|---|---|---|
-| G0 | input, active high | 0.004236 | 0.004044 |
-| P0 | input, active high | 0.004272 | 0.004074 |
-| G1 | input, active low | 0.004278 | 0.004086 |
-| P1 | input, active low | 0.004281 | 0.004083 |
-| G2 | input, active high | 0.004239 | 0.004047 |
-| P2 | input, active high | 0.004228 | 0.00403 |
-| G3 | input, active low | 0.004599 | 0.004407 |
-| P3 | input, active low | 0.004546 | 0.004348 |
-| CI | input, active high | 0.00414 | 0.003938 |
+| G0 | input, active high | 0.004237 | 0.004045 |
+| P0 | input, active high | 0.004273 | 0.004076 |
+| G1 | input, active low | 0.004279 | 0.004087 |
+| P1 | input, active low | 0.004283 | 0.004085 |
+| G2 | input, active high | 0.004241 | 0.004049 |
+| P2 | input, active high | 0.004229 | 0.004031 |
+| G3 | input, active low | 0.004601 | 0.004409 |
+| P3 | input, active low | 0.004547 | 0.004349 |
+| CI | input, active high | 0.004141 | 0.00394 |
 | CO | output |  |  |
 | VDD | power |  |  |
 | VSS | ground |  |  |

@@ -37,7 +37,7 @@ Input capacitance, pF: ours from views/ubmanch_<corner>.lib; the kit peer's from
 | A1 | input | 0.002605 | 0.002556 | 0.003014 | 0.86 |  |  |
 | A2 | input | 0.001787 | 0.001738 | 0.003049 | 0.59 |  |  |
 | B1 | input | 0.002048 | 0.001999 | 0.002878 | 0.71 |  |  |
-| CLK | input | 0.005165 | 0.004992 |  |  |  |  |
+| CLK | input | 0.005166 | 0.004993 |  |  |  |  |
 | Y | output |  |  |  |  |  |  |
 | VDD | power |  |  |  |  |  |  |
 | VSS | ground |  |  |  |  |  |  |
@@ -67,9 +67,9 @@ Points (input transition ns, load pF): (0.0186, 0.001), (0.3294, 0.0648). Delay 
 
 | setup: least time from a data edge that is illegal in evaluate to the evaluate clock edge, ns, at the first point of the kit constraint index (fastest slews); negative: the data may move that long after the clock edge | typ | slow |
 |---|---|---|
-| A1 to CLK | -0.05078 | -0.07812 |
-| A2 to CLK | -0.04297 | -0.0625 |
-| B1 to CLK | -0.03125 | -0.04297 |
+| A1 to CLK | -0.05155 | -0.07899 |
+| A2 to CLK | -0.04241 | -0.06353 |
+| B1 to CLK | -0.03183 | -0.04536 |
 
 | leakage, mean of states (pW) | typ | slow |
 |---|---|---|

@@ -42,11 +42,11 @@ Input capacitance, pF: ours from views/ubmanch_<corner>.lib; the kit peer's from
 
 | pin | direction | C typ | C slow | kit lib C typ | ratio | kit, our bench C typ | ratio |
 |---|---|---|---|---|---|---|---|
-| A | input | 0.002695 | 0.002645 | 0.002871 | 0.94 |  |  |
-| B | input | 0.00255 | 0.0025 | 0.00301 | 0.85 |  |  |
-| C | input | 0.002708 | 0.002658 | 0.003029 | 0.89 |  |  |
-| D | input | 0.002449 | 0.002403 | 0.002999 | 0.82 |  |  |
-| CLK | input | 0.007703 | 0.007477 |  |  |  |  |
+| A | input | 0.002695 | 0.002644 | 0.002871 | 0.94 |  |  |
+| B | input | 0.00255 | 0.002502 | 0.00301 | 0.85 |  |  |
+| C | input | 0.002707 | 0.00266 | 0.003029 | 0.89 |  |  |
+| D | input | 0.002449 | 0.002405 | 0.002999 | 0.82 |  |  |
+| CLK | input | 0.007705 | 0.007479 |  |  |  |  |
 | Y | output |  |  |  |  |  |  |
 | VDD | power |  |  |  |  |  |  |
 | VSS | ground |  |  |  |  |  |  |
@@ -78,10 +78,10 @@ Points (input transition ns, load pF): (0.0186, 0.001), (0.3294, 0.0648). Delay 
 
 | setup: least time from a data edge that is illegal in evaluate to the evaluate clock edge, ns, at the first point of the kit constraint index (fastest slews); negative: the data may move that long after the clock edge | typ | slow |
 |---|---|---|
-| A to CLK | -0.09375 | -0.1484 |
-| B to CLK | -0.08203 | -0.1289 |
-| C to CLK | -0.06641 | -0.1094 |
-| D to CLK | -0.05469 | -0.08984 |
+| A to CLK | -0.09592 | -0.1512 |
+| B to CLK | -0.08245 | -0.1297 |
+| C to CLK | -0.06791 | -0.1089 |
+| D to CLK | -0.05496 | -0.08991 |
 
 | leakage, mean of states (pW) | typ | slow |
 |---|---|---|

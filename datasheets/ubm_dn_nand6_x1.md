@@ -31,13 +31,13 @@ Input capacitance, pF: ours from views/ubmanch_<corner>.lib; the kit peer's from
 
 | pin | direction | C typ | C slow | kit lib C typ | ratio | kit, our bench C typ | ratio |
 |---|---|---|---|---|---|---|---|
-| A | input | 0.002699 | 0.002682 | 0.002871 | 0.94 |  |  |
-| B | input | 0.002555 | 0.002514 | 0.00301 | 0.85 |  |  |
-| C | input | 0.002749 | 0.0027 | 0.003029 | 0.91 |  |  |
-| D | input | 0.002579 | 0.002529 | 0.002999 | 0.86 |  |  |
-| E | input | 0.002706 | 0.002656 |  |  |  |  |
-| F | input | 0.002459 | 0.002412 |  |  |  |  |
-| CLK | input | 0.01017 | 0.009889 |  |  |  |  |
+| A | input | 0.0027 | 0.002683 | 0.002871 | 0.94 |  |  |
+| B | input | 0.002557 | 0.002516 | 0.00301 | 0.85 |  |  |
+| C | input | 0.002751 | 0.002702 | 0.003029 | 0.91 |  |  |
+| D | input | 0.00258 | 0.00253 | 0.002999 | 0.86 |  |  |
+| E | input | 0.002708 | 0.002658 |  |  |  |  |
+| F | input | 0.00246 | 0.002414 |  |  |  |  |
+| CLK | input | 0.01017 | 0.009891 |  |  |  |  |
 | Y | output |  |  |  |  |  |  |
 | VDD | power |  |  |  |  |  |  |
 | VSS | ground |  |  |  |  |  |  |
@@ -73,12 +73,12 @@ Points (input transition ns, load pF): (0.0186, 0.001), (0.3294, 0.0648). Delay 
 
 | setup: least time from a data edge that is illegal in evaluate to the evaluate clock edge, ns, at the first point of the kit constraint index (fastest slews); negative: the data may move that long after the clock edge | typ | slow |
 |---|---|---|
-| A to CLK | -0.2031 | -0.332 |
-| B to CLK | -0.1836 | -0.3008 |
-| C to CLK | -0.1641 | -0.2734 |
-| D to CLK | -0.1445 | -0.2461 |
-| E to CLK | -0.125 | -0.2148 |
-| F to CLK | -0.1094 | -0.1953 |
+| A to CLK | -0.2039 | -0.3313 |
+| B to CLK | -0.1861 | -0.3035 |
+| C to CLK | -0.1668 | -0.2755 |
+| D to CLK | -0.1458 | -0.2453 |
+| E to CLK | -0.1256 | -0.2175 |
+| F to CLK | -0.1102 | -0.1954 |
 
 | leakage, mean of states (pW) | typ | slow |
 |---|---|---|

@@ -31,15 +31,15 @@ Input capacitance, pF: ours from views/ubmanch_<corner>.lib; the kit peer's from
 
 | pin | direction | C typ | C slow | kit lib C typ | ratio | kit, our bench C typ | ratio |
 |---|---|---|---|---|---|---|---|
-| A | input | 0.002733 | 0.002846 | 0.002871 | 0.95 |  |  |
-| B | input | 0.002572 | 0.002665 | 0.00301 | 0.85 |  |  |
-| C | input | 0.002751 | 0.00274 | 0.003029 | 0.91 |  |  |
-| D | input | 0.002588 | 0.002547 | 0.002999 | 0.86 |  |  |
-| E | input | 0.00277 | 0.002721 |  |  |  |  |
-| F | input | 0.002609 | 0.002559 |  |  |  |  |
-| G | input | 0.002749 | 0.002699 |  |  |  |  |
-| H | input | 0.002497 | 0.002451 |  |  |  |  |
-| CLK | input | 0.01262 | 0.01228 |  |  |  |  |
+| A | input | 0.002735 | 0.002847 | 0.002871 | 0.95 |  |  |
+| B | input | 0.002574 | 0.002666 | 0.00301 | 0.85 |  |  |
+| C | input | 0.002753 | 0.002741 | 0.003029 | 0.91 |  |  |
+| D | input | 0.00259 | 0.002549 | 0.002999 | 0.86 |  |  |
+| E | input | 0.002772 | 0.002723 |  |  |  |  |
+| F | input | 0.002611 | 0.002561 |  |  |  |  |
+| G | input | 0.002751 | 0.002701 |  |  |  |  |
+| H | input | 0.002499 | 0.002452 |  |  |  |  |
+| CLK | input | 0.01262 | 0.01229 |  |  |  |  |
 | Y | output |  |  |  |  |  |  |
 | VDD | power |  |  |  |  |  |  |
 | VSS | ground |  |  |  |  |  |  |
@@ -79,14 +79,14 @@ Points (input transition ns, load pF): (0.0186, 0.001), (0.3294, 0.0648). Delay 
 
 | setup: least time from a data edge that is illegal in evaluate to the evaluate clock edge, ns, at the first point of the kit constraint index (fastest slews); negative: the data may move that long after the clock edge | typ | slow |
 |---|---|---|
-| A to CLK | -0.3477 | -0.5742 |
-| B to CLK | -0.3203 | -0.5312 |
-| C to CLK | -0.2969 | -0.5 |
-| D to CLK | -0.2773 | -0.4688 |
-| E to CLK | -0.2539 | -0.4375 |
-| F to CLK | -0.2305 | -0.4062 |
-| G to CLK | -0.207 | -0.375 |
-| H to CLK | -0.1914 | -0.3555 |
+| A to CLK | -0.3482 | -0.5734 |
+| B to CLK | -0.322 | -0.5332 |
+| C to CLK | -0.2983 | -0.5 |
+| D to CLK | -0.2764 | -0.469 |
+| E to CLK | -0.2546 | -0.4388 |
+| F to CLK | -0.231 | -0.4075 |
+| G to CLK | -0.2082 | -0.3778 |
+| H to CLK | -0.1916 | -0.3567 |
 
 | leakage, mean of states (pW) | typ | slow |
 |---|---|---|

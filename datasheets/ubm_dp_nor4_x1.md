@@ -42,11 +42,11 @@ Input capacitance, pF: ours from views/ubmanch_<corner>.lib; the kit peer's from
 
 | pin | direction | C typ | C slow | kit lib C typ | ratio | kit, our bench C typ | ratio |
 |---|---|---|---|---|---|---|---|
-| A | input | 0.002373 | 0.002317 | 0.002987 | 0.79 |  |  |
-| B | input | 0.00258 | 0.002519 | 0.003003 | 0.86 |  |  |
-| C | input | 0.002453 | 0.002392 | 0.002972 | 0.83 |  |  |
-| D | input | 0.002616 | 0.002562 | 0.002833 | 0.92 |  |  |
-| CLKB | input | 0.009105 | 0.008839 |  |  |  |  |
+| A | input | 0.002375 | 0.002318 | 0.002987 | 0.80 |  |  |
+| B | input | 0.002582 | 0.002521 | 0.003003 | 0.86 |  |  |
+| C | input | 0.002454 | 0.002394 | 0.002972 | 0.83 |  |  |
+| D | input | 0.002618 | 0.002563 | 0.002833 | 0.92 |  |  |
+| CLKB | input | 0.009107 | 0.008841 |  |  |  |  |
 | Y | output |  |  |  |  |  |  |
 | VDD | power |  |  |  |  |  |  |
 | VSS | ground |  |  |  |  |  |  |
@@ -78,10 +78,10 @@ Points (input transition ns, load pF): (0.0186, 0.001), (0.3294, 0.0648). Delay 
 
 | setup: least time from a data edge that is illegal in evaluate to the evaluate clock edge, ns, at the first point of the kit constraint index (fastest slews); negative: the data may move that long after the clock edge | typ | slow |
 |---|---|---|
-| A to CLKB | -0.07812 | -0.1289 |
-| B to CLKB | -0.09766 | -0.1602 |
-| C to CLKB | -0.1211 | -0.1875 |
-| D to CLKB | -0.1406 | -0.2227 |
+| A to CLKB | -0.079 | -0.129 |
+| B to CLKB | -0.1002 | -0.1593 |
+| C to CLKB | -0.1218 | -0.1894 |
+| D to CLKB | -0.1426 | -0.2219 |
 
 | leakage, mean of states (pW) | typ | slow |
 |---|---|---|

@@ -31,13 +31,13 @@ Input capacitance, pF: ours from views/ubmanch_<corner>.lib; the kit peer's from
 
 | pin | direction | C typ | C slow | kit lib C typ | ratio | kit, our bench C typ | ratio |
 |---|---|---|---|---|---|---|---|
-| A | input | 0.002379 | 0.002322 | 0.002987 | 0.80 |  |  |
-| B | input | 0.00257 | 0.00251 | 0.003003 | 0.86 |  |  |
-| C | input | 0.002469 | 0.00241 | 0.002972 | 0.83 |  |  |
-| D | input | 0.002614 | 0.002575 | 0.002833 | 0.92 |  |  |
-| E | input | 0.00247 | 0.002485 |  |  |  |  |
-| F | input | 0.002667 | 0.002797 |  |  |  |  |
-| CLKB | input | 0.01235 | 0.01201 |  |  |  |  |
+| A | input | 0.002381 | 0.002324 | 0.002987 | 0.80 |  |  |
+| B | input | 0.002572 | 0.002512 | 0.003003 | 0.86 |  |  |
+| C | input | 0.002471 | 0.002411 | 0.002972 | 0.83 |  |  |
+| D | input | 0.002616 | 0.002577 | 0.002833 | 0.92 |  |  |
+| E | input | 0.002472 | 0.002486 |  |  |  |  |
+| F | input | 0.002669 | 0.002799 |  |  |  |  |
+| CLKB | input | 0.01236 | 0.01202 |  |  |  |  |
 | Y | output |  |  |  |  |  |  |
 | VDD | power |  |  |  |  |  |  |
 | VSS | ground |  |  |  |  |  |  |
@@ -73,12 +73,12 @@ Points (input transition ns, load pF): (0.0186, 0.001), (0.3294, 0.0648). Delay 
 
 | setup: least time from a data edge that is illegal in evaluate to the evaluate clock edge, ns, at the first point of the kit constraint index (fastest slews); negative: the data may move that long after the clock edge | typ | slow |
 |---|---|---|
-| A to CLKB | -0.1758 | -0.3086 |
-| B to CLKB | -0.1992 | -0.3398 |
-| C to CLKB | -0.2305 | -0.3828 |
-| D to CLKB | -0.2656 | -0.4258 |
-| E to CLKB | -0.293 | -0.4609 |
-| F to CLKB | -0.3203 | -0.5039 |
+| A to CLKB | -0.1759 | -0.3096 |
+| B to CLKB | -0.2021 | -0.3432 |
+| C to CLKB | -0.2327 | -0.3829 |
+| D to CLKB | -0.2647 | -0.4255 |
+| E to CLKB | -0.2922 | -0.4638 |
+| F to CLKB | -0.3195 | -0.5075 |
 
 | leakage, mean of states (pW) | typ | slow |
 |---|---|---|

@@ -31,15 +31,15 @@ Input capacitance, pF: ours from views/ubmanch_<corner>.lib; the kit peer's from
 
 | pin | direction | C typ | C slow | kit lib C typ | ratio | kit, our bench C typ | ratio |
 |---|---|---|---|---|---|---|---|
-| A | input | 0.00242 | 0.002363 | 0.002987 | 0.81 |  |  |
-| B | input | 0.002614 | 0.002553 | 0.003003 | 0.87 |  |  |
-| C | input | 0.002503 | 0.002443 | 0.002972 | 0.84 |  |  |
-| D | input | 0.002636 | 0.002597 | 0.002833 | 0.93 |  |  |
-| E | input | 0.002501 | 0.002516 |  |  |  |  |
-| F | input | 0.002668 | 0.002793 |  |  |  |  |
-| G | input | 0.002619 | 0.002633 |  |  |  |  |
-| H | input | 0.002844 | 0.00278 |  |  |  |  |
-| CLKB | input | 0.01563 | 0.01521 |  |  |  |  |
+| A | input | 0.002421 | 0.002365 | 0.002987 | 0.81 |  |  |
+| B | input | 0.002616 | 0.002556 | 0.003003 | 0.87 |  |  |
+| C | input | 0.002505 | 0.002445 | 0.002972 | 0.84 |  |  |
+| D | input | 0.002638 | 0.002598 | 0.002833 | 0.93 |  |  |
+| E | input | 0.002503 | 0.002517 |  |  |  |  |
+| F | input | 0.00267 | 0.002794 |  |  |  |  |
+| G | input | 0.002621 | 0.002634 |  |  |  |  |
+| H | input | 0.002846 | 0.00278 |  |  |  |  |
+| CLKB | input | 0.01563 | 0.01522 |  |  |  |  |
 | Y | output |  |  |  |  |  |  |
 | VDD | power |  |  |  |  |  |  |
 | VSS | ground |  |  |  |  |  |  |
@@ -79,14 +79,14 @@ Points (input transition ns, load pF): (0.0186, 0.001), (0.3294, 0.0648). Delay 
 
 | setup: least time from a data edge that is illegal in evaluate to the evaluate clock edge, ns, at the first point of the kit constraint index (fastest slews); negative: the data may move that long after the clock edge | typ | slow |
 |---|---|---|
-| A to CLKB | -0.332 | -0.6016 |
-| B to CLKB | -0.3555 | -0.6328 |
-| C to CLKB | -0.3906 | -0.668 |
-| D to CLKB | -0.4258 | -0.7109 |
-| E to CLKB | -0.457 | -0.75 |
-| F to CLKB | -0.4883 | -0.7891 |
-| G to CLKB | -0.5234 | -0.8398 |
-| H to CLKB | -0.5664 | -0.8984 |
+| A to CLKB | -0.3316 | -0.6032 |
+| B to CLKB | -0.3581 | -0.6323 |
+| C to CLKB | -0.3913 | -0.6693 |
+| D to CLKB | -0.4257 | -0.7103 |
+| E to CLKB | -0.4578 | -0.7505 |
+| F to CLKB | -0.4901 | -0.7919 |
+| G to CLKB | -0.5247 | -0.839 |
+| H to CLKB | -0.5652 | -0.9012 |
 
 | leakage, mean of states (pW) | typ | slow |
 |---|---|---|

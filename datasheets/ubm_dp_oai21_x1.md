@@ -34,10 +34,10 @@ Input capacitance, pF: ours from views/ubmanch_<corner>.lib; the kit peer's from
 
 | pin | direction | C typ | C slow | kit lib C typ | ratio | kit, our bench C typ | ratio |
 |---|---|---|---|---|---|---|---|
-| A1 | input | 0.002598 | 0.002538 | 0.003372 | 0.77 |  |  |
-| A2 | input | 0.00264 | 0.00258 | 0.003341 | 0.79 |  |  |
-| B1 | input | 0.002538 | 0.002479 | 0.00321 | 0.79 |  |  |
-| CLKB | input | 0.005315 | 0.005122 |  |  |  |  |
+| A1 | input | 0.0026 | 0.00254 | 0.003372 | 0.77 |  |  |
+| A2 | input | 0.002639 | 0.002581 | 0.003341 | 0.79 |  |  |
+| B1 | input | 0.002538 | 0.002481 | 0.00321 | 0.79 |  |  |
+| CLKB | input | 0.005316 | 0.005123 |  |  |  |  |
 | Y | output |  |  |  |  |  |  |
 | VDD | power |  |  |  |  |  |  |
 | VSS | ground |  |  |  |  |  |  |
@@ -67,9 +67,9 @@ Points (input transition ns, load pF): (0.0186, 0.001), (0.3294, 0.0648). Delay 
 
 | setup: least time from a data edge that is illegal in evaluate to the evaluate clock edge, ns, at the first point of the kit constraint index (fastest slews); negative: the data may move that long after the clock edge | typ | slow |
 |---|---|---|
-| A1 to CLKB | -0.05078 | -0.07422 |
-| A2 to CLKB | -0.06641 | -0.09766 |
-| B1 to CLKB | -0.03516 | -0.05078 |
+| A1 to CLKB | -0.05136 | -0.07594 |
+| A2 to CLKB | -0.06724 | -0.09993 |
+| B1 to CLKB | -0.03693 | -0.0527 |
 
 | leakage, mean of states (pW) | typ | slow |
 |---|---|---|

@@ -19,7 +19,7 @@ Input capacitance, pF: ours from views/ubmanch_<corner>.lib; the kit peer's from
 
 | pin | direction | C typ | C slow | kit lib C typ | ratio | kit, our bench C typ | ratio |
 |---|---|---|---|---|---|---|---|
-| CK | input | 0.01026 | 0.009974 |  |  |  |  |
+| CK | input | 0.01026 | 0.009975 |  |  |  |  |
 | CLK | output |  |  |  |  |  |  |
 | CLKB | output |  |  |  |  |  |  |
 | VDD | power |  |  |  |  |  |  |
