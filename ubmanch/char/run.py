@@ -78,7 +78,8 @@ def characterize(items, corners=DEFAULT_CORNERS, procs=None, out_dir=OUT, quiet=
                probe=sorted({(0, 0), (n1 // 2, n2 // 2), (n1 - 1, n2 - 1)}), run_dir=run_dir)
     t0 = time.time()
     cost, res, done = {}, {}, []
-    fp, ckpt = fingerprint(xs, corners, conv), Path(out_dir) / "checkpoint.pkl"
+    fp = fingerprint(xs, corners, conv)
+    ckpt = Path(out_dir) / f"checkpoint_{fp[:16]}.pkl"      # one per input set: concurrent runs never share one
     if resume and ckpt.exists():
         saved = pickle.loads(ckpt.read_bytes())
         if saved["fingerprint"] == fp:
@@ -99,7 +100,9 @@ def characterize(items, corners=DEFAULT_CORNERS, procs=None, out_dir=OUT, quiet=
                     getattr(k, phase)(x, corner, conv, res, ctx)
         run_jobs(jobs, procs, res, cost)
         done.append(phase)
-        ckpt.write_bytes(pickle.dumps(dict(fingerprint=fp, cost=cost, res=res, done=done)))
+        tmp = ckpt.with_suffix(f".{os.getpid()}.tmp")
+        tmp.write_bytes(pickle.dumps(dict(fingerprint=fp, cost=cost, res=res, done=done)))
+        tmp.replace(ckpt)                                     # whole or not at all
     data = {}
     for x, k in xs:
         for corner in corners:
@@ -108,7 +111,8 @@ def characterize(items, corners=DEFAULT_CORNERS, procs=None, out_dir=OUT, quiet=
             data[(x.name, corner)] = d
             (Path(out_dir) / f"{x.name}_{corner}.json").write_text(json.dumps(d, indent=1))
     elapsed = time.time() - t0
-    shutil.rmtree(run_dir, ignore_errors=True)         # kept only when a run failed
+    shutil.rmtree(run_dir, ignore_errors=True)         # kept only when a run failed, as the checkpoint
+    ckpt.unlink(missing_ok=True)
     cpu = sum(c["cpu_s"] for c in cost.values())
     pts = sum(c["points"] for c in cost.values())
     stats = dict(points=pts, seconds=elapsed, procs=procs, cpu_seconds=cpu,
