@@ -58,6 +58,7 @@ def test_settle_criterion_just_past(part, ok):
 def test_window_size_does_not_change_the_numbers(built, tmp_path, monkeypatch):
     """The same row from a first guess far too short (doubled until settled) and from one far
     too long: delays, transitions and energies agree."""
+    core.ensure_extracted(["ubm_aoi21_x1"])
     t = ours(cells.get("ubm_aoi21_x1"))
     conv = core.conventions()
     pts = [(3, j) for j in (0, 4, 6)]

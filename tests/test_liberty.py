@@ -197,6 +197,7 @@ def resimulate(name, corner, pin):
     characteriser's own): cell_rise/cell_fall the worst over every state; the transitions and
     internal energies at POINT and the pin's rise/fall capacitance (input charge / VDD at
     CAP_POINT) in the state the Liberty says it used for that output edge."""
+    core.ensure_extracted([name])
     t = ours(cells.get(name))
     conv = core.conventions()
     sense, states = next((s, st) for p, s, st in arcs(t.inputs, t.function, t.max_states) if p == pin)
@@ -224,6 +225,7 @@ def resimulate(name, corner, pin):
 
 def releak(name, corner):
     """[(Entry, value)]: every leakage_power state of the cell and their mean, from the leakage bench."""
+    core.ensure_extracted([name])
     t = ours(cells.get(name))
     vals, _ = benches.leakage_of(t.dut, corner, str(ROOT / "build" / "char" / "resim" / f"{name}_{corner}_leak_{os.getpid()}"),
                                  list(t.inputs))

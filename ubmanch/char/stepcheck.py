@@ -6,9 +6,11 @@ to the fine value; internal energies (a small difference of large supply integra
 falling output) relative to the larger |energy| of the arc's two edges at that point; pin
 capacitances at the point they are taken from. LIMITS is what a step must meet.
 """
+from pathlib import Path
+
 from .. import cells as table
 from . import benches
-from .core import OUT, conventions, dut
+from .core import OUT, conventions, dut, ensure_extracted
 from .logic import arcs, data_arcs, pol, when
 from .nora import DATA_CLK_SLEW
 
@@ -28,6 +30,8 @@ def step_check(target, corner="typ", sub=SUB):
     conv = conventions()
     pts = [(i, j) for i in sub for j in sub]
     worst = {}
+    if not Path(target.netlist).exists():           # one of ours not extracted yet (a kit cell's is given)
+        ensure_extracted([target.name])
     for pin, sense, states in arcs(target.inputs, target.function, target.max_states):
         outs = {target.output: out_edges(sense)}
         runs = [benches.pulse(target.dut, corner, conv, pin, 0, outs, states[0], pts,
@@ -56,6 +60,7 @@ def nora_step_check(name, corner="typ", sub=(0, 6)):
     state) and its first data arc (the pulse and data benches)."""
     from .logic import clock_states
     c = table.get(name)
+    ensure_extracted([name])
     p = pol(c)
     conv = conventions()
     pts = [(i, j) for i in sub for j in sub]
