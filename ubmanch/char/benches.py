@@ -119,6 +119,13 @@ def band(name, node, edge, vdd, a, b):
     return f"meas tran {name} when v({node})={lvl:.6g} {edge}=LAST from={a:.9e} to={b:.9e}"
 
 
+def table_points(conv, pts, where0):
+    """(i, j, slew ns, load pF, full ramp s, where) of each table point of a job, in order."""
+    for i, j in pts:
+        slew, load = conv["index_1"][i], conv["index_2"][j]
+        yield i, j, slew, load, ramp_full(slew, conv), f"{where0}, point slew={slew} ns load={load} pF"
+
+
 # ---------------------------------------------------------------- pulse
 
 def pulse(d, corner, conv, pin, start, outs, static, pts, folder, label, comp=None, step_scale=1.0, half=None):
@@ -141,12 +148,8 @@ def pulse(d, corner, conv, pin, start, outs, static, pts, folder, label, comp=No
     where0 = f"cell {d.name}, arc {pin}->{','.join(outs) or '(none)'} when {when(static) or '-'}, corner {corner}"
     res = []
     with Bench(circuit(label, corner, [d.netlist], body), folder, corner, where0) as bench:
-        win = None
-        for i, j in pts:
-            slew, load = conv["index_1"][i], conv["index_2"][j]
-            ramp = ramp_full(slew, conv)
-            win = win or Window()
-            where = f"{where0}, point slew={slew} ns load={load} pF"
+        win = Window()
+        for i, j, slew, load, ramp, where in table_points(conv, pts, where0):
 
             def run(th, part=SETTLE_PART):
                 alter = [f"alter @V{pin}[pwl] = " + pwl([(0, a * vdd), (T0, a * vdd), (T0 + ramp, b * vdd),
@@ -249,12 +252,8 @@ def data(name, corner, conv, pin, static, pts, folder, pin_p, out_p, clk_slew, s
     res = []
     with Bench(circuit(f"{name} {pin}->{y} data {corner}", corner, [dut(name).netlist], body), folder, corner,
                where0) as bench:
-        win_e = None
-        for i, j in pts:
-            slew, load = conv["index_1"][i], conv["index_2"][j]
-            ramp = ramp_full(slew, conv)
-            win_e = win_e or Window()
-            where = f"{where0}, point slew={slew} ns load={load} pF"
+        win_e = Window()
+        for i, j, slew, load, ramp, where in table_points(conv, pts, where0):
             back = (i, j) == CAP_POINT       # only there is the pin's return (in precharge) simulated
             tp = DATA_TP[0] + DATA_TP[1] * load * 1e-9
 
