@@ -14,9 +14,9 @@ names a missing tool in one line and stops, sets `HOME` to an empty folder, runs
 a clean clone (CI=true), prints the figures list (FIGURES.md) and ends with the plain line
 `N passed, N failed`.
 
-Measured on this machine (17 Dec 2026), a clean clone's whole `.ci/run`, 660 tests (commit
-cfc8876): on 2 cores (`taskset -c 6,7`, so `nproc` = 2) 21 min 26 s wall, 40 CPU-min (an earlier
-commit of the same day, 589 tests, `make test` on 8 cores: 8 min 22 s). `make test` runs the block flow
+Measured on this machine (17 Dec 2026), a clean clone's whole `.ci/run`, 706 tests (commit
+912dd58): on 2 cores (`taskset -c 6,7`, so `nproc` = 2) 20 min 53 s wall, 38 CPU-min; on 8
+cores 8 min 32 s. `make test` runs the block flow
 alone first, then pytest; the block's limits are counts from `spec/ubmanch.toml` [block] (placed
 instances, detailed-route iterations, kit DRC runs), never seconds. The full Liberty is not rebuilt in CI
 (see below).
