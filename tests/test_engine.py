@@ -127,19 +127,21 @@ def test_step_gate_just_past(q, part, bad):
 
 # Entries the Liberty-truth issue (#14) corrects are excepted by name (libdiff.corrected_by_14): the
 # NORA data arcs' internal energy (the old bench's window made it noise) and the BiCMOS leakage.
-BICMOS = {c.name for c in cells.cells(view="liberty") if c.style.startswith("bi") or c.name == "ubm_carry4_bi"}
+# The misses FIGURES.md lists (row engine_equality), each by name: BiCMOS entries at the heaviest
+# load, where the step rule is not converged (reports/step_check.md, row bicmos_step_converged).
+LISTED_MISSES = {("typ", "ubm_bn_aoi21_x1", "Y", "A1", "fall_transition", "point 6"),
+                 ("typ", "ubm_bn_aoi21_x1", "Y", "A1", "fall_transition", "point 13"),
+                 ("typ", "ubm_bn_aoi21_x1", "Y", "B1", "fall_transition", "point 6"),
+                 ("slow", "ubm_carry4_bi", "CO", "CLK", "rise_power", "point 47")}
 
 
 def test_engine_matches_the_old_liberty():
-    """Every other entry within its tolerance, except what the figures list holds: BiCMOS entries
-    at the heaviest loads, where the step rule is not converged (reports/step_check.md), so old
-    and new differ by where their time points fall. The count is a row of FIGURES.md."""
-    bad = libdiff.engine_misses(ROOT)
-    assert all(m[1][0] in BICMOS for m in bad), "\n".join(f"{m[0]} {' / '.join(m[1])}: {m[2]} {m[5]}: "
-                                                         f"{m[3]} -> {m[4]}" for m in bad[:40])
+    """Every entry as the old engine had it; the only misses are the ones the figures list names,
+    exactly: a new miss anywhere, or a mended one (take it off the list), fails."""
+    bad = {(m[0], m[1][0], m[1][1], m[1][3], m[1][-1], m[5]) for m in libdiff.engine_misses(ROOT)}
+    assert bad == LISTED_MISSES
     from ubmanch import figures
-    row = next(r for r in figures.ROWS if r.key == "engine_equality")
-    assert row.value() == len(bad)
+    assert next(r for r in figures.ROWS if r.key == "engine_equality").value() == len(LISTED_MISSES)
 
 
 @pytest.mark.parametrize("corner", ["typ", "slow"])
